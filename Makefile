@@ -1,0 +1,42 @@
+# ==========================================================================
+# Makefile   incphase main job and tests
+# ==========================================================================
+
+SHELL   := /bin/bash
+PDK_ROOT ?= /opt/pdk
+JOBS    ?= $(shell nproc)
+export PDK_ROOT
+
+.PHONY: all characterise layout test unit signoff clean
+
+all: characterise layout
+
+# --------------------------------------------------------------------------
+# Varactor table
+# --------------------------------------------------------------------------
+
+characterise: build/characterise/varactor_table.csv
+
+build/characterise/varactor_table.csv: bin/incphase lib/incphase/*.tcl characterise/*.sp characterise/grid.tcl
+	tclsh bin/incphase characterise -jobs $(JOBS) -out $@
+
+# --------------------------------------------------------------------------
+# Layout
+# --------------------------------------------------------------------------
+
+include layout/layout.mk
+
+# --------------------------------------------------------------------------
+# Tests and sign-off
+# --------------------------------------------------------------------------
+
+test: unit signoff
+
+unit: characterise
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run signoff/rtps.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,2 @@
+# placeholder: the varactor array generator adds its rules here
+layout:
