@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 JOBS    ?= $(shell nproc)
 export PDK_ROOT
 
-.PHONY: all characterise layout test unit signoff clean
+.PHONY: all characterise table layout test unit signoff clean
 
 all: characterise layout
 
@@ -19,6 +19,10 @@ characterise: build/characterise/varactor_table.csv
 
 build/characterise/varactor_table.csv: bin/incphase lib/incphase/*.tcl characterise/*.sp characterise/grid.tcl
 	tclsh bin/incphase characterise -jobs $(JOBS) -out $@
+
+# Commits the table just built as the small view that signoff compares
+table: build/characterise/varactor_table.csv
+	cp $< characterise/varactor_table.csv
 
 # --------------------------------------------------------------------------
 # Layout

@@ -170,9 +170,13 @@ proc varactor::array {args} {
 
     # Drain and source strap on metal2
     set strap [rect metal2 $outer_left $via_low $outer_right $via_high]
+
+    # Strap to ring for D=S=B
+    # Each ring via is a full cut wide, because Magic writes no cut to GDS
+    # for a narrower via1 and the strap would float.
     if {$connection eq "dsb"} {
-        foreach {x1 x2} [list $outer_left $inner_left $inner_right $outer_right] {
-            rect via1 [expr {$x1 + $rule(ring_cont)}] $via_low [expr {$x2 - $rule(ring_cont)}] $via_high
+        foreach centre [list [expr {($outer_left + $inner_left) / 2}] [expr {($inner_right + $outer_right) / 2}]] {
+            rect via1 [expr {$centre - $rule(via) / 2}] $via_low [expr {$centre + $rule(via) / 2}] $via_high
         }
     }
 
@@ -189,6 +193,7 @@ proc varactor::array {args} {
 
 proc varactor::cell {name body} {
     if {[catch {
+        file mkdir [file join build gds]
         load $name -silent
         uplevel 1 $body
         select top cell

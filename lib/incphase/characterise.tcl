@@ -227,7 +227,7 @@ proc incphase::characterise::parse_log {path conn count voltages} {
     set number 0
     foreach line $lines {
         incr number
-        if {[regexp {^\s*(Error|ERROR)\b} $line] || [string match -nocase "*fatal*" $line]} {
+        if {[regexp {^\s*(Error|ERROR)\y} $line] || [string match -nocase "*fatal*" $line]} {
             error "$path:$number: ngspice reported '[string trim $line]'"
         }
         if {![regexp {^(ROW[12]?)\s} $line -> kind]} {

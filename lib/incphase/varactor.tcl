@@ -84,7 +84,9 @@ proc incphase::varactor::read_table {path} {
             if {![string is double -strict $value]} {
                 error "$path:$number: garbled $name '$value'"
             }
-            dict set figures $name $value
+            if {$name in {c_ff q ca_ff qa cp_ff qp}} {
+                dict set figures $name $value
+            }
         }
         set key [key $corner $conn $fingers $width $length $voltage]
         if {[dict exists $table $key]} {
@@ -142,4 +144,36 @@ proc incphase::varactor::sweep {table corner conn fingers width length} {
         error "varactor table has no $conn size $fingers x $width/$length um at corner $corner"
     }
     lsort -real -index 0 $points
+}
+
+# Least and greatest C and the least Q of a sweep from the sweep proc.
+# Ties keep the lower voltage.
+proc incphase::varactor::extremes {points} {
+    if {[llength $points] == 0} {
+        error "an empty sweep has no extremes"
+    }
+    set first [lindex $points 0]
+    lassign $first voltage figures
+    set least    [list [dict get $figures c_ff] $voltage]
+    set greatest $least
+    set worst    [list [dict get $figures q] $voltage]
+    foreach point [lrange $points 1 end] {
+        lassign $point voltage figures
+        set c [dict get $figures c_ff]
+        set q [dict get $figures q]
+        if {$c < [lindex $least 0]} {
+            set least [list $c $voltage]
+        }
+        if {$c > [lindex $greatest 0]} {
+            set greatest [list $c $voltage]
+        }
+        if {$q < [lindex $worst 0]} {
+            set worst [list $q $voltage]
+        }
+    }
+    dict create \
+        c_min_ff [lindex $least 0]    c_min_vt [lindex $least 1] \
+        c_max_ff [lindex $greatest 0] c_max_vt [lindex $greatest 1] \
+        q_min    [lindex $worst 0]    q_min_vt [lindex $worst 1] \
+        ratio    [expr {[lindex $greatest 0] / double([lindex $least 0])}]
 }

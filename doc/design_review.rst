@@ -1,0 +1,93 @@
+=============
+Design review
+=============
+
+1. Findings of the plan review
+==============================
+
+The review of the plan found nine failing cases, R1 to R9. Each row gives the case, its severity, the change made for it and what covers it now. A test named in the last column is in ``tests/`` and runs in ``make test``. Where the part does not exist yet, the column names the step of the plan (Order of work, section 5) that adds the cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - C1 tabulated as a one-port. Part of its gate capacitance is a shunt from node A to ground, not in series, and a load sized on the one-port figure loses tens of degrees at 0 V.
+     - high
+     - The characteriser measures IMOS as a two-port: series from -Y12, gate-side shunt from Y11 + Y12, drain-source shunt from Y22 + Y12.
+     - ``r1-sum``, ``r1-series-less`` and ``r1-every-row`` in ``varactor.test`` (series plus gate shunt equals the D=S=B total within 1 % in every tt row). The closed form against ngspice .ac with the shunts comes with step 2, the extracted phase range with step 6.
+   * - R2
+     - The loss estimate 2 IL(hybrid) + \|Gamma\| leaves out the wave that a lossy hybrid leaks past its isolation, so the loss spread is underestimated by several dB.
+     - high
+     - Every candidate is evaluated on the full lossy network, and the scikit-rf reference gets the same lossy hybrid.
+     - Step 2 (network solver against scikit-rf); il_worst and il_spread at ss in step 6.
+   * - R3
+     - The one-section low-pass hybrid meets S11 over 58-62 GHz with typical MIM but not with cap_cmim 10 % high, because the corner moves its centre by about 5 %.
+     - high
+     - The hybrid is sized at the typical, wcs and bcs cap corners with the wiring capacitance, and its form is chosen for the worst corner.
+     - Step 2 (hybrid table per cap corner); s11_band and s22_band at ss and ff in step 6.
+   * - R4
+     - The settling budget used typical values of Rfeed and Cbyp and left out the varactors.
+     - medium
+     - The budget is taken at ss with wcs resistor and MIM spreads and the varactors, with the phase slope from the steepest 20 mV step of the ss and ff sweeps.
+     - The 20 mV sweep at every corner is in the table now (``table-vdd`` in ``varactor.test``). The hand calculation of ln(S vdd / 2) R C comes with step 2, the settling row with step 6.
+   * - R5
+     - The spiral model had no temperature or metal corner, so spiral Q at 125 degC was overestimated.
+     - medium
+     - The spiral model carries TC1 and the corner parameter rmetal of the locked corners.
+     - ``limits-corner-values`` in ``limits.test`` reads rmetal from the locked corners. The spiral R at 125 degC against a hand calculation comes with steps 2 and 3.
+   * - R6
+     - Two planted faults may not fail their checks: halving the larger varactor in one load only, and scaling L2 by 0.7.
+     - high
+     - The sizer reports which rows each fault fails on its own model. The L2 fault goes into the spiral generator, so LVS fails. The phase-range part of the halved-varactor fault is a locked pending row.
+     - The gate-to-bulk fault of the varactor generator is a fault entry of the sign-off configuration with fails = lvs. The sizer's fault report comes with step 2, the other fault entries with steps 3 to 6.
+   * - R7
+     - The VGA's steering device took its base from vdd while the cascode base sat on vcc, so the gain barely moved.
+     - high
+     - Both common-base bases come from vcc through a resistor network, with the difference set by currents in sg13_hv_nmos.
+     - Step 8 (gain_range at every corner).
+   * - R8
+     - In power-down the steering base was pulled to 0 V while the cascode node floated up, past BVEBO and BVCEO.
+     - high
+     - Power-down ties the steering base to the cascode base and holds the cascode node with a switched divider. A locked row veb_reverse was added.
+     - Step 8 (vce_breakdown and veb_reverse rows); the power-down crossing in step 7.
+   * - R9
+     - 13 mA at vcc = 1.65 V exceeds the 20 mW row at ff.
+     - medium
+     - Two stages from the start within 11.5 mA from both supplies.
+     - Step 8 (dc_power at ff, gain at ss).
+
+2. Cases of the second review
+=============================
+
+A second reading of the plan raised four cases. The ones that held are kept here, each with what was run and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - What was run or done
+     - Covered by
+   * - S1
+     - The varactor Q left out the channel resistance. A channel fed from both ends has Q = 12 u (VGS - Vt) / (w L^2), about 2.7 at L = 0.5 um and 0.7 at L = 1 um at 60 GHz, while the quasi-static model gives 15 and more.
+     - Held. The kit's quasi-static model (``rfmode=0``) gave Q of 13 to 85 at tt. The table now uses the kit's RF model (``rfmode=1``), one finger per instance, whose non-quasi-static channel and gate resistance give Q of 1.8 at L = 0.5 um and 1.1 at L = 1 um at 1.2 V.
+     - ``q-channel-bound`` in ``varactor.test`` (Q within a factor of 2 of the formula at L = 0.5 um and 1 um) and ``q-channel-quasi-static`` (a Q of 15 fails the same bound). The sizer of step 2 reads Q from this table.
+   * - S2
+     - No part of the flow models the spiral's own capacitance to the substrate, about 20 fF on a 128 fF hybrid node.
+     - Not built yet. The spiral model of step 3 must carry a shunt capacitance and substrate loss from its drawn geometry, tested against a hand calculation, and the extraction must count it once.
+     - Pending row ``incphase:part:spiral``.
+   * - S3
+     - The corner crossings would run only the shortest bench, which reports no RF figure.
+     - Not built yet. The crossings study runs every bench of both blocks at every crossing and records every figure.
+     - Pending row ``incphase:study:crossings``.
+   * - S4
+     - Magnetic coupling between neighbouring spirals is neither simulated nor limited.
+     - Not built yet. The mutual inductances of the placed spirals go into the sparam simulation, with a spacing that keeps S11 within its limit.
+     - Pending rows ``incphase:part:spiral`` and ``incphase:part:hybrid``.

@@ -1,0 +1,59 @@
+# incphase
+
+incphase sizes the beam-steering front end of a 60 GHz short-range radar on IHP SG13G2. From a phase-shifter specification and a varactor table that it measures itself, it sizes a reflective-type phase shifter (two varactors and two spirals per load, a lumped quadrature hybrid) and the npn13G2 cascode VGA beside it. It writes SPICE netlists, ngspice decks, Magic Tcl layout and a sizing report that names the equation behind every value. The tool is written in Tcl and drives ngspice and Magic.
+
+The blocks are signed off by the `signoff` command against the locked tables in `signoff/rtps.limits.toml` and `signoff/vga.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. Every figure or part that is not met yet is listed in `signoff/pending`.
+
+## 1. Set-up
+
+Two commands do all the work from a clone.
+
+| Command     | What it does |
+|-------------|--------------|
+| `make`      | Main job: characterises the varactors at tt, ss and ff and builds the varactor array cells (`build/`) |
+| `make test` | Runs the main job, every unit test (`tests/all.tcl`) and `signoff run signoff/rtps.toml` whole |
+
+`make table` copies the varactor table just built over the committed one in `characterise/`. CI (`.ci/run`) installs the Debian packages it uses, runs `make test` with an empty HOME and prints `signoff/pending`.
+
+## 2. Tools
+
+The following tools must be on PATH, with the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`).
+
+| Tool      | Used for |
+|-----------|----------|
+| tclsh 8.6 | incphase itself and its tests (tcltest) |
+| ngspice   | varactor characterisation, one thread per run |
+| Magic     | layout generators (batch, `-dnull`) |
+| signoff   | sign-off: DRC, LVS, extraction, benches, faults, committed views |
+
+`signoff` is the project's sign-off and is needed for `make test`. A run that ends in `SIGNOFF OPEN` has every failing item on the pending list and is not signed off.
+
+## 3. Command line
+
+| Command | Result |
+|---------|--------|
+| `bin/incphase characterise ?-jobs N? ?-out FILE?` | Varactor table at the locked corners, ngspice runs in N parallel workers |
+| `bin/incphase varactor -corner C -conn dsb\|imos -fingers N -w UM -l UM ?-vt V?` | One row of the table, or without `-vt` the least and greatest C and the least Q of the sweep |
+
+An error prints `incphase: ` and the reason, and exits 1. A usage error exits 2.
+
+## 4. Varactor table
+
+The table holds sg13_lv_nmos in D=S=B and IMOS connection over 1, 8 and 64 fingers, W of 0.5, 1 and 2 um and L of 0.13, 0.25, 0.5 and 1 um, from 0 V to the corner's vdd in 20 mV steps, at 60 GHz. The D=S=B rows give C and Q from the one-port admittance. The IMOS rows give the series element from -Y12 and the shunts on the gate side (Y11 + Y12) and on the drain-source side (Y22 + Y12). C is the parallel-equivalent Im(Y)/w, and Q is Im(Y)/Re(Y).
+
+Each finger is simulated as its own instance with the kit's RF model (`rfmode=1`), which carries the gate resistance and the non-quasi-static channel. The kit lumps the gate resistance of all fingers of one device, so a multi-finger device would read a far lower Q than its drawn fingers give.
+
+The table has 13,176 rows from 6 ngspice runs (three corners, two connections). In the `make table` run of 2026-12-22 on an 8-core machine, the ngspice runs took 12.4 s on 8 workers.
+
+## 5. Layout
+
+Each cell has one Magic Tcl file under `layout/`, which calls the finger-array generator `layout/varactor_array.tcl` and writes `build/gds/CELL.gds`. The schematics in `cells/` are written by hand.
+
+| Cell            | Device                 | Size                       | Ports      |
+|-----------------|------------------------|----------------------------|------------|
+| rtps_var_imos   | series varactor C1, IMOS | 8 fingers, W 1 um, L 0.5 um  | G DS SUB |
+| rtps_var_dsb    | shunt varactor C2, D=S=B | 8 fingers, W 1 um, L 0.25 um | G B      |
+
+## 6. Design review
+
+The findings of the design review and the tests that cover them are kept in `doc/design_review.rst`.
