@@ -177,3 +177,110 @@ proc incphase::varactor::extremes {points} {
         q_min    [lindex $worst 0]    q_min_vt [lindex $worst 1] \
         ratio    [expr {[lindex $greatest 0] / double([lindex $least 0])}]
 }
+
+# --------------------------------------------------------------------------
+# Interpolated model
+# --------------------------------------------------------------------------
+# The index holds the table and, for each corner and connection, the grid
+# of fingers, W, L and tuning voltage. The model interpolates the
+# admittance of one finger, B = C/n and G = C/(n Q), linearly in each of
+# the four, and refuses any point outside the grid.
+
+proc incphase::varactor::index {table} {
+    set axes [dict create]
+    dict for {key figures} $table {
+        lassign $key corner conn fingers width length voltage
+        foreach name {fingers width length voltage} {
+            dict lappend axes [list $corner $conn $name] [set $name]
+        }
+    }
+    set grids [dict create]
+    dict for {group values} $axes {
+        lassign $group corner conn name
+        dict set grids [list $corner $conn] $name [lsort -real -unique $values]
+    }
+    dict create table $table grids $grids
+}
+
+# Bracketing grid points and the weight of the upper one
+proc incphase::varactor::bracket {points value what} {
+    set low [lindex $points 0]
+    set high [lindex $points end]
+    if {$value < $low - 1e-9 || $value > $high + 1e-9} {
+        error "$what $value is outside the table ($low to $high)"
+    }
+    set below $low
+    foreach point $points {
+        if {abs($point - $value) < 1e-9} {
+            return [list $point $point 0.0]
+        }
+        if {$point > $value} {
+            return [list $below $point [expr {($value - $below) / double($point - $below)}]]
+        }
+        set below $point
+    }
+    return [list $high $high 0.0]
+}
+
+proc incphase::varactor::model {index corner conn fingers width length voltage} {
+    set grids [dict get $index grids]
+    set group [list $corner $conn]
+    if {![dict exists $grids $group]} {
+        if {$corner ni [lsort -unique [lmap key [dict keys $grids] {lindex $key 0}]]} {
+            error "varactor table has no corner '$corner'"
+        }
+        error "varactor table has no $conn rows at corner $corner"
+    }
+    set grid [dict get $grids $group]
+    set brackets {}
+    foreach name {fingers width length voltage} value [list $fingers $width $length $voltage] \
+            what {fingers W L {tuning voltage}} {
+        lappend brackets [bracket [dict get $grid $name] $value $what]
+    }
+    set names [expr {$conn eq "dsb" ? {{c_ff q}} : {{c_ff q} {ca_ff qa} {cp_ff qp}}}]
+    set sums [lrepeat [expr {2 * [llength $names]}] 0.0]
+    set table [dict get $index table]
+    foreach corner_code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+        set weight 1.0
+        set point {}
+        foreach bracket $brackets bit {0 1 2 3} {
+            lassign $bracket low high upper
+            if {($corner_code >> $bit) & 1} {
+                set weight [expr {$weight * $upper}]
+                lappend point $high
+            } else {
+                set weight [expr {$weight * (1.0 - $upper)}]
+                lappend point $low
+            }
+        }
+        if {$weight == 0} {
+            continue
+        }
+        lassign $point f w l v
+        set key [key $corner $conn $f $w $l $v]
+        if {![dict exists $table $key]} {
+            error "varactor table has no row '$key' inside its grid"
+        }
+        set figures [dict get $table $key]
+        set position 0
+        foreach pair $names {
+            lassign $pair cname qname
+            set c [expr {[dict get $figures $cname] / double($f)}]
+            set q [dict get $figures $qname]
+            lset sums $position [expr {[lindex $sums $position] + $weight * $c}]
+            lset sums $position+1 [expr {[lindex $sums $position+1] + $weight * $c / $q}]
+            incr position 2
+        }
+    }
+    set result [dict create]
+    set position 0
+    foreach pair $names {
+        lassign $pair cname qname
+        set susceptance [lindex $sums $position]
+        set conductance [lindex $sums $position+1]
+        dict set result $cname [expr {$susceptance * $fingers}]
+        dict set result $qname [expr {$susceptance / $conductance}]
+        incr position 2
+    }
+    return $result
+}

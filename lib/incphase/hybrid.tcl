@@ -1,0 +1,261 @@
+# ==========================================================================
+# hybrid.tcl   Lumped quadrature hybrid: values, network, evaluation
+# ==========================================================================
+# The pi equivalent of the branch-line coupler. Ports: 1 input, 2 through,
+# 3 coupled, 4 isolated. Arms 1-2 and 4-3 have Z0/sqrt(2), arms 1-4 and 2-3
+# have Z0. Each arm of electrical length 90 deg is one pi section, or two
+# of 45 deg whose middle node is 5 (1-2), 6 (4-3), 7 (1-4) or 8 (2-3).
+# A pi section of a line Zc and length theta has the series reactance
+# Zc sin(theta) and the shunt susceptance tan(theta/2)/Zc at each end,
+# low-pass as L and C, high-pass as C and L.
+
+namespace eval incphase::hybrid {
+    variable pi 3.14159265358979
+    variable forms {lp1 lp2 hp1 hp2}
+    variable arms {
+        through 1 2 5
+        through 4 3 6
+        cross   1 4 7
+        cross   2 3 8
+    }
+}
+
+proc incphase::hybrid::parse_form {form} {
+    if {![regexp {^(lp|hp)([12])$} $form -> kind sections]} {
+        error "unknown hybrid form '$form' (lp1, lp2, hp1 or hp2)"
+    }
+    list $kind $sections
+}
+
+# --------------------------------------------------------------------------
+# Element values
+# --------------------------------------------------------------------------
+# Returns the series element of each arm kind and the shunt element of
+# each node kind, with no wiring: series_through, series_cross, shunt_port,
+# shunt_middle_through, shunt_middle_cross (H or F).
+
+proc incphase::hybrid::values {form freq z0} {
+    variable pi
+    lassign [parse_form $form] kind sections
+    set w [expr {2 * $pi * $freq}]
+    set theta [expr {$pi / 2 / $sections}]
+    set result [dict create form $form freq $freq z0 $z0]
+    foreach arm {through cross} zc [list [expr {$z0 / sqrt(2)}] $z0] {
+        set reactance($arm) [expr {$zc * sin($theta)}]
+        set susceptance($arm) [expr {tan($theta / 2) / $zc}]
+    }
+    set port_b [expr {$susceptance(through) + $susceptance(cross)}]
+    if {$kind eq "lp"} {
+        foreach arm {through cross} {
+            dict set result series_$arm [expr {$reactance($arm) / $w}]
+            dict set result shunt_middle_$arm [expr {2 * $susceptance($arm) / $w}]
+        }
+        dict set result shunt_port [expr {$port_b / $w}]
+    } else {
+        foreach arm {through cross} {
+            dict set result series_$arm [expr {1.0 / ($w * $reactance($arm))}]
+            dict set result shunt_middle_$arm [expr {1.0 / ($w * 2 * $susceptance($arm))}]
+        }
+        dict set result shunt_port [expr {1.0 / ($w * $port_b)}]
+    }
+    if {$sections == 1} {
+        dict unset result shunt_middle_through
+        dict unset result shunt_middle_cross
+    }
+    return $result
+}
+
+# --------------------------------------------------------------------------
+# Drawn values
+# --------------------------------------------------------------------------
+# The wiring capacitance cw of each node is taken out of the design: a
+# low-pass node gets its MIM smaller by cw, and a high-pass node gets its
+# shunt inductor smaller so that it also resonates cw at the design
+# frequency.
+
+proc incphase::hybrid::drawn {values cw} {
+    variable pi
+    lassign [parse_form [dict get $values form]] kind sections
+    set w [expr {2 * $pi * [dict get $values freq]}]
+    set result $values
+    foreach name {shunt_port shunt_middle_through shunt_middle_cross} {
+        if {![dict exists $values $name]} {
+            continue
+        }
+        set value [dict get $values $name]
+        if {$kind eq "lp"} {
+            set drawn [expr {$value - $cw}]
+            if {$drawn <= 0} {
+                error "wiring capacitance [format %.3g $cw] F is more than the node's $name [format %.3g $value] F"
+            }
+        } else {
+            set drawn [expr {1.0 / (1.0 / $value + $w * $w * $cw)}]
+        }
+        dict set result $name $drawn
+    }
+    dict set result wiring $cw
+    return $result
+}
+
+# --------------------------------------------------------------------------
+# Network
+# --------------------------------------------------------------------------
+# Spirals get the series resistance w0 L / Q at the design's own centre,
+# MIM capacitors the kit's series resistance, and the MIM value is scaled
+# by the cap corner's factor. Wiring capacitance is lossless and does not
+# scale.
+
+proc incphase::hybrid::netlist {drawn spiral_q mim_r cap_factor} {
+    variable pi
+    variable arms
+    lassign [parse_form [dict get $drawn form]] kind sections
+    set w0 [expr {2 * $pi * [dict get $drawn freq]}]
+    set inductor [list apply {{w0 q first second value} {
+        list L $first $second $value [expr {$w0 * $value / $q}]
+    }} $w0 $spiral_q]
+    set capacitor [list apply {{factor r first second value} {
+        list C $first $second [expr {$value * $factor}] $r
+    }} $cap_factor $mim_r]
+    if {$kind eq "lp"} {
+        set series $inductor
+        set shunt $capacitor
+    } else {
+        set series $capacitor
+        set shunt $inductor
+    }
+
+    set elements {}
+    foreach {arm first second middle} $arms {
+        set value [dict get $drawn series_$arm]
+        if {$sections == 1} {
+            lappend elements [{*}$series $first $second $value]
+        } else {
+            lappend elements [{*}$series $first $middle $value]
+            lappend elements [{*}$series $middle $second $value]
+            lappend elements [{*}$shunt $middle 0 [dict get $drawn shunt_middle_$arm]]
+        }
+    }
+    set nodes {1 2 3 4}
+    if {$sections == 2} {
+        lappend nodes 5 6 7 8
+    }
+    foreach node {1 2 3 4} {
+        lappend elements [{*}$shunt $node 0 [dict get $drawn shunt_port]]
+    }
+    set cw [dict get $drawn wiring]
+    if {$cw > 0} {
+        foreach node $nodes {
+            lappend elements [list C $node 0 $cw 0.0]
+        }
+    }
+    return $elements
+}
+
+# --------------------------------------------------------------------------
+# Evaluation
+# --------------------------------------------------------------------------
+# Worst S11, S22 and isolation (S41) over the frequencies, and the loss of
+# one pass, -10 log10(|S21|^2 + |S31|^2), at the centre and at its worst.
+
+proc incphase::hybrid::evaluate {elements z0 freqs f0} {
+    set s11 -Inf
+    set s22 -Inf
+    set isolation -Inf
+    set loss_worst -Inf
+    set loss_centre {}
+    foreach freq $freqs {
+        set s [incphase::network::sparams $elements {1 2 3 4} $z0 $freq]
+        set s11 [expr {max($s11, [incphase::cx::db [lindex $s 0 0]])}]
+        set s22 [expr {max($s22, [incphase::cx::db [lindex $s 1 1]])}]
+        set isolation [expr {max($isolation, [incphase::cx::db [lindex $s 3 0]])}]
+        set through [expr {[incphase::cx::mag [lindex $s 1 0]] ** 2 + [incphase::cx::mag [lindex $s 2 0]] ** 2}]
+        set loss [expr {-10 * log10($through)}]
+        set loss_worst [expr {max($loss_worst, $loss)}]
+        if {abs($freq - $f0) < 1.0} {
+            set loss_centre $loss
+        }
+    }
+    if {$loss_centre eq ""} {
+        error "the centre frequency $f0 is not among the evaluated points"
+    }
+    dict create s11_db $s11 s22_db $s22 isolation_db $isolation \
+        loss_db $loss_centre loss_worst_db $loss_worst
+}
+
+# Worst of a figure over a list of evaluations; ties keep the first
+proc incphase::hybrid::worst {evaluations name} {
+    if {[llength $evaluations] == 0} {
+        error "no evaluation to take the worst $name of"
+    }
+    set result [lindex $evaluations 0]
+    foreach evaluation [lrange $evaluations 1 end] {
+        if {[dict get $evaluation $name] > [dict get $result $name]} {
+            set result $evaluation
+        }
+    }
+    return $result
+}
+
+# --------------------------------------------------------------------------
+# Choice of form
+# --------------------------------------------------------------------------
+# Each form is evaluated at every corner of the specification, each with
+# its cap corner and spiral Q. Its design frequency is searched over k f0
+# for k from 0.94 to 1.06 in steps of 0.005, and the k with the least
+# worst match (the greatest of S11, S22 and S41 over the match band at any
+# corner) is kept. The form with the least worst match is chosen; a tie
+# goes to the lower worst loss, then to the earlier form.
+
+proc incphase::hybrid::corner_netlist {form freq spec corner} {
+    set values [values $form $freq [dict get $spec z0_ohm]]
+    set drawn [drawn $values [expr {[dict get $spec wiring_ff] * 1e-15}]]
+    netlist $drawn [incphase::spec::spiral_q $spec $corner] [dict get $spec mim_r_ohm] \
+        [incphase::spec::cap_factor $corner]
+}
+
+proc incphase::hybrid::assess {form scale spec corners} {
+    set f0 [dict get $spec f0_hz]
+    set freqs [incphase::spec::frequencies [dict get $spec match_band_hz] [dict get $spec step_hz]]
+    if {$f0 ni $freqs} {
+        lappend freqs $f0
+    }
+    set rows {}
+    foreach corner $corners {
+        set elements [corner_netlist $form [expr {$scale * $f0}] $spec $corner]
+        set figures [evaluate $elements [dict get $spec z0_ohm] $freqs $f0]
+        dict set figures corner [dict get $corner name]
+        dict set figures cap [dict get $corner cap]
+        dict set figures match_db [expr {max([dict get $figures s11_db], [dict get $figures s22_db], [dict get $figures isolation_db])}]
+        lappend rows $figures
+    }
+    return $rows
+}
+
+proc incphase::hybrid::choose {spec limits} {
+    variable forms
+    set corners [lmap name [dict get $spec corners] {incphase::limits::corner $limits $name}]
+    set study {}
+    foreach form $forms {
+        set best {}
+        for {set step -12} {$step <= 12} {incr step} {
+            set scale [expr {1.0 + 0.005 * $step}]
+            set rows [assess $form $scale $spec $corners]
+            set match [dict get [worst $rows match_db] match_db]
+            if {$best eq "" || $match < [dict get $best match_db]} {
+                set best [dict create form $form scale $scale match_db $match \
+                    loss_worst_db [dict get [worst $rows loss_worst_db] loss_worst_db] rows $rows]
+            }
+        }
+        lappend study $best
+    }
+    set chosen [lindex $study 0]
+    foreach candidate [lrange $study 1 end] {
+        set better [expr {[dict get $candidate match_db] < [dict get $chosen match_db]}]
+        set tie [expr {[dict get $candidate match_db] == [dict get $chosen match_db]
+            && [dict get $candidate loss_worst_db] < [dict get $chosen loss_worst_db]}]
+        if {$better || $tie} {
+            set chosen $candidate
+        }
+    }
+    dict create study $study chosen [dict get $chosen form] scale [dict get $chosen scale]
+}

@@ -1,0 +1,143 @@
+# ==========================================================================
+# spec.tcl   Phase shifter specification reader
+# ==========================================================================
+
+namespace eval incphase::spec {
+    variable keys {
+        f0_hz           positive
+        band_hz         band
+        match_band_hz   band
+        step_hz         positive
+        z0_ohm          positive
+        phase_range_deg positive
+        corners         corners
+        spiral_q        positive
+        spiral_q_temp_c number
+        spiral_tc1      number
+        mim_r_ohm       nonnegative
+        wiring_ff       nonnegative
+        cbyp_f          positive
+    }
+}
+
+proc incphase::spec::check {path key kind value limits} {
+    set where "specification '$path', key $key"
+    switch -- $kind {
+        number - positive - nonnegative {
+            if {![string is double -strict $value]} {
+                error "$where: '$value' is not a number"
+            }
+            if {$kind eq "positive" && $value <= 0} {
+                error "$where: $value must be positive"
+            }
+            if {$kind eq "nonnegative" && $value < 0} {
+                error "$where: $value must not be negative"
+            }
+        }
+        band {
+            if {[llength $value] != 2 || ![string is double -strict [lindex $value 0]]
+                    || ![string is double -strict [lindex $value 1]]
+                    || [lindex $value 0] <= 0 || [lindex $value 0] >= [lindex $value 1]} {
+                error "$where: '$value' is not a rising pair of frequencies"
+            }
+        }
+        corners {
+            if {[llength $value] == 0} {
+                error "$where: no corner given"
+            }
+            set known [incphase::limits::corner_names $limits]
+            foreach corner $value {
+                if {$corner ni $known} {
+                    error "$where: unknown corner '$corner' (the limits have [join $known {, }])"
+                }
+            }
+        }
+    }
+}
+
+# Reads a specification file and checks every key against the limits
+proc incphase::spec::read_file {path limits} {
+    variable keys
+    if {![file readable $path]} {
+        error "specification '$path' is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set interp [interp create -safe]
+    if {[catch {$interp eval $text} message]} {
+        interp delete $interp
+        error "specification '$path': $message"
+    }
+    if {[$interp eval {array exists spec}]} {
+        set values [$interp eval {array get spec}]
+    } else {
+        set values {}
+    }
+    interp delete $interp
+
+    set spec [dict create]
+    foreach {key kind} $keys {
+        if {![dict exists $values $key]} {
+            error "specification '$path' has no key $key"
+        }
+        check $path $key $kind [dict get $values $key] $limits
+        dict set spec $key [dict get $values $key]
+    }
+    foreach key [dict keys $values] {
+        if {![dict exists $keys $key]} {
+            error "specification '$path' has an unknown key $key"
+        }
+    }
+    lassign [dict get $spec band_hz] low high
+    lassign [dict get $spec match_band_hz] match_low match_high
+    if {$match_low < $low || $match_high > $high} {
+        error "specification '$path', key match_band_hz: the match band lies outside the band"
+    }
+    set f0 [dict get $spec f0_hz]
+    if {$f0 < $low || $f0 > $high} {
+        error "specification '$path', key f0_hz: $f0 lies outside the band"
+    }
+    return $spec
+}
+
+# Frequency points of a band, both ends included
+proc incphase::spec::frequencies {band step} {
+    lassign $band low high
+    set count [expr {round(($high - $low) / $step)}]
+    set points {}
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend points [expr {min($high, $low + $index * $step)}]
+    }
+    return $points
+}
+
+# --------------------------------------------------------------------------
+# Spiral Q at a corner
+# --------------------------------------------------------------------------
+# The spiral resistance at 60 GHz is skin-effect limited, so it follows
+# the square root of the metal resistivity: Q = Q0 / sqrt(rmetal (1 + TC1
+# (T - T0))).
+
+proc incphase::spec::spiral_q {spec corner} {
+    set rmetal 1.0
+    if {[dict exists $corner params rmetal]} {
+        set rmetal [dict get $corner params rmetal]
+    }
+    set heating [expr {1 + [dict get $spec spiral_tc1] * ([dict get $corner temp] - [dict get $spec spiral_q_temp_c])}]
+    if {$rmetal * $heating <= 0} {
+        error "spiral resistance factor [expr {$rmetal * $heating}] at corner [dict get $corner name] is not positive"
+    }
+    expr {[dict get $spec spiral_q] / sqrt($rmetal * $heating)}
+}
+
+# cap_cmim factor of the kit's cap corner named by the locked corner
+proc incphase::spec::cap_factor {corner} {
+    set cap [dict get $corner cap]
+    switch -- $cap {
+        typ {return 1.0}
+        wcs {return 1.1}
+        bcs {return 0.9}
+        default {error "unknown cap corner '$cap' at corner [dict get $corner name]"}
+    }
+}

@@ -1,0 +1,226 @@
+# ==========================================================================
+# network.test   Nodal solver, hybrid and phase shifter network
+# ==========================================================================
+
+source [file join [file dirname [info script]] common.tcl]
+
+set limits [incphase::limits::read_file [file join $root signoff rtps.limits.toml]]
+set spec [incphase::spec::read_file [file join $root spec rtps60.tcl] $limits]
+set table [incphase::varactor::read_table [file join $root characterise varactor_table.csv]]
+
+proc rounded {matrix} {
+    lmap row $matrix {lmap item $row {lmap part $item {format %.4f $part}}}
+}
+
+# --------------------------------------------------------------------------
+# Nodal solver
+# --------------------------------------------------------------------------
+
+test nodal-series {a 50 ohm series resistor has S11 = 1/3 and S21 = 2/3} -body {
+    rounded [incphase::network::sparams {{R 1 2 50}} {1 2} 50 1e9]
+} -result {{{0.3333 0.0000} {0.6667 0.0000}} {{0.6667 0.0000} {0.3333 0.0000}}}
+
+test nodal-shunt {a 25 ohm shunt has S11 = -1/3} -body {
+    rounded [incphase::network::sparams {{R 1 0 25}} {1} 50 1e9]
+} -result {{{-0.3333 0.0000}}}
+
+test nodal-unknown-kind {an unknown element kind fails} -body {
+    incphase::network::sparams {{K 1 2 0.5}} {1 2} 50 1e9
+} -returnCodes error -result {unknown element kind 'K'}
+
+test nodal-bad-node {a negative node fails} -body {
+    incphase::network::sparams {{R 1 -2 50}} {1} 50 1e9
+} -returnCodes error -match glob -result {element * has a bad node '-2'}
+
+test nodal-bad-port {a port on no node fails} -body {
+    incphase::network::sparams {{R 1 0 50}} {2} 50 1e9
+} -returnCodes error -result {port node 2 is not a node of the network}
+
+test nodal-negative {a negative inductance fails} -body {
+    incphase::network::sparams {{L 1 0 -1e-12 0}} {1} 50 1e9
+} -returnCodes error -result {inductance must be positive, not -1e-12}
+
+test terminate-matched {matched loads leave the through path of a 3-port} -body {
+    set smatrix [incphase::network::sparams {{R 1 2 50} {R 2 3 50}} {1 2 3} 50 1e9]
+    set reduced [incphase::network::terminate $smatrix {1} {{0.0 0.0}}]
+    expr {abs([lindex $reduced 1 0 0] - [lindex $smatrix 2 0 0]) < 1e-12}
+} -result 1
+
+test terminate-short {a shorted middle port of two series resistors gives the nodal result} -body {
+    set smatrix [incphase::network::sparams {{R 1 2 50} {R 2 3 50}} {1 2 3} 50 1e9]
+    set reduced [incphase::network::terminate $smatrix {1} {{-1.0 0.0}}]
+    set direct [incphase::network::sparams {{R 1 2 50} {R 2 0 1e-9} {R 2 3 50}} {1 3} 50 1e9]
+    expr {[incphase::cx::mag [incphase::cx::sub [lindex $reduced 0 0] [lindex $direct 0 0]]] < 1e-6}
+} -result 1
+
+# --------------------------------------------------------------------------
+# Hybrid
+# --------------------------------------------------------------------------
+# Hand values at 60 GHz and 50 ohm: Ls = Z0/(sqrt(2) w0) = 93.8 pH,
+# Lp = Z0/w0 = 132.6 pH, Cn = (1 + sqrt(2))/(w0 Z0) = 128 fF.
+
+test hybrid-hand {low-pass values are within 1 % of 93.8 pH, 132.6 pH and 128 fF} -body {
+    set values [incphase::hybrid::values lp1 60e9 50]
+    lmap {name hand} {series_through 93.8e-12 series_cross 132.6e-12 shunt_port 128e-15} {
+        expr {abs([dict get $values $name] / $hand - 1) < 0.01}
+    }
+} -result {1 1 1}
+
+test hybrid-high-pass-hand {high-pass values are 1/(w0 Zc) and Zc/w0 in parallel} -body {
+    set values [incphase::hybrid::values hp1 60e9 50]
+    set w [expr {2 * 3.14159265358979 * 60e9}]
+    set hand_cs [expr {sqrt(2) / ($w * 50)}]
+    set hand_ln [expr {50 / ($w * (1 + sqrt(2)))}]
+    list [expr {abs([dict get $values series_through] / $hand_cs - 1) < 0.01}] \
+        [expr {abs([dict get $values shunt_port] / $hand_ln - 1) < 0.01}]
+} -result {1 1}
+
+proc ideal_hybrid {form} {
+    set drawn [incphase::hybrid::drawn [incphase::hybrid::values $form 60e9 50] 0]
+    set elements [incphase::hybrid::netlist $drawn 1e12 0 1.0]
+    incphase::network::sparams $elements {1 2 3 4} 50 60e9
+}
+
+foreach form {lp1 lp2 hp1 hp2} {
+    test hybrid-ideal-$form "a lossless $form hybrid splits equally in quadrature at f0" -body {
+        set s [ideal_hybrid $form]
+        set through [incphase::cx::mag [lindex $s 1 0]]
+        set coupled [incphase::cx::mag [lindex $s 2 0]]
+        set quadrature [expr {fmod([incphase::cx::deg [lindex $s 2 0]] - [incphase::cx::deg [lindex $s 1 0]] + 540, 360) - 180}]
+        list [format %.3f $through] [format %.3f $coupled] [format %.1f [expr {abs($quadrature)}]] \
+            [expr {[incphase::cx::mag [lindex $s 0 0]] < 1e-6}] [expr {[incphase::cx::mag [lindex $s 3 0]] < 1e-6}]
+    } -result {0.707 0.707 90.0 1 1}
+}
+
+test hybrid-unknown-form {an unknown form fails} -body {
+    incphase::hybrid::values lp3 60e9 50
+} -returnCodes error -match glob -result {unknown hybrid form 'lp3'*}
+
+test hybrid-wiring-too-large {wiring capacitance above a node's C fails} -body {
+    incphase::hybrid::drawn [incphase::hybrid::values lp1 60e9 50] 200e-15
+} -returnCodes error -match glob -result {wiring capacitance * is more than the node's shunt_port *}
+
+test hybrid-worst-orders {the worst pick takes the greater value in both orders} -body {
+    set low [dict create name low s11_db -20.0]
+    set high [dict create name high s11_db -12.0]
+    list [dict get [incphase::hybrid::worst [list $low $high] s11_db] name] \
+        [dict get [incphase::hybrid::worst [list $high $low] s11_db] name]
+} -result {high high}
+
+test hybrid-worst-empty {the worst of nothing fails} -body {
+    incphase::hybrid::worst {} s11_db
+} -returnCodes error -match glob -result {no evaluation*}
+
+test hybrid-corner-spread {the wcs cap corner is worse matched than typ for lp1} -body {
+    set corners [lmap name {tt ss} {incphase::limits::corner $limits $name}]
+    set rows [incphase::hybrid::assess lp1 1.0 $spec $corners]
+    expr {[dict get [lindex $rows 1] s11_db] > [dict get [lindex $rows 0] s11_db]}
+} -result 1
+
+# --------------------------------------------------------------------------
+# Phase shifter against scikit-rf
+# --------------------------------------------------------------------------
+# The whole phase shifter as one netlist of lossy ideal elements (hybrid
+# lp2 at ss with its spiral Q and MIM loss, both loads in one state) goes to
+# scikit-rf, which solves it as a circuit of its own. incphase solves the
+# hybrid nodally and terminates it with the loads' reflection.
+
+proc rtps_netlist {hybrid load} {
+    set elements $hybrid
+    foreach port {2 3} offset {10 20} {
+        foreach element [incphase::load::netlist $load] {
+            lassign $element kind first second value loss
+            set nodes {}
+            foreach node [list $first $second] {
+                lappend nodes [expr {$node == 0 ? 0 : ($node == 1 ? $port : $node + $offset)}]
+            }
+            lappend elements [list $kind {*}$nodes $value $loss]
+        }
+    }
+    return $elements
+}
+
+proc skrf_run {name elements freqs} {
+    global root
+    set folder [scratch $name]
+    set path [file join $folder rtps.net]
+    set channel [open $path w]
+    foreach element $elements {
+        puts $channel [join $element " "]
+    }
+    puts $channel "port 1\nport 4"
+    close $channel
+    set output [exec python3 [file join $root tests reference skrf_network.py] $path 50 {*}$freqs]
+    lmap line [split [string trim $output] \n] {
+        lassign $line freq s21r s21i
+        list $s21r $s21i
+    }
+}
+
+foreach voltage {0.0 0.54 1.08} {
+    test rtps-skrf-$voltage "S21 agrees with scikit-rf at 58, 60 and 62 GHz, ss, $voltage V" -body {
+        set corner [incphase::limits::corner $limits ss]
+        set hybrid [incphase::hybrid::corner_netlist lp2 60.9e9 $spec $corner]
+        set imos [incphase::varactor::row $table ss imos 8 1 0.5 $voltage]
+        set dsb [incphase::varactor::row $table ss dsb 8 1 0.25 $voltage]
+        set load [incphase::load::values $imos $dsb 150e-12 100e-12 1.1e-12 \
+            [incphase::spec::spiral_q $spec $corner] 0.055 60e9]
+        set freqs {58e9 60e9 62e9}
+        set reference [skrf_run skrf_$voltage [rtps_netlist $hybrid $load] $freqs]
+        set result {}
+        foreach freq $freqs expected $reference {
+            set smatrix [incphase::network::sparams $hybrid {1 2 3 4} 50 $freq]
+            set gamma [incphase::cx::gamma [incphase::load::impedance $load $freq] 50]
+            lassign [incphase::rtps::two_port $smatrix $gamma $gamma] s11 s21
+            set phase [expr {abs(fmod([incphase::cx::deg $s21] - [incphase::cx::deg $expected] + 540, 360) - 180)}]
+            set loss [expr {abs([incphase::cx::db $s21] - [incphase::cx::db $expected])}]
+            lappend result [expr {$phase < 1.0 && $loss < 0.1}]
+        }
+        return $result
+    } -result {1 1 1}
+}
+
+# --------------------------------------------------------------------------
+# Phase range and monotonicity
+# --------------------------------------------------------------------------
+
+test reversals-rising {a rising sweep through 180 deg has no reversal} -body {
+    incphase::rtps::reversals {120 150 175 -170 -140}
+} -result 0
+
+test reversals-falling {a falling sweep has no reversal} -body {
+    incphase::rtps::reversals {100 60 20 -30 -90}
+} -result 0
+
+test reversals-one {a sweep with a single reversal is caught} -body {
+    incphase::rtps::reversals {10 40 70 65 90 120}
+} -result 1
+
+test reversals-flat {a flat step is no reversal} -body {
+    incphase::rtps::reversals {10 40 40 90}
+} -result 0
+
+test reversals-short {one state is no sweep} -body {
+    incphase::rtps::reversals {10}
+} -returnCodes error -match glob -result {a monotonicity check needs*}
+
+test range-orders {the range is greatest minus least whichever comes first} -body {
+    list [incphase::rtps::phase_range {-10 30 150}] [incphase::rtps::phase_range {150 30 -10}] \
+        [incphase::rtps::phase_range {30 150 -10}]
+} -result {160.0 160.0 160.0}
+
+test range-wrap {the range is taken on the unwrapped phase} -body {
+    incphase::rtps::phase_range {170 -170 -150}
+} -result 40.0
+
+test sweep-figures {a sweep reports every row figure at one corner} -body {
+    set design [dict create c1 {8 1 0.5} c2 {8 1 0.25} l1_h 150e-12 l2_h 100e-12 \
+        cbyp_f 1e-12 hybrid {form lp2 scale 1.015}]
+    set figures [incphase::rtps::sweep $design $spec $limits $table ff]
+    set losses [dict get $figures loss_db]
+    list [llength [dict get $figures phase_deg]] \
+        [expr {[dict get $figures il_worst_db] == max([lindex $losses 0], [tcl::mathfunc::max {*}$losses])}] \
+        [expr {abs([dict get $figures il_spread_db] - ([tcl::mathfunc::max {*}$losses] - [tcl::mathfunc::min {*}$losses])) < 1e-9}]
+} -result {67 1 1}
+
+cleanupTests
