@@ -1,0 +1,13 @@
+# spec_no_z0.tcl   test case of a specification without its reference impedance
+set spec(f0_hz)            60e9
+set spec(band_hz)          {57e9 64e9}
+set spec(match_band_hz)    {58e9 62e9}
+set spec(step_hz)          0.5e9
+set spec(phase_range_deg)  200
+set spec(corners)          {tt ss ff}
+set spec(spiral_q)         15
+set spec(spiral_q_temp_c)  27
+set spec(spiral_tc1)       3800e-6
+set spec(mim_r_ohm)        0.055
+set spec(wiring_ff)        8
+set spec(cbyp_f)           1e-12
