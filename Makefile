@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 JOBS    ?= $(shell nproc)
 export PDK_ROOT
 
-.PHONY: all characterise table layout test unit signoff clean
+.PHONY: all characterise table layout test unit signoff benchmark clean
 
 all: characterise layout
 
@@ -41,6 +41,9 @@ unit: characterise
 
 signoff: all
 	signoff run signoff/rtps.toml
+
+benchmark:
+	tclsh tests/benchmark.tcl
 
 clean:
 	rm -rf build
