@@ -20,17 +20,17 @@ The review of the plan found nine failing cases, R1 to R9. Each row gives the ca
      - C1 tabulated as a one-port. Part of its gate capacitance is a shunt from node A to ground, not in series, and a load sized on the one-port figure loses tens of degrees at 0 V.
      - high
      - The characteriser measures IMOS as a two-port: series from -Y12, gate-side shunt from Y11 + Y12, drain-source shunt from Y22 + Y12.
-     - ``r1-sum``, ``r1-series-less`` and ``r1-every-row`` in ``varactor.test`` (series plus gate shunt equals the D=S=B total within 1 % in every tt row). The closed form against ngspice .ac with the shunts comes with step 2, the extracted phase range with step 6.
+     - ``r1-sum``, ``r1-series-less`` and ``r1-every-row`` in ``varactor.test`` (series plus gate shunt equals the D=S=B total within 1 % in every tt row), and ``closed-ngspice`` in ``load.test`` (closed form with both shunts against ngspice .ac in 183 states of three designs, within 1 deg). The extracted phase range comes with step 6.
    * - R2
      - The loss estimate 2 IL(hybrid) + \|Gamma\| leaves out the wave that a lossy hybrid leaks past its isolation, so the loss spread is underestimated by several dB.
      - high
      - Every candidate is evaluated on the full lossy network, and the scikit-rf reference gets the same lossy hybrid.
-     - Step 2 (network solver against scikit-rf); il_worst and il_spread at ss in step 6.
+     - ``rtps-skrf-*`` in ``network.test`` (the whole phase shifter with lossy hybrid and loads against scikit-rf, 1 deg and 0.1 dB at 58, 60 and 62 GHz). The sizer's search on this network comes with step 2, il_worst and il_spread at ss with step 6.
    * - R3
      - The one-section low-pass hybrid meets S11 over 58-62 GHz with typical MIM but not with cap_cmim 10 % high, because the corner moves its centre by about 5 %.
      - high
      - The hybrid is sized at the typical, wcs and bcs cap corners with the wiring capacitance, and its form is chosen for the worst corner.
-     - Step 2 (hybrid table per cap corner); s11_band and s22_band at ss and ff in step 6.
+     - ``bin/incphase report hybrid`` (every form at every cap corner, ``doc/models.rst``), ``hybrid-corner-spread`` in ``network.test`` and ``cap-factors-kit`` in ``spec.test``. s11_band and s22_band at ss and ff come with step 6.
    * - R4
      - The settling budget used typical values of Rfeed and Cbyp and left out the varactors.
      - medium
@@ -40,7 +40,7 @@ The review of the plan found nine failing cases, R1 to R9. Each row gives the ca
      - The spiral model had no temperature or metal corner, so spiral Q at 125 degC was overestimated.
      - medium
      - The spiral model carries TC1 and the corner parameter rmetal of the locked corners.
-     - ``limits-corner-values`` in ``limits.test`` reads rmetal from the locked corners. The spiral R at 125 degC against a hand calculation comes with steps 2 and 3.
+     - ``spiral-q-corners`` in ``spec.test`` (spiral Q of 15, 11.15 and 21.04 at tt, ss and ff by hand) and ``limits-corner-values`` in ``limits.test``. The spiral R of the drawn spiral against a hand calculation comes with step 3.
    * - R6
      - Two planted faults may not fail their checks: halving the larger varactor in one load only, and scaling L2 by 0.7.
      - high

@@ -13,7 +13,7 @@ Two commands do all the work from a clone.
 | `make`      | Main job: characterises the varactors at tt, ss and ff and builds the varactor array cells (`build/`) |
 | `make test` | Runs the main job, every unit test (`tests/all.tcl`) and `signoff run signoff/rtps.toml` whole |
 
-`make table` copies the varactor table just built over the committed one in `characterise/`. CI (`.ci/run`) installs the Debian packages it uses, runs `make test` with an empty HOME and prints `signoff/pending`.
+`make table` copies the varactor table just built over the committed one in `characterise/`. `make benchmark` times the load models against ngspice. CI (`.ci/run`) installs the Debian packages it uses, runs `make test` with an empty HOME and prints `signoff/pending`.
 
 ## 2. Tools
 
@@ -25,6 +25,7 @@ The following tools must be on PATH, with the IHP SG13G2 kit in `$PDK_ROOT/ihp-s
 | ngspice   | varactor characterisation, one thread per run |
 | Magic     | layout generators (batch, `-dnull`) |
 | signoff   | sign-off: DRC, LVS, extraction, benches, faults, committed views |
+| python3 with scikit-rf | independent reference for the network solver in the tests |
 
 `signoff` is the project's sign-off and is needed for `make test`. A run that ends in `SIGNOFF OPEN` has every failing item on the pending list and is not signed off.
 
@@ -34,6 +35,7 @@ The following tools must be on PATH, with the IHP SG13G2 kit in `$PDK_ROOT/ihp-s
 |---------|--------|
 | `bin/incphase characterise ?-jobs N? ?-out FILE?` | Varactor table at the locked corners, ngspice runs in N parallel workers |
 | `bin/incphase varactor -corner C -conn dsb\|imos -fingers N -w UM -l UM ?-vt V?` | One row of the table, or without `-vt` the least and greatest C and the least Q of the sweep |
+| `bin/incphase report hybrid ?-spec FILE?` | Hybrid forms at every corner, and the form chosen (`doc/models.rst`) |
 
 An error prints `incphase: ` and the reason, and exits 1. A usage error exits 2.
 
@@ -45,7 +47,11 @@ Each finger is simulated as its own instance with the kit's RF model (`rfmode=1`
 
 The table has 13,176 rows from 6 ngspice runs (three corners, two connections). In the `make table` run of 2026-12-22 on an 8-core machine, the ngspice runs took 12.4 s on 8 workers.
 
-## 5. Layout
+## 5. Models
+
+The specification of the phase shifter is `spec/rtps60.tcl`. The load, network and hybrid models, their checks against ngspice, scikit-rf and hand values, and the hybrid table are described in `doc/models.rst`. In the `make benchmark` run of 2026-12-22 on the 8-core machine, the closed-form load evaluated 662 candidates per second in all 61 states, 21 times faster than one ngspice run of the same candidate, and the full lossy network 86 per second, 2.7 times faster.
+
+## 6. Layout
 
 Each cell has one Magic Tcl file under `layout/`, which calls the finger-array generator `layout/varactor_array.tcl` and writes `build/gds/CELL.gds`. The schematics in `cells/` are written by hand.
 
@@ -54,6 +60,6 @@ Each cell has one Magic Tcl file under `layout/`, which calls the finger-array g
 | rtps_var_imos   | series varactor C1, IMOS | 8 fingers, W 1 um, L 0.5 um  | G DS SUB |
 | rtps_var_dsb    | shunt varactor C2, D=S=B | 8 fingers, W 1 um, L 0.25 um | G B      |
 
-## 6. Design review
+## 7. Design review
 
 The findings of the design review and the tests that cover them are kept in `doc/design_review.rst`.
