@@ -45,7 +45,7 @@ The review of the plan found nine failing cases, R1 to R9. Each row gives the ca
      - Two planted faults may not fail their checks: halving the larger varactor in one load only, and scaling L2 by 0.7.
      - high
      - The sizer reports which rows each fault fails on its own model. The L2 fault goes into the spiral generator, so LVS fails. The phase-range part of the halved-varactor fault is a locked pending row.
-     - The gate-to-bulk fault of the varactor generator is a fault entry of the sign-off configuration with fails = lvs. The sizer's fault report comes with step 2, the other fault entries with steps 3 to 6.
+     - The gate-to-bulk fault of the varactor generator is a fault entry of the sign-off configuration with fails = lvs, and signoff reports it caught. The sizer's fault report comes with step 2, the other fault entries with steps 3 to 6. The locked pending row for the phase-range part of the halved-varactor fault was dropped at step 1, because signoff fails a pending row under which nothing fails and that fault is not planted yet. The fault entry of step 6 must therefore be caught by phase_range, or its miss is written down with its figure.
    * - R7
      - The VGA's steering device took its base from vdd while the cascode base sat on vcc, so the gain barely moved.
      - high

@@ -106,6 +106,52 @@ test extremes-empty {an empty sweep fails} -body {
 } -returnCodes error -result {an empty sweep has no extremes}
 
 # --------------------------------------------------------------------------
+# Interpolated model
+# --------------------------------------------------------------------------
+
+set index [incphase::varactor::index $table]
+
+test model-grid-point {on a grid point the model gives the row} -body {
+    set model [incphase::varactor::model $index tt imos 8 1 0.5 0.6]
+    set row [incphase::varactor::row $table tt imos 8 1 0.5 0.6]
+    lmap name {c_ff q ca_ff qa cp_ff qp} {
+        expr {abs([dict get $model $name] / [dict get $row $name] - 1) < 1e-9}
+    }
+} -result {1 1 1 1 1 1}
+
+test model-midway {midway in voltage B and G are the means of their neighbours} -body {
+    set low [incphase::varactor::row $table tt dsb 8 1 0.5 0.60]
+    set high [incphase::varactor::row $table tt dsb 8 1 0.5 0.62]
+    set b [expr {([dict get $low c_ff] + [dict get $high c_ff]) / 2}]
+    set g [expr {([dict get $low c_ff] / [dict get $low q] + [dict get $high c_ff] / [dict get $high q]) / 2}]
+    set model [incphase::varactor::model $index tt dsb 8 1 0.5 0.61]
+    list [expr {abs([dict get $model c_ff] / $b - 1) < 1e-9}] [expr {abs([dict get $model q] / ($b / $g) - 1) < 1e-9}]
+} -result {1 1}
+
+test model-width {between two widths C lies between their values} -body {
+    set narrow [dict get [incphase::varactor::row $table tt dsb 8 1 0.5 1.2] c_ff]
+    set wide [dict get [incphase::varactor::row $table tt dsb 8 2 0.5 1.2] c_ff]
+    set model [dict get [incphase::varactor::model $index tt dsb 8 1.5 0.5 1.2] c_ff]
+    expr {$model > $narrow && $model < $wide}
+} -result 1
+
+test model-voltage-outside {a tuning voltage past vdd fails} -body {
+    incphase::varactor::model $index ss imos 8 1 0.5 1.1
+} -returnCodes error -result {tuning voltage 1.1 is outside the table (0.000 to 1.080)}
+
+test model-length-outside {an L below the table fails} -body {
+    incphase::varactor::model $index tt dsb 8 1 0.1 0.5
+} -returnCodes error -result {L 0.1 is outside the table (0.13 to 1)}
+
+test model-fingers-outside {more fingers than the table fails} -body {
+    incphase::varactor::model $index tt dsb 128 1 0.5 0.5
+} -returnCodes error -result {fingers 128 is outside the table (1 to 64)}
+
+test model-no-corner {a corner the table lacks fails} -body {
+    incphase::varactor::model $index nokit dsb 8 1 0.5 0.5
+} -returnCodes error -result {varactor table has no corner 'nokit'}
+
+# --------------------------------------------------------------------------
 # Physical checks on the committed table
 # --------------------------------------------------------------------------
 # Oxide capacitance from the kit's model card: toxo of the lv nmos times
