@@ -7,9 +7,9 @@ PDK_ROOT ?= /opt/pdk
 JOBS    ?= $(shell nproc)
 export PDK_ROOT
 
-.PHONY: all characterise table layout test unit signoff benchmark clean
+.PHONY: all characterise table size layout test unit signoff benchmark clean
 
-all: characterise layout
+all: characterise layout size
 
 # --------------------------------------------------------------------------
 # Varactor table
@@ -23,6 +23,15 @@ build/characterise/varactor_table.csv: bin/incphase lib/incphase/*.tcl character
 # Commits the table just built as the small view that signoff compares
 table: build/characterise/varactor_table.csv
 	cp $< characterise/varactor_table.csv
+
+# --------------------------------------------------------------------------
+# Sizer
+# --------------------------------------------------------------------------
+
+size: build/sizes.tcl
+
+build/sizes.tcl: bin/incphase lib/incphase/*.tcl spec/rtps60.tcl characterise/varactor_table.csv signoff/rtps.limits.toml
+	tclsh bin/incphase size spec/rtps60.tcl
 
 # --------------------------------------------------------------------------
 # Layout

@@ -13,6 +13,12 @@ set spec(z0_ohm)           50
 set spec(phase_range_deg)  200
 set spec(corners)          {tt ss ff}
 
+# Budgets of the full network at every corner, each inside its locked limit
+set spec(budget_il_worst_db)   10
+set spec(budget_il_spread_db)  3.5
+set spec(budget_match_db)      -11
+set spec(budget_settle_share)  0.7
+
 # Spirals until the spiral model exists: Q at 60 GHz and its temperature,
 # and the TopMetal2 temperature coefficient of the process specification
 set spec(spiral_q)         15
@@ -24,3 +30,9 @@ set spec(spiral_tc1)       3800e-6
 set spec(mim_r_ohm)        0.055
 set spec(wiring_ff)        8
 set spec(cbyp_f)           1e-12
+
+# rppd of the tuning feed: sheet resistance at each resistor corner and
+# temperature coefficients of the kit's model
+set spec(rppd_sheet_ohm)   {typ 260 wcs 286 bcs 234}
+set spec(rppd_tc1)         170e-6
+set spec(rppd_tc2)         0.4e-6

@@ -215,10 +215,7 @@ proc incphase::hybrid::corner_netlist {form freq spec corner} {
 
 proc incphase::hybrid::assess {form scale spec corners} {
     set f0 [dict get $spec f0_hz]
-    set freqs [incphase::spec::frequencies [dict get $spec match_band_hz] [dict get $spec step_hz]]
-    if {$f0 ni $freqs} {
-        lappend freqs $f0
-    }
+    set freqs [incphase::spec::frequencies [dict get $spec match_band_hz] [dict get $spec step_hz] $f0]
     set rows {}
     foreach corner $corners {
         set elements [corner_netlist $form [expr {$scale * $f0}] $spec $corner]

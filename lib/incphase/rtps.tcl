@@ -9,9 +9,73 @@ namespace eval incphase::rtps {}
 
 # 2-port of the phase shifter from the hybrid's S-matrix and the two
 # loads' reflection coefficients: {S11 S21 S12 S22}
+#   S' = Saa + Sab G (I - Sbb G)^-1 Sba with a = {1, 4} and b = {2, 3},
+# written out for the 2 x 2 case because the sizer calls it in its inner
+# loop; network::terminate does the same for any size.
 proc incphase::rtps::two_port {hybrid gamma_through gamma_coupled} {
-    set reduced [incphase::network::terminate $hybrid {1 2} [list $gamma_through $gamma_coupled]]
-    list [lindex $reduced 0 0] [lindex $reduced 1 0] [lindex $reduced 0 1] [lindex $reduced 1 1]
+    lassign $gamma_through g2r g2i
+    lassign $gamma_coupled g3r g3i
+    foreach row {0 1 2 3} {
+        foreach column {0 1 2 3} {
+            lassign [lindex $hybrid $row $column] sr($row$column) si($row$column)
+        }
+    }
+
+    # M = I - Sbb G and its inverse
+    set m11r [expr {1 - ($sr(11) * $g2r - $si(11) * $g2i)}]
+    set m11i [expr {-($sr(11) * $g2i + $si(11) * $g2r)}]
+    set m12r [expr {-($sr(12) * $g3r - $si(12) * $g3i)}]
+    set m12i [expr {-($sr(12) * $g3i + $si(12) * $g3r)}]
+    set m21r [expr {-($sr(21) * $g2r - $si(21) * $g2i)}]
+    set m21i [expr {-($sr(21) * $g2i + $si(21) * $g2r)}]
+    set m22r [expr {1 - ($sr(22) * $g3r - $si(22) * $g3i)}]
+    set m22i [expr {-($sr(22) * $g3i + $si(22) * $g3r)}]
+    set dr [expr {$m11r * $m22r - $m11i * $m22i - ($m12r * $m21r - $m12i * $m21i)}]
+    set di [expr {$m11r * $m22i + $m11i * $m22r - ($m12r * $m21i + $m12i * $m21r)}]
+    set norm [expr {$dr * $dr + $di * $di}]
+    if {$norm == 0} {
+        error "the loaded hybrid has no solution"
+    }
+    set ir [expr {$dr / $norm}]
+    set ii [expr {-$di / $norm}]
+    set n11r [expr {$m22r * $ir - $m22i * $ii}]
+    set n11i [expr {$m22r * $ii + $m22i * $ir}]
+    set n12r [expr {-($m12r * $ir - $m12i * $ii)}]
+    set n12i [expr {-($m12r * $ii + $m12i * $ir)}]
+    set n21r [expr {-($m21r * $ir - $m21i * $ii)}]
+    set n21i [expr {-($m21r * $ii + $m21i * $ir)}]
+    set n22r [expr {$m11r * $ir - $m11i * $ii}]
+    set n22i [expr {$m11r * $ii + $m11i * $ir}]
+
+    # K = G M^-1, rows scaled by the gammas
+    set k11r [expr {$g2r * $n11r - $g2i * $n11i}]
+    set k11i [expr {$g2r * $n11i + $g2i * $n11r}]
+    set k12r [expr {$g2r * $n12r - $g2i * $n12i}]
+    set k12i [expr {$g2r * $n12i + $g2i * $n12r}]
+    set k21r [expr {$g3r * $n21r - $g3i * $n21i}]
+    set k21i [expr {$g3r * $n21i + $g3i * $n21r}]
+    set k22r [expr {$g3r * $n22r - $g3i * $n22i}]
+    set k22i [expr {$g3r * $n22i + $g3i * $n22r}]
+
+    set result {}
+    foreach {row column} {0 0 3 0 0 3 3 3} {
+        set totalr $sr($row$column)
+        set totali $si($row$column)
+        foreach {k first second} {1 1 1 1 1 2 2 2 1 2 2 2} {
+            set ar $sr($row$first)
+            set ai $si($row$first)
+            set kr [set k$first${second}r]
+            set ki [set k$first${second}i]
+            set br $sr($second$column)
+            set bi $si($second$column)
+            set pr [expr {$ar * $kr - $ai * $ki}]
+            set pi [expr {$ar * $ki + $ai * $kr}]
+            set totalr [expr {$totalr + $pr * $br - $pi * $bi}]
+            set totali [expr {$totali + $pr * $bi + $pi * $br}]
+        }
+        lappend result [list $totalr $totali]
+    }
+    return $result
 }
 
 # --------------------------------------------------------------------------
@@ -77,52 +141,62 @@ proc incphase::rtps::phase_range {phases} {
 # S11 and S22 over the match band, and the reversals, with the per-state
 # phase and loss at f0.
 
-proc incphase::rtps::sweep {design spec limits table corner_name} {
+proc incphase::rtps::sweep {design spec limits table corner_name {index {}} {coupled {}}} {
     set corner [incphase::limits::corner $limits $corner_name]
     set z0 [dict get $spec z0_ohm]
     set f0 [dict get $spec f0_hz]
-    set freqs [incphase::spec::frequencies [dict get $spec match_band_hz] [dict get $spec step_hz]]
-    if {$f0 ni $freqs} {
-        lappend freqs $f0
+    set freqs [incphase::spec::frequencies [dict get $spec match_band_hz] [dict get $spec step_hz] $f0]
+    if {$index eq ""} {
+        set index [incphase::varactor::index $table]
+    }
+    if {$coupled eq ""} {
+        set coupled $design
     }
     set spiral_q [incphase::spec::spiral_q $spec $corner]
     set cap_factor [incphase::spec::cap_factor $corner]
     set mim_r [dict get $spec mim_r_ohm]
     set hybrid [incphase::hybrid::corner_netlist [dict get $design hybrid form] \
         [expr {[dict get $design hybrid scale] * $f0}] $spec $corner]
-    set voltages [lmap point [incphase::varactor::sweep $table $corner_name imos \
-        {*}[dict get $design c1]] {lindex $point 0}]
+    set grid [dict get $index grids]
+    if {![dict exists $grid [list $corner_name imos]]} {
+        error "varactor table has no imos rows at corner $corner_name"
+    }
+    set voltages [dict get $grid [list $corner_name imos] voltage]
+    if {abs([lindex $voltages end] - [dict get $corner vdd]) > 1e-9} {
+        error "varactor table sweeps to [lindex $voltages end] V at $corner_name, not to vdd [dict get $corner vdd] V"
+    }
 
-    set loads {}
-    foreach voltage $voltages {
-        set c1 [incphase::varactor::row $table $corner_name imos {*}[dict get $design c1] $voltage]
-        set c2 [incphase::varactor::row $table $corner_name dsb {*}[dict get $design c2] $voltage]
-        lappend loads [incphase::load::values $c1 $c2 [dict get $design l1_h] [dict get $design l2_h] \
-            [expr {[dict get $design cbyp_f] * $cap_factor}] $spiral_q $mim_r $f0]
+    foreach side {through coupled} load [list $design $coupled] {
+        set loads($side) {}
+        foreach voltage $voltages {
+            set c1 [incphase::varactor::model $index $corner_name imos {*}[dict get $load c1] $voltage]
+            set c2 [incphase::varactor::model $index $corner_name dsb {*}[dict get $load c2] $voltage]
+            lappend loads($side) [incphase::load::values $c1 $c2 [dict get $load l1_h] \
+                [dict get $load l2_h] [expr {[dict get $load cbyp_f] * $cap_factor}] $spiral_q $mim_r $f0]
+        }
     }
 
     set s11 -Inf
     set s22 -Inf
+    set phase {}
+    set loss {}
     foreach freq $freqs {
         set smatrix [incphase::network::sparams $hybrid {1 2 3 4} $z0 $freq]
-        set index 0
-        foreach values $loads {
-            set gamma [incphase::cx::gamma [incphase::load::impedance $values $freq] $z0]
-            lassign [two_port $smatrix $gamma $gamma] r11 r21 r12 r22
-            if {$freq == $f0} {
-                lappend phases($index) [incphase::cx::deg $r21]
-                lappend losses($index) [expr {-[incphase::cx::db $r21]}]
+        foreach through $loads(through) coupled_values $loads(coupled) {
+            set gamma_through [incphase::cx::gamma [incphase::load::impedance $through $freq] $z0]
+            if {$coupled_values eq $through} {
+                set gamma_coupled $gamma_through
+            } else {
+                set gamma_coupled [incphase::cx::gamma [incphase::load::impedance $coupled_values $freq] $z0]
+            }
+            lassign [two_port $smatrix $gamma_through $gamma_coupled] r11 r21 r12 r22
+            if {abs($freq - $f0) < 1.0} {
+                lappend phase [incphase::cx::deg $r21]
+                lappend loss [expr {-[incphase::cx::db $r21]}]
             }
             set s11 [expr {max($s11, [incphase::cx::db $r11])}]
             set s22 [expr {max($s22, [incphase::cx::db $r22])}]
-            incr index
         }
-    }
-    set phase {}
-    set loss {}
-    for {set index 0} {$index < [llength $loads]} {incr index} {
-        lappend phase [lindex $phases($index) 0]
-        lappend loss [lindex $losses($index) 0]
     }
     set worst [tcl::mathfunc::max {*}$loss]
     dict create corner $corner_name voltages $voltages phase_deg $phase loss_db $loss \

@@ -17,6 +17,13 @@ namespace eval incphase::spec {
         mim_r_ohm       nonnegative
         wiring_ff       nonnegative
         cbyp_f          positive
+        budget_il_worst_db   positive
+        budget_il_spread_db  positive
+        budget_match_db      number
+        budget_settle_share  positive
+        rppd_sheet_ohm       corner_table
+        rppd_tc1             number
+        rppd_tc2             number
     }
 }
 
@@ -39,6 +46,24 @@ proc incphase::spec::check {path key kind value limits} {
                     || ![string is double -strict [lindex $value 1]]
                     || [lindex $value 0] <= 0 || [lindex $value 0] >= [lindex $value 1]} {
                 error "$where: '$value' is not a rising pair of frequencies"
+            }
+        }
+        corner_table {
+            if {[llength $value] % 2 || [llength $value] == 0} {
+                error "$where: '$value' is not a list of corner and value pairs"
+            }
+            foreach {name number} $value {
+                if {$name ni {typ wcs bcs}} {
+                    error "$where: unknown corner '$name' (typ, wcs or bcs)"
+                }
+                if {![string is double -strict $number] || $number <= 0} {
+                    error "$where: '$number' for $name is not a positive number"
+                }
+            }
+            foreach name {typ wcs bcs} {
+                if {![dict exists $value $name]} {
+                    error "$where: no value for $name"
+                }
             }
         }
         corners {
@@ -101,13 +126,25 @@ proc incphase::spec::read_file {path limits} {
     return $spec
 }
 
-# Frequency points of a band, both ends included
-proc incphase::spec::frequencies {band step} {
+# Frequency points of a band, both ends included, and a centre frequency
+# added if no point equals it
+proc incphase::spec::frequencies {band step {centre {}}} {
     lassign $band low high
     set count [expr {round(($high - $low) / $step)}]
     set points {}
     for {set index 0} {$index <= $count} {incr index} {
         lappend points [expr {min($high, $low + $index * $step)}]
+    }
+    if {$centre ne ""} {
+        set found 0
+        foreach point $points {
+            if {abs($point - $centre) < 1.0} {
+                set found 1
+            }
+        }
+        if {!$found} {
+            lappend points [expr {double($centre)}]
+        }
     }
     return $points
 }
@@ -129,6 +166,19 @@ proc incphase::spec::spiral_q {spec corner} {
         error "spiral resistance factor [expr {$rmetal * $heating}] at corner [dict get $corner name] is not positive"
     }
     expr {[dict get $spec spiral_q] / sqrt($rmetal * $heating)}
+}
+
+# rppd resistance factor against typical at a corner's resistor corner
+# and temperature, from the kit's sheet resistances and TC1 and TC2 at 27 degC
+proc incphase::spec::rppd_factor {spec corner} {
+    set sheets [dict get $spec rppd_sheet_ohm]
+    set res [dict get $corner res]
+    if {![dict exists $sheets $res]} {
+        error "no rppd sheet resistance for resistor corner '$res' at corner [dict get $corner name]"
+    }
+    set rise [expr {[dict get $corner temp] - 27.0}]
+    expr {[dict get $sheets $res] / double([dict get $sheets typ])
+        * (1 + [dict get $spec rppd_tc1] * $rise + [dict get $spec rppd_tc2] * $rise * $rise)}
 }
 
 # cap_cmim factor of the kit's cap corner named by the locked corner

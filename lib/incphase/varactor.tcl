@@ -117,10 +117,13 @@ proc incphase::varactor::corners {table} {
 }
 
 proc incphase::varactor::row {table corner conn fingers width length voltage} {
+    set key [key $corner $conn $fingers $width $length $voltage]
+    if {[dict exists $table $key]} {
+        return [dict get $table $key]
+    }
     if {$corner ni [corners $table]} {
         error "varactor table has no corner '$corner' (have: [join [corners $table] {, }])"
     }
-    set key [key $corner $conn $fingers $width $length $voltage]
     if {![dict exists $table $key]} {
         error "varactor table has no row for $conn, $fingers fingers of\
             $width/$length um at $voltage V, corner $corner"

@@ -1,0 +1,664 @@
+# ==========================================================================
+# sizer.tcl   Load and tuning network search on the lossy network
+# ==========================================================================
+
+namespace eval incphase::sizer {
+    variable pi 3.14159265358979
+
+    # Search grid
+    variable grid {
+        screen_fingers  {2 4 8 16 32 64}
+        screen_width    {1}
+        lengths         {0.13 0.25 0.5 1}
+        screen_ph       {40 60 80 100 130 160 200 250 300}
+        screen_step_v   0.12
+        screen_corner   ss
+        keep            12
+        refine_fingers  {2 3 4 6 8 12 16 24 32 48 64}
+        refine_width    {0.5 1 2}
+        refine_ph_step  10
+        refine_ph_range {30 400}
+        rfeed_ohm       {1000 1500 2000 3000 5000 10000}
+    }
+}
+
+# --------------------------------------------------------------------------
+# Load states
+# --------------------------------------------------------------------------
+# A state holds the series R and C of C1's three elements and of C2 at
+# one tuning voltage: {rs cs ra ca rp cp r2 c2} in ohm and F.
+
+proc incphase::sizer::states {index corner c1 c2 voltages freq} {
+    set result {}
+    foreach voltage $voltages {
+        set imos [incphase::varactor::model $index $corner imos {*}$c1 $voltage]
+        set dsb [incphase::varactor::model $index $corner dsb {*}$c2 $voltage]
+        set state {}
+        foreach {cname qname} {c_ff q ca_ff qa cp_ff qp} {
+            lassign [incphase::load::series_rc [dict get $imos $cname] [dict get $imos $qname] $freq] c r
+            lappend state $r $c
+        }
+        lassign [incphase::load::series_rc [dict get $dsb c_ff] [dict get $dsb q] $freq] c r
+        lappend state $r $c
+        lappend result $state
+    }
+    return $result
+}
+
+# Reflection coefficient of one load state at one frequency. The spirals
+# are {L R}, Cbyp is {C R}. Written out in full because the search calls
+# it some million times.
+proc incphase::sizer::gamma {state freq l1 l2 cbyp z0} {
+    variable pi
+    lassign $state rs cs ra ca rp cp r2 c2
+    lassign $l1 l1h l1r
+    lassign $l2 l2h l2r
+    lassign $cbyp cb rb
+    set w [expr {2 * $pi * $freq}]
+
+    # Branch to B: L1 and C2 in series
+    set xr [expr {$l1r + $r2}]
+    set xi [expr {$w * $l1h - 1.0 / ($w * $c2)}]
+    set n [expr {$xr * $xr + $xi * $xi}]
+    set yr [expr {$xr / $n}]
+    set yi [expr {-$xi / $n}]
+
+    # Branch to T: L2 and Cbyp in series
+    set xr [expr {$l2r + $rb}]
+    set xi [expr {$w * $l2h - 1.0 / ($w * $cb)}]
+    set n [expr {$xr * $xr + $xi * $xi}]
+    set yr [expr {$yr + $xr / $n}]
+    set yi [expr {$yi - $xi / $n}]
+
+    # Gate-side shunt of C1
+    set xi [expr {-1.0 / ($w * $ca)}]
+    set n [expr {$ra * $ra + $xi * $xi}]
+    set yr [expr {$yr + $ra / $n}]
+    set yi [expr {$yi - $xi / $n}]
+
+    # ZA plus the series element of C1
+    set n [expr {$yr * $yr + $yi * $yi}]
+    set zr [expr {$yr / $n + $rs}]
+    set zi [expr {-$yi / $n - 1.0 / ($w * $cs)}]
+    set n [expr {$zr * $zr + $zi * $zi}]
+    set yr [expr {$zr / $n}]
+    set yi [expr {-$zi / $n}]
+
+    # Drain-source shunt of C1 at P
+    set xi [expr {-1.0 / ($w * $cp)}]
+    set n [expr {$rp * $rp + $xi * $xi}]
+    set yr [expr {$yr + $rp / $n}]
+    set yi [expr {$yi - $xi / $n}]
+
+    # Gamma = (1 - z0 Y) / (1 + z0 Y)
+    set ar [expr {1 - $z0 * $yr}]
+    set ai [expr {-$z0 * $yi}]
+    set br [expr {1 + $z0 * $yr}]
+    set bi [expr {$z0 * $yi}]
+    set n [expr {$br * $br + $bi * $bi}]
+    list [expr {($ar * $br + $ai * $bi) / $n}] [expr {($ai * $br - $ar * $bi) / $n}]
+}
+
+# Phase range, worst loss, loss spread and reversals of the load alone
+proc incphase::sizer::load_figures {states freq l1 l2 cbyp z0} {
+    variable pi
+    set phases {}
+    set losses {}
+    foreach state $states {
+        lassign [gamma $state $freq $l1 $l2 $cbyp $z0] real imag
+        lappend phases [expr {atan2($imag, $real) * 180 / $pi}]
+        lappend losses [expr {-20 * log10(hypot($real, $imag))}]
+    }
+    set worst [tcl::mathfunc::max {*}$losses]
+    dict create range [incphase::rtps::phase_range $phases] loss $worst \
+        spread [expr {$worst - [tcl::mathfunc::min {*}$losses]}] \
+        reversals [incphase::rtps::reversals $phases]
+}
+
+# --------------------------------------------------------------------------
+# Budgets
+# --------------------------------------------------------------------------
+# The budgets (incphase architecture, section 2) on the full network at one corner.
+# Returns the list of budgets missed, each with its figure; empty means met.
+
+proc incphase::sizer::misses {figures spec} {
+    set result {}
+    foreach {name figure bound sense} [list \
+            il_worst  [dict get $figures il_worst_db]  [dict get $spec budget_il_worst_db]  max \
+            il_spread [dict get $figures il_spread_db] [dict get $spec budget_il_spread_db] max \
+            s11       [dict get $figures s11_worst_db] [dict get $spec budget_match_db]     max \
+            s22       [dict get $figures s22_worst_db] [dict get $spec budget_match_db]     max \
+            reversals [dict get $figures reversals]    0                                    max] {
+        if {$figure > $bound} {
+            lappend result [format "%s %.4g against %s %g" $name $figure $sense $bound]
+        }
+    }
+    return $result
+}
+
+# Greatest of a figure over the corners' results, with the corner that
+# has it; ties keep the first corner
+proc incphase::sizer::greatest {results name} {
+    if {[llength $results] == 0} {
+        error "no corner to take the greatest $name of"
+    }
+    set best [lindex $results 0]
+    foreach result [lrange $results 1 end] {
+        if {[dict get $result $name] > [dict get $best $name]} {
+            set best $result
+        }
+    }
+    list [dict get $best $name] [dict get $best corner]
+}
+
+proc incphase::sizer::least {results name} {
+    if {[llength $results] == 0} {
+        error "no corner to take the least $name of"
+    }
+    set best [lindex $results 0]
+    foreach result [lrange $results 1 end] {
+        if {[dict get $result $name] < [dict get $best $name]} {
+            set best $result
+        }
+    }
+    list [dict get $best $name] [dict get $best corner]
+}
+
+# --------------------------------------------------------------------------
+# Settling and tuning network
+# --------------------------------------------------------------------------
+# The phase is within 2 deg once VT is within 2/S V of its final value, so
+# a full-scale step of vdd takes ln(S vdd / 2) time constants, with S the
+# steepest 20 mV step of the ss and ff sweeps.
+
+proc incphase::sizer::steepest {sweeps} {
+    set slope 0.0
+    foreach sweep $sweeps {
+        set phases [incphase::rtps::unwrap [dict get $sweep phase_deg]]
+        set voltages [dict get $sweep voltages]
+        for {set index 1} {$index < [llength $phases]} {incr index} {
+            set step [expr {abs([lindex $phases $index] - [lindex $phases $index-1])
+                / ([lindex $voltages $index] - [lindex $voltages $index-1])}]
+            set slope [expr {max($slope, $step)}]
+        }
+    }
+    if {$slope <= 0} {
+        error "the sweeps give no phase slope"
+    }
+    return $slope
+}
+
+proc incphase::sizer::settle_time {slope vdd resistance capacitance} {
+    set steps [expr {$slope * $vdd / 2.0}]
+    if {$steps <= 1} {
+        return 0.0
+    }
+    expr {$resistance * $capacitance * log($steps)}
+}
+
+# Rfeed: the largest value of the grid whose settling estimate at ss stays
+# within the share of the settling limit given by the specification.
+# capacitance is Cbyp plus the largest varactor load on T, at ss.
+proc incphase::sizer::tuning {spec limits slope capacitance_varactor} {
+    variable grid
+    set ss [incphase::limits::corner $limits ss]
+    set vdd 0.0
+    foreach name [incphase::limits::corner_names $limits] {
+        set vdd [expr {max($vdd, [dict get [incphase::limits::corner $limits $name] vdd])}]
+    }
+    set limit [dict get [incphase::limits::spec $limits settling] max]
+    set allowed [expr {$limit * [dict get $spec budget_settle_share] * 1e-9}]
+    set capacitance [expr {[dict get $spec cbyp_f] * [incphase::spec::cap_factor $ss] + $capacitance_varactor}]
+    set factor [incphase::spec::rppd_factor $spec $ss]
+    set chosen {}
+    foreach rfeed [lsort -real [dict get $grid rfeed_ohm]] {
+        set time [settle_time $slope $vdd [expr {$rfeed * $factor}] $capacitance]
+        if {$time <= $allowed} {
+            set chosen [dict create rfeed_ohm $rfeed settle_s $time resistance_ss [expr {$rfeed * $factor}] \
+                capacitance_ss $capacitance slope $slope vdd $vdd]
+        }
+    }
+    if {$chosen eq ""} {
+        error [format "no Rfeed of the grid settles within %.0f ns at a slope of %.0f deg/V" \
+            [expr {$allowed * 1e9}] $slope]
+    }
+    return $chosen
+}
+
+# --------------------------------------------------------------------------
+# Search
+# --------------------------------------------------------------------------
+# 1. Screen: every pair of varactor sizes of the coarse grid with every
+#    pair of spiral values, on the lossy load alone at the screen corner
+#    and 60 GHz, in tuning steps of screen_step_v. A candidate passes when
+#    its phase moves one way and its loss and spread are within the load
+#    budget and the spread budget; the widest ranges are kept.
+# 2. Refine: from each kept candidate, a coordinate search on the fine grid
+#    (fingers, width, length of each varactor, L1 and L2 in refine_ph_step)
+#    for the widest range of the load at tt and ss under the same bounds.
+# 3. Judge: every refined candidate on the full lossy network with the
+#    hybrid at all corners in 20 mV steps. The design with the widest
+#    phase range at its worst corner that meets every budget everywhere
+#    is chosen; a tie goes to the lower worst loss.
+
+proc incphase::sizer::screen_voltages {vdd step} {
+    set result {}
+    set count [expr {int(floor($vdd / $step + 1e-9))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend result [format %.3f [expr {$index * $step}]]
+    }
+    if {abs([lindex $result end] - $vdd) > 1e-9} {
+        lappend result [format %.3f $vdd]
+    }
+    return $result
+}
+
+proc incphase::sizer::spiral {inductance q freq} {
+    variable pi
+    list $inductance [expr {2 * $pi * $freq * $inductance / $q}]
+}
+
+# Load figures of one candidate at one corner, with its states cached
+proc incphase::sizer::candidate_load {context candidate corner} {
+    upvar #0 $context cache
+    set spec $cache(spec)
+    set f0 [dict get $spec f0_hz]
+    dict with candidate {}
+    set key [list $corner $c1 $c2]
+    if {![info exists cache(states,$key)]} {
+        set cache(states,$key) [states $cache(index) $corner $c1 $c2 $cache(voltages,$corner) $f0]
+    }
+    lassign $cache(passives,$corner) q mim_r cap_factor
+    load_figures $cache(states,$key) $f0 [spiral $l1 $q $f0] [spiral $l2 $q $f0] \
+        [list [expr {[dict get $spec cbyp_f] * $cap_factor}] $mim_r] [dict get $spec z0_ohm]
+}
+
+proc incphase::sizer::load_ok {figures spec bound} {
+    expr {[dict get $figures reversals] == 0
+        && [dict get $figures loss] <= $bound
+        && [dict get $figures spread] <= [dict get $spec budget_il_spread_db]}
+}
+
+proc incphase::sizer::search {spec limits table {log {}}} {
+    variable grid
+    variable hybrid
+    set context ::incphase::sizer::cache
+    upvar #0 $context cache
+    array unset cache
+    set choice [incphase::hybrid::choose $spec $limits]
+    set hybrid [dict create form [dict get $choice chosen] scale [dict get $choice scale]]
+    if {$log ne ""} {
+        {*}$log [format "hybrid: %s at %.3f f0" [dict get $hybrid form] [dict get $hybrid scale]]
+    }
+    set cache(spec) $spec
+    set cache(index) [incphase::varactor::index $table]
+    foreach name [dict get $spec corners] {
+        set corner [incphase::limits::corner $limits $name]
+        set cache(voltages,$name) [screen_voltages [dict get $corner vdd] [dict get $grid screen_step_v]]
+        set cache(passives,$name) [list [incphase::spec::spiral_q $spec $corner] \
+            [dict get $spec mim_r_ohm] [incphase::spec::cap_factor $corner]]
+    }
+    set screen [dict get $grid screen_corner]
+
+    # The load may lose what the worst-state budget leaves after two passes
+    # through the hybrid at the screen corner
+    set pass [dict get [lindex [incphase::hybrid::assess [dict get $hybrid form] [dict get $hybrid scale] \
+        $spec [list [incphase::limits::corner $limits $screen]]] 0] loss_db]
+    set cache(load_bound) [expr {[dict get $spec budget_il_worst_db] - 2 * $pass}]
+    if {$log ne ""} {
+        {*}$log [format "load bound: %.2f dB (%.2f dB budget less two passes of %.2f dB)" \
+            $cache(load_bound) [dict get $spec budget_il_worst_db] $pass]
+    }
+
+    # Screen
+    set sizes {}
+    foreach fingers [dict get $grid screen_fingers] {
+        foreach width [dict get $grid screen_width] {
+            foreach length [dict get $grid lengths] {
+                lappend sizes [list $fingers $width $length]
+            }
+        }
+    }
+    set passed {}
+    set count 0
+    foreach c1 $sizes {
+        foreach c2 $sizes {
+            foreach l1 [dict get $grid screen_ph] {
+                foreach l2 [dict get $grid screen_ph] {
+                    set candidate [dict create c1 $c1 c2 $c2 l1 [expr {$l1 * 1e-12}] l2 [expr {$l2 * 1e-12}]]
+                    set figures [candidate_load $context $candidate $screen]
+                    incr count
+                    if {[load_ok $figures $spec $cache(load_bound)]} {
+                        lappend passed [list [dict get $figures range] $candidate]
+                    }
+                }
+            }
+        }
+    }
+    if {$log ne ""} {
+        {*}$log [format "screen: %d candidates at %s, %d within the load budgets" $count $screen [llength $passed]]
+    }
+    if {[llength $passed] == 0} {
+        error [format "no candidate of the screen grid meets the load bounds (loss %.2f dB, spread %g dB, one sense)" \
+            $cache(load_bound) [dict get $spec budget_il_spread_db]]
+    }
+    set kept [lrange [lsort -real -decreasing -index 0 $passed] 0 [dict get $grid keep]-1]
+
+    # Refine
+    set refined {}
+    foreach item $kept {
+        set candidate [refine $context [lindex $item 1]]
+        if {$candidate ni $refined} {
+            lappend refined $candidate
+        }
+    }
+    if {$log ne ""} {
+        {*}$log [format "refine: %d distinct candidates from %d kept" [llength $refined] [llength $kept]]
+    }
+
+    # Judge
+    set judged {}
+    foreach candidate $refined {
+        lappend judged [judge $candidate $spec $limits $table $cache(index)]
+    }
+    set chosen [choose $judged]
+    if {$chosen eq ""} {
+        set lines [lmap entry $judged {format "  %s: %s" [describe [dict get $entry candidate]] [join [dict get $entry misses] {; }]}]
+        error "no design of the grid meets the budgets at every corner:\n[join $lines \n]"
+    }
+    dict create chosen $chosen judged $judged screened $count passed [llength $passed] \
+        hybrid $hybrid hybrid_study $choice
+}
+
+# Worst-corner range of the load at tt and ss, -1 outside the bounds
+proc incphase::sizer::refine_score {context candidate} {
+    upvar #0 $context cache
+    set score Inf
+    foreach corner {tt ss} {
+        set figures [candidate_load $context $candidate $corner]
+        if {![load_ok $figures $cache(spec) $cache(load_bound)]} {
+            return -1
+        }
+        set score [expr {min($score, [dict get $figures range])}]
+    }
+    return $score
+}
+
+proc incphase::sizer::neighbours {values value} {
+    set position [lsearch -real -exact $values $value]
+    set result {}
+    if {$position > 0} {
+        lappend result [lindex $values $position-1]
+    }
+    if {$position >= 0 && $position < [llength $values] - 1} {
+        lappend result [lindex $values $position+1]
+    }
+    return $result
+}
+
+proc incphase::sizer::refine {context candidate} {
+    variable grid
+    set fingers [dict get $grid refine_fingers]
+    set widths [dict get $grid refine_width]
+    set lengths [dict get $grid lengths]
+    lassign [dict get $grid refine_ph_range] low high
+    set step [expr {[dict get $grid refine_ph_step] * 1e-12}]
+    set best $candidate
+    set score [refine_score $context $best]
+    set moved 1
+    set rounds 0
+    while {$moved && $rounds < 50} {
+        set moved 0
+        incr rounds
+        set trials {}
+        foreach name {c1 c2} {
+            lassign [dict get $best $name] f w l
+            foreach value [neighbours $fingers $f] {
+                lappend trials [dict replace $best $name [list $value $w $l]]
+            }
+            foreach value [neighbours $widths $w] {
+                lappend trials [dict replace $best $name [list $f $value $l]]
+            }
+            foreach value [neighbours $lengths $l] {
+                lappend trials [dict replace $best $name [list $f $w $value]]
+            }
+        }
+        foreach name {l1 l2} {
+            foreach delta [list [expr {-$step}] $step] {
+                set value [expr {round(([dict get $best $name] + $delta) * 1e13) / 1e13}]
+                if {$value >= $low * 1e-12 - 1e-15 && $value <= $high * 1e-12 + 1e-15} {
+                    lappend trials [dict replace $best $name $value]
+                }
+            }
+        }
+        foreach trial $trials {
+            set trial_score [refine_score $context $trial]
+            if {$trial_score > $score} {
+                set best $trial
+                set score $trial_score
+                set moved 1
+            }
+        }
+    }
+    return $best
+}
+
+# Full network at every corner of the specification
+proc incphase::sizer::judge {candidate spec limits table index {coupled {}}} {
+    set design [design $candidate $spec]
+    set results {}
+    set misses {}
+    foreach corner [dict get $spec corners] {
+        set figures [incphase::rtps::sweep $design $spec $limits $table $corner $index $coupled]
+        lappend results $figures
+        foreach miss [misses $figures $spec] {
+            lappend misses "$corner $miss"
+        }
+    }
+    lassign [least $results phase_range_deg] range range_corner
+    lassign [greatest $results il_worst_db] loss loss_corner
+    dict create candidate $candidate results $results misses $misses \
+        range $range range_corner $range_corner loss $loss
+}
+
+proc incphase::sizer::choose {judged} {
+    set chosen {}
+    foreach entry $judged {
+        if {[llength [dict get $entry misses]] > 0} {
+            continue
+        }
+        if {$chosen eq ""
+                || [dict get $entry range] > [dict get $chosen range]
+                || ([dict get $entry range] == [dict get $chosen range]
+                    && [dict get $entry loss] < [dict get $chosen loss])} {
+            set chosen $entry
+        }
+    }
+    return $chosen
+}
+
+proc incphase::sizer::design {candidate spec} {
+    upvar #0 ::incphase::sizer::hybrid hybrid
+    dict create c1 [dict get $candidate c1] c2 [dict get $candidate c2] \
+        l1_h [dict get $candidate l1] l2_h [dict get $candidate l2] \
+        cbyp_f [dict get $spec cbyp_f] hybrid $hybrid
+}
+
+proc incphase::sizer::describe {candidate} {
+    dict with candidate {}
+    format "C1 %s x %s/%s um, C2 %s x %s/%s um, L1 %.0f pH, L2 %.0f pH" \
+        {*}$c1 {*}$c2 [expr {$l1 * 1e12}] [expr {$l2 * 1e12}]
+}
+
+# --------------------------------------------------------------------------
+# Locked rows
+# --------------------------------------------------------------------------
+# The figures of one corner against the locked limits. Each entry is
+# {row figure bound sense met margin}, the margin positive when met.
+
+namespace eval incphase::sizer {
+    variable rows {
+        phase_range phase_range_deg
+        il_worst    il_worst_db
+        il_spread   il_spread_db
+        s11_band    s11_worst_db
+        s22_band    s22_worst_db
+        monotonic   reversals
+    }
+}
+
+proc incphase::sizer::judge_rows {figures limits} {
+    variable rows
+    set result {}
+    foreach {row name} $rows {
+        set entry [incphase::limits::spec $limits $row]
+        set figure [dict get $figures $name]
+        if {[dict exists $entry min]} {
+            set bound [dict get $entry min]
+            set margin [expr {$figure - $bound}]
+            set sense min
+        } elseif {[dict exists $entry max]} {
+            set bound [dict get $entry max]
+            set margin [expr {$bound - $figure}]
+            set sense max
+        } else {
+            error "locked row '$row' has neither min nor max"
+        }
+        lappend result [list $row $figure $bound $sense [expr {$margin >= 0}] $margin]
+    }
+    return $result
+}
+
+# --------------------------------------------------------------------------
+# Faults of the specification on the sizer's own model
+# --------------------------------------------------------------------------
+# half_larger_varactor: the larger of C1 and C2 (by its greatest C at tt)
+# gets half its fingers in the load of the through port only.
+# l2_scaled_0p7: L2 of both loads times 0.7.
+
+proc incphase::sizer::faults {candidate spec limits table index} {
+    set c1 [dict get $candidate c1]
+    set c2 [dict get $candidate c2]
+    set vdd [dict get [incphase::limits::corner $limits tt] vdd]
+    set c1_max [dict get [incphase::varactor::model $index tt imos {*}$c1 $vdd] c_ff]
+    set c2_max [dict get [incphase::varactor::model $index tt dsb {*}$c2 $vdd] c_ff]
+    set larger [expr {$c1_max >= $c2_max ? "c1" : "c2"}]
+    lassign [dict get $candidate $larger] fingers width length
+    set halved [dict replace $candidate $larger [list [expr {$fingers / 2.0}] $width $length]]
+    set scaled [dict replace $candidate l2 [expr {[dict get $candidate l2] * 0.7}]]
+
+    set clean [design $candidate $spec]
+    set result {}
+    foreach {name through coupled} [list \
+            half_larger_varactor [design $halved $spec] $clean \
+            l2_scaled_0p7        [design $scaled $spec] [design $scaled $spec]] {
+        set corners {}
+        foreach corner [dict get $spec corners] {
+            set figures [incphase::rtps::sweep $through $spec $limits $table $corner $index $coupled]
+            dict set corners $corner [judge_rows $figures $limits]
+        }
+        lappend result $name [dict create larger $larger corners $corners]
+    }
+    return $result
+}
+
+# --------------------------------------------------------------------------
+# Whole run
+# --------------------------------------------------------------------------
+
+proc incphase::sizer::run {spec_path limits_path table_path out {log {}}} {
+    set limits [incphase::limits::read_file $limits_path]
+    set spec [incphase::spec::read_file $spec_path $limits]
+    set table [incphase::varactor::read_table $table_path]
+    set index [incphase::varactor::index $table]
+    foreach corner [dict get $spec corners] {
+        if {$corner ni [incphase::varactor::corners $table]} {
+            error "varactor table '$table_path' has no corner '$corner'"
+        }
+    }
+
+    set search [search $spec $limits $table $log]
+    set chosen [dict get $search chosen]
+    set candidate [dict get $chosen candidate]
+
+    # Tuning network from the ss and ff sweeps
+    set sweeps [lmap result [dict get $chosen results] {
+        expr {[dict get $result corner] in {ss ff} ? $result : [continue]}
+    }]
+    set slope [steepest $sweeps]
+    set varactor 0.0
+    foreach voltage [dict get [lindex [dict get $chosen results] 0] voltages] {
+        if {$voltage > [dict get [incphase::limits::corner $limits ss] vdd] + 1e-9} {
+            continue
+        }
+        set imos [incphase::varactor::model $index ss imos {*}[dict get $candidate c1] $voltage]
+        set dsb [incphase::varactor::model $index ss dsb {*}[dict get $candidate c2] $voltage]
+        set varactor [expr {max($varactor, ([dict get $imos c_ff] + [dict get $imos ca_ff] + [dict get $dsb c_ff]) * 1e-15)}]
+    }
+    set tuning [tuning $spec $limits $slope $varactor]
+
+    set fault_report [faults $candidate $spec $limits $table $index]
+    set corners [dict create]
+    foreach result [dict get $chosen results] {
+        dict set corners [dict get $result corner] [judge_rows $result $limits]
+    }
+    set result [dict create spec $spec spec_path $spec_path limits $limits candidate $candidate \
+        chosen $chosen search $search tuning $tuning faults $fault_report rows $corners \
+        hybrid [dict get $search hybrid] hybrid_study [dict get $search hybrid_study]]
+    write_sizes [file join $out sizes.tcl] $result
+    return $result
+}
+
+# --------------------------------------------------------------------------
+# Sizes file
+# --------------------------------------------------------------------------
+
+proc incphase::sizer::write_sizes {path result} {
+    set spec [dict get $result spec]
+    set limits [dict get $result limits]
+    set candidate [dict get $result candidate]
+    set hybrid [dict get $result hybrid]
+    set f0 [dict get $spec f0_hz]
+    set drawn [incphase::hybrid::drawn \
+        [incphase::hybrid::values [dict get $hybrid form] [expr {[dict get $hybrid scale] * $f0}] [dict get $spec z0_ohm]] \
+        [expr {[dict get $spec wiring_ff] * 1e-15}]]
+    lassign [dict get $candidate c1] c1f c1w c1l
+    lassign [dict get $candidate c2] c2f c2w c2l
+
+    set entries [list \
+        spec       [dict get $result spec_path] \
+        f0_hz      $f0 \
+        z0_ohm     [dict get $spec z0_ohm] \
+        c1_fingers $c1f c1_w_um $c1w c1_l_um $c1l \
+        c2_fingers $c2f c2_w_um $c2w c2_l_um $c2l \
+        l1_h       [format %.4g [dict get $candidate l1]] \
+        l2_h       [format %.4g [dict get $candidate l2]] \
+        cbyp_f     [dict get $spec cbyp_f] \
+        rfeed_ohm  [dict get $result tuning rfeed_ohm] \
+        settle_ns  [format %.2f [expr {[dict get $result tuning settle_s] * 1e9}]] \
+        hybrid_form  [dict get $hybrid form] \
+        hybrid_scale [dict get $hybrid scale]]
+    foreach name {series_through series_cross shunt_port shunt_middle_through shunt_middle_cross} {
+        set unit [expr {[string match lp* [dict get $hybrid form]] == [string match series_* $name] ? "h" : "f"}]
+        set value [expr {[dict exists $drawn $name] ? [format %.5g [dict get $drawn $name]] : 0}]
+        lappend entries hybrid_${name}_$unit $value
+    }
+    lappend entries wiring_f [format %.4g [expr {[dict get $spec wiring_ff] * 1e-15}]]
+    foreach name [dict get $spec corners] {
+        lappend entries spiral_q_$name \
+            [format %.4g [incphase::spec::spiral_q $spec [incphase::limits::corner $limits $name]]]
+    }
+    lappend entries mim_r_ohm [dict get $spec mim_r_ohm]
+
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "# =========================================================================="
+    puts $channel "# sizes.tcl   Sizes chosen by incphase size"
+    puts $channel "# =========================================================================="
+    puts $channel "# Generated by incphase size from [dict get $result spec_path]. Do not edit."
+    puts $channel ""
+    foreach {key value} $entries {
+        puts $channel [format "set sizes(%-32s %s" "$key)" [list $value]]
+    }
+    close $channel
+}

@@ -1,0 +1,193 @@
+# ==========================================================================
+# sizer.test   Sizer budgets, picks, settling and bad input
+# ==========================================================================
+
+source [file join [file dirname [info script]] common.tcl]
+
+set limits [incphase::limits::read_file [file join $root signoff rtps.limits.toml]]
+set spec [incphase::spec::read_file [file join $root spec rtps60.tcl] $limits]
+set table [incphase::varactor::read_table [file join $root characterise varactor_table.csv]]
+set index [incphase::varactor::index $table]
+
+proc figures {args} {
+    dict merge {corner tt phase_range_deg 180.0 il_worst_db 8.0 il_spread_db 2.0
+        s11_worst_db -15.0 s22_worst_db -15.0 reversals 0} $args
+}
+
+# --------------------------------------------------------------------------
+# Budgets: 10 dB worst loss, 3.5 dB spread, -11 dB match, no reversal
+# --------------------------------------------------------------------------
+
+foreach {name key inside past} {
+    loss      il_worst_db   9.99   10.01
+    spread    il_spread_db  3.49   3.51
+    s11       s11_worst_db  -11.01 -10.99
+    s22       s22_worst_db  -11.01 -10.99
+    monotonic reversals     0      1
+} {
+    test budget-$name-inside "a $name just inside its budget is kept" -body {
+        incphase::sizer::misses [figures $key $inside] $spec
+    } -result {}
+    test budget-$name-past "a $name just past its budget is rejected" -body {
+        llength [incphase::sizer::misses [figures $key $past] $spec]
+    } -result 1
+}
+
+test rows-phase-range {a phase range just under the locked 150 deg is a miss, just over is met} -body {
+    lmap range {149.99 150.01} {
+        lindex [lsearch -inline -index 0 [incphase::sizer::judge_rows [figures phase_range_deg $range] $limits] phase_range] 4
+    }
+} -result {0 1}
+
+test rows-loss {a worst loss just past the locked 12 dB is a miss} -body {
+    lmap loss {11.99 12.01} {
+        lindex [lsearch -inline -index 0 [incphase::sizer::judge_rows [figures il_worst_db $loss] $limits] il_worst] 4
+    }
+} -result {1 0}
+
+# --------------------------------------------------------------------------
+# Picks
+# --------------------------------------------------------------------------
+
+proc judged {name range loss misses} {
+    dict create candidate $name range $range loss $loss misses $misses
+}
+
+test choose-widest-orders {the widest range within the budgets wins in both orders} -body {
+    set narrow [judged narrow 110.0 8.0 {}]
+    set wide [judged wide 120.0 8.5 {}]
+    list [dict get [incphase::sizer::choose [list $narrow $wide]] candidate] \
+        [dict get [incphase::sizer::choose [list $wide $narrow]] candidate]
+} -result {wide wide}
+
+test choose-skips-miss {a wider candidate past a budget is rejected, one just inside kept} -body {
+    set past [judged past 130.0 8.0 {{ss il_spread 3.51 against max 3.5}}]
+    set inside [judged inside 120.0 8.0 {}]
+    list [dict get [incphase::sizer::choose [list $past $inside]] candidate] \
+        [dict get [incphase::sizer::choose [list $inside $past]] candidate]
+} -result {inside inside}
+
+test choose-tie-loss {a tie in range goes to the lower loss in both orders} -body {
+    set high [judged high 120.0 9.0 {}]
+    set low [judged low 120.0 8.0 {}]
+    list [dict get [incphase::sizer::choose [list $high $low]] candidate] \
+        [dict get [incphase::sizer::choose [list $low $high]] candidate]
+} -result {low low}
+
+test choose-none {no candidate within the budgets gives nothing} -body {
+    incphase::sizer::choose [list [judged only 120.0 8.0 {{tt reversals 1 against max 0}}]]
+} -result {}
+
+test greatest-least-orders {the greatest and least pick their corner in both orders} -body {
+    set a [figures corner tt il_worst_db 7.0]
+    set b [figures corner ss il_worst_db 9.0]
+    list [incphase::sizer::greatest [list $a $b] il_worst_db] [incphase::sizer::greatest [list $b $a] il_worst_db] \
+        [incphase::sizer::least [list $a $b] il_worst_db] [incphase::sizer::least [list $b $a] il_worst_db]
+} -result {{9.0 ss} {9.0 ss} {7.0 tt} {7.0 tt}}
+
+test steepest-orders {the steepest step is found first or last in the sweep} -body {
+    set early [dict create voltages {0.00 0.02 0.04 0.06} phase_deg {0 20 22 24}]
+    set late [dict create voltages {0.00 0.02 0.04 0.06} phase_deg {0 2 4 24}]
+    list [format %.0f [incphase::sizer::steepest [list $early]]] \
+        [format %.0f [incphase::sizer::steepest [list $late]]] \
+        [format %.0f [incphase::sizer::steepest [list $late [dict create voltages {0 0.02} phase_deg {0 30}]]]]
+} -result {1000 1000 1500}
+
+test steepest-wrap {a step across 180 deg counts as its unwrapped size} -body {
+    format %.0f [incphase::sizer::steepest [list [dict create voltages {0.00 0.02} phase_deg {170 -170}]]]
+} -result 1000
+
+# --------------------------------------------------------------------------
+# Settling and tuning network
+# --------------------------------------------------------------------------
+# Hand: S = 1000 deg/V, vdd = 1.32 V, R = 3.37 kohm, C = 1.4 pF gives
+# ln(660) x 4.718 ns = 6.492 x 4.718 ns = 30.63 ns.
+
+test settle-hand {the settling estimate is ln(S vdd / 2) R C within 20 %} -body {
+    set time [incphase::sizer::settle_time 1000 1.32 3370 1.4e-12]
+    expr {abs($time / 30.63e-9 - 1) < 0.2}
+} -result 1
+
+test rppd-factor-hand {rppd at ss is 1.1 (wcs) times 1.0205 (125 degC)} -body {
+    format %.4f [incphase::spec::rppd_factor $spec [incphase::limits::corner $limits ss]]
+} -result 1.1226
+
+test rppd-kit {the rppd sheet resistances and TC of the specification are the kit's} -body {
+    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set channel [open [file join $models cornerRES.lib] r]
+    set corners [read $channel]
+    close $channel
+    set channel [open [file join $models resistors_mod.lib] r]
+    set model [read $channel]
+    close $channel
+    set result {}
+    foreach res {typ wcs bcs} {
+        regexp ".LIB res_$res\n(.*?).ENDL res_$res" $corners -> section
+        regexp {rsh_rppd\s*=\s*([0-9.]+)} $section -> sheet
+        lappend result [expr {$sheet == [dict get $spec rppd_sheet_ohm $res]}]
+    }
+    set card [string range $model [string first ".model res_rppd" $model] end]
+    regexp -line {^\+tc1=(\S+)$} $card -> tc1
+    regexp -line {^\+tc2=(\S+)$} $card -> tc2
+    lappend result [expr {$tc1 == [dict get $spec rppd_tc1] && $tc2 == [dict get $spec rppd_tc2]}]
+} -result {1 1 1 1}
+
+test tuning-largest {Rfeed is the largest value of the grid within the settling share} -body {
+    set tuning [incphase::sizer::tuning $spec $limits 1000 0.3e-12]
+    dict get $tuning rfeed_ohm
+} -result 3000
+
+test tuning-none {a slope that no Rfeed can settle fails} -body {
+    incphase::sizer::tuning $spec $limits 1e30 100e-12
+} -returnCodes error -match glob -result {no Rfeed of the grid settles within 35 ns*}
+
+# --------------------------------------------------------------------------
+# Inner loop against the general models
+# --------------------------------------------------------------------------
+
+test gamma-kernel {the written-out load gamma equals the reduction of load.tcl} -body {
+    set state [lindex [incphase::sizer::states $index ss {24 1 1} {32 1 1} {0.54} 60e9] 0]
+    set imos [incphase::varactor::model $index ss imos 24 1 1 0.54]
+    set dsb [incphase::varactor::model $index ss dsb 32 1 1 0.54]
+    set values [incphase::load::values $imos $dsb 130e-12 200e-12 1.1e-12 11.15 0.055 60e9]
+    set general [incphase::cx::gamma [incphase::load::impedance $values 61e9] 50]
+    set kernel [incphase::sizer::gamma $state 61e9 [dict get $values l1] [dict get $values l2] \
+        [dict get $values cbyp] 50]
+    expr {[incphase::cx::mag [incphase::cx::sub $general $kernel]] < 1e-9}
+} -result 1
+
+test two-port-orders {the written-out 2-port equals the general termination, loads in both orders} -body {
+    set corner [incphase::limits::corner $limits tt]
+    set smatrix [incphase::network::sparams [incphase::hybrid::corner_netlist lp2 60e9 $spec $corner] {1 2 3 4} 50 59e9]
+    set result {}
+    foreach pair {{{0.5 -0.3} {-0.2 0.7}} {{-0.2 0.7} {0.5 -0.3}}} {
+        lassign $pair first second
+        lassign [incphase::rtps::two_port $smatrix $first $second] s11 s21 s12 s22
+        set general [incphase::network::terminate $smatrix {1 2} [list $first $second]]
+        set error 0
+        foreach value [list $s11 $s21 $s12 $s22] expected [list [lindex $general 0 0] [lindex $general 1 0] \
+                [lindex $general 0 1] [lindex $general 1 1]] {
+            set error [expr {max($error, [incphase::cx::mag [incphase::cx::sub $value $expected]])}]
+        }
+        lappend result [expr {$error < 1e-12}]
+    }
+    return $result
+} -result {1 1}
+
+# --------------------------------------------------------------------------
+# Bad input
+# --------------------------------------------------------------------------
+
+test size-garbled-spec {a garbled specification exits 1} -body {
+    incphase_run size [file join $cases spec_garbled.tcl] -out [scratch size_garbled]
+} -match glob -result {1 {incphase: specification '*', key z0_ohm: '50 ohm' is not a number}}
+
+test size-missing-table {a missing varactor table exits 1} -body {
+    incphase_run size -table [file join $cases no_such.csv] -out [scratch size_missing]
+} -match glob -result {1 {incphase: varactor table '*no_such.csv' is missing}}
+
+test size-no-design {a grid with no design within the budgets exits 1} -body {
+    incphase_run size [file join $cases spec_no_design.tcl] -out [scratch size_no_design]
+} -match glob -result {1 *incphase: no candidate of the screen grid meets the load bounds*}
+
+cleanupTests
