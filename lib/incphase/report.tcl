@@ -145,16 +145,27 @@ proc incphase::report::sizing {result path command} {
 
     # Faults
     append text [title "7. Faults of the specification on the sizer's model" =] "\n"
-    append text "Each fault was applied to the chosen design and judged on the same network against the locked limits (design review R6). A row counts as caught only where the clean design meets it and the fault misses it.\n\n"
+    append text "Each fault was applied to the chosen design and judged on the same network against the locked limits (design review R6). signoff judges a row over every corner, so a row counts as caught only if the clean design meets it at every corner and the fault misses it at one.\n\n"
+    set clean_met [dict create]
+    dict for {corner entries} [dict get $result rows] {
+        foreach entry $entries {
+            set row [lindex $entry 0]
+            if {![dict exists $clean_met $row]} {
+                dict set clean_met $row 1
+            }
+            if {![lindex $entry 4]} {
+                dict set clean_met $row 0
+            }
+        }
+    }
     dict for {name fault} [dict get $result faults] {
         set caught {}
         set rows {}
         dict for {corner entries} [dict get $fault corners] {
-            set clean [dict get $result rows $corner]
-            foreach entry $entries reference $clean {
+            foreach entry $entries {
                 lassign $entry row figure bound sense met margin
                 lappend rows [list $corner $row [format %.2f $figure] "$sense $bound" [format %.2f $margin]]
-                if {!$met && [lindex $reference 4]} {
+                if {!$met && [dict get $clean_met $row]} {
                     lappend caught "$row at $corner (margin [format %.2f $margin])"
                 }
             }
@@ -166,7 +177,7 @@ proc incphase::report::sizing {result path command} {
             append text "L2 of both loads is scaled by 0.7.\n\n"
         }
         append text [table {Corner Row Figure Limit Margin} $rows] "\n"
-        append text [expr {[llength $caught] ? "Caught by: [join $caught {, }].\n\n" : "No row that the clean design meets fails under this fault on the sizer's model.\n\n"}]
+        append text [expr {[llength $caught] ? "Caught by: [join $caught {, }].\n\n" : "Not caught: no row that the clean design meets at every corner fails under this fault on the sizer's model.\n\n"}]
     }
 
     file mkdir [file dirname $path]

@@ -10,7 +10,7 @@ Two commands do all the work from a clone.
 
 | Command     | What it does |
 |-------------|--------------|
-| `make`      | Main job: characterises the varactors at tt, ss and ff and builds the varactor array cells (`build/`) |
+| `make`      | Main job: characterises the varactors at tt, ss and ff, builds the varactor array cells and runs the sizer on `spec/rtps60.tcl` (`build/`) |
 | `make test` | Runs the main job, every unit test (`tests/all.tcl`) and `signoff run signoff/rtps.toml` whole |
 
 `make table` copies the varactor table just built over the committed one in `characterise/`. `make benchmark` times the load models against ngspice. CI (`.ci/run`) installs the Debian packages it uses, runs `make test` with an empty HOME and prints `signoff/pending`.
@@ -36,6 +36,7 @@ The following tools must be on PATH, with the IHP SG13G2 kit in `$PDK_ROOT/ihp-s
 | `bin/incphase characterise ?-jobs N? ?-out FILE?` | Varactor table at the locked corners, ngspice runs in N parallel workers |
 | `bin/incphase varactor -corner C -conn dsb\|imos -fingers N -w UM -l UM ?-vt V?` | One row of the table, or without `-vt` the least and greatest C and the least Q of the sweep |
 | `bin/incphase report hybrid ?-spec FILE?` | Hybrid forms at every corner, and the form chosen (`doc/models.rst`) |
+| `bin/incphase size ?SPEC? ?-out DIR?` | Sizer: writes `build/sizes.tcl`, the netlists, decks and layout scripts, and `build/report/sizing.rst` |
 
 An error prints `incphase: ` and the reason, and exits 1. A usage error exits 2.
 
