@@ -1,0 +1,577 @@
+# ==========================================================================
+# writers.tcl   Sizes reader, netlist and layout script writers
+# ==========================================================================
+
+namespace eval incphase::writers {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+
+    # Keys of the sizes file and their kinds
+    variable keys {
+        spec                          path
+        f0_hz                         positive
+        z0_ohm                        positive
+        c1_fingers                    count
+        c1_w_um                       positive
+        c1_l_um                       positive
+        c2_fingers                    count
+        c2_w_um                       positive
+        c2_l_um                       positive
+        l1_h                          positive
+        l2_h                          positive
+        cbyp_f                        positive
+        rfeed_ohm                     positive
+        hybrid_form                   form
+        hybrid_scale                  positive
+        wiring_f                      nonnegative
+        spiral_q_tt                   positive
+        spiral_q_ss                   positive
+        spiral_q_ff                   positive
+        mim_r_ohm                     nonnegative
+    }
+    variable optional {
+        settle_ns                     positive
+    }
+
+    # Drawing limits of the kit's cells (um) and the layout grid
+    variable grid        0.005
+    variable cmim_min    2.0
+    variable cmim_max    30.0
+    variable rppd_width  0.5
+    variable rppd_min    0.5
+
+    # Bleed resistor of the low-pass hybrid
+    variable bleed_ohm   20e3
+
+    variable pi 3.14159265358979
+}
+
+# --------------------------------------------------------------------------
+# Sizes file
+# --------------------------------------------------------------------------
+
+proc incphase::writers::check_value {path key kind value} {
+    set where "sizes file '$path', key $key"
+    switch -- $kind {
+        path {
+            if {[llength $value] != 1 || $value eq ""} {
+                error "$where: garbled path '$value'"
+            }
+        }
+        form {
+            if {$value ni {lp1 lp2 hp1 hp2}} {
+                error "$where: garbled hybrid form '$value' (lp1, lp2, hp1 or hp2)"
+            }
+        }
+        count {
+            if {![string is integer -strict $value] || $value < 1} {
+                error "$where: garbled value '$value', not a whole number of at least 1"
+            }
+        }
+        positive - nonnegative {
+            if {![string is double -strict $value]} {
+                error "$where: garbled value '$value', not a number"
+            }
+            if {$kind eq "positive" && $value <= 0} {
+                error "$where: $value must be positive"
+            }
+            if {$kind eq "nonnegative" && $value < 0} {
+                error "$where: $value must not be negative"
+            }
+        }
+    }
+}
+
+# Hybrid element keys: the unit in each name follows the element kind of
+# the form (a low-pass arm is a spiral, a high-pass arm a capacitor), and
+# a one-section form has no middle nodes and writes 0 for them.
+proc incphase::writers::hybrid_keys {form} {
+    lassign [incphase::hybrid::parse_form $form] kind sections
+    set middle [expr {$sections == 2 ? "positive" : "nonnegative"}]
+    set series [expr {$kind eq "lp" ? "h" : "f"}]
+    set shunt [expr {$kind eq "lp" ? "f" : "h"}]
+    list \
+        hybrid_series_through_$series       positive \
+        hybrid_series_cross_$series         positive \
+        hybrid_shunt_port_$shunt            positive \
+        hybrid_shunt_middle_through_$shunt  $middle \
+        hybrid_shunt_middle_cross_$shunt    $middle
+}
+
+proc incphase::writers::read_sizes {path} {
+    variable keys
+    variable optional
+    if {![file readable $path]} {
+        error "sizes file '$path' is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set interp [interp create -safe]
+    if {[catch {$interp eval $text} message]} {
+        interp delete $interp
+        error "sizes file '$path': $message"
+    }
+    set values {}
+    if {[$interp eval {array exists sizes}]} {
+        set values [$interp eval {array get sizes}]
+    }
+    interp delete $interp
+
+    set sizes [dict create]
+    if {[dict exists $values hybrid_form]} {
+        check_value $path hybrid_form form [dict get $values hybrid_form]
+        set required [concat $keys [hybrid_keys [dict get $values hybrid_form]]]
+    } else {
+        set required $keys
+    }
+    foreach {key kind} $required {
+        if {![dict exists $values $key]} {
+            error "sizes file '$path' has no key $key"
+        }
+        check_value $path $key $kind [dict get $values $key]
+        dict set sizes $key [dict get $values $key]
+    }
+    foreach {key kind} $optional {
+        if {[dict exists $values $key]} {
+            check_value $path $key $kind [dict get $values $key]
+            dict set sizes $key [dict get $values $key]
+        }
+    }
+    foreach key [lsort [dict keys $values]] {
+        if {![dict exists $required $key] && ![dict exists $optional $key]} {
+            error "sizes file '$path' has an unknown key $key"
+        }
+    }
+    return $sizes
+}
+
+# --------------------------------------------------------------------------
+# Kit terms
+# --------------------------------------------------------------------------
+# Read from the kit's ngspice models, so that a changed kit changes the
+# sizes rather than leaving them silently off.
+
+proc incphase::writers::kit_file {name} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models $name]
+    if {![file readable $path]} {
+        error "the kit's model file '$path' is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    list $path $text
+}
+
+# One .param of one .LIB section of a corner file
+proc incphase::writers::corner_param {file section name} {
+    lassign [kit_file $file] path text
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.LIB\s+(\S+)\s*$} $line -> label]} {
+            set inside [expr {$label eq $section}]
+        } elseif {[regexp -nocase {^\s*\.ENDL} $line]} {
+            set inside 0
+        } elseif {$inside && [regexp -nocase "^\\s*\\.param\\s+$name\\s*=\\s*(\\S+)\\s*\$" $line -> value]} {
+            if {![string is double -strict $value]} {
+                error "kit file '$path', section $section: $name is '$value', not a number"
+            }
+            return $value
+        }
+    }
+    error "kit file '$path' has no $name in section $section"
+}
+
+# cap_cmim: C = CJ w l + CJSW 2 (w + l) with w and l in um, because the
+# subcircuit hands w/1e-6 and l/1e-6 to cmim_core. CJ is cap_carea of the
+# cap corner and CJSW is fixed in the model card.
+proc incphase::writers::cmim_terms {} {
+    lassign [kit_file capacitors_mod.lib] path text
+    if {![regexp -nocase {\.model\s+cmim_core\s+C\s*\(([^)]*)\)} $text -> card]} {
+        error "kit file '$path' has no cmim_core model"
+    }
+    if {![regexp -nocase {\yCJ\s*=\s*cap_carea\y} $card]
+            || ![regexp -nocase {\yCJSW\s*=\s*(\S+)} $card -> perimeter]
+            || ![string is double -strict $perimeter]} {
+        error "kit file '$path': cmim_core is not CJ=cap_carea with a numeric CJSW"
+    }
+    if {![regexp -nocase {cmim_core\s+l=l/sf\s+w=w/sf} $text]} {
+        error "kit file '$path': cap_cmim no longer hands l/sf and w/sf to cmim_core"
+    }
+    dict create area [corner_param cornerCAP.lib cap_typ cap_carea] perimeter $perimeter
+}
+
+# rppd: R = rsh l / (w + dw) + 2 rzspec / w, where dw is the subcircuit's
+# width offset plus the model's xw and rzspec / w is the resistance of one
+# end. At small bias ngspice gives this within 0.01 %, although the model
+# card also holds a depletion factor.
+proc incphase::writers::rppd_terms {} {
+    lassign [kit_file resistors_mod.lib] path text
+    if {![regexp {\.subckt\s+rppd\s(.*?)\.ends\s+rppd} $text -> body]} {
+        error "kit file '$path' has no rppd subcircuit"
+    }
+    set found [expr {[regexp {\+\s*weff\s*=\s*w\s*\+\s*(\S+)} $body -> offset]
+        && [regexp {\+\s*rzspec\s*=\s*(\S+)} $body -> end]
+        && [regexp {\+\s*rz\s*=\s*rzspec/w\y} $body]
+        && [regexp {\+\s*postsim\s*=\s*0\y} $body]
+        && [regexp {\+\s*xw\s*=\s*(\S+)} $body -> xw]
+        && [regexp {\+\s*rsh\s*=\s*rsh_rppd\s} $body]}]
+    if {!$found || ![string is double -strict $offset] || ![string is double -strict $end]
+            || ![string is double -strict $xw]} {
+        error "kit file '$path': rppd is not of the form weff = w + dw, rz = rzspec/w, xw, rsh = rsh_rppd"
+    }
+    dict create sheet [corner_param cornerRES.lib res_typ rsh_rppd] \
+        end $end width_offset [expr {$offset * 1e6 + $xw}]
+}
+
+# --------------------------------------------------------------------------
+# Device sizes
+# --------------------------------------------------------------------------
+
+proc incphase::writers::snap {value} {
+    variable grid
+    expr {round($value / $grid) * $grid}
+}
+
+proc incphase::writers::cmim_value {terms width length} {
+    expr {[dict get $terms area] * $width * $length
+        + [dict get $terms perimeter] * 2 * ($width + $length)}
+}
+
+# Square cap_cmim of capacitance farads: {w l} in um
+proc incphase::writers::cmim_size {terms farads} {
+    variable cmim_min
+    variable cmim_max
+    set area [dict get $terms area]
+    set perimeter [dict get $terms perimeter]
+    set side [snap [expr {(-4 * $perimeter + sqrt(16 * $perimeter ** 2 + 4 * $area * $farads))
+        / (2 * $area)}]]
+    if {$side < $cmim_min || $side > $cmim_max} {
+        error [format "cap_cmim of %.4g F needs a side of %.3f um, outside %g to %g um" \
+            $farads $side $cmim_min $cmim_max]
+    }
+    list $side $side
+}
+
+proc incphase::writers::rppd_value {terms width length} {
+    expr {[dict get $terms sheet] * $length / ($width + [dict get $terms width_offset])
+        + 2 * [dict get $terms end] / ($width * 1e-6)}
+}
+
+# rppd of ohms at the kit's smallest width: {w l} in um
+proc incphase::writers::rppd_size {terms ohms} {
+    variable rppd_width
+    variable rppd_min
+    set ends [expr {2 * [dict get $terms end] / ($rppd_width * 1e-6)}]
+    set length [snap [expr {($ohms - $ends) * ($rppd_width + [dict get $terms width_offset])
+        / [dict get $terms sheet]}]]
+    if {$length < $rppd_min} {
+        error [format "rppd of %g ohm needs a length of %.3f um at w = %g um, under the %g um minimum" \
+            $ohms $length $rppd_width $rppd_min]
+    }
+    list $rppd_width $length
+}
+
+# One finger of the lv nmos as the table's decks state it: RF model and
+# the finger's share of the array's diffusion
+proc incphase::writers::finger {fingers width length} {
+    variable root
+    set grid [incphase::characterise::load_grid [file join $root characterise grid.tcl]]
+    lassign [incphase::characterise::finger_diffusion $fingers $width \
+        [dict get $grid z1_um] [dict get $grid z2_um]] as ad ps pd
+    format "sg13_lv_nmos w=%gu l=%gu ng=1 rfmode=1 as=%.6gp ad=%.6gp ps=%.6gu pd=%.6gu" \
+        $width $length $as $ad $ps $pd
+}
+
+# --------------------------------------------------------------------------
+# Hybrid values
+# --------------------------------------------------------------------------
+
+proc incphase::writers::hybrid_values {sizes} {
+    set form [dict get $sizes hybrid_form]
+    lassign [incphase::hybrid::parse_form $form] kind sections
+    set values [dict create form $form]
+    foreach {key class} [hybrid_keys $form] {
+        regexp {^hybrid_(.*)_[hf]$} $key -> name
+        dict set values $name [dict get $sizes $key]
+    }
+    if {$sections == 1} {
+        dict unset values shunt_middle_through
+        dict unset values shunt_middle_cross
+    }
+    return $values
+}
+
+# --------------------------------------------------------------------------
+# Files
+# --------------------------------------------------------------------------
+
+proc incphase::writers::header {comment name description sizes} {
+    set rule [string repeat = 74]
+    list "$comment $rule" "$comment $name   $description" "$comment $rule" \
+        "$comment Generated by incphase::writers::write_all from the sizes for [dict get $sizes spec]." \
+        "$comment Do not edit."
+}
+
+proc incphase::writers::write_file {path lines} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Path of target relative to the folder base
+proc incphase::writers::relative {target base} {
+    set to [file split [file normalize $target]]
+    set from [file split [file normalize $base]]
+    set common 0
+    while {$common < [llength $to] && $common < [llength $from]
+            && [lindex $to $common] eq [lindex $from $common]} {
+        incr common
+    }
+    set parts [lrepeat [expr {[llength $from] - $common}] ..]
+    set result [file join {*}$parts {*}[lrange $to $common end]]
+    expr {$result eq "" ? "." : $result}
+}
+
+# --------------------------------------------------------------------------
+# Reflective load
+# --------------------------------------------------------------------------
+
+proc incphase::writers::load_lines {sizes} {
+    set cmim [cmim_terms]
+    set rppd [rppd_terms]
+    lassign [cmim_size $cmim [dict get $sizes cbyp_f]] cbyp_w cbyp_l
+    lassign [rppd_size $rppd [dict get $sizes rfeed_ohm]] rfeed_w rfeed_l
+
+    set lines [header * rtps_load.spice "Reflective load of the phase shifter" $sizes]
+    lappend lines \
+        "*" \
+        "* VSS is the RF ground and the p substrate, which is the bulk of every" \
+        "* lv nmos and of rppd. Each varactor finger is one sg13_lv_nmos stated as" \
+        "* in the varactor table's decks (RF model, the finger's share of the" \
+        "* array's diffusion). The spirals are defined outside this cell." \
+        "*" \
+        [format "* Cbyp   cap_cmim w = l = %.3f um, C = %g fF/um2 w l + %g fF/um 2 (w + l) = %.2f fF (cap_typ)" \
+            $cbyp_w [expr {[dict get $cmim area] * 1e15}] [expr {[dict get $cmim perimeter] * 1e15}] \
+            [expr {[cmim_value $cmim $cbyp_w $cbyp_l] * 1e15}]] \
+        [format "* Rfeed  rppd w = %.3f um, l = %.3f um, R = %g ohm l / (w + %g um) + 2 (%g ohm um) / w = %.1f ohm (res_typ)" \
+            $rfeed_w $rfeed_l [dict get $rppd sheet] [dict get $rppd width_offset] \
+            [expr {[dict get $rppd end] * 1e6}] [rppd_value $rppd $rfeed_w $rfeed_l]] \
+        "" \
+        ".subckt rtps_load P VTUNE VSS"
+
+    lappend lines "" "* C1, IMOS: gate on A, drain and source on P"
+    set device [finger [dict get $sizes c1_fingers] [dict get $sizes c1_w_um] [dict get $sizes c1_l_um]]
+    for {set index 1} {$index <= [dict get $sizes c1_fingers]} {incr index} {
+        lappend lines "XC1_$index P A P VSS $device"
+    }
+    lappend lines "" "* C2, D=S=B: gate on B"
+    set device [finger [dict get $sizes c2_fingers] [dict get $sizes c2_w_um] [dict get $sizes c2_l_um]]
+    for {set index 1} {$index <= [dict get $sizes c2_fingers]} {incr index} {
+        lappend lines "XC2_$index VSS B VSS VSS $device"
+    }
+    lappend lines \
+        "" "* Spirals" \
+        "XL1 A B rtps_spiral_l1" \
+        "XL2 A T rtps_spiral_l2" \
+        "" "* Tuning feed" \
+        [format "XCBYP T VSS cap_cmim w=%.3fu l=%.3fu" $cbyp_w $cbyp_l] \
+        [format "XRFEED VTUNE T VSS rppd w=%.3fu l=%.3fu" $rfeed_w $rfeed_l] \
+        ".ends rtps_load"
+    return $lines
+}
+
+# --------------------------------------------------------------------------
+# Phase shifter
+# --------------------------------------------------------------------------
+# Hybrid nodes: 1 IN, 2 THROUGH, 3 COUPLED, 4 OUT, and for two sections
+# the middle nodes N5 (1-2), N6 (4-3), N7 (1-4) and N8 (2-3).
+
+proc incphase::writers::rtps_lines {sizes} {
+    variable bleed_ohm
+    set cmim [cmim_terms]
+    set values [hybrid_values $sizes]
+    lassign [incphase::hybrid::parse_form [dict get $values form]] kind sections
+    set names {1 IN 2 THROUGH 3 COUPLED 4 OUT 5 N5 6 N6 7 N7 8 N8}
+    set capacitor [list apply {{terms farads} {
+        format "cap_cmim w=%.3fu l=%.3fu" {*}[incphase::writers::cmim_size $terms $farads]
+    }} $cmim]
+
+    set lines [header * rtps.spice "Reflective-type phase shifter" $sizes]
+    lappend lines \
+        "*" \
+        "* Lumped hybrid, form [dict get $values form], input IN (port 1), through and" \
+        "* coupled ports loaded by rtps_load, output OUT (isolated port 4)." \
+        "* VSS is the RF ground and the p substrate." \
+        "" \
+        ".subckt rtps IN OUT VTUNE VSS"
+
+    lappend lines "" "* Arms"
+    set count 0
+    foreach {arm first second middle} {through 1 2 5 through 4 3 6 cross 1 4 7 cross 2 3 8} {
+        set ends [list [list $first $second]]
+        if {$sections == 2} {
+            set ends [list [list $first $middle] [list $middle $second]]
+        }
+        foreach pair $ends {
+            lassign $pair a b
+            incr count
+            set nodes "[dict get $names $a] [dict get $names $b]"
+            if {$kind eq "lp"} {
+                set spiral [expr {$arm eq "through" ? "rtps_spiral_hs" : "rtps_spiral_hp"}]
+                lappend lines "XLS$count $nodes $spiral"
+            } else {
+                lappend lines "XCS$count $nodes [{*}$capacitor [dict get $values series_$arm]]"
+            }
+        }
+    }
+
+    lappend lines "" "* Node shunts"
+    set shunts {1 port 2 port 3 port 4 port}
+    if {$sections == 2} {
+        lappend shunts 5 middle_through 6 middle_through 7 middle_cross 8 middle_cross
+    }
+    foreach {node place} $shunts {
+        set name [dict get $names $node]
+        if {$kind eq "lp"} {
+            lappend lines "XCN$node $name VSS [{*}$capacitor [dict get $values shunt_$place]]"
+        } else {
+            set spiral [dict get {port rtps_spiral_hn middle_through rtps_spiral_hmt
+                middle_cross rtps_spiral_hmc} $place]
+            lappend lines "XLN$node $name VSS $spiral"
+        }
+    }
+
+    lappend lines "" "* Loads" \
+        "XLOAD2 THROUGH VTUNE VSS rtps_load" \
+        "XLOAD3 COUPLED VTUNE VSS rtps_load"
+
+    if {$kind eq "lp"} {
+        set rppd [rppd_terms]
+        lassign [rppd_size $rppd $bleed_ohm] width length
+        lappend lines "" \
+            "* DC bleed" \
+            "* The low-pass hybrid has no DC path to ground of its own. This holds the" \
+            "* drain and source of C1 at 0 V whatever drives the ports, so that C1 sees" \
+            [format "* VGS = VTUNE. A %.0f kohm shunt on a 50 ohm node costs about 0.01 dB." \
+                [expr {$bleed_ohm / 1e3}]] \
+            [format "XRBLEED THROUGH VSS VSS rppd w=%.3fu l=%.3fu" $width $length]
+    }
+    lappend lines ".ends rtps"
+    return $lines
+}
+
+# --------------------------------------------------------------------------
+# Ideal spirals
+# --------------------------------------------------------------------------
+# The hybrid spirals also carry the estimated wiring capacitance that the
+# drawn node capacitors leave out: in the low-pass form half of wiring_f
+# at each end (two spirals meet at every node), in the high-pass form all
+# of it at the node end of each shunt spiral.
+
+proc incphase::writers::spiral_lines {sizes} {
+    variable pi
+    set f0 [dict get $sizes f0_hz]
+    set values [hybrid_values $sizes]
+    lassign [incphase::hybrid::parse_form [dict get $values form]] kind sections
+    set wiring [dict get $sizes wiring_f]
+
+    set spirals [list \
+        rtps_spiral_l1 [dict get $sizes l1_h] 0 0 \
+        rtps_spiral_l2 [dict get $sizes l2_h] 0 0]
+    set half [expr {$wiring / 2.0}]
+    if {$kind eq "lp"} {
+        lappend spirals \
+            rtps_spiral_hs [dict get $values series_through] $half $half \
+            rtps_spiral_hp [dict get $values series_cross]   $half $half
+    } else {
+        lappend spirals rtps_spiral_hn [dict get $values shunt_port] $wiring 0
+        if {$sections == 2} {
+            lappend spirals \
+                rtps_spiral_hmt [dict get $values shunt_middle_through] $wiring 0 \
+                rtps_spiral_hmc [dict get $values shunt_middle_cross]   $wiring 0
+        }
+    }
+
+    set lines [header * prelayout_spirals.spice "Ideal spirals of the pre-layout deck" $sizes]
+    lappend lines \
+        "*" \
+        "* For the pre-layout deck only and never part of a signed-off cell: step 3" \
+        "* replaces this file by the TopMetal2 spiral model. Each spiral is L in" \
+        [format "* series with R = 2 pi f0 L / spiral_q at f0 = %g GHz, and the deck sets" [expr {$f0 / 1e9}]] \
+        "* spiral_q per corner. The hybrid spirals carry the estimated wiring" \
+        [format "* capacitance of their nodes (%g fF per node) to ground." [expr {$wiring * 1e15}]]
+    foreach {name inductance first second} $spirals {
+        set reactance [expr {2 * $pi * $f0 * $inductance}]
+        lappend lines "" \
+            ".subckt $name a b" \
+            [format "L1 a m %.6g" $inductance] \
+            [format "R1 m b {%.6g / spiral_q}" $reactance]
+        if {$first > 0} {
+            lappend lines [format "CA a 0 %.6g" $first]
+        }
+        if {$second > 0} {
+            lappend lines [format "CB b 0 %.6g" $second]
+        }
+        lappend lines ".ends $name"
+    }
+    return $lines
+}
+
+# --------------------------------------------------------------------------
+# Varactor layout scripts
+# --------------------------------------------------------------------------
+
+proc incphase::writers::layout_lines {sizes cell folder} {
+    variable root
+    set array [relative [file join $root layout varactor_array.tcl] $folder]
+    if {$cell eq "rtps_c1"} {
+        set prefix c1
+        set connection imos
+        set description "Series IMOS varactor C1 of the load"
+        set pins {G metal1 gate 1 DS metal2 drain_source 2 SUB metal1 substrate 3}
+    } else {
+        set prefix c2
+        set connection dsb
+        set description "Shunt D=S=B varactor C2 of the load"
+        set pins {G metal1 gate 1 B metal1 substrate 2}
+    }
+    set lines [header # $cell.tcl $description $sizes]
+    # The generator divides its sizes with expr, so they are written with a
+    # decimal point to keep a whole-number size out of integer division.
+    lappend lines "" \
+        "source \[file join \[file dirname \[info script\]\] [list $array]\]" \
+        "" \
+        "varactor::cell $cell \{" \
+        [format "    set boxes \[varactor::array -fingers %d -width %.3f -length %.3f -connection %s\]" \
+            [dict get $sizes ${prefix}_fingers] [dict get $sizes ${prefix}_w_um] \
+            [dict get $sizes ${prefix}_l_um] $connection] \
+        "" \
+        "    # Ports"
+    foreach {name layer box order} $pins {
+        lappend lines [format "    varactor::pin %-3s %s \[dict get \$boxes %s\] %d" $name $layer $box $order]
+    }
+    lappend lines "\}"
+    return $lines
+}
+
+# --------------------------------------------------------------------------
+# All files
+# --------------------------------------------------------------------------
+
+proc incphase::writers::write_all {sizes outdir} {
+    set netlists [file join $outdir netlists]
+    set layout [file join $outdir layout]
+    write_file [file join $netlists rtps_load.spice] [load_lines $sizes]
+    write_file [file join $netlists rtps.spice] [rtps_lines $sizes]
+    write_file [file join $netlists prelayout_spirals.spice] [spiral_lines $sizes]
+    foreach cell {rtps_c1 rtps_c2} {
+        write_file [file join $layout $cell.tcl] [layout_lines $sizes $cell $layout]
+    }
+    list [file join $netlists rtps_load.spice] [file join $netlists rtps.spice] \
+        [file join $netlists prelayout_spirals.spice] \
+        [file join $layout rtps_c1.tcl] [file join $layout rtps_c2.tcl]
+}
