@@ -7,9 +7,9 @@ PDK_ROOT ?= /opt/pdk
 JOBS    ?= $(shell nproc)
 export PDK_ROOT
 
-.PHONY: all characterise table size layout test unit signoff benchmark clean
+.PHONY: all characterise table size prelayout layout test unit signoff benchmark clean
 
-all: characterise layout size
+all: characterise layout size prelayout
 
 # --------------------------------------------------------------------------
 # Varactor table
@@ -32,6 +32,11 @@ size: build/sizes.tcl
 
 build/sizes.tcl: bin/incphase lib/incphase/*.tcl spec/rtps60.tcl characterise/varactor_table.csv signoff/rtps.limits.toml
 	tclsh bin/incphase size spec/rtps60.tcl
+
+prelayout: build/report/prelayout.txt
+
+build/report/prelayout.txt: build/sizes.tcl benches/prelayout/*.sp
+	tclsh bin/incphase prelayout -jobs 3
 
 # --------------------------------------------------------------------------
 # Layout

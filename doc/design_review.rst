@@ -25,7 +25,7 @@ The review of the plan found nine failing cases, R1 to R9. Each row gives the ca
      - The loss estimate 2 IL(hybrid) + \|Gamma\| leaves out the wave that a lossy hybrid leaks past its isolation, so the loss spread is underestimated by several dB.
      - high
      - Every candidate is evaluated on the full lossy network, and the scikit-rf reference gets the same lossy hybrid.
-     - ``rtps-skrf-*`` in ``network.test`` (the whole phase shifter with lossy hybrid and loads against scikit-rf, 1 deg and 0.1 dB at 58, 60 and 62 GHz). The sizer's search on this network comes with step 2, il_worst and il_spread at ss with step 6.
+     - ``rtps-skrf-*`` in ``network.test`` (the whole phase shifter with lossy hybrid and loads against scikit-rf, 1 deg and 0.1 dB at 58, 60 and 62 GHz). The sizer judges every refined candidate on this network at every corner (sizing report, section 4), and the pre-layout deck on kit devices agrees with it within 0.9 deg of range and 0.18 dB of loss at tt (``prelayout.test``). il_worst and il_spread at ss on the extracted phase shifter come with step 6.
    * - R3
      - The one-section low-pass hybrid meets S11 over 58-62 GHz with typical MIM but not with cap_cmim 10 % high, because the corner moves its centre by about 5 %.
      - high
@@ -35,7 +35,7 @@ The review of the plan found nine failing cases, R1 to R9. Each row gives the ca
      - The settling budget used typical values of Rfeed and Cbyp and left out the varactors.
      - medium
      - The budget is taken at ss with wcs resistor and MIM spreads and the varactors, with the phase slope from the steepest 20 mV step of the ss and ff sweeps.
-     - The 20 mV sweep at every corner is in the table now (``table-vdd`` in ``varactor.test``). The hand calculation of ln(S vdd / 2) R C comes with step 2, the settling row with step 6.
+     - ``settle-hand``, ``rppd-factor-hand``, ``rppd-kit`` and ``tuning-largest`` in ``sizer.test``. The sizer takes S from the steepest 20 mV step of its ss and ff sweeps and sizes Rfeed at ss (sizing report, section 6). The settling row on the extracted phase shifter comes with step 6.
    * - R5
      - The spiral model had no temperature or metal corner, so spiral Q at 125 degC was overestimated.
      - medium
@@ -45,7 +45,7 @@ The review of the plan found nine failing cases, R1 to R9. Each row gives the ca
      - Two planted faults may not fail their checks: halving the larger varactor in one load only, and scaling L2 by 0.7.
      - high
      - The sizer reports which rows each fault fails on its own model. The L2 fault goes into the spiral generator, so LVS fails. The phase-range part of the halved-varactor fault is a locked pending row.
-     - The gate-to-bulk fault of the varactor generator is a fault entry of the sign-off configuration with fails = lvs, and signoff reports it caught. The sizer's fault report comes with step 2, the other fault entries with steps 3 to 6. The locked pending row for the phase-range part of the halved-varactor fault was dropped at step 1, because signoff fails a pending row under which nothing fails and that fault is not planted yet. The fault entry of step 6 must therefore be caught by phase_range, or its miss is written down with its figure.
+     - The gate-to-bulk fault of the varactor generator is a fault entry of the sign-off configuration with fails = lvs, and signoff reports it caught. The sizer reports on its own model which rows each fault fails (sizing report, section 7): the halved larger varactor fails il_spread at ff by 0.08 dB, and L2 scaled by 0.7 fails no row that the clean design meets at every corner, which leaves LVS through the spiral device rule (step 3) to catch it. The other fault entries come with steps 3 to 6. The locked pending row for the phase-range part of the halved-varactor fault was dropped at step 1, because signoff fails a pending row under which nothing fails and that fault is not planted yet. The fault entry of step 6 must therefore be caught by phase_range, or its miss is written down with its figure.
    * - R7
      - The VGA's steering device took its base from vdd while the cascode base sat on vcc, so the gain barely moved.
      - high

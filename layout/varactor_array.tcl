@@ -82,6 +82,11 @@ proc varactor::array {args} {
         error "varactor: -connection must be imos or dsb, not '$connection'"
     }
 
+    # Whole numbers given for W or L would make the halving below integer
+    # division, so both are taken as reals.
+    set width  [expr {double($width)}]
+    set length [expr {double($length)}]
+
     # Finger pitch
     set inner [expr {2 * $rule(cont_to_gate) + $rule(cont)}]
     set outer [expr {$rule(diff_on_cont) + $rule(cont) + $rule(cont_to_gate)}]

@@ -156,8 +156,6 @@ proc incphase::characterise::run_jobs {folders jobs} {
     variable running 0
     variable status [dict create]
     variable limit [expr {max(1, $jobs)}]
-    set ::env(OMP_NUM_THREADS) 1
-    set ::env(PDK) ihp-sg13g2
     start_more
     while {$running > 0} {
         vwait [namespace current]::running
@@ -172,7 +170,8 @@ proc incphase::characterise::start_more {} {
     while {$running < $limit && [llength $pending] > 0} {
         set folder [lindex $pending 0]
         set pending [lrange $pending 1 end]
-        set command [list sh -c {cd "$1" && exec ngspice -b deck.sp > ngspice.log 2>&1} sh $folder]
+        set command [list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 \
+            sh -c {cd "$1" && exec ngspice -b deck.sp > ngspice.log 2>&1} sh $folder]
         set channel [open |$command r]
         fconfigure $channel -blocking 0
         fileevent $channel readable [list [namespace current]::finished $channel $folder]

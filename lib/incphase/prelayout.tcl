@@ -373,7 +373,7 @@ proc incphase::prelayout::run {sizes limits outdir jobs {names {}}} {
     file mkdir [file dirname $report]
     set channel [open $report w]
     puts $channel "# prelayout.txt   Pre-layout check of the phase shifter"
-    puts $channel "# Written by incphase prelayout from [file normalize $netlists] and the sizes for [dict get $sizes spec]."
+    puts $channel "# Written by incphase prelayout from [file join [file tail [file dirname $netlists]] [file tail $netlists]] and the sizes for [dict get $sizes spec]."
     puts $channel ""
     puts $channel [join $text \n]
     close $channel

@@ -37,6 +37,7 @@ The following tools must be on PATH, with the IHP SG13G2 kit in `$PDK_ROOT/ihp-s
 | `bin/incphase varactor -corner C -conn dsb\|imos -fingers N -w UM -l UM ?-vt V?` | One row of the table, or without `-vt` the least and greatest C and the least Q of the sweep |
 | `bin/incphase report hybrid ?-spec FILE?` | Hybrid forms at every corner, and the form chosen (`doc/models.rst`) |
 | `bin/incphase size ?SPEC? ?-out DIR?` | Sizer: writes `build/sizes.tcl`, the netlists, decks and layout scripts, and `build/report/sizing.rst` |
+| `bin/incphase prelayout ?-sizes FILE? ?-jobs N?` | Pre-layout S-parameter check at tt, ss and ff beside the locked limits (`build/report/prelayout.txt`) |
 
 An error prints `incphase: ` and the reason, and exits 1. A usage error exits 2.
 
@@ -51,6 +52,8 @@ The table has 13,176 rows from 6 ngspice runs (three corners, two connections). 
 ## 5. Models
 
 The specification of the phase shifter is `spec/rtps60.tcl`. The load, network and hybrid models, their checks against ngspice, scikit-rf and hand values, and the hybrid table are described in `doc/models.rst`. In the `make benchmark` run of 2026-12-22 on the 8-core machine, the closed-form load evaluated 662 candidates per second in all 61 states, 21 times faster than one ngspice run of the same candidate, and the full lossy network 86 per second, 2.7 times faster.
+
+The sizer's report, its fault analysis and the pre-layout check of the run of 2026-12-22 are kept in `doc/runs/size-2026-12-22/`. On that run the chosen design misses the 150 deg phase-range row at tt (138.7 deg) and ss (118.2 deg) in the pre-layout deck and meets every other binding row at every corner.
 
 ## 6. Layout
 
