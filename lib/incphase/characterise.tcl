@@ -11,19 +11,7 @@ namespace eval incphase::characterise {
 # --------------------------------------------------------------------------
 
 proc incphase::characterise::load_grid {path} {
-    if {![file readable $path]} {
-        error "grid file '$path' is missing"
-    }
-    set interp [interp create -safe]
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {[catch {$interp eval $text} message]} {
-        interp delete $interp
-        error "grid file '$path': $message"
-    }
-    set grid [$interp eval {array get grid}]
-    interp delete $interp
+    set grid [incphase::limits::read_array $path grid "grid file"]
     foreach key {fingers w_um l_um conns freq_hz step_v corners z1_um z2_um ref_r ref_c} {
         if {![dict exists $grid $key]} {
             error "grid file '$path' has no grid($key)"

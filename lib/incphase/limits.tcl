@@ -128,3 +128,43 @@ proc incphase::limits::spec {limits name} {
     }
     error "no row '$name' in the limits"
 }
+
+# --------------------------------------------------------------------------
+# Tcl array files
+# --------------------------------------------------------------------------
+# The specification, the sizes and the characterisation grid are Tcl files
+# that set one array. Each is read in a safe interpreter, so it can run no
+# command beyond plain Tcl. what names the file in messages.
+
+proc incphase::limits::read_array {path name what} {
+    if {![file readable $path]} {
+        error "$what '$path' is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set interp [interp create -safe]
+    if {[catch {$interp eval $text} message]} {
+        interp delete $interp
+        error "$what '$path': $message"
+    }
+    set values {}
+    if {[$interp eval [list array exists $name]]} {
+        set values [$interp eval [list array get $name]]
+    }
+    interp delete $interp
+    return $values
+}
+
+# The locked rows of the phase shifter and the figure each is judged on
+proc incphase::limits::rtps_rows {} {
+    return {
+        phase_range  phase_range_deg
+        il_worst     il_worst_db
+        il_spread    il_spread_db
+        s11_band     s11_worst_db
+        s22_band     s22_worst_db
+        monotonic    reversals
+        settling     settle_ns
+    }
+}

@@ -11,16 +11,6 @@ namespace eval incphase::prelayout {
     variable step_v    0.02
     variable corners   {tt ss ff}
 
-    # Locked rows and the figure each is judged on
-    variable rows {
-        phase_range  phase_range_deg
-        il_worst     il_worst_db
-        il_spread    il_spread_db
-        s11_band     s11_worst_db
-        s22_band     s22_worst_db
-        monotonic    reversals
-        settling     settle_ns
-    }
 }
 
 # --------------------------------------------------------------------------
@@ -242,7 +232,6 @@ proc incphase::prelayout::figure_text {figure name} {
 
 # Table lines and the misses, from the figures of each corner
 proc incphase::prelayout::table {results limits} {
-    variable rows
     set names [dict keys $results]
     set line [format "%-12s %-14s" row limit]
     foreach name $names {
@@ -250,7 +239,7 @@ proc incphase::prelayout::table {results limits} {
     }
     set lines [list [string trimright $line]]
     set misses {}
-    foreach {row figure} $rows {
+    foreach {row figure} [incphase::limits::rtps_rows] {
         set entry [incphase::limits::spec $limits $row]
         lassign [bound $entry] sense limit
         set unit [dict get $entry unit]

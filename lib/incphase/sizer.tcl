@@ -496,21 +496,13 @@ proc incphase::sizer::describe {candidate} {
 # The figures of one corner against the locked limits. Each entry is
 # {row figure bound sense met margin}, the margin positive when met.
 
-namespace eval incphase::sizer {
-    variable rows {
-        phase_range phase_range_deg
-        il_worst    il_worst_db
-        il_spread   il_spread_db
-        s11_band    s11_worst_db
-        s22_band    s22_worst_db
-        monotonic   reversals
-    }
-}
-
+# Settling is judged apart from the sweeps, so it is not among them.
 proc incphase::sizer::judge_rows {figures limits} {
-    variable rows
     set result {}
-    foreach {row name} $rows {
+    foreach {row name} [incphase::limits::rtps_rows] {
+        if {$row eq "settling"} {
+            continue
+        }
         set entry [incphase::limits::spec $limits $row]
         set figure [dict get $figures $name]
         if {[dict exists $entry min]} {

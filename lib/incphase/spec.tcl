@@ -83,23 +83,7 @@ proc incphase::spec::check {path key kind value limits} {
 # Reads a specification file and checks every key against the limits
 proc incphase::spec::read_file {path limits} {
     variable keys
-    if {![file readable $path]} {
-        error "specification '$path' is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set interp [interp create -safe]
-    if {[catch {$interp eval $text} message]} {
-        interp delete $interp
-        error "specification '$path': $message"
-    }
-    if {[$interp eval {array exists spec}]} {
-        set values [$interp eval {array get spec}]
-    } else {
-        set values {}
-    }
-    interp delete $interp
+    set values [incphase::limits::read_array $path spec specification]
 
     set spec [dict create]
     foreach {key kind} $keys {

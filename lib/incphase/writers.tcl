@@ -100,22 +100,7 @@ proc incphase::writers::hybrid_keys {form} {
 proc incphase::writers::read_sizes {path} {
     variable keys
     variable optional
-    if {![file readable $path]} {
-        error "sizes file '$path' is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set interp [interp create -safe]
-    if {[catch {$interp eval $text} message]} {
-        interp delete $interp
-        error "sizes file '$path': $message"
-    }
-    set values {}
-    if {[$interp eval {array exists sizes}]} {
-        set values [$interp eval {array get sizes}]
-    }
-    interp delete $interp
+    set values [incphase::limits::read_array $path sizes "sizes file"]
 
     set sizes [dict create]
     if {[dict exists $values hybrid_form]} {
