@@ -1,0 +1,482 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# spiral_rule.py   Device rule and extraction of TopMetal2 spirals
+# ==========================================================================
+
+import argparse
+import os
+import statistics
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# --------------------------------------------------------------------------
+# Layers (GDS number, datatype)
+# --------------------------------------------------------------------------
+
+MARKER     = (27, 0)
+PIN        = (27, 2)
+PIN_TEXT   = (27, 25)
+TOP_METAL1 = (126, 0)
+TOP_VIA2   = (133, 0)
+TOP_METAL2 = (134, 0)
+LABEL      = {TOP_METAL1: (126, 25), TOP_METAL2: (134, 25)}
+
+EXTRACT_TECH = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech"
+UNIT = 1000  # database units in one um
+
+
+class SpiralError(Exception):
+    pass
+
+
+# --------------------------------------------------------------------------
+# Coefficients from Magic's extraction section
+# --------------------------------------------------------------------------
+# Values are taken from the nominal variant "()" of the ngspice style, as
+# Magic uses them: resistance in mohm per square or per cut, capacitance in
+# aF/um2 and aF/um, and sidewall coupling as a / (separation + b) in aF/um.
+
+WANTED = {
+    "sheet_tm2":    ("resist", "(allm7)/metal7"),
+    "sheet_tm1":    ("resist", "(allm6)/metal6"),
+    "cut_tv2":      ("contact", "via6"),
+    "area_tm2":     ("defaultareacap", "allm7 metal7"),
+    "fringe_tm2":   ("defaultperimeter", "allm7 metal7"),
+    "area_tm1":     ("defaultareacap", "allm6 metal6"),
+    "fringe_tm1":   ("defaultperimeter", "allm6 metal6"),
+    "overlap":      ("defaultoverlap", "allm7 metal7 allm6 metal6"),
+    "sidewall_tm2": ("defaultsidewall", "allm7 metal7"),
+    "sidewall_tm1": ("defaultsidewall", "allm6 metal6"),
+}
+
+
+def coefficients(pdk_root):
+    path = Path(pdk_root) / EXTRACT_TECH
+    if not path.is_file():
+        raise SpiralError(f"cannot read the kit's Magic extraction rules: {path} is missing")
+    found, active = {}, True
+    for line in path.read_text().splitlines():
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        if words[0] == "variants":
+            names = {name.strip() for name in " ".join(words[1:]).split(",")}
+            active = "()" in names or "*" in names
+            continue
+        if not active:
+            continue
+        for key, (command, types) in WANTED.items():
+            count = len(types.split())
+            if key not in found and words[0] == command and " ".join(words[1:1 + count]) == types:
+                found[key] = [float(value) for value in words[1 + count:]]
+    if missing := sorted(set(WANTED) - set(found)):
+        raise SpiralError(f"{path} gives no nominal value for {', '.join(missing)}")
+    return {
+        "sheet_tm2": found["sheet_tm2"][0] * 1e-3,
+        "sheet_tm1": found["sheet_tm1"][0] * 1e-3,
+        "cut_tv2": found["cut_tv2"][0] * 1e-3,
+        "area_tm2": found["area_tm2"][0] * 1e-18,
+        "fringe_tm2": found["fringe_tm2"][0] * 1e-18,
+        "area_tm1": found["area_tm1"][0] * 1e-18,
+        "fringe_tm1": found["fringe_tm1"][0] * 1e-18,
+        "overlap": found["overlap"][0] * 1e-18,
+        "sidewall_tm2": tuple(found["sidewall_tm2"][:2]),
+        "sidewall_tm1": tuple(found["sidewall_tm1"][:2]),
+    }
+
+
+def substrate_capacitance(area_um2, perimeter_um, tech):
+    """TopMetal2 to substrate, from drawn area and perimeter (F)."""
+    return area_um2 * tech["area_tm2"] + perimeter_um * tech["fringe_tm2"]
+
+
+def sidewall(length_um, separation_um, pair):
+    """Coupling of two facing edges on one metal (F)."""
+    factor, offset = pair
+    return length_um * factor / (separation_um + offset) * 1e-18
+
+
+# --------------------------------------------------------------------------
+# Layout
+# --------------------------------------------------------------------------
+
+class Drawing:
+    """The flattened top cell: polygons and texts of each layer, in dbu."""
+
+    def __init__(self, path, cell_name=None):
+        if not Path(path).is_file():
+            raise SpiralError(f"no layout at {path}")
+        self.layout = db.Layout()
+        try:
+            self.layout.read(str(path))
+        except RuntimeError as error:
+            raise SpiralError(f"cannot read {path}: {error}") from None
+        if cell_name:
+            if not self.layout.has_cell(cell_name):
+                raise SpiralError(f"{path} has no cell {cell_name}")
+            self.top = self.layout.cell(cell_name)
+        else:
+            self.top = self.layout.top_cell()
+        self.scale = db.ICplxTrans(self.layout.dbu * UNIT)
+        self.path = path
+
+    def region(self, pair):
+        index = self.layout.find_layer(*pair)
+        if index is None:
+            return db.Region()
+        return db.Region(self.top.begin_shapes_rec(index)).transformed(self.scale).merged()
+
+    def texts(self, pair, top_only=False):
+        index = self.layout.find_layer(*pair)
+        if index is None:
+            return []
+        found = []
+        if top_only:
+            for shape in self.top.shapes(index).each(db.Shapes.STexts):
+                found.append((shape.text_string, self.scale * shape.text.trans * db.Point()))
+            return found
+        iterator = self.top.begin_shapes_rec(index)
+        while not iterator.at_end():
+            shape = iterator.shape()
+            if shape.is_text():
+                place = self.scale * iterator.trans() * shape.text.trans * db.Point()
+                found.append((shape.text_string, place))
+            iterator.next()
+        return found
+
+
+def um(value):
+    return value / UNIT
+
+
+def crossings(metal, box):
+    """x intervals (dbu) where metal crosses a thin horizontal box."""
+    pieces = (metal & db.Region(box)).merged()
+    return sorted((piece.bbox().left, piece.bbox().right) for piece in pieces.each())
+
+
+def where(point):
+    return f"({um(point.x):g}, {um(point.y):g}) um"
+
+
+# --------------------------------------------------------------------------
+# One spiral
+# --------------------------------------------------------------------------
+
+class Spiral:
+    """A spiral found by its marker, measured in its own frame.
+
+    The frame puts the marker's centre at the origin and the pins below it,
+    which is how the generator draws it before any placement.
+    """
+
+    def __init__(self, marker, pins, layers, tech):
+        self.tech = tech
+        box = marker.bbox()
+        self.centre = box.center()
+        self.place = where(self.centre)
+        self.pins = pins
+
+        # Frame: rotate so that the pins lie straight below the centre
+        middle = db.Point(sum(pin.bbox().center().x for pin, _ in pins) // 2,
+                          sum(pin.bbox().center().y for pin, _ in pins) // 2)
+        away = middle - self.centre
+        if abs(away.x) > abs(away.y):
+            rotation = db.Trans.R270 if away.x > 0 else db.Trans.R90
+        else:
+            rotation = db.Trans.R0 if away.y < 0 else db.Trans.R180
+        self.frame = rotation * db.Trans(-self.centre.x, -self.centre.y)
+        self.local = {key: region.transformed(self.frame) for key, region in layers.items()}
+        self.outline = db.Region(marker).transformed(self.frame)
+        self.reach = self.outline.bbox().top
+        self.local_pins = [(db.Region(pin).transformed(self.frame), name) for pin, name in pins]
+
+        self.measure()
+        self.check_joined()
+
+    # Geometry
+    def measure(self):
+        metal = self.local["tm2"] & self.outline
+        reach = self.reach
+        right = crossings(metal, db.Box(0, -1, reach, 1))
+        left = [(-b, -a) for a, b in reversed(crossings(metal, db.Box(-reach, -1, 0, 1)))]
+        left.sort()
+        if not right:
+            raise SpiralError(f"spiral at {self.place} has no TopMetal2 trace across the line right of its centre")
+        if len(right) != len(left):
+            raise SpiralError(f"spiral at {self.place} crosses {len(right)} traces right of its centre and {len(left)} left of it")
+        widths = [b - a for a, b in right + left]
+        if max(widths) - min(widths) > 10:
+            raise SpiralError(f"spiral at {self.place} has traces of differing width: "
+                              + ", ".join(f"{um(width):g}" for width in widths) + " um")
+        self.turns = len(right)
+        self.width = statistics.fmean(widths)
+        self.diameter = right[0][0] + left[0][0]
+
+        if self.turns > 1:
+            gaps = [right[k + 1][0] - right[k][1] for k in range(self.turns - 1)]
+            gaps += [left[k + 1][0] - left[k][1] for k in range(self.turns - 1)]
+            if max(gaps) - min(gaps) > 10:
+                raise SpiralError(f"spiral at {self.place} has differing spaces between turns: "
+                                  + ", ".join(f"{um(gap):g}" for gap in gaps) + " um")
+            self.space = statistics.fmean(gaps)
+        else:
+            # One turn: the gap between the two ends of the trace
+            level = -round(self.diameter / 2 + self.width / 2)
+            half = round(self.diameter / 2)
+            ends = crossings(metal, db.Box(-half, level - 1, half, level + 1))
+            if len(ends) != 2:
+                raise SpiralError(f"spiral at {self.place} shows {len(ends)} trace pieces across its bottom, not the two ends of one turn")
+            self.space = ends[1][0] - ends[0][1]
+
+    # Continuity from LA to LB inside the marker
+    def check_joined(self):
+        # The tracer keeps no reference to the regions it is given, so they
+        # are held here until it is done.
+        tracer = db.LayoutToNetlist("spiral", 1.0 / UNIT)
+        held = []
+
+        def layer(region, name):
+            held.append(region)
+            tracer.register(region, name)
+            tracer.connect(region)
+            return region
+
+        inside = self.outline
+        tm2 = layer(self.local["tm2"] & inside, "tm2")
+        tm1 = layer(self.local["tm1"] & inside, "tm1")
+        tv2 = layer(self.local["tv2"] & inside, "tv2")
+        pins = layer(sum((region & inside for region, _ in self.local_pins), db.Region()), "pins")
+        tracer.connect(tm2, tv2)
+        tracer.connect(tm1, tv2)
+        tracer.connect(pins, tm2)
+        tracer.connect(pins, tm1)
+        tracer.extract_netlist()
+        nets = []
+        for region, name in self.local_pins:
+            inner = (region & inside).bbox()
+            if inner.empty():
+                raise SpiralError(f"spiral at {self.place}: pin {name} does not reach into the marker")
+            net = tracer.probe_net(pins, inner.center())
+            if net is None:
+                raise SpiralError(f"spiral at {self.place}: pin {name} touches no TopMetal1 or TopMetal2 of the spiral")
+            nets.append(net.cluster_id)
+        if nets[0] != nets[1]:
+            raise SpiralError(f"spiral at {self.place} is broken: no path of TopMetal2, TopVia2 and TopMetal1 joins "
+                              f"{self.local_pins[0][1]} to {self.local_pins[1][1]}")
+
+    @property
+    def values(self):
+        return {"w": um(self.width), "s": um(self.space), "d": um(self.diameter), "nr_r": self.turns}
+
+    # Wiring and capacitance
+    def parasitics(self, label_levels):
+        """Series R of each terminal's wiring and the capacitors, in ohm and F.
+
+        The inductor2 model counts the TopMetal2 turns between the centres of
+        the two leads, the TopMetal1 crossovers and underpasses and every
+        TopVia2 array. The wiring is each lead from its port label to the
+        centre line of the outer turn. The model holds no capacitance, so all
+        of it is here. A capacitor to a point half way along the winding is
+        lumped between the terminals as a quarter of its value, which keeps
+        its energy when the terminals are driven apart.
+        """
+        tech, width, diameter = self.tech, self.width, self.diameter
+        tm2, tm1, tv2 = self.local["tm2"], self.local["tm1"], self.local["tv2"]
+        inside = self.outline
+        boxes = {name: region.bbox() for region, name in self.local_pins}
+        series = {name: 0.0 for name in boxes}
+        ground = {name: 0.0 for name in boxes}
+        across = 0.0
+
+        # Levels of the outer turn's bottom side
+        outermost = diameter / 2 + (self.turns - 1) * (width + self.space)
+        middle = -round(outermost + width / 2)
+        below = -round(outermost + width)
+        centres = sorted(box.center().x for box in boxes.values())
+
+        # Regions of each lead and of the turns
+        lead_regions = {}
+        for name, box in boxes.items():
+            side = db.Box(min(box.center().x, 0), -round(diameter / 2 + width), max(box.center().x, 0), -round(diameter / 2))
+            lead_regions[name] = db.Region(db.Box(box.left, -2 * self.reach, box.right, below)) + db.Region(side)
+        ends = db.Region(db.Box(centres[0], -round(diameter / 2 + width), centres[1], -round(diameter / 2)))
+        turns = (tm2 & inside) - ends - sum(lead_regions.values(), db.Region())
+
+        # Spiral to substrate, half at each terminal
+        # Where a lead joins the turn, the turn's side counts as the turn's
+        # edge and not the lead's, as in the model's per-length view. The
+        # sum of both stays the drawn metal's.
+        edges2 = tm2.edges()
+        joins = {}
+        for name in boxes:
+            cut = (turns.edges() - edges2) & lead_regions[name]
+            joins[name] = sum(edge.length() for edge in cut.each() if edge.dy() == 0)
+        perimeter = (edges2 & turns).length() + sum(joins.values())
+        self.own_capacitance = substrate_capacitance(um(um(turns.area())), um(perimeter), tech)
+        for name in ground:
+            ground[name] += self.own_capacitance / 2
+
+        # Leads
+        for name, box in boxes.items():
+            on_tm2 = not (tm2 & db.Region(db.Box(box.left, -self.reach, box.right, -self.reach + 1))).is_empty()
+            sheet = tech["sheet_tm2"] if on_tm2 else tech["sheet_tm1"]
+            bottom = label_levels.get(name, -self.reach)
+            series[name] += sheet * (middle - bottom) / box.width()
+            lead = tm2 & lead_regions[name]
+            edge = (edges2 & lead_regions[name]).length() - joins[name]
+            ground[name] += substrate_capacitance(um(um(lead.area())), um(edge), tech)
+
+        # TopMetal1 to substrate where no TopMetal2 covers it
+        edges1 = tm1.edges()
+        taken = db.Region()
+        for name, box in boxes.items():
+            column = db.Region(db.Box(box.left, -2 * self.reach, box.right, 0))
+            taken += column
+            exposed = (tm1 & column) - tm2
+            ground[name] += (um(um(exposed.area())) * tech["area_tm1"]
+                             + um((edges1 & column).outside_part(tm2).length()) * tech["fringe_tm1"])
+        bridge = (tm1 & inside) - taken
+        if not bridge.is_empty():
+            exposed = bridge - tm2
+            share = um(um(exposed.area())) * tech["area_tm1"] + um((edges1 - taken).outside_part(tm2).length()) * tech["fringe_tm1"]
+            for name in ground:
+                ground[name] += share / 2
+
+        # TopMetal1 under TopMetal2 where no cut joins them
+        overlap = (tm1 & tm2).merged().not_interacting(tv2)
+        across += um(um(overlap.area())) * tech["overlap"] / 4
+
+        # Sidewalls: the slot between the leads, and turn to turn
+        limit = round(self.space) + 10
+        gap = abs(centres[1] - centres[0])
+        for metal, pair in ((tm2, tech["sidewall_tm2"]), (tm1, tech["sidewall_tm1"])):
+            slot = between = 0.0
+            for edges in metal.space_check(limit, metrics=db.Metrics.Projection).each():
+                first, second = edges.first, edges.second
+                length = (first.length() + second.length()) / 2
+                vertical = first.dx() == 0 and second.dx() == 0
+                if vertical and abs(first.p1.x) < gap and abs(second.p1.x) < gap:
+                    slot += length
+                else:
+                    between += length
+            across += sidewall(um(slot), um(self.space), pair)
+            across += sidewall(um(between), um(self.space), pair) / 4
+
+        return series, ground, across
+
+
+# --------------------------------------------------------------------------
+# Cell
+# --------------------------------------------------------------------------
+
+def find_spirals(drawing, tech):
+    markers = drawing.region(MARKER)
+    if markers.is_empty():
+        raise SpiralError(f"no spiral marker (IND {MARKER[0]}/{MARKER[1]}) in {drawing.top.name} of {drawing.path}")
+    layers = {"tm2": drawing.region(TOP_METAL2), "tm1": drawing.region(TOP_METAL1), "tv2": drawing.region(TOP_VIA2)}
+    pin_shapes = drawing.region(PIN)
+    pin_texts = drawing.texts(PIN_TEXT)
+
+    spirals = []
+    for marker in sorted(markers.each(), key=lambda polygon: (polygon.bbox().center().y, polygon.bbox().center().x)):
+        place = where(marker.bbox().center())
+        edge = db.Region(marker).edges()
+        pins = []
+        for pin in pin_shapes.interacting(edge).each():
+            names = [text for text, point in pin_texts if pin.inside(point) or pin.bbox().contains(point)]
+            if len(names) != 1 or names[0].upper() not in ("LA", "LB"):
+                raise SpiralError(f"spiral marker at {place}: the pin at {where(pin.bbox().center())} carries "
+                                  f"{' and '.join(names) or 'no'} text on IND {PIN_TEXT[0]}/{PIN_TEXT[1]}, not LA or LB")
+            pins.append((pin, names[0].upper()))
+        pins.sort(key=lambda pair: pair[1])
+        if [name for _, name in pins] != ["LA", "LB"]:
+            raise SpiralError(f"spiral marker at {place} has pins {' '.join(name for _, name in pins) or 'none'} "
+                              f"on its edge (IND {PIN[0]}/{PIN[1]}); it needs exactly LA and LB")
+        spirals.append(Spiral(marker, pins, layers, tech))
+    return spirals
+
+
+def port_labels(drawing, spiral):
+    """{LA or LB: port name, label level in the spiral's frame}, from the top cell's metal labels on each lead."""
+    found = {}
+    for pin, name in spiral.pins:
+        frame_box = db.Region(pin).transformed(spiral.frame).bbox()
+        column = db.Box(frame_box.left, -spiral.reach * 2, frame_box.right, -spiral.reach)
+        hits = []
+        for text_layer in LABEL.values():
+            for text, point in drawing.texts(text_layer, top_only=True):
+                local = spiral.frame * point
+                if column.contains(local):
+                    hits.append((text, local.y))
+        if len({text for text, _ in hits}) > 1:
+            raise SpiralError(f"the lead of {name} of the spiral at {spiral.place} carries the labels {', '.join(sorted({t for t, _ in hits}))}")
+        if not hits:
+            raise SpiralError(f"the lead of {name} of the spiral at {spiral.place} carries no port label on TopMetal1 "
+                              f"or TopMetal2 below the marker; the rule needs the spiral wired straight to its ports")
+        found[name] = hits[0]
+    return found
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def extract(path, cell_name, out, pdk_root):
+    tech = coefficients(pdk_root)
+    drawing = Drawing(path, cell_name)
+    spirals = find_spirals(drawing, tech)
+    name = drawing.top.name
+
+    lines, ports, report = [], [], []
+    for index, spiral in enumerate(spirals, 1):
+        labels = port_labels(drawing, spiral)
+        levels = {terminal: level for terminal, (_, level) in labels.items()}
+        series, ground, across = spiral.parasitics(levels)
+        values = spiral.values
+        coil = {terminal: f"coil{index}_{terminal.lower()}" for terminal in ("LA", "LB")}
+        lines.append(f"L{index} {coil['LA']} {coil['LB']} 0 inductor2 w={values['w']:g}u s={values['s']:g}u "
+                     f"d={values['d']:g}u nr_r={values['nr_r']}")
+        for terminal in ("LA", "LB"):
+            port = labels[terminal][0]
+            if port not in ports:
+                ports.append(port)
+            lines.append(f"R{index}{terminal.lower()} {port} {coil[terminal]} {number(series[terminal])}")
+        for terminal in ("LA", "LB"):
+            lines.append(f"C{index}{terminal.lower()} {coil[terminal]} 0 {number(ground[terminal])}")
+        lines.append(f"C{index}ab {coil['LA']} {coil['LB']} {number(across)}")
+        total = sum(ground.values()) + across
+        report.append(f"spiral_rule: {name}: L{index} at {spiral.place}: turns {values['nr_r']}, w {values['w']:g} um, "
+                      f"s {values['s']:g} um, d {values['d']:g} um; wiring {series['LA']:.4g} + {series['LB']:.4g} ohm, "
+                      f"{total * 1e15:.4g} fF (spiral to substrate {spiral.own_capacitance * 1e15:.4g} fF)")
+
+    text = [f"* {name}, extracted by extract/spiral_rule.py from {path}",
+            f".subckt {name} {' '.join(ports)}", *lines, f".ends {name}", ""]
+    if out:
+        Path(out).parent.mkdir(parents=True, exist_ok=True)
+        Path(out).write_text("\n".join(text))
+    return report, "\n".join(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Find TopMetal2 spirals by their marker, measure them and write the cell's netlist.")
+    parser.add_argument("gds", help="layout to read")
+    parser.add_argument("--cell", help="cell to extract (default: the top cell)")
+    parser.add_argument("--out", help="netlist to write (default: print it)")
+    args = parser.parse_args(argv)
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    try:
+        report, text = extract(args.gds, args.cell, args.out, pdk_root)
+    except SpiralError as error:
+        print(f"spiral_rule: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(report))
+    if not args.out:
+        print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
