@@ -24,7 +24,7 @@ $(VARACTOR_GDS): build/gds/%.gds: layout/%.tcl layout/varactor_array.tcl
 # netlist from the project's device rule, which signoff takes as extracted.
 
 PYTHON_EXE        ?= python3
-SPIRAL_CELLS      := rtps_spiral_l1 rtps_spiral_l2
+SPIRAL_CELLS      := rtps_spiral_l1 rtps_spiral_l2 rtps_spiral_hs rtps_spiral_hp
 SPIRAL_GDS        := $(SPIRAL_CELLS:%=build/gds/%.gds)
 SPIRAL_SCHEMATICS := $(SPIRAL_CELLS:%=build/cells/%.spice)
 SPIRAL_NETLISTS   := $(SPIRAL_CELLS:%=build/spiral/%.spice)

@@ -20,11 +20,13 @@
 * parameter that the .subckt line does not name without a message, so a
 * misspelt name cannot be caught here and leaves the default.
 *
-* The model has no capacitance, which comes from the extraction.
+* The model has no capacitance, which comes from the extraction. SUB is
+* the substrate terminal that the kit's LVS deck gives the device; the
+* model connects nothing to it.
 * inductor3 is not given: the split of L between its two halves needs
 * their coupling, which the current-sheet expression does not give.
 
-.subckt inductor2 LA LB w=2u s=2.1u d=25.35u nr_r=1
+.subckt inductor2 LA LB SUB w=2u s=2.1u d=25.35u nr_r=1
 
 * Geometry in um
 .param width    = {w * 1e6}

@@ -5,11 +5,12 @@
 package require tcltest 2.5
 
 # The test files run in this interpreter's global namespace, so the runner
-# keeps its own state in the namespace runner.
+# keeps its own state in the namespace runner. Its output file is named by
+# the process, so that two runs at once keep apart.
 namespace eval runner {
     variable here   [file dirname [file normalize [info script]]]
     variable root   [file dirname $here]
-    variable output [file join $root build tests output.txt]
+    variable output [file join $root build tests output.[pid].txt]
     variable misses {}
 }
 
@@ -39,6 +40,7 @@ namespace eval runner {
     set channel [open $output r]
     set text [read $channel]
     close $channel
+    file delete $output
     puts -nonewline $text
 
     set failed [regexp -all -inline -line {^==== (\S+) FAILED$} $text]

@@ -77,7 +77,7 @@ test hybrid-high-pass-hand {high-pass values are 1/(w0 Zc) and Zc/w0 in parallel
 
 proc ideal_hybrid {form} {
     set drawn [incphase::hybrid::drawn [incphase::hybrid::values $form 60e9 50] 0]
-    set elements [incphase::hybrid::netlist $drawn 1e12 0 1.0]
+    set elements [incphase::hybrid::netlist $drawn [list incphase::hybrid::ideal_spiral 60e9 1e12] 0 1.0]
     incphase::network::sparams $elements {1 2 3 4} 50 60e9
 }
 
@@ -98,7 +98,7 @@ test hybrid-unknown-form {an unknown form fails} -body {
 
 test hybrid-wiring-too-large {wiring capacitance above a node's C fails} -body {
     incphase::hybrid::drawn [incphase::hybrid::values lp1 60e9 50] 200e-15
-} -returnCodes error -match glob -result {wiring capacitance * is more than the node's shunt_port *}
+} -returnCodes error -match glob -result {wiring and spiral capacitance * is more than the node's shunt_port *}
 
 test hybrid-worst-orders {the worst pick takes the greater value in both orders} -body {
     set low [dict create name low s11_db -20.0]
@@ -121,9 +121,10 @@ test hybrid-corner-spread {the wcs cap corner is worse matched than typ for lp1}
 # Phase shifter against scikit-rf
 # --------------------------------------------------------------------------
 # The whole phase shifter as one netlist of lossy ideal elements (hybrid
-# lp2 at ss with its spiral Q and MIM loss, both loads in one state) goes to
-# scikit-rf, which solves it as a circuit of its own. incphase solves the
-# hybrid nodally and terminates it with the loads' reflection.
+# lp2 at ss with the spiral model's R and substrate capacitance and the
+# MIM loss, both loads in one state) goes to scikit-rf, which solves it as
+# a circuit of its own. incphase solves the hybrid nodally and terminates
+# it with the loads' reflection.
 
 proc rtps_netlist {hybrid load} {
     set elements $hybrid
@@ -163,8 +164,9 @@ foreach voltage {0.0 0.54 1.08} {
         set hybrid [incphase::hybrid::corner_netlist lp2 60.9e9 $spec $corner]
         set imos [incphase::varactor::row $table ss imos 8 1 0.5 $voltage]
         set dsb [incphase::varactor::row $table ss dsb 8 1 0.25 $voltage]
-        set load [incphase::load::values $imos $dsb 150e-12 100e-12 1.1e-12 \
-            [incphase::spec::spiral_q $spec $corner] 0.055 60e9]
+        set load [incphase::load::values_with $imos $dsb \
+            [incphase::rtps::spiral_element $spec $corner 150e-12] \
+            [incphase::rtps::spiral_element $spec $corner 100e-12] 1.1e-12 0.055 60e9]
         set freqs {58e9 60e9 62e9}
         set reference [skrf_run skrf_$voltage [rtps_netlist $hybrid $load] $freqs]
         set result {}

@@ -1,5 +1,5 @@
 # ==========================================================================
-# spec.test   Specification reader, spiral Q and cap corners
+# spec.test   Specification reader and passive corners
 # ==========================================================================
 
 source [file join [file dirname [info script]] common.tcl]
@@ -50,17 +50,8 @@ test spec-frequencies {the match band in 0.5 GHz steps has 9 points, both ends i
 } -result {9 58000000000.0 62000000000.0}
 
 # --------------------------------------------------------------------------
-# Spiral Q at the corners
+# Passive corners
 # --------------------------------------------------------------------------
-# ss: R rises by 1.318 (1 + 3800e-6 x 98) = 1.809, so 1.345 after the skin
-# effect, and Q = 15 / 1.345 = 11.15. ff: 0.682 (1 - 3800e-6 x 67) = 0.508,
-# so Q = 15 / 0.713 = 21.04.
-
-test spiral-q-corners {spiral Q is 15, 11.15 and 21.04 at tt, ss and ff} -body {
-    lmap name {tt ss ff} {
-        format %.2f [incphase::spec::spiral_q $spec [incphase::limits::corner $limits $name]]
-    }
-} -result {15.00 11.15 21.04}
 
 # cap_cmim factors against the kit's corner file
 proc kit_cap_factor {cap} {

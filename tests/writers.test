@@ -32,7 +32,7 @@ proc written {name folder} {
 
 test sizes-example {the example sizes file reads with every key} -body {
     list [dict size $sizes] [dict get $sizes c1_fingers] [dict get $sizes hybrid_form]
-} -result {25 32 lp2}
+} -result {46 32 lp2}
 
 test sizes-missing {a sizes file without a key fails naming it} -body {
     incphase::writers::read_sizes [file join $cases writers_sizes_no_cbyp.tcl]
@@ -89,7 +89,7 @@ test netlist-ideal-spirals {only the pre-layout spirals hold ideal elements} -bo
     lmap name {rtps.spice rtps_load.spice prelayout_spirals.spice} {
         llength [lsearch -all -inline -regexp [device_lines [written $name $folder]] {^[LlCcRr]}]
     }
-} -result {0 0 12}
+} -result {0 0 8}
 
 test netlist-fingers {one sg13_lv_nmos per finger, gates on A and B} -body {
     set lines [device_lines [written rtps_load.spice $folder]]
@@ -99,7 +99,7 @@ test netlist-fingers {one sg13_lv_nmos per finger, gates on A and B} -body {
 } -result {32 32 64}
 
 test netlist-calls {every call is a kit device or a written subcircuit} -body {
-    set defined {sg13_lv_nmos cap_cmim rppd}
+    set defined {sg13_lv_nmos cap_cmim rppd inductor2}
     set calls {}
     foreach name {rtps.spice rtps_load.spice prelayout_spirals.spice} {
         set channel [open [written $name $folder] r]

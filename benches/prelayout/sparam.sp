@@ -7,8 +7,9 @@
 .lib cornerCAP.lib cap_@CAP@
 .lib cornerRES.lib res_@RES@
 .temp @TEMP@
-.param spiral_q = @SPIRAL_Q@
+.param rmetal = @RMETAL@
 
+.include "@MODEL@"
 .include "@SPIRALS@"
 .include "@LOAD@"
 .include "@RTPS@"

@@ -68,12 +68,16 @@ proc incphase::hybrid::values {form freq z0} {
 # --------------------------------------------------------------------------
 # Drawn values
 # --------------------------------------------------------------------------
-# The wiring capacitance cw of each node is taken out of the design: a
-# low-pass node gets its MIM smaller by cw, and a high-pass node gets its
-# shunt inductor smaller so that it also resonates cw at the design
-# frequency.
+# The capacitance that each node carries besides its drawn element, the
+# wiring cw and half the substrate capacitance of every spiral that ends
+# there, is taken out of the design: a low-pass node gets its MIM smaller,
+# and a high-pass node gets its shunt inductor smaller so that it also
+# resonates that capacitance at the design frequency. extra holds the
+# spirals' part per node kind (shunt_port, shunt_middle_through,
+# shunt_middle_cross); a high-pass node's own spiral is taken at its
+# nominal L.
 
-proc incphase::hybrid::drawn {values cw} {
+proc incphase::hybrid::drawn {values cw {extra {}}} {
     variable pi
     lassign [parse_form [dict get $values form]] kind sections
     set w [expr {2 * $pi * [dict get $values freq]}]
@@ -83,13 +87,14 @@ proc incphase::hybrid::drawn {values cw} {
             continue
         }
         set value [dict get $values $name]
+        set loading [expr {$cw + ([dict exists $extra $name] ? [dict get $extra $name] : 0.0)}]
         if {$kind eq "lp"} {
-            set drawn [expr {$value - $cw}]
+            set drawn [expr {$value - $loading}]
             if {$drawn <= 0} {
-                error "wiring capacitance [format %.3g $cw] F is more than the node's $name [format %.3g $value] F"
+                error "wiring and spiral capacitance [format %.3g $loading] F is more than the node's $name [format %.3g $value] F"
             }
         } else {
-            set drawn [expr {1.0 / (1.0 / $value + $w * $w * $cw)}]
+            set drawn [expr {1.0 / (1.0 / $value + $w * $w * $loading)}]
         }
         dict set result $name $drawn
     }
@@ -97,24 +102,51 @@ proc incphase::hybrid::drawn {values cw} {
     return $result
 }
 
+# Substrate capacitance that the spirals put on each node kind, from a
+# command that gives {L R C ...} for an inductance
+proc incphase::hybrid::spiral_loading {values spiral} {
+    lassign [parse_form [dict get $values form]] kind sections
+    set result [dict create shunt_port 0.0 shunt_middle_through 0.0 shunt_middle_cross 0.0]
+    if {$kind eq "lp"} {
+        set through [lindex [{*}$spiral [dict get $values series_through]] 2]
+        set cross [lindex [{*}$spiral [dict get $values series_cross]] 2]
+        dict set result shunt_port [expr {($through + $cross) / 2}]
+        dict set result shunt_middle_through $through
+        dict set result shunt_middle_cross $cross
+    } else {
+        foreach name {shunt_port shunt_middle_through shunt_middle_cross} {
+            if {[dict exists $values $name]} {
+                dict set result $name [expr {[lindex [{*}$spiral [dict get $values $name]] 2] / 2}]
+            }
+        }
+    }
+    return $result
+}
+
 # --------------------------------------------------------------------------
 # Network
 # --------------------------------------------------------------------------
-# Spirals get the series resistance w0 L / Q at the design's own centre,
-# MIM capacitors the kit's series resistance, and the MIM value is scaled
-# by the cap corner's factor. Wiring capacitance is lossless and does not
-# scale.
+# Each spiral comes from the command spiral, which gives {L R C ...} for an
+# inductance: its series R and its substrate capacitance, half at each
+# end. MIM capacitors get the kit's series resistance, and the MIM value
+# is scaled by the cap corner's factor. Wiring capacitance is lossless and
+# does not scale.
 
-proc incphase::hybrid::netlist {drawn spiral_q mim_r cap_factor} {
-    variable pi
+proc incphase::hybrid::netlist {drawn spiral mim_r cap_factor} {
     variable arms
     lassign [parse_form [dict get $drawn form]] kind sections
-    set w0 [expr {2 * $pi * [dict get $drawn freq]}]
-    set inductor [list apply {{w0 q first second value} {
-        list L $first $second $value [expr {$w0 * $value / $q}]
-    }} $w0 $spiral_q]
+    set inductor [list apply {{spiral first second value} {
+        lassign [{*}$spiral $value] inductance resistance capacitance
+        set elements [list [list L $first $second $inductance $resistance]]
+        foreach node [list $first $second] {
+            if {$node != 0 && $capacitance > 0} {
+                lappend elements [list C $node 0 [expr {$capacitance / 2}] 0.0]
+            }
+        }
+        return $elements
+    }} $spiral]
     set capacitor [list apply {{factor r first second value} {
-        list C $first $second [expr {$value * $factor}] $r
+        list [list C $first $second [expr {$value * $factor}] $r]
     }} $cap_factor $mim_r]
     if {$kind eq "lp"} {
         set series $inductor
@@ -128,11 +160,11 @@ proc incphase::hybrid::netlist {drawn spiral_q mim_r cap_factor} {
     foreach {arm first second middle} $arms {
         set value [dict get $drawn series_$arm]
         if {$sections == 1} {
-            lappend elements [{*}$series $first $second $value]
+            lappend elements {*}[{*}$series $first $second $value]
         } else {
-            lappend elements [{*}$series $first $middle $value]
-            lappend elements [{*}$series $middle $second $value]
-            lappend elements [{*}$shunt $middle 0 [dict get $drawn shunt_middle_$arm]]
+            lappend elements {*}[{*}$series $first $middle $value]
+            lappend elements {*}[{*}$series $middle $second $value]
+            lappend elements {*}[{*}$shunt $middle 0 [dict get $drawn shunt_middle_$arm]]
         }
     }
     set nodes {1 2 3 4}
@@ -140,7 +172,7 @@ proc incphase::hybrid::netlist {drawn spiral_q mim_r cap_factor} {
         lappend nodes 5 6 7 8
     }
     foreach node {1 2 3 4} {
-        lappend elements [{*}$shunt $node 0 [dict get $drawn shunt_port]]
+        lappend elements {*}[{*}$shunt $node 0 [dict get $drawn shunt_port]]
     }
     set cw [dict get $drawn wiring]
     if {$cw > 0} {
@@ -149,6 +181,13 @@ proc incphase::hybrid::netlist {drawn spiral_q mim_r cap_factor} {
         }
     }
     return $elements
+}
+
+# Spiral of a given Q and no capacitance, for a hybrid studied before its
+# spirals are drawn: {L R 0} with R = w0 L / Q at the design frequency
+proc incphase::hybrid::ideal_spiral {freq q inductance} {
+    variable pi
+    list $inductance [expr {2 * $pi * $freq * $inductance / $q}] 0.0
 }
 
 # --------------------------------------------------------------------------
@@ -206,11 +245,20 @@ proc incphase::hybrid::worst {evaluations name} {
 # corner) is kept. The form with the least worst match is chosen; a tie
 # goes to the lower worst loss, then to the earlier form.
 
+# Drawn values of a form at a design frequency, with the wiring and the
+# spirals' capacitance taken out; the capacitance is the same at every
+# corner, so the corner given only serves the spiral look-up
+proc incphase::hybrid::drawn_values {form freq spec corner} {
+    set values [values $form $freq [dict get $spec z0_ohm]]
+    set spiral [list incphase::rtps::spiral_element $spec $corner]
+    drawn $values [expr {[dict get $spec wiring_ff] * 1e-15}] [spiral_loading $values $spiral]
+}
+
 proc incphase::hybrid::corner_netlist {form freq spec corner} {
     set values [values $form $freq [dict get $spec z0_ohm]]
-    set drawn [drawn $values [expr {[dict get $spec wiring_ff] * 1e-15}]]
-    netlist $drawn [incphase::spec::spiral_q $spec $corner] [dict get $spec mim_r_ohm] \
-        [incphase::spec::cap_factor $corner]
+    set spiral [list incphase::rtps::spiral_element $spec $corner]
+    set drawn [drawn $values [expr {[dict get $spec wiring_ff] * 1e-15}] [spiral_loading $values $spiral]]
+    netlist $drawn $spiral [dict get $spec mim_r_ohm] [incphase::spec::cap_factor $corner]
 }
 
 proc incphase::hybrid::assess {form scale spec corners} {

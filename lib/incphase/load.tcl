@@ -53,19 +53,26 @@ proc incphase::load::series_rc {c_ff q freq} {
 }
 
 # Element values of one load in one state. c1 is an IMOS row of the table
-# and c2 a D=S=B row; each value is {C R} or {L R}. A spiral's R is its
-# reactance at the table's frequency over its Q.
-proc incphase::load::values {c1 c2 l1 l2 cbyp spiral_q mim_r table_freq} {
-    variable pi
-    set w [expr {2 * $pi * $table_freq}]
+# and c2 a D=S=B row; each value is {C R}, or {L R C} for a spiral whose
+# capacitance to the substrate C sits half at each end.
+proc incphase::load::values_with {c1 c2 spiral1 spiral2 cbyp mim_r table_freq} {
     dict create \
         c1s  [series_rc [dict get $c1 c_ff] [dict get $c1 q] $table_freq] \
         c1a  [series_rc [dict get $c1 ca_ff] [dict get $c1 qa] $table_freq] \
         c1p  [series_rc [dict get $c1 cp_ff] [dict get $c1 qp] $table_freq] \
         c2   [series_rc [dict get $c2 c_ff] [dict get $c2 q] $table_freq] \
-        l1   [list $l1 [expr {$w * $l1 / $spiral_q}]] \
-        l2   [list $l2 [expr {$w * $l2 / $spiral_q}]] \
+        l1   [lrange $spiral1 0 2] \
+        l2   [lrange $spiral2 0 2] \
         cbyp [list $cbyp $mim_r]
+}
+
+# The same with spirals of a given Q and no capacitance, whose R is their
+# reactance at the table's frequency over Q
+proc incphase::load::values {c1 c2 l1 l2 cbyp spiral_q mim_r table_freq} {
+    variable pi
+    set w [expr {2 * $pi * $table_freq}]
+    values_with $c1 $c2 [list $l1 [expr {$w * $l1 / $spiral_q}] 0.0] \
+        [list $l2 [expr {$w * $l2 / $spiral_q}] 0.0] $cbyp $mim_r $table_freq
 }
 
 proc incphase::load::element_z {kind value freq} {
@@ -78,6 +85,13 @@ proc incphase::load::element_z {kind value freq} {
     list $loss [expr {-1.0 / ($w * $amount)}]
 }
 
+# Susceptance of half a spiral's capacitance to the substrate
+proc incphase::load::half_spiral {value freq} {
+    variable pi
+    set c [lindex $value 2]
+    list 0.0 [expr {$c eq "" ? 0.0 : $pi * $freq * $c}]
+}
+
 # Load impedance by series and parallel reduction
 proc incphase::load::impedance {values freq} {
     foreach name {c1s c1a c1p c2 cbyp} {
@@ -85,25 +99,36 @@ proc incphase::load::impedance {values freq} {
     }
     foreach name {l1 l2} {
         set z($name) [element_z L [dict get $values $name] $freq]
+        set y($name) [half_spiral [dict get $values $name] $freq]
     }
-    set branch_b [incphase::cx::add $z(l1) $z(c2)]
-    set branch_t [incphase::cx::add $z(l2) $z(cbyp)]
+    set node_b [incphase::cx::inv [incphase::cx::add [incphase::cx::inv $z(c2)] $y(l1)]]
+    set node_t [incphase::cx::inv [incphase::cx::add [incphase::cx::inv $z(cbyp)] $y(l2)]]
+    set branch_b [incphase::cx::add $z(l1) $node_b]
+    set branch_t [incphase::cx::add $z(l2) $node_t]
     set admittance [incphase::cx::add [incphase::cx::inv $z(c1a)] \
         [incphase::cx::add [incphase::cx::inv $branch_b] [incphase::cx::inv $branch_t]]]
+    set admittance [incphase::cx::add $admittance [incphase::cx::add $y(l1) $y(l2)]]
     set za [incphase::cx::inv $admittance]
     incphase::cx::par [incphase::cx::add $za $z(c1s)] $z(c1p)
 }
 
 # The same load as a network for the nodal solver: P = 1, A = 2, B = 3, T = 4
 proc incphase::load::netlist {values} {
-    list \
+    set elements [list \
         [list RC 1 2 {*}[dict get $values c1s]] \
         [list RC 2 0 {*}[dict get $values c1a]] \
         [list RC 1 0 {*}[dict get $values c1p]] \
-        [list L  2 3 {*}[dict get $values l1]] \
+        [list L  2 3 {*}[lrange [dict get $values l1] 0 1]] \
         [list RC 3 0 {*}[dict get $values c2]] \
-        [list L  2 4 {*}[dict get $values l2]] \
-        [list C  4 0 {*}[dict get $values cbyp]]
+        [list L  2 4 {*}[lrange [dict get $values l2] 0 1]] \
+        [list C  4 0 {*}[dict get $values cbyp]]]
+    foreach name {l1 l2} far {3 4} {
+        set c [lindex [dict get $values $name] 2]
+        if {$c ne "" && $c > 0} {
+            lappend elements [list C 2 0 [expr {$c / 2}] 0.0] [list C $far 0 [expr {$c / 2}] 0.0]
+        }
+    }
+    return $elements
 }
 
 # --------------------------------------------------------------------------

@@ -30,6 +30,7 @@ proc incphase::prelayout::frequencies {} {
 }
 
 proc incphase::prelayout::write_deck {template path sizes corner netlists voltages} {
+    variable root
     if {![file readable $template]} {
         error "deck template '$template' is missing"
     }
@@ -44,7 +45,8 @@ proc incphase::prelayout::write_deck {template path sizes corner netlists voltag
         @CAP@      [dict get $corner cap] \
         @RES@      [dict get $corner res] \
         @TEMP@     [dict get $corner temp] \
-        @SPIRAL_Q@ [dict get $sizes spiral_q_$name] \
+        @RMETAL@   [expr {[dict exists $corner params rmetal] ? [dict get $corner params rmetal] : 1.0}] \
+        @MODEL@    [file normalize [file join $root models spiral.lib]] \
         @Z0@       [dict get $sizes z0_ohm] \
         @SPIRALS@  [file normalize [file join $netlists prelayout_spirals.spice]] \
         @LOAD@     [file normalize [file join $netlists rtps_load.spice]] \
@@ -340,7 +342,7 @@ proc incphase::prelayout::run {sizes limits outdir jobs {names {}}} {
 
     # Table
     lassign [table $results $limits] lines misses
-    set title [format "Pre-layout S-parameters of rtps, kit devices with ideal spirals, %g GHz, match band %g-%g GHz" \
+    set title [format "Pre-layout S-parameters of rtps, kit devices and the spiral model, %g GHz, match band %g-%g GHz" \
         [expr {$f0 / 1e9}] [expr {[lindex $frequencies 0] / 1e9}] [expr {[lindex $frequencies end] / 1e9}]]
     set text [list $title "" {*}$lines ""]
     if {![dict exists $sizes settle_ns]} {

@@ -47,14 +47,15 @@ proc incphase::report::sizing {result path command} {
     # Specification
     append text [title "1. Specification and corners" =] "\n"
     lassign [dict get $spec match_band_hz] low high
-    append text "Centre frequency [number [expr {$f0 / 1e9}]] GHz, match band [number [expr {$low / 1e9}]]-[number [expr {$high / 1e9}]] GHz, Z0 = $z0 ohm. The spiral Q of [dict get $spec spiral_q] at [dict get $spec spiral_q_temp_c] degC is scaled to each corner as Q = Q0 / sqrt(rmetal (1 + TC1 (T - 27 degC))) with TC1 = [dict get $spec spiral_tc1] /K, because the skin effect makes the resistance at 60 GHz follow the square root of the resistivity (design review R5). The cap_cmim factor is the kit's cap_cpara of the corner's cap corner.\n\n"
+    append text "Centre frequency [number [expr {$f0 / 1e9}]] GHz, match band [number [expr {$low / 1e9}]]-[number [expr {$high / 1e9}]] GHz, Z0 = $z0 ohm. The cap_cmim factor is the kit's cap_cpara of the corner's cap corner, and rmetal scales the spirals' metal resistance (design review R5).\n\n"
     set rows {}
     foreach name [dict get $spec corners] {
         set corner [incphase::limits::corner $limits $name]
+        set rmetal [expr {[dict exists $corner params rmetal] ? [dict get $corner params rmetal] : 1.0}]
         lappend rows [list $name [dict get $corner vdd] [dict get $corner temp] [dict get $corner cap] \
-            [incphase::spec::cap_factor $corner] [number [incphase::spec::spiral_q $spec $corner] 4]]
+            [incphase::spec::cap_factor $corner] $rmetal]
     }
-    append text [table {Corner {vdd (V)} {T (degC)} {Cap corner} {cap_cmim factor} {Spiral Q}} $rows] "\n"
+    append text [table {Corner {vdd (V)} {T (degC)} {Cap corner} {cap_cmim factor} rmetal} $rows] "\n"
 
     # Hybrid
     append text [title "2. Hybrid" =] "\n"
@@ -69,8 +70,8 @@ proc incphase::report::sizing {result path command} {
         }
     }
     append text [table {Form Design Corner {S11 (dB)} {S22 (dB)} {S41 (dB)} {Loss per pass (dB)}} $rows] "\n"
-    set drawn [incphase::hybrid::drawn [incphase::hybrid::values $form [expr {[dict get $hybrid scale] * $f0}] $z0] \
-        [expr {[dict get $spec wiring_ff] * 1e-15}]]
+    set drawn [incphase::hybrid::drawn_values $form [expr {[dict get $hybrid scale] * $f0}] $spec \
+        [incphase::limits::corner $limits [lindex [dict get $spec corners] 0]]]
     set inductors [expr {[string match lp* $form] ? "series_*" : "shunt_*"}]
     set rows {}
     foreach name {series_through series_cross shunt_port shunt_middle_through shunt_middle_cross} {
@@ -94,18 +95,37 @@ proc incphase::report::sizing {result path command} {
     append text [title "3. Load" =] "\n"
     lassign [dict get $candidate c1] c1f c1w c1l
     lassign [dict get $candidate c2] c2f c2w c2l
-    append text "The load is the fourth-order asymmetric load (A New Millimeter Wave Phase Shifter for Phased Arrays, section 7.5.3): C1 from the hybrid port P to node A, L2 from A to the tuning node T, and L1 from A to node B with C2 from B to ground. Its impedance is Zx = jwL2 (w^2 L1 C2 - 1) / (w^2 C2 (L1 + L2) - 1), ZA = Zx || 1/(jwC1a), ZL = (ZA + 1/(jwC1s)) || 1/(jwC1p), with C1 as the two-port of design review R1. The printed form of the reference has the opposite sign on its w^2 C2 terms and is not used. On the full network every element carries its loss: the varactors their table Q, the spirals R = w0 L / Q, and Cbyp the kit's MIM resistance.\n\n"
+    append text "The load is the fourth-order asymmetric load (A New Millimeter Wave Phase Shifter for Phased Arrays, section 7.5.3): C1 from the hybrid port P to node A, L2 from A to the tuning node T, and L1 from A to node B with C2 from B to ground. Its impedance is Zx = jwL2 (w^2 L1 C2 - 1) / (w^2 C2 (L1 + L2) - 1), ZA = Zx || 1/(jwC1a), ZL = (ZA + 1/(jwC1s)) || 1/(jwC1p), with C1 as the two-port of design review R1. The printed form of the reference has the opposite sign on its w^2 C2 terms and is not used. On the full network every element carries its loss: the varactors their table Q, the spirals the R and substrate capacitance of the spiral model (section 4), and Cbyp the kit's MIM resistance.\n\n"
     set rows [list \
         [list C1 "IMOS sg13_lv_nmos, $c1f fingers of $c1w/$c1l um" "search on the varactor table (incphase characterise)"] \
         [list C2 "D=S=B sg13_lv_nmos, $c2f fingers of $c2w/$c2l um" "search on the varactor table"] \
         [list L1 "[format %.0f [expr {[dict get $candidate l1] * 1e12}]] pH" "search"] \
         [list L2 "[format %.0f [expr {[dict get $candidate l2] * 1e12}]] pH" "search"] \
         [list Cbyp "[number [expr {[dict get $spec cbyp_f] * 1e12}]] pF" "specification; 1/(w Cbyp) = [format %.2f [expr {1.0 / (2 * $pi * $f0 * [dict get $spec cbyp_f])}]] ohm at f0, folded into L2"] \
-        [list Rfeed "[dict get $tuning rfeed_ohm] ohm" "settling budget, section 5"]]
+        [list Rfeed "[dict get $tuning rfeed_ohm] ohm" "settling budget, section 7"]]
     append text [table {Element Value Source} $rows] "\n"
 
+    # Spirals
+    append text [title "4. Spirals" =] "\n"
+    append text "Each spiral is the kit's octagonal TopMetal2 inductor geometry (inductor2), chosen by the spiral model for the greatest Q at f0 and 27 degC: L from the current-sheet expression (Mohan, Hershenson, Boyd and Lee, \"Simple Accurate Expressions for Planar Spiral Inductances\", 1999), R from the drawn trace with the skin effect at f0, the temperature coefficient of TopMetal2 and rmetal, and C to the substrate from the drawn area and perimeter, half at each end. The model leaves out substrate loss and current crowding, so its Q is an upper estimate.\n\n"
+    set rows {}
+    foreach {name spiral} [incphase::sizer::spirals $result] {
+        set row [list rtps_spiral_$name [format %.1f [expr {[dict get $spiral L] * 1e12}]] \
+            "[dict get $spiral w] / [dict get $spiral s] / [format %.2f [dict get $spiral d]] / [dict get $spiral turns]" \
+            [format %.1f [expr {[dict get $spiral C] * 1e15}]]]
+        dict for {corner figures} [dict get $spiral corners] {
+            lappend row "[format %.3f [dict get $figures R]] / [format %.1f [dict get $figures Q]]"
+        }
+        lappend rows $row
+    }
+    set header [list Spiral {L (pH)} {w / s / d (um) / turns} {C (fF)}]
+    foreach corner [dict get $spec corners] {
+        lappend header "R (ohm) / Q at $corner"
+    }
+    append text [table $header $rows] "\n"
+
     # Search
-    append text [title "4. Search" =] "\n"
+    append text [title "5. Search" =] "\n"
     set grid $incphase::sizer::grid
     append text "The search is exhaustive on a stated grid and then deterministic, with no random draw. The screen took every pair of varactor sizes with fingers [join [dict get $grid screen_fingers] {, }], W [join [dict get $grid screen_width] {, }] um and L [join [dict get $grid lengths] {, }] um, with L1 and L2 each from [join [dict get $grid screen_ph] {, }] pH, on the lossy load alone at [dict get $grid screen_corner] and f0 in [dict get $grid screen_step_v] V steps: [dict get $search screened] candidates, of which [dict get $search passed] moved one way within the load bounds (loss within the worst-state budget less two passes of the hybrid, spread within the spread budget). The [dict get $grid keep] widest were refined by a coordinate search over fingers [join [dict get $grid refine_fingers] {, }], W [join [dict get $grid refine_width] {, }] um and L1 and L2 in [dict get $grid refine_ph_step] pH steps, for the widest range at tt and ss. Each refined candidate was then judged on the full lossy network at every corner in 20 mV steps against the budgets of incphase architecture, section 2: worst-state loss [dict get $spec budget_il_worst_db] dB, spread [dict get $spec budget_il_spread_db] dB, S11 and S22 [dict get $spec budget_match_db] dB, no reversal. The design with the widest phase range at its worst corner was chosen.\n\n"
     set rows {}
@@ -118,7 +138,7 @@ proc incphase::report::sizing {result path command} {
     append text [table {Candidate {Range at worst corner (deg)} Corner {Worst loss (dB)} {Budgets missed}} $rows] "\n"
 
     # Figures
-    append text [title "5. Figures on the sizer's model" =] "\n"
+    append text [title "6. Figures on the sizer's model" =] "\n"
     append text "The chosen design on the full lossy network against the locked limits, at every corner. A miss is a figure outside its locked limit.\n\n"
     set rows {}
     set missed {}
@@ -139,12 +159,12 @@ proc incphase::report::sizing {result path command} {
     }
 
     # Tuning network
-    append text [title "6. Tuning network and settling" =] "\n"
+    append text [title "7. Tuning network and settling" =] "\n"
     set slope [dict get $tuning slope]
     append text "The phase is within 2 deg once VT is within 2/S V of its final value, so a full-scale step of vdd settles in t = R C ln(S vdd / 2) (incphase architecture, section 2; design review R4). S = [format %.0f $slope] deg/V is the steepest 20 mV step of the ss and ff sweeps and vdd = [dict get $tuning vdd] V the largest of the corners. At ss, R = Rfeed times [format %.4f [expr {[dict get $tuning resistance_ss] / [dict get $tuning rfeed_ohm]}]] (the kit's rppd sheet resistance at wcs and its TC1 and TC2 at the corner's temperature) and C = Cbyp times the wcs cap factor plus the largest varactor load on T (C1 series and gate shunt, and C2), [format %.3f [expr {[dict get $tuning capacitance_ss] * 1e12}]] pF. Rfeed is the largest value of [join [dict get $grid rfeed_ohm] {, }] ohm whose estimate stays within [dict get $spec budget_settle_share] of the settling limit: Rfeed = [dict get $tuning rfeed_ohm] ohm gives [format %.1f [expr {[dict get $tuning settle_s] * 1e9}]] ns against [dict get [incphase::limits::spec $limits settling] max] ns.\n\n"
 
     # Faults
-    append text [title "7. Faults of the specification on the sizer's model" =] "\n"
+    append text [title "8. Faults of the specification on the sizer's model" =] "\n"
     append text "Each fault was applied to the chosen design and judged on the same network against the locked limits (design review R6). signoff judges a row over every corner, so a row counts as caught only if the clean design meets it at every corner and the fault misses it at one.\n\n"
     set clean_met [dict create]
     dict for {corner entries} [dict get $result rows] {

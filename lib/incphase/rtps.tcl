@@ -5,7 +5,34 @@
 # through and coupled ports by the two loads; the rest is the phase
 # shifter's 2-port between the input (port 1) and the isolated port 4.
 
-namespace eval incphase::rtps {}
+namespace eval incphase::rtps {
+    variable spirals
+}
+
+# --------------------------------------------------------------------------
+# Spirals
+# --------------------------------------------------------------------------
+# The spiral of a wanted L: the geometry of greatest Q at f0 and 27 degC
+# from the spiral model, with its R at the corner's temperature and
+# rmetal and its capacitance to the substrate. Returns {L R C geometry}.
+# Geometries are cached by L, because the search asks for the same values
+# many times.
+
+proc incphase::rtps::spiral_element {spec corner inductance} {
+    variable spirals
+    set f0 [dict get $spec f0_hz]
+    set key [format %.4g $inductance]
+    if {![info exists spirals($key)]} {
+        set spirals($key) [incphase::spiral::design $inductance $f0]
+    }
+    set geometry $spirals($key)
+    set rmetal 1.0
+    if {[dict exists $corner params rmetal]} {
+        set rmetal [dict get $corner params rmetal]
+    }
+    dict with geometry {}
+    list $L [incphase::spiral::resistance $w $s $d $turns $f0 [dict get $corner temp] $rmetal] $C $geometry
+}
 
 # 2-port of the phase shifter from the hybrid's S-matrix and the two
 # loads' reflection coefficients: {S11 S21 S12 S22}
@@ -152,7 +179,6 @@ proc incphase::rtps::sweep {design spec limits table corner_name {index {}} {cou
     if {$coupled eq ""} {
         set coupled $design
     }
-    set spiral_q [incphase::spec::spiral_q $spec $corner]
     set cap_factor [incphase::spec::cap_factor $corner]
     set mim_r [dict get $spec mim_r_ohm]
     set hybrid [incphase::hybrid::corner_netlist [dict get $design hybrid form] \
@@ -171,8 +197,10 @@ proc incphase::rtps::sweep {design spec limits table corner_name {index {}} {cou
         foreach voltage $voltages {
             set c1 [incphase::varactor::model $index $corner_name imos {*}[dict get $load c1] $voltage]
             set c2 [incphase::varactor::model $index $corner_name dsb {*}[dict get $load c2] $voltage]
-            lappend loads($side) [incphase::load::values $c1 $c2 [dict get $load l1_h] \
-                [dict get $load l2_h] [expr {[dict get $load cbyp_f] * $cap_factor}] $spiral_q $mim_r $f0]
+            lappend loads($side) [incphase::load::values_with $c1 $c2 \
+                [spiral_element $spec $corner [dict get $load l1_h]] \
+                [spiral_element $spec $corner [dict get $load l2_h]] \
+                [expr {[dict get $load cbyp_f] * $cap_factor}] $mim_r $f0]
         }
     }
 

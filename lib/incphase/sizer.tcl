@@ -17,7 +17,7 @@ namespace eval incphase::sizer {
         refine_fingers  {2 3 4 6 8 12 16 24 32 48 64}
         refine_width    {0.5 1 2}
         refine_ph_step  10
-        refine_ph_range {30 400}
+        refine_ph_range {40 400}
         rfeed_ohm       {1000 1500 2000 3000 5000 10000}
     }
 }
@@ -46,35 +46,47 @@ proc incphase::sizer::states {index corner c1 c2 voltages freq} {
 }
 
 # Reflection coefficient of one load state at one frequency. The spirals
-# are {L R}, Cbyp is {C R}. Written out in full because the search calls
-# it some million times.
+# are {L R C} with half of C at each end, Cbyp is {C R}. Written out in
+# full because the search calls it some million times.
 proc incphase::sizer::gamma {state freq l1 l2 cbyp z0} {
     variable pi
     lassign $state rs cs ra ca rp cp r2 c2
-    lassign $l1 l1h l1r
-    lassign $l2 l2h l2r
+    lassign $l1 l1h l1r l1c
+    lassign $l2 l2h l2r l2c
     lassign $cbyp cb rb
     set w [expr {2 * $pi * $freq}]
+    set half1 [expr {$l1c eq "" ? 0.0 : $w * $l1c / 2}]
+    set half2 [expr {$l2c eq "" ? 0.0 : $w * $l2c / 2}]
 
-    # Branch to B: L1 and C2 in series
-    set xr [expr {$l1r + $r2}]
-    set xi [expr {$w * $l1h - 1.0 / ($w * $c2)}]
+    # Node B: C2 and half of L1's capacitance, then L1 in series
+    set xi [expr {-1.0 / ($w * $c2)}]
+    set n [expr {$r2 * $r2 + $xi * $xi}]
+    set gr [expr {$r2 / $n}]
+    set gi [expr {-$xi / $n + $half1}]
+    set n [expr {$gr * $gr + $gi * $gi}]
+    set xr [expr {$gr / $n + $l1r}]
+    set xi [expr {-$gi / $n + $w * $l1h}]
     set n [expr {$xr * $xr + $xi * $xi}]
     set yr [expr {$xr / $n}]
     set yi [expr {-$xi / $n}]
 
-    # Branch to T: L2 and Cbyp in series
-    set xr [expr {$l2r + $rb}]
-    set xi [expr {$w * $l2h - 1.0 / ($w * $cb)}]
+    # Node T: Cbyp and half of L2's capacitance, then L2 in series
+    set xi [expr {-1.0 / ($w * $cb)}]
+    set n [expr {$rb * $rb + $xi * $xi}]
+    set gr [expr {$rb / $n}]
+    set gi [expr {-$xi / $n + $half2}]
+    set n [expr {$gr * $gr + $gi * $gi}]
+    set xr [expr {$gr / $n + $l2r}]
+    set xi [expr {-$gi / $n + $w * $l2h}]
     set n [expr {$xr * $xr + $xi * $xi}]
     set yr [expr {$yr + $xr / $n}]
     set yi [expr {$yi - $xi / $n}]
 
-    # Gate-side shunt of C1
+    # Gate-side shunt of C1 and the spirals' halves at A
     set xi [expr {-1.0 / ($w * $ca)}]
     set n [expr {$ra * $ra + $xi * $xi}]
     set yr [expr {$yr + $ra / $n}]
-    set yi [expr {$yi - $xi / $n}]
+    set yi [expr {$yi - $xi / $n + $half1 + $half2}]
 
     # ZA plus the series element of C1
     set n [expr {$yr * $yr + $yi * $yi}]
@@ -253,11 +265,6 @@ proc incphase::sizer::screen_voltages {vdd step} {
     return $result
 }
 
-proc incphase::sizer::spiral {inductance q freq} {
-    variable pi
-    list $inductance [expr {2 * $pi * $freq * $inductance / $q}]
-}
-
 # Load figures of one candidate at one corner, with its states cached
 proc incphase::sizer::candidate_load {context candidate corner} {
     upvar #0 $context cache
@@ -268,8 +275,10 @@ proc incphase::sizer::candidate_load {context candidate corner} {
     if {![info exists cache(states,$key)]} {
         set cache(states,$key) [states $cache(index) $corner $c1 $c2 $cache(voltages,$corner) $f0]
     }
-    lassign $cache(passives,$corner) q mim_r cap_factor
-    load_figures $cache(states,$key) $f0 [spiral $l1 $q $f0] [spiral $l2 $q $f0] \
+    lassign $cache(passives,$corner) corner_entry mim_r cap_factor
+    load_figures $cache(states,$key) $f0 \
+        [incphase::rtps::spiral_element $spec $corner_entry $l1] \
+        [incphase::rtps::spiral_element $spec $corner_entry $l2] \
         [list [expr {[dict get $spec cbyp_f] * $cap_factor}] $mim_r] [dict get $spec z0_ohm]
 }
 
@@ -295,8 +304,8 @@ proc incphase::sizer::search {spec limits table {log {}}} {
     foreach name [dict get $spec corners] {
         set corner [incphase::limits::corner $limits $name]
         set cache(voltages,$name) [screen_voltages [dict get $corner vdd] [dict get $grid screen_step_v]]
-        set cache(passives,$name) [list [incphase::spec::spiral_q $spec $corner] \
-            [dict get $spec mim_r_ohm] [incphase::spec::cap_factor $corner]]
+        set cache(passives,$name) [list $corner [dict get $spec mim_r_ohm] \
+            [incphase::spec::cap_factor $corner]]
     }
     set screen [dict get $grid screen_corner]
 
@@ -602,6 +611,45 @@ proc incphase::sizer::run {spec_path limits_path table_path out {log {}}} {
 }
 
 # --------------------------------------------------------------------------
+# Spirals of the design
+# --------------------------------------------------------------------------
+# Every spiral of the chosen design by its cell name suffix (l1 and l2 of
+# the load; hs and hp for the through and cross arms of a low-pass hybrid;
+# hn, hmt and hmc for the port and middle shunts of a high-pass one), with
+# its geometry from the spiral model and its R and Q at f0 at each corner.
+
+proc incphase::sizer::spirals {result} {
+    set spec [dict get $result spec]
+    set limits [dict get $result limits]
+    set hybrid [dict get $result hybrid]
+    set form [dict get $hybrid form]
+    set first [incphase::limits::corner $limits [lindex [dict get $spec corners] 0]]
+    set drawn [incphase::hybrid::drawn_values $form [expr {[dict get $hybrid scale] * [dict get $spec f0_hz]}] \
+        $spec $first]
+    set wanted [list l1 [dict get $result candidate l1] l2 [dict get $result candidate l2]]
+    if {[string match lp* $form]} {
+        lappend wanted hs [dict get $drawn series_through] hp [dict get $drawn series_cross]
+    } else {
+        lappend wanted hn [dict get $drawn shunt_port]
+        if {[dict exists $drawn shunt_middle_through]} {
+            lappend wanted hmt [dict get $drawn shunt_middle_through] hmc [dict get $drawn shunt_middle_cross]
+        }
+    }
+    set list {}
+    foreach {name inductance} $wanted {
+        set corners [dict create]
+        foreach corner_name [dict get $spec corners] {
+            set corner [incphase::limits::corner $limits $corner_name]
+            lassign [incphase::rtps::spiral_element $spec $corner $inductance] value resistance capacitance geometry
+            dict set corners $corner_name [dict create R $resistance \
+                Q [expr {2 * 3.14159265358979 * [dict get $spec f0_hz] * $value / $resistance}]]
+        }
+        lappend list $name [dict merge $geometry [dict create wanted $inductance corners $corners]]
+    }
+    return $list
+}
+
+# --------------------------------------------------------------------------
 # Sizes file
 # --------------------------------------------------------------------------
 
@@ -611,9 +659,8 @@ proc incphase::sizer::write_sizes {path result} {
     set candidate [dict get $result candidate]
     set hybrid [dict get $result hybrid]
     set f0 [dict get $spec f0_hz]
-    set drawn [incphase::hybrid::drawn \
-        [incphase::hybrid::values [dict get $hybrid form] [expr {[dict get $hybrid scale] * $f0}] [dict get $spec z0_ohm]] \
-        [expr {[dict get $spec wiring_ff] * 1e-15}]]
+    set drawn [incphase::hybrid::drawn_values [dict get $hybrid form] [expr {[dict get $hybrid scale] * $f0}] \
+        $spec [incphase::limits::corner $limits [lindex [dict get $spec corners] 0]]]
     lassign [dict get $candidate c1] c1f c1w c1l
     lassign [dict get $candidate c2] c2f c2w c2l
 
@@ -636,11 +683,16 @@ proc incphase::sizer::write_sizes {path result} {
         lappend entries hybrid_${name}_$unit $value
     }
     lappend entries wiring_f [format %.4g [expr {[dict get $spec wiring_ff] * 1e-15}]]
-    foreach name [dict get $spec corners] {
-        lappend entries spiral_q_$name \
-            [format %.4g [incphase::spec::spiral_q $spec [incphase::limits::corner $limits $name]]]
-    }
     lappend entries mim_r_ohm [dict get $spec mim_r_ohm]
+    foreach {name spiral} [spirals $result] {
+        lappend entries \
+            spiral_${name}_l_h   [format %.5g [dict get $spiral L]] \
+            spiral_${name}_w_um  [dict get $spiral w] \
+            spiral_${name}_s_um  [dict get $spiral s] \
+            spiral_${name}_d_um  [format %.2f [dict get $spiral d]] \
+            spiral_${name}_turns [dict get $spiral turns] \
+            spiral_${name}_c_f   [format %.4g [dict get $spiral C]]
+    }
 
     file mkdir [file dirname $path]
     set channel [open $path w]

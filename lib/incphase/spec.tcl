@@ -11,9 +11,6 @@ namespace eval incphase::spec {
         z0_ohm          positive
         phase_range_deg positive
         corners         corners
-        spiral_q        positive
-        spiral_q_temp_c number
-        spiral_tc1      number
         mim_r_ohm       nonnegative
         wiring_ff       nonnegative
         cbyp_f          positive
@@ -134,23 +131,8 @@ proc incphase::spec::frequencies {band step {centre {}}} {
 }
 
 # --------------------------------------------------------------------------
-# Spiral Q at a corner
+# Passive corners
 # --------------------------------------------------------------------------
-# The spiral resistance at 60 GHz is skin-effect limited, so it follows
-# the square root of the metal resistivity: Q = Q0 / sqrt(rmetal (1 + TC1
-# (T - T0))).
-
-proc incphase::spec::spiral_q {spec corner} {
-    set rmetal 1.0
-    if {[dict exists $corner params rmetal]} {
-        set rmetal [dict get $corner params rmetal]
-    }
-    set heating [expr {1 + [dict get $spec spiral_tc1] * ([dict get $corner temp] - [dict get $spec spiral_q_temp_c])}]
-    if {$rmetal * $heating <= 0} {
-        error "spiral resistance factor [expr {$rmetal * $heating}] at corner [dict get $corner name] is not positive"
-    }
-    expr {[dict get $spec spiral_q] / sqrt($rmetal * $heating)}
-}
 
 # rppd resistance factor against typical at a corner's resistor corner
 # and temperature, from the kit's sheet resistances and TC1 and TC2 at 27 degC

@@ -23,9 +23,6 @@ namespace eval incphase::writers {
         hybrid_form                   form
         hybrid_scale                  positive
         wiring_f                      nonnegative
-        spiral_q_tt                   positive
-        spiral_q_ss                   positive
-        spiral_q_ff                   positive
         mim_r_ohm                     nonnegative
     }
     variable optional {
@@ -97,6 +94,29 @@ proc incphase::writers::hybrid_keys {form} {
         hybrid_shunt_middle_cross_$shunt    $middle
 }
 
+# Spirals of a form by their cell name suffix, and the keys of each
+proc incphase::writers::spiral_names {form} {
+    lassign [incphase::hybrid::parse_form $form] kind sections
+    if {$kind eq "lp"} {
+        return {l1 l2 hs hp}
+    }
+    expr {$sections == 2 ? {l1 l2 hn hmt hmc} : {l1 l2 hn}}
+}
+
+proc incphase::writers::spiral_keys {form} {
+    set result {}
+    foreach name [spiral_names $form] {
+        lappend result \
+            spiral_${name}_l_h   positive \
+            spiral_${name}_w_um  positive \
+            spiral_${name}_s_um  positive \
+            spiral_${name}_d_um  positive \
+            spiral_${name}_turns count \
+            spiral_${name}_c_f   nonnegative
+    }
+    return $result
+}
+
 proc incphase::writers::read_sizes {path} {
     variable keys
     variable optional
@@ -105,7 +125,8 @@ proc incphase::writers::read_sizes {path} {
     set sizes [dict create]
     if {[dict exists $values hybrid_form]} {
         check_value $path hybrid_form form [dict get $values hybrid_form]
-        set required [concat $keys [hybrid_keys [dict get $values hybrid_form]]]
+        set form [dict get $values hybrid_form]
+        set required [concat $keys [hybrid_keys $form] [spiral_keys $form]]
     } else {
         set required $keys
     }
@@ -450,58 +471,48 @@ proc incphase::writers::rtps_lines {sizes} {
 }
 
 # --------------------------------------------------------------------------
-# Ideal spirals
+# Spirals of the pre-layout deck
 # --------------------------------------------------------------------------
-# The hybrid spirals also carry the estimated wiring capacitance that the
-# drawn node capacitors leave out: in the low-pass form half of wiring_f
-# at each end (two spirals meet at every node), in the high-pass form all
-# of it at the node end of each shunt spiral.
+# Each spiral is a call of the spiral model's inductor2 (models/spiral.lib)
+# with its drawn geometry, and its substrate capacitance as two capacitors,
+# half at each end, as the project's extraction adds them for sign-off. The
+# hybrid spirals also carry the estimated wiring capacitance that the
+# drawn node capacitors leave out: in the low-pass form half of wiring_f at
+# each end (two spirals meet at every node), in the high-pass form all of
+# it at the node end of each shunt spiral.
 
 proc incphase::writers::spiral_lines {sizes} {
-    variable pi
-    set f0 [dict get $sizes f0_hz]
-    set values [hybrid_values $sizes]
-    lassign [incphase::hybrid::parse_form [dict get $values form]] kind sections
+    set form [dict get $sizes hybrid_form]
+    lassign [incphase::hybrid::parse_form $form] kind sections
     set wiring [dict get $sizes wiring_f]
-
-    set spirals [list \
-        rtps_spiral_l1 [dict get $sizes l1_h] 0 0 \
-        rtps_spiral_l2 [dict get $sizes l2_h] 0 0]
     set half [expr {$wiring / 2.0}]
-    if {$kind eq "lp"} {
-        lappend spirals \
-            rtps_spiral_hs [dict get $values series_through] $half $half \
-            rtps_spiral_hp [dict get $values series_cross]   $half $half
-    } else {
-        lappend spirals rtps_spiral_hn [dict get $values shunt_port] $wiring 0
-        if {$sections == 2} {
-            lappend spirals \
-                rtps_spiral_hmt [dict get $values shunt_middle_through] $wiring 0 \
-                rtps_spiral_hmc [dict get $values shunt_middle_cross]   $wiring 0
-        }
-    }
 
-    set lines [header * prelayout_spirals.spice "Ideal spirals of the pre-layout deck" $sizes]
+    set lines [header * prelayout_spirals.spice "Spirals of the pre-layout deck" $sizes]
     lappend lines \
         "*" \
-        "* For the pre-layout deck only and never part of a signed-off cell: step 3" \
-        "* replaces this file by the TopMetal2 spiral model. Each spiral is L in" \
-        [format "* series with R = 2 pi f0 L / spiral_q at f0 = %g GHz, and the deck sets" [expr {$f0 / 1e9}]] \
-        "* spiral_q per corner. The hybrid spirals carry the estimated wiring" \
-        [format "* capacitance of their nodes (%g fF per node) to ground." [expr {$wiring * 1e15}]]
-    foreach {name inductance first second} $spirals {
-        set reactance [expr {2 * $pi * $f0 * $inductance}]
+        "* For the pre-layout deck only. The signed-off cells take the same spirals" \
+        "* from their layout through the project's spiral extraction."
+    foreach name [spiral_names $form] {
+        set prefix spiral_$name
+        set capacitance [dict get $sizes ${prefix}_c_f]
+        if {$name in {l1 l2}} {
+            set first 0.0
+            set second 0.0
+        } elseif {$kind eq "lp"} {
+            set first $half
+            set second $half
+        } else {
+            set first $wiring
+            set second 0.0
+        }
         lappend lines "" \
-            ".subckt $name a b" \
-            [format "L1 a m %.6g" $inductance] \
-            [format "R1 m b {%.6g / spiral_q}" $reactance]
-        if {$first > 0} {
-            lappend lines [format "CA a 0 %.6g" $first]
-        }
-        if {$second > 0} {
-            lappend lines [format "CB b 0 %.6g" $second]
-        }
-        lappend lines ".ends $name"
+            [format "* L = %.4g pH" [expr {[dict get $sizes ${prefix}_l_h] * 1e12}]] \
+            ".subckt rtps_spiral_$name a b" \
+            [format "XL1 a b 0 inductor2 w=%gu s=%gu d=%gu nr_r=%d" [dict get $sizes ${prefix}_w_um] \
+                [dict get $sizes ${prefix}_s_um] [dict get $sizes ${prefix}_d_um] [dict get $sizes ${prefix}_turns]] \
+            [format "CA a 0 %.6g" [expr {$capacitance / 2 + $first}]] \
+            [format "CB b 0 %.6g" [expr {$capacitance / 2 + $second}]] \
+            ".ends rtps_spiral_$name"
     }
     return $lines
 }

@@ -21,17 +21,40 @@ set sizes(cbyp_f)                         1e-12
 set sizes(rfeed_ohm)                      3000
 
 # Hybrid: drawn values after the wiring capacitance
-set sizes(hybrid_form)                    lp2
-set sizes(hybrid_scale)                   1.015
-set sizes(hybrid_series_through_h)        65.33e-12
-set sizes(hybrid_series_cross_h)          92.40e-12
-set sizes(hybrid_shunt_port_f)            44.27e-15
-set sizes(hybrid_shunt_middle_through_f)  53.24e-15
-set sizes(hybrid_shunt_middle_cross_f)    35.30e-15
+set sizes(hybrid_form)                     lp2
+set sizes(hybrid_scale)                    1.005
+set sizes(hybrid_series_through_h)         6.5985e-11
+set sizes(hybrid_series_cross_h)           9.3316e-11
+set sizes(hybrid_shunt_port_f)             3.3871e-14
+set sizes(hybrid_shunt_middle_through_f)   4.5234e-14
+set sizes(hybrid_shunt_middle_cross_f)     2.2508e-14
 set sizes(wiring_f)                       8e-15
 
-# Passive losses per corner
-set sizes(spiral_q_tt)                    15.0
-set sizes(spiral_q_ss)                    11.15
-set sizes(spiral_q_ff)                    21.04
+# Passive losses
 set sizes(mim_r_ohm)                      0.055
+
+# Spirals
+set sizes(spiral_l1_l_h)                   1.0001e-10
+set sizes(spiral_l1_w_um)                  8
+set sizes(spiral_l1_s_um)                  2.1
+set sizes(spiral_l1_d_um)                  46.18
+set sizes(spiral_l1_turns)                 1
+set sizes(spiral_l1_c_f)                   1.495e-14
+set sizes(spiral_l2_l_h)                   1.5001e-10
+set sizes(spiral_l2_w_um)                  12
+set sizes(spiral_l2_s_um)                  2.1
+set sizes(spiral_l2_d_um)                  69.27
+set sizes(spiral_l2_turns)                 1
+set sizes(spiral_l2_c_f)                   2.581e-14
+set sizes(spiral_hs_l_h)                   6.5985e-11
+set sizes(spiral_hs_w_um)                  5
+set sizes(spiral_hs_s_um)                  2.1
+set sizes(spiral_hs_d_um)                  30.24
+set sizes(spiral_hs_turns)                 1
+set sizes(spiral_hs_c_f)                   8.611e-15
+set sizes(spiral_hp_l_h)                   9.3304e-11
+set sizes(spiral_hp_w_um)                  7
+set sizes(spiral_hp_s_um)                  2.1
+set sizes(spiral_hp_d_um)                  42.70
+set sizes(spiral_hp_turns)                 1
+set sizes(spiral_hp_c_f)                   1.322e-14

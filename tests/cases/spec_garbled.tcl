@@ -13,12 +13,6 @@ set spec(z0_ohm)           {50 ohm}
 set spec(phase_range_deg)  200
 set spec(corners)          {tt ss ff}
 
-# Spirals until the spiral model exists: Q at 60 GHz and its temperature,
-# and the TopMetal2 temperature coefficient of the process specification
-set spec(spiral_q)         15
-set spec(spiral_q_temp_c)  27
-set spec(spiral_tc1)       3800e-6
-
 # Passives: cap_cmim series resistance of the kit's model, estimated
 # wiring capacitance of one hybrid node, bypass capacitor of the tuning node
 set spec(mim_r_ohm)        0.055

@@ -19,12 +19,6 @@ set spec(budget_il_spread_db)  0.01
 set spec(budget_match_db)      -11
 set spec(budget_settle_share)  0.7
 
-# Spirals until the spiral model exists: Q at 60 GHz and its temperature,
-# and the TopMetal2 temperature coefficient of the process specification
-set spec(spiral_q)         15
-set spec(spiral_q_temp_c)  27
-set spec(spiral_tc1)       3800e-6
-
 # Passives: cap_cmim series resistance of the kit's model, estimated
 # wiring capacitance of one hybrid node, bypass capacitor of the tuning node
 set spec(mim_r_ohm)        0.055

@@ -8,7 +8,7 @@
 .temp @TEMP@
 
 Vprobe la 0 dc 0 ac 1
-X1 la 0 inductor2 w=@W@u s=@S@u d=@D@u nr_r=@TURNS@
+X1 la 0 0 inductor2 w=@W@u s=@S@u d=@D@u nr_r=@TURNS@
 
 .control
 ac lin 1 @FREQ@ @FREQ@

@@ -30,9 +30,32 @@ set sizes(hybrid_shunt_middle_through_f)  53.24e-15
 set sizes(hybrid_shunt_middle_cross_f)    35.30e-15
 set sizes(wiring_f)                       8e-15
 
-# Passive losses per corner
-set sizes(spiral_q_tt)                    15.0
-set sizes(spiral_q_ss)                    11.15
-set sizes(spiral_q_ff)                    21.04
+# Passive losses
 set sizes(mim_r_ohm)                      0.055
 set sizes(c3_fingers)                     16
+
+# Spirals
+set sizes(spiral_l1_l_h)                   1.0001e-10
+set sizes(spiral_l1_w_um)                  8
+set sizes(spiral_l1_s_um)                  2.1
+set sizes(spiral_l1_d_um)                  46.18
+set sizes(spiral_l1_turns)                 1
+set sizes(spiral_l1_c_f)                   1.495e-14
+set sizes(spiral_l2_l_h)                   1.5001e-10
+set sizes(spiral_l2_w_um)                  12
+set sizes(spiral_l2_s_um)                  2.1
+set sizes(spiral_l2_d_um)                  69.27
+set sizes(spiral_l2_turns)                 1
+set sizes(spiral_l2_c_f)                   2.581e-14
+set sizes(spiral_hs_l_h)                   6.5325e-11
+set sizes(spiral_hs_w_um)                  5
+set sizes(spiral_hs_s_um)                  2.1
+set sizes(spiral_hs_d_um)                  29.98
+set sizes(spiral_hs_turns)                 1
+set sizes(spiral_hs_c_f)                   8.543e-15
+set sizes(spiral_hp_l_h)                   9.2389e-11
+set sizes(spiral_hp_w_um)                  7
+set sizes(spiral_hp_s_um)                  2.1
+set sizes(spiral_hp_d_um)                  42.34
+set sizes(spiral_hp_turns)                 1
+set sizes(spiral_hp_c_f)                   1.312e-14
