@@ -31,7 +31,7 @@ table: build/characterise/varactor_table.csv
 size: build/sizes.tcl
 
 build/sizes.tcl: bin/incphase lib/incphase/*.tcl spec/rtps60.tcl characterise/varactor_table.csv signoff/rtps.limits.toml
-	tclsh bin/incphase size spec/rtps60.tcl
+	tclsh bin/incphase size spec/rtps60.tcl -jobs $(JOBS)
 
 prelayout: build/report/prelayout.txt
 

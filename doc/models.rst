@@ -49,36 +49,36 @@ The following comparison with ngspice .ac was run by ``load.test`` on three desi
 
 A network is a list of lumped elements (L with series R, C with series R, series RC, R). The solver builds the nodal admittance matrix with every port terminated in Z0 and takes S = 2 Z'/Z0 - I, where Z' is the inverse of the terminated matrix. The phase shifter's 2-port follows from the hybrid's 4-port S-matrix terminated at the through and coupled ports by the loads' reflection coefficients, S' = Saa + Sab G (I - Sbb G)^-1 Sba.
 
-Test ``rtps-skrf-*`` in ``network.test`` writes the whole phase shifter as one netlist of lossy ideal elements (hybrid lp2 at ss with spiral Q 11.15 and MIM loss, both loads at 0 V, 0.54 V and 1.08 V) and solves it with scikit-rf's Circuit. S21 agrees within the 1 deg and 0.1 dB of the test at 58, 60 and 62 GHz.
+Test ``rtps-skrf-*`` in ``network.test`` writes the whole phase shifter as one netlist of lossy ideal elements (hybrid lp2 at ss with the spiral model's R and substrate capacitance and the MIM loss, both loads at 0 V, 0.54 V and 1.08 V) and solves it with scikit-rf's Circuit. S21 agrees within the 1 deg and 0.1 dB of the test at 58, 60 and 62 GHz.
 
-Until the spiral model exists, spiral Q is a value of the specification (15 at 27 degC). The spiral resistance at 60 GHz is limited by the skin effect and so follows the square root of the metal resistivity, Q = Q0 / sqrt(rmetal (1 + TC1 (T - 27 degC))) with TC1 = 3800 ppm/K. This gives 15 at tt, 11.15 at ss and 21.04 at ff (design review R5).
+The spirals come from the spiral model (``lib/incphase/spiral.tcl``): for a wanted L it chooses the kit's inductor2 geometry of greatest Q at f0 and 27 degC, and gives its series R at the corner's temperature and rmetal and its capacitance to the substrate, which the network puts half at each end of the spiral. The resistance at 60 GHz is limited by the skin effect and so follows the square root of the metal resistivity, sqrt(rmetal (1 + TC1 (T - 27 degC))) with TC1 = 3800 ppm/K (design review R5).
 
 4. Hybrid
 =========
 
 The hybrid is the pi equivalent of the branch-line coupler, with arms of Z0/sqrt(2) (1-2 and 4-3) and Z0 (1-4 and 2-3). Each 90 deg arm is one pi section or two of 45 deg. A section of a line Zc and length theta has the series reactance Zc sin(theta) and the end susceptance tan(theta/2)/Zc, as L and C in the low-pass form and as C and L in the high-pass form. For one low-pass section at 60 GHz and 50 ohm this gives 93.8 pH, 132.6 pH and 128 fF per node (test ``hybrid-hand``).
 
-Every form is evaluated at the three locked corners, each with its cap corner (cap_cmim 1.0, 1.1 and 0.9 times typical), its spiral Q and 8 fF of estimated wiring capacitance per node. The wiring capacitance is taken out of the drawn values: a low-pass node gets a smaller MIM, and a high-pass node a smaller shunt inductor. The design frequency of each form is searched from 0.94 f0 to 1.06 f0 in steps of 0.005 f0 for the least worst match, which is the greatest of S11, S22 and S41 over 58-62 GHz at any corner (design review R3).
+Every form is evaluated at the three locked corners, each with its cap corner (cap_cmim 1.0, 1.1 and 0.9 times typical), the spiral model's R at the corner and 8 fF of estimated wiring capacitance per node. The wiring capacitance and the spirals' substrate capacitance are taken out of the drawn values: a low-pass node gets a smaller MIM, and a high-pass node a smaller shunt inductor. The design frequency of each form is searched from 0.94 f0 to 1.06 f0 in steps of 0.005 f0 for the least worst match, which is the greatest of S11, S22 and S41 over 58-62 GHz at any corner (design review R3).
 
-The table below was printed by ``bin/incphase report hybrid`` on 2026-12-22 from ``spec/rtps60.tcl``. S11, S22 and S41 are the worst over 58-62 GHz. The pass loss is -10 log10(\|S21\|^2 + \|S31\|^2) at 60 GHz, and the worst column is its largest value over the match band.
+The table below was printed by ``bin/incphase report hybrid`` on 2026-12-22 from ``spec/rtps60.tcl``, with the spirals of the spiral model. S11, S22 and S41 are the worst over 58-62 GHz. The pass loss is -10 log10(\|S21\|^2 + \|S31\|^2) at 60 GHz, and the worst column is its largest value over the match band.
 
 .. code-block:: text
 
    form  design corner  cap    S11 dB   S22 dB   S41 dB   pass dB  worst dB
-   lp1   1.015  tt      typ     -18.1    -18.1    -18.2      1.39      1.50
-   lp1   1.015  ss      wcs     -13.8    -13.8    -18.3      1.95      2.07
-   lp1   1.015  ff      bcs     -13.9    -13.9    -14.2      1.12      1.34
-   lp2   1.015  tt      typ     -20.4    -20.4    -19.4      1.14      1.22
-   lp2   1.015  ss      wcs     -15.5    -15.5    -20.2      1.59      1.66
-   lp2   1.015  ff      bcs     -16.3    -16.3    -15.6      0.89      1.03
-   hp1   1.015  tt      typ     -17.9    -17.9    -17.9      1.51      1.72
-   hp1   1.015  ss      wcs     -13.5    -13.5    -18.0      1.95      2.05
-   hp1   1.015  ff      bcs     -13.2    -13.2    -13.2      1.36      1.70
-   hp2   1.010  tt      typ     -19.4    -19.4    -19.0      1.34      1.52
-   hp2   1.010  ss      wcs     -14.4    -14.4    -18.9      1.74      1.83
-   hp2   1.010  ff      bcs     -14.8    -14.8    -14.5      1.15      1.43
+   lp1   1.005  tt      typ     -21.1    -21.1    -20.2      0.42      0.49
+   lp1   1.005  ss      wcs     -15.0    -15.0    -17.2      0.64      0.81
+   lp1   1.005  ff      bcs     -15.0    -15.0    -15.1      0.38      0.57
+   lp2   1.005  tt      typ     -23.0    -23.0    -21.7      0.43      0.48
+   lp2   1.005  ss      wcs     -17.3    -17.3    -19.9      0.61      0.70
+   lp2   1.005  ff      bcs     -17.7    -17.7    -17.2      0.35      0.46
+   hp1   1.005  tt      typ     -19.5    -19.5    -19.3      0.81      0.97
+   hp1   1.005  ss      wcs     -13.7    -13.7    -16.5      1.12      1.24
+   hp1   1.005  ff      bcs     -13.3    -13.3    -13.3      0.80      1.11
+   hp2   0.970  tt      typ     -20.5    -20.5    -20.7      0.48      0.59
+   hp2   0.970  ss      wcs     -14.1    -14.1    -16.3      0.69      0.84
+   hp2   0.970  ff      bcs     -13.9    -13.9    -14.5      0.47      0.75
 
-The two-section low-pass form (lp2) is chosen. Its worst match over the three corners is -15.5 dB, the least of the four forms, and its worst pass loss of 1.66 dB is also the least. Its drawn values at 1.015 f0 are 65.3 pH (through arms) and 92.4 pH (cross arms) per section, 53.2 fF and 35.3 fF at the middle nodes and 44.3 fF at each port node, each after the 8 fF of wiring. The one-section forms keep only 3.2 to 3.9 dB of margin on the -10 dB row at the wcs or bcs corner, against 5.5 dB for lp2. These figures are for the hybrid alone with matched ports; the phase shifter's S11 and S22 with its loads come with the sizer.
+The two-section low-pass form (lp2) is chosen. Its worst match over the three corners is -17.2 dB, the least of the four forms, and its worst pass loss of 0.70 dB is also the least. Its drawn values at 1.005 f0 are 66.0 pH (through arms) and 93.3 pH (cross arms) per section, 45.2 fF and 22.5 fF at the middle nodes and 33.9 fF at each port node, each after the 8 fF of wiring and the spirals' substrate capacitance. These figures are for the hybrid alone with matched ports; the phase shifter's S11 and S22 with its loads are in the sizing report. The pass loss rests on the spiral model's Q, which is an upper estimate (section 3).
 
 5. Speed
 ========

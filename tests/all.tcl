@@ -59,8 +59,12 @@ namespace eval runner {
     foreach name $listed {
         puts "tests: listed miss $name"
     }
+    # A run of some files only cannot tell a mended miss from one not run
+    set whole [expr {[llength $::argv] == 0}]
     foreach name $mended {
-        puts "tests: $name is listed as a miss in signoff/pending but did not fail; drop its row"
+        if {$whole} {
+            puts "tests: $name is listed as a miss in signoff/pending but did not fail; drop its row"
+        }
     }
     if {[llength $unlisted] > 0} {
         puts "tests: failed: [join $unlisted {, }]"
@@ -70,7 +74,7 @@ namespace eval runner {
         puts "tests: a test file ended with an error"
         exit 1
     }
-    if {[llength $mended] > 0} {
+    if {$whole && [llength $mended] > 0} {
         exit 1
     }
     exit 0

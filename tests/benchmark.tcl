@@ -21,8 +21,9 @@ foreach point [incphase::varactor::sweep $table tt imos 8 1 0.5] {
     lappend states [dict create l1 150e-12 l2 100e-12 \
         c1s [expr {[dict get $imos c_ff] * 1e-15}] c1a [expr {[dict get $imos ca_ff] * 1e-15}] \
         c1p [expr {[dict get $imos cp_ff] * 1e-15}] c2 [expr {[dict get $dsb c_ff] * 1e-15}]]
-    lappend loads [incphase::load::values $imos $dsb 150e-12 100e-12 1e-12 \
-        [incphase::spec::spiral_q $spec $corner] [dict get $spec mim_r_ohm] $f0]
+    lappend loads [incphase::load::values_with $imos $dsb \
+        [incphase::rtps::spiral_element $spec $corner 150e-12] \
+        [incphase::rtps::spiral_element $spec $corner 100e-12] 1e-12 [dict get $spec mim_r_ohm] $f0]
 }
 
 # Closed form, every state at f0

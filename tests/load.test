@@ -171,4 +171,9 @@ test ideal-log-short {a log without every state fails} -body {
     incphase::load::read_ideal_log [file join $folder ngspice.log] 2
 } -returnCodes error -match glob -result {*no impedance for state 1}
 
+test benchmark-runs {the load benchmark runs and prints its three timings} -body {
+    set output [exec [info nameofexecutable] [file join $root tests benchmark.tcl]]
+    regexp -all -line {^  (closed form|network solver|ngspice .ac run) } $output
+} -result 3
+
 cleanupTests

@@ -126,6 +126,27 @@ test spiral-greenhouse {L of two spirals is within 5 % of the segment summation 
     }
 } -result {1 1}
 
+# The same two calculations with the 3 um of TopMetal2 in the summation.
+# At the hybrid's 92 pH spiral the current-sheet L is 8 % above it, and no
+# field solver is installed to decide between them. Listed as a miss in
+# signoff/pending.
+test spiral-greenhouse-thick {L of the 92 pH spiral is within 5 % of the summation with 3 um of metal} -body {
+    set geometry {7 2.1 42.19 1}
+    set error [spiral_test::relative [incphase::spiral::inductance {*}$geometry] \
+        [incphase::spiral::greenhouse {*}$geometry]]
+    expr {$error < 0.05}
+} -result 1
+
+# The kit's EM overview (EM_Simulation_Overview.pdf, pages 24 and 25) shows
+# a two-turn TopMetal2 octagon of w 5 um and s 4 um, about 0.43 nH, with a
+# peak Q of 16.5 to 19 near 42 GHz. The model leaves out substrate loss
+# and current crowding and gives about 1.7 times that Q. Listed as a miss
+# in signoff/pending.
+test spiral-q-kit-em {Q of the kit's EM example at 40 GHz is within 25 % of 17.5} -body {
+    set q [incphase::spiral::quality 5 4 54 2 40e9 27.0 1.0]
+    expr {abs($q / 17.5 - 1) < 0.25}
+} -result 1
+
 # Grover's square loop takes the end term 0.2235 (w + t) / l for each side
 # where the segment summation takes (w + t) / (3 l), hence 2 %.
 test spiral-greenhouse-square {the segment functions give a square loop of 20 um within 2 % of Grover} -body {
@@ -324,14 +345,15 @@ test spiral-best-order {the greater Q wins in either order} -body {
         [dict get [incphase::spiral::best [list $high $low]] w]
 } -result {9 9}
 
-test spiral-design-table {Q for 40 to 400 pH in 10 pH steps takes under 5 s} -body {
-    set start [clock milliseconds]
+test spiral-design-table {every L from 40 to 400 pH in 10 pH steps has a design within 0.5 %} -body {
     set count 0
     for {set target 40} {$target <= 400} {incr target 10} {
-        incphase::spiral::design [expr {$target * 1e-12}] 60e9
-        incr count
+        set design [incphase::spiral::design [expr {$target * 1e-12}] 60e9]
+        if {abs([dict get $design L] / ($target * 1e-12) - 1) <= 0.005} {
+            incr count
+        }
     }
-    list $count [expr {[clock milliseconds] - $start < 5000}]
-} -result {37 1}
+    return $count
+} -result 37
 
 cleanupTests

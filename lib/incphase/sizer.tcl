@@ -4,16 +4,17 @@
 
 namespace eval incphase::sizer {
     variable pi 3.14159265358979
+    variable here [file dirname [file normalize [info script]]]
 
     # Search grid
     variable grid {
-        screen_fingers  {2 4 8 16 32 64}
-        screen_width    {1}
+        screen_fingers  {2 4 6 8 12 16 24 32 48 64}
+        screen_width    {0.5 1 2}
         lengths         {0.13 0.25 0.5 1}
         screen_ph       {40 60 80 100 130 160 200 250 300}
         screen_step_v   0.12
         screen_corner   ss
-        keep            12
+        keep            30
         refine_fingers  {2 3 4 6 8 12 16 24 32 48 64}
         refine_width    {0.5 1 2}
         refine_ph_step  10
@@ -288,38 +289,27 @@ proc incphase::sizer::load_ok {figures spec bound} {
         && [dict get $figures spread] <= [dict get $spec budget_il_spread_db]}
 }
 
-proc incphase::sizer::search {spec limits table {log {}}} {
+# Screen state: the specification, the varactor index, the corners'
+# screen voltages and passives, the hybrid and the load bound
+proc incphase::sizer::prepare {spec limits table hybrid_choice bound} {
     variable grid
     variable hybrid
-    set context ::incphase::sizer::cache
-    upvar #0 $context cache
+    upvar #0 ::incphase::sizer::cache cache
     array unset cache
-    set choice [incphase::hybrid::choose $spec $limits]
-    set hybrid [dict create form [dict get $choice chosen] scale [dict get $choice scale]]
-    if {$log ne ""} {
-        {*}$log [format "hybrid: %s at %.3f f0" [dict get $hybrid form] [dict get $hybrid scale]]
-    }
+    set hybrid $hybrid_choice
     set cache(spec) $spec
     set cache(index) [incphase::varactor::index $table]
+    set cache(load_bound) $bound
     foreach name [dict get $spec corners] {
         set corner [incphase::limits::corner $limits $name]
         set cache(voltages,$name) [screen_voltages [dict get $corner vdd] [dict get $grid screen_step_v]]
         set cache(passives,$name) [list $corner [dict get $spec mim_r_ohm] \
             [incphase::spec::cap_factor $corner]]
     }
-    set screen [dict get $grid screen_corner]
+}
 
-    # The load may lose what the worst-state budget leaves after two passes
-    # through the hybrid at the screen corner
-    set pass [dict get [lindex [incphase::hybrid::assess [dict get $hybrid form] [dict get $hybrid scale] \
-        $spec [list [incphase::limits::corner $limits $screen]]] 0] loss_db]
-    set cache(load_bound) [expr {[dict get $spec budget_il_worst_db] - 2 * $pass}]
-    if {$log ne ""} {
-        {*}$log [format "load bound: %.2f dB (%.2f dB budget less two passes of %.2f dB)" \
-            $cache(load_bound) [dict get $spec budget_il_worst_db] $pass]
-    }
-
-    # Screen
+proc incphase::sizer::screen_sizes {} {
+    variable grid
     set sizes {}
     foreach fingers [dict get $grid screen_fingers] {
         foreach width [dict get $grid screen_width] {
@@ -328,30 +318,122 @@ proc incphase::sizer::search {spec limits table {log {}}} {
             }
         }
     }
+    return $sizes
+}
+
+# Screens the candidates whose C1 is one of the sizes first to last - 1.
+# Returns the count and the widest passing candidates, each as {range
+# sequence candidate}, where the sequence number orders ties as one
+# screen of the whole grid would.
+proc incphase::sizer::screen_slice {first last} {
+    variable grid
+    upvar #0 ::incphase::sizer::cache cache
+    set screen [dict get $grid screen_corner]
+    set sizes [screen_sizes]
+    set inductors [dict get $grid screen_ph]
+    set per_c1 [expr {[llength $sizes] * [llength $inductors] ** 2}]
     set passed {}
     set count 0
-    foreach c1 $sizes {
+    for {set position $first} {$position < $last} {incr position} {
+        set c1 [lindex $sizes $position]
+        set sequence [expr {$position * $per_c1}]
         foreach c2 $sizes {
-            foreach l1 [dict get $grid screen_ph] {
-                foreach l2 [dict get $grid screen_ph] {
+            foreach l1 $inductors {
+                foreach l2 $inductors {
                     set candidate [dict create c1 $c1 c2 $c2 l1 [expr {$l1 * 1e-12}] l2 [expr {$l2 * 1e-12}]]
-                    set figures [candidate_load $context $candidate $screen]
+                    set figures [candidate_load ::incphase::sizer::cache $candidate $screen]
                     incr count
-                    if {[load_ok $figures $spec $cache(load_bound)]} {
-                        lappend passed [list [dict get $figures range] $candidate]
+                    if {[load_ok $figures $cache(spec) $cache(load_bound)]} {
+                        lappend passed [list [dict get $figures range] $sequence $candidate]
                     }
+                    incr sequence
                 }
             }
         }
     }
-    if {$log ne ""} {
-        {*}$log [format "screen: %d candidates at %s, %d within the load budgets" $count $screen [llength $passed]]
+    list $count [best $passed]
+}
+
+# The keep widest of screened candidates, ties in sequence order
+proc incphase::sizer::best {passed} {
+    variable grid
+    set ordered [lsort -real -decreasing -index 0 [lsort -integer -index 1 $passed]]
+    lrange $ordered 0 [dict get $grid keep]-1
+}
+
+# Screens the whole grid in jobs worker processes, each on a slice of the
+# C1 sizes; paths gives the specification, limits and table files that
+# the workers read
+proc incphase::sizer::screen_parallel {paths jobs} {
+    variable hybrid
+    variable here
+    upvar #0 ::incphase::sizer::cache cache
+    set total [llength [screen_sizes]]
+    set jobs [expr {max(1, min($jobs, $total))}]
+    set worker [file join $here screen_worker.tcl]
+    set channels {}
+    for {set job 0} {$job < $jobs} {incr job} {
+        set first [expr {$job * $total / $jobs}]
+        set last [expr {($job + 1) * $total / $jobs}]
+        set command [list [info nameofexecutable] $worker [dict get $paths spec] [dict get $paths limits] \
+            [dict get $paths table] $hybrid $cache(load_bound) $first $last]
+        lappend channels [open |[concat $command [list 2>@1]] r]
     }
-    if {[llength $passed] == 0} {
+    set count 0
+    set passed {}
+    foreach channel $channels {
+        set output [read $channel]
+        if {[catch {close $channel} message]} {
+            error "screen worker failed: [string trim $output] $message"
+        }
+        set result [string trim $output]
+        if {[llength $result] != 2 || ![string is integer -strict [lindex $result 0]]} {
+            error "screen worker printed no result: $result"
+        }
+        incr count [lindex $result 0]
+        lappend passed {*}[lindex $result 1]
+    }
+    list $count [best $passed]
+}
+
+proc incphase::sizer::search {spec limits table {log {}} {paths {}} {jobs 1}} {
+    variable grid
+    variable hybrid
+    set context ::incphase::sizer::cache
+    upvar #0 $context cache
+    set choice [incphase::hybrid::choose $spec $limits]
+    set chosen_hybrid [dict create form [dict get $choice chosen] scale [dict get $choice scale]]
+    if {$log ne ""} {
+        {*}$log [format "hybrid: %s at %.3f f0" [dict get $chosen_hybrid form] [dict get $chosen_hybrid scale]]
+    }
+    set screen [dict get $grid screen_corner]
+
+    # The load may lose what the worst-state budget leaves after two passes
+    # through the hybrid at the screen corner
+    set pass [dict get [lindex [incphase::hybrid::assess [dict get $chosen_hybrid form] \
+        [dict get $chosen_hybrid scale] $spec [list [incphase::limits::corner $limits $screen]]] 0] loss_db]
+    set bound [expr {[dict get $spec budget_il_worst_db] - 2 * $pass}]
+    prepare $spec $limits $table $chosen_hybrid $bound
+    if {$log ne ""} {
+        {*}$log [format "load bound: %.2f dB (%.2f dB budget less two passes of %.2f dB)" \
+            $bound [dict get $spec budget_il_worst_db] $pass]
+    }
+
+    # Screen
+    if {$jobs > 1 && $paths ne ""} {
+        lassign [screen_parallel $paths $jobs] count kept
+    } else {
+        lassign [screen_slice 0 [llength [screen_sizes]]] count kept
+    }
+    if {$log ne ""} {
+        {*}$log [format "screen: %d candidates at %s in %d workers, %d kept of those within the load bounds" \
+            $count $screen [expr {$paths ne "" ? $jobs : 1}] [llength $kept]]
+    }
+    if {[llength $kept] == 0} {
         error [format "no candidate of the screen grid meets the load bounds (loss %.2f dB, spread %g dB, one sense)" \
             $cache(load_bound) [dict get $spec budget_il_spread_db]]
     }
-    set kept [lrange [lsort -real -decreasing -index 0 $passed] 0 [dict get $grid keep]-1]
+    set kept [lmap item $kept {list [lindex $item 0] [lindex $item 2]}]
 
     # Refine
     set refined {}
@@ -375,7 +457,7 @@ proc incphase::sizer::search {spec limits table {log {}}} {
         set lines [lmap entry $judged {format "  %s: %s" [describe [dict get $entry candidate]] [join [dict get $entry misses] {; }]}]
         error "no design of the grid meets the budgets at every corner:\n[join $lines \n]"
     }
-    dict create chosen $chosen judged $judged screened $count passed [llength $passed] \
+    dict create chosen $chosen judged $judged screened $count kept [llength $kept] \
         hybrid $hybrid hybrid_study $choice
 }
 
@@ -567,7 +649,7 @@ proc incphase::sizer::faults {candidate spec limits table index} {
 # Whole run
 # --------------------------------------------------------------------------
 
-proc incphase::sizer::run {spec_path limits_path table_path out {log {}}} {
+proc incphase::sizer::run {spec_path limits_path table_path out {log {}} {jobs 1}} {
     set limits [incphase::limits::read_file $limits_path]
     set spec [incphase::spec::read_file $spec_path $limits]
     set table [incphase::varactor::read_table $table_path]
@@ -578,7 +660,8 @@ proc incphase::sizer::run {spec_path limits_path table_path out {log {}}} {
         }
     }
 
-    set search [search $spec $limits $table $log]
+    set search [search $spec $limits $table $log \
+        [dict create spec $spec_path limits $limits_path table $table_path] $jobs]
     set chosen [dict get $search chosen]
     set candidate [dict get $chosen candidate]
 

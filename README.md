@@ -57,12 +57,18 @@ The sizer's report, its fault analysis and the pre-layout check of the run of 20
 
 ## 6. Layout
 
-Each cell has one Magic Tcl file under `layout/`, which calls the finger-array generator `layout/varactor_array.tcl` and writes `build/gds/CELL.gds`. The schematics in `cells/` are written by hand.
+Each cell has one Magic Tcl file under `layout/`, which calls a generator (`layout/varactor_array.tcl` or `layout/spiral.tcl`) and writes `build/gds/CELL.gds`. The varactor schematics in `cells/` are written by hand. A spiral cell takes its geometry from `build/sizes.tcl`; its schematic is written from the same file by `extract/spiral_schematic.tcl`, and its extracted netlist by the project's spiral device rule `extract/spiral_rule.py` (KLayout Python, run with `$PYTHON_EXE`), which signoff takes as the cell's `extracted` view.
 
-| Cell            | Device                 | Size                       | Ports      |
-|-----------------|------------------------|----------------------------|------------|
-| rtps_var_imos   | series varactor C1, IMOS | 8 fingers, W 1 um, L 0.5 um  | G DS SUB |
-| rtps_var_dsb    | shunt varactor C2, D=S=B | 8 fingers, W 1 um, L 0.25 um | G B      |
+| Cell            | Device                   | Size                         | Ports      |
+|-----------------|--------------------------|------------------------------|------------|
+| rtps_var_imos   | series varactor C1, IMOS | 8 fingers, W 1 um, L 0.5 um  | G DS SUB   |
+| rtps_var_dsb    | shunt varactor C2, D=S=B | 8 fingers, W 1 um, L 0.25 um | G B        |
+| rtps_spiral_l1  | load spiral L1           | sizer's L1, one turn         | LA LB      |
+| rtps_spiral_l2  | load spiral L2           | sizer's L2, one turn         | LA LB      |
+| rtps_spiral_hs  | hybrid through-arm spiral | sizer's value, one turn     | LA LB      |
+| rtps_spiral_hp  | hybrid cross-arm spiral  | sizer's value, one turn      | LA LB      |
+
+The spiral model for ngspice is `models/spiral.lib`, given to signoff as `spice.include`. The datasheet, with the spirals' L, R and Q at every corner, is `doc/datasheet.rst`.
 
 ## 7. Design review
 
