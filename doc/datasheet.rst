@@ -32,7 +32,7 @@ The cells below pass signoff's drc, lvs and pex (``signoff run signoff/rtps.toml
      - section 3
      - 
 
-The varactor cells are arrays at representative sizes. The load's own varactor arrays (C1 of 32 fingers and C2 of 16 fingers, W 1 um, L 1 um) are drawn by the same generator from ``build/layout/`` and will be signed off with the reflective load cell, which is not built yet.
+The varactor cells are arrays at representative sizes. The load's own varactor arrays (C1 of 32 fingers of 0.5/1 um and C2 of 2 fingers of 2/0.13 um) are drawn by the same generator from ``build/layout/`` and will be signed off with the reflective load cell, which is not built yet.
 
 3. Spirals
 ==========
@@ -50,19 +50,19 @@ Every spiral of the design is a one-turn octagonal TopMetal2 inductor of the kit
      - R / Q at ss (125 degC)
      - R / Q at ff (-40 degC)
    * - rtps_spiral_l1 (L1)
-     - 160.0
-     - 12 / 2.1 / 73.21, 1
-     - 27.1
-     - 0.832 ohm / 72.5
-     - 1.119 ohm / 53.9
-     - 0.593 ohm / 101.7
+     - 110.0
+     - 9 / 2.1 / 50.95, 1
+     - 17.2
+     - 0.737 ohm / 56.3
+     - 0.991 ohm / 41.8
+     - 0.525 ohm / 78.9
    * - rtps_spiral_l2 (L2)
-     - 150.0
-     - 12 / 2.1 / 69.27, 1
-     - 25.8
-     - 0.791 ohm / 71.5
-     - 1.065 ohm / 53.1
-     - 0.564 ohm / 100.2
+     - 100.0
+     - 8 / 2.1 / 46.18, 1
+     - 14.9
+     - 0.730 ohm / 51.6
+     - 0.982 ohm / 38.4
+     - 0.521 ohm / 72.4
    * - rtps_spiral_hs (hybrid through arm)
      - 66.0
      - 5 / 2.1 / 30.24, 1
@@ -93,29 +93,29 @@ The pre-layout deck simulates the phase shifter with the kit's devices (one-fing
      - ff
    * - phase_range
      - min 150 deg
-     - 144.9 (miss)
-     - 131.7 (miss)
-     - 149.5 (miss)
+     - 167.2
+     - 177.3
+     - 153.5
    * - il_worst
      - max 12 dB
-     - 7.24
-     - 8.06
-     - 6.63
+     - 8.69
+     - 10.02
+     - 7.87
    * - il_spread
      - max 4 dB
-     - 2.62
-     - 3.25
-     - 1.98
+     - 2.16
+     - 3.58
+     - 2.40
    * - s11_band
      - max -10 dB
-     - -20.23
-     - -15.86
-     - -16.01
+     - -19.83
+     - -16.98
+     - -14.65
    * - s22_band
      - max -10 dB
-     - -20.28
-     - -15.33
-     - -16.43
+     - -20.84
+     - -16.12
+     - -15.25
    * - monotonic
      - max 0 steps
      - 0
@@ -123,8 +123,8 @@ The pre-layout deck simulates the phase shifter with the kit's devices (one-fing
      - 0
    * - settling
      - max 50 ns
-     - 28.9 (estimate at ss)
+     - 26.8 (estimate at ss)
      - 
      - 
 
-The phase range misses its 150 deg row at every corner. The varactor Q of the kit's RF model (1 to 9 over the table) sets the load loss that bounds the range within the loss and spread budgets. The settling figure is the sizer's estimate t = R C ln(S vdd / 2) at ss, not a simulation.
+Every binding row is met before layout. The margins rest on the spiral model, whose Q is an upper estimate (section 3), and the phase range at ff (153.5 deg) and the spread at ss (3.58 dB) are the thinnest. The settling figure is the sizer's estimate t = R C ln(S vdd / 2) at ss, not a simulation. The extracted phase shifter, its benches, corners and mismatch come with the load, hybrid and top cells.

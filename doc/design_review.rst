@@ -40,12 +40,12 @@ The review of the plan found nine failing cases, R1 to R9. Each row gives the ca
      - The spiral model had no temperature or metal corner, so spiral Q at 125 degC was overestimated.
      - medium
      - The spiral model carries TC1 and the corner parameter rmetal of the locked corners.
-     - ``spiral-q-corners`` in ``spec.test`` (spiral Q of 15, 11.15 and 21.04 at tt, ss and ff by hand) and ``limits-corner-values`` in ``limits.test``. The spiral R of the drawn spiral against a hand calculation comes with step 3.
+     - ``spiral-r-hot`` and ``spiral-r-corner`` in ``spiral.test`` (spiral R at 60 GHz, 125 degC and rmetal 1.318 against a hand calculation), ``spiral-ngspice-hot`` (the ngspice model gives the same R), and ``limits-corner-values`` in ``limits.test``. The sizer takes every spiral's R at each corner from this model.
    * - R6
      - Two planted faults may not fail their checks: halving the larger varactor in one load only, and scaling L2 by 0.7.
      - high
      - The sizer reports which rows each fault fails on its own model. The L2 fault goes into the spiral generator, so LVS fails. The phase-range part of the halved-varactor fault is a locked pending row.
-     - The gate-to-bulk fault of the varactor generator is a fault entry of the sign-off configuration with fails = lvs, and signoff reports it caught. The sizer reports on its own model which rows each fault fails (sizing report, section 7): the halved larger varactor fails il_spread at ff by 0.08 dB, and L2 scaled by 0.7 fails no row that the clean design meets at every corner, which leaves LVS through the spiral device rule (step 3) to catch it. The other fault entries come with steps 3 to 6. The locked pending row for the phase-range part of the halved-varactor fault was dropped at step 1, because signoff fails a pending row under which nothing fails and that fault is not planted yet. The fault entry of step 6 must therefore be caught by phase_range, or its miss is written down with its figure.
+     - The gate-to-bulk fault of the varactor generator is a fault entry of the sign-off configuration with fails = lvs, and signoff reports it caught. The sizer reports on its own model which rows each fault fails (sizing report of run size-2026-12-22, section 8): the halved larger varactor (C1) fails il_worst, il_spread, s11_band and s22_band, and L2 scaled by 0.7 fails phase_range at every corner. The L2 fault is also planted in the spiral layout generator, and signoff reports it caught by lvs of rtps_spiral_l2 (the kit's deck reads the smaller diameter). The hybrid spacing fault comes with the hybrid cell. The locked pending row for the phase-range part of the halved-varactor fault was dropped at step 1, because signoff fails a pending row under which nothing fails and that fault is not planted yet. The fault entry of step 6 must therefore be caught by phase_range, or its miss is written down with its figure.
    * - R7
      - The VGA's steering device took its base from vdd while the cascode base sat on vcc, so the gain barely moved.
      - high
@@ -81,13 +81,13 @@ A second reading of the plan raised four cases. The ones that held are kept here
      - ``q-channel-bound`` in ``varactor.test`` (Q within a factor of 2 of the formula at L = 0.5 um and 1 um) and ``q-channel-quasi-static`` (a Q of 15 fails the same bound). The sizer of step 2 reads Q from this table.
    * - S2
      - No part of the flow models the spiral's own capacitance to the substrate, about 20 fF on a 128 fF hybrid node.
-     - Not built yet. The spiral model of step 3 must carry a shunt capacitance and substrate loss from its drawn geometry, tested against a hand calculation, and the extraction must count it once.
-     - Pending row ``incphase:part:spiral``.
+     - Fixed for the capacitance. The spiral's capacitance to the substrate is computed from its drawn TopMetal2 area and perimeter with the kit's coefficients. The sizer and the pre-layout deck put it half at each end of every spiral, and the hybrid's drawn node capacitors are made smaller by it. For sign-off the project's device rule writes it once into each spiral cell's extracted netlist, and the spiral model itself carries none. Substrate loss is not modelled, so the spiral Q is an upper estimate.
+     - ``spiral-capacitance`` in ``spiral.test`` (hand calculation), the device rule's cross-check against the Tcl model in ``spiral_rule.test``, and the listed miss ``spiral-q-kit-em`` for the Q.
    * - S3
      - The corner crossings would run only the shortest bench, which reports no RF figure.
      - Not built yet. The crossings study runs every bench of both blocks at every crossing and records every figure.
      - Pending row ``incphase:study:crossings``.
    * - S4
      - Magnetic coupling between neighbouring spirals is neither simulated nor limited.
-     - Not built yet. The mutual inductances of the placed spirals go into the sparam simulation, with a spacing that keeps S11 within its limit.
-     - Pending rows ``incphase:part:spiral`` and ``incphase:part:hybrid``.
+     - Not built yet. The spiral cells are single devices and no placement exists yet. The mutual inductances of the placed spirals, from a segment summation like the one of ``incphase::spiral::greenhouse``, go into the sparam simulation of the hybrid and the phase shifter, with a spacing that keeps S11 within its limit.
+     - Pending rows ``incphase:part:hybrid`` and ``incphase:part:rtps``.

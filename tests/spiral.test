@@ -115,6 +115,20 @@ test spiral-kit-inductor3 {L of the default inductor3 (two turns) is within 10 %
     expr {$error < 0.10}
 } -result 1
 
+# The PCell also prints a resistance for each default geometry, with no
+# method or frequency given. The DC resistance of the drawn trace is about
+# half of it for inductor2 and four times it for inductor3, where four
+# TopVia2 cuts at 1.1 ohm each make up 4.4 ohm. Listed as a miss in
+# signoff/pending.
+test spiral-kit-resistance {DC R of both default inductors is within 10 % of the PCell's estimate} -body {
+    lmap cell {inductor2 inductor3} {
+        set row [dict get [spiral_test::estimates] $cell]
+        dict with row {}
+        set error [spiral_test::relative [incphase::spiral::dc_resistance $w $s $d $turns] $r_ohm]
+        expr {$error < 0.10}
+    }
+} -result {1 1}
+
 # Both calculations on the same thin sheet, because the current-sheet
 # expression has no thickness. With the 3 um of TopMetal2 the summation
 # is 8 % lower for the first spiral and 16 % for the second.
