@@ -25,7 +25,7 @@ The review of the plan found nine failing cases, R1 to R9. Each row gives the ca
      - The loss estimate 2 IL(hybrid) + \|Gamma\| leaves out the wave that a lossy hybrid leaks past its isolation, so the loss spread is underestimated by several dB.
      - high
      - Every candidate is evaluated on the full lossy network, and the scikit-rf reference gets the same lossy hybrid.
-     - ``rtps-skrf-*`` in ``network.test`` (the whole phase shifter with lossy hybrid and loads against scikit-rf, 1 deg and 0.1 dB at 58, 60 and 62 GHz). The sizer judges every refined candidate on this network at every corner (sizing report, section 4), and the pre-layout deck on kit devices agrees with it within 0.9 deg of range and 0.18 dB of loss at tt (``prelayout.test``). il_worst and il_spread at ss on the extracted phase shifter come with step 6.
+     - ``rtps-skrf-*`` in ``network.test`` (the whole phase shifter with lossy hybrid and loads against scikit-rf, 1 deg and 0.1 dB at 58, 60 and 62 GHz). The sizer judges every refined candidate on this network at every corner (sizing report, section 5), and the pre-layout deck on kit devices agrees with it within the test's 3 deg of range and 0.5 dB of loss at tt (``run-against-model`` in ``prelayout.test``). il_worst and il_spread at ss on the extracted phase shifter come with step 6.
    * - R3
      - The one-section low-pass hybrid meets S11 over 58-62 GHz with typical MIM but not with cap_cmim 10 % high, because the corner moves its centre by about 5 %.
      - high
@@ -35,7 +35,7 @@ The review of the plan found nine failing cases, R1 to R9. Each row gives the ca
      - The settling budget used typical values of Rfeed and Cbyp and left out the varactors.
      - medium
      - The budget is taken at ss with wcs resistor and MIM spreads and the varactors, with the phase slope from the steepest 20 mV step of the ss and ff sweeps.
-     - ``settle-hand``, ``rppd-factor-hand``, ``rppd-kit`` and ``tuning-largest`` in ``sizer.test``. The sizer takes S from the steepest 20 mV step of its ss and ff sweeps and sizes Rfeed at ss (sizing report, section 6). The settling row on the extracted phase shifter comes with step 6.
+     - ``settle-hand``, ``rppd-factor-hand``, ``rppd-kit`` and ``tuning-largest`` in ``sizer.test``. The sizer takes S from the steepest 20 mV step of its ss and ff sweeps and sizes Rfeed at ss (sizing report, section 7). The settling row on the extracted phase shifter comes with step 6.
    * - R5
      - The spiral model had no temperature or metal corner, so spiral Q at 125 degC was overestimated.
      - medium
