@@ -10,7 +10,7 @@ Two commands do all the work from a clone.
 
 | Command     | What it does |
 |-------------|--------------|
-| `make`      | Main job: characterises the varactors at tt, ss and ff, builds the varactor array cells and runs the sizer on `spec/rtps60.tcl` (`build/`) |
+| `make`      | Main job: characterises the varactors at tt, ss and ff, runs the sizer on `spec/rtps60.tcl`, builds the varactor and spiral cells and runs the pre-layout check (`build/`) |
 | `make test` | Runs the main job, every unit test (`tests/all.tcl`) and `signoff run signoff/rtps.toml` whole |
 
 `make table` copies the varactor table just built over the committed one in `characterise/`. `make benchmark` times the load models against ngspice. CI (`.ci/run`) installs the Debian packages it uses, runs `make test` with an empty HOME and prints `signoff/pending`.
