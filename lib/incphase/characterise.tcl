@@ -191,6 +191,14 @@ proc incphase::characterise::finished {channel folder} {
 # --------------------------------------------------------------------------
 # Output parser
 # --------------------------------------------------------------------------
+
+# A line by which ngspice reports that a run went wrong; every parser of
+# ngspice logs in the project fails on it
+proc incphase::characterise::error_line {line} {
+    expr {[regexp {^\s*(Error|ERROR)\y} $line] || [string match -nocase "*fatal*" $line]
+        || [string match -nocase "*aborted*" $line]}
+}
+
 # Reads the ROW lines of one run. Every ROW line must parse, every size
 # and voltage must appear exactly once, and the log must hold no ngspice
 # error. Index 0 is the reference RC. Returns a dict of "index voltage" to
@@ -214,7 +222,7 @@ proc incphase::characterise::parse_log {path conn count voltages} {
     set number 0
     foreach line $lines {
         incr number
-        if {[regexp {^\s*(Error|ERROR)\y} $line] || [string match -nocase "*fatal*" $line]} {
+        if {[error_line $line]} {
             error "$path:$number: ngspice reported '[string trim $line]'"
         }
         if {![regexp {^(ROW[12]?)\s} $line -> kind]} {

@@ -255,10 +255,8 @@ proc incphase::hybrid::drawn_values {form freq spec corner} {
 }
 
 proc incphase::hybrid::corner_netlist {form freq spec corner} {
-    set values [values $form $freq [dict get $spec z0_ohm]]
-    set spiral [list incphase::rtps::spiral_element $spec $corner]
-    set drawn [drawn $values [expr {[dict get $spec wiring_ff] * 1e-15}] [spiral_loading $values $spiral]]
-    netlist $drawn $spiral [dict get $spec mim_r_ohm] [incphase::spec::cap_factor $corner]
+    netlist [drawn_values $form $freq $spec $corner] [list incphase::rtps::spiral_element $spec $corner] \
+        [dict get $spec mim_r_ohm] [incphase::spec::cap_factor $corner]
 }
 
 proc incphase::hybrid::assess {form scale spec corners} {

@@ -179,7 +179,7 @@ proc incphase::load::read_ideal_log {path count} {
     close $channel
     set result {}
     foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR)\y} $line]} {
+        if {[incphase::characterise::error_line $line]} {
             error "$path: ngspice reported '[string trim $line]'"
         }
         if {![string match "Z *" $line]} {

@@ -84,8 +84,7 @@ proc incphase::prelayout::parse_log {path voltages frequencies} {
     set number 0
     foreach line $lines {
         incr number
-        if {[regexp {^\s*(Error|ERROR)\y} $line] || [string match -nocase "*fatal*" $line]
-                || [string match -nocase "*aborted*" $line]} {
+        if {[incphase::characterise::error_line $line]} {
             error "$path:$number: ngspice reported '[string trim $line]'"
         }
         if {![regexp {^SP\y} $line]} {
@@ -144,26 +143,14 @@ proc incphase::prelayout::greatest {values} {
     if {[llength $values] == 0} {
         error "no value to take the greatest of"
     }
-    set result [lindex $values 0]
-    foreach value [lrange $values 1 end] {
-        if {$value > $result} {
-            set result $value
-        }
-    }
-    return $result
+    tcl::mathfunc::max {*}$values
 }
 
 proc incphase::prelayout::least {values} {
     if {[llength $values] == 0} {
         error "no value to take the least of"
     }
-    set result [lindex $values 0]
-    foreach value [lrange $values 1 end] {
-        if {$value < $result} {
-            set result $value
-        }
-    }
-    return $result
+    tcl::mathfunc::min {*}$values
 }
 
 # Figures of one corner from the parsed states: S21 phase and loss at f0

@@ -7,6 +7,7 @@
 
 namespace eval incphase::rtps {
     variable spirals
+    variable elements
 }
 
 # --------------------------------------------------------------------------
@@ -15,23 +16,29 @@ namespace eval incphase::rtps {
 # The spiral of a wanted L: the geometry of greatest Q at f0 and 27 degC
 # from the spiral model, with its R at the corner's temperature and
 # rmetal and its capacitance to the substrate. Returns {L R C geometry}.
-# Geometries are cached by L, because the search asks for the same values
-# many times.
+# Geometries are cached by f0 and L, and elements also by temperature and
+# rmetal, because the search asks for the same values some million times.
 
 proc incphase::rtps::spiral_element {spec corner inductance} {
     variable spirals
+    variable elements
     set f0 [dict get $spec f0_hz]
-    set key [format %.4g $inductance]
-    if {![info exists spirals($key)]} {
-        set spirals($key) [incphase::spiral::design $inductance $f0]
-    }
-    set geometry $spirals($key)
     set rmetal 1.0
     if {[dict exists $corner params rmetal]} {
         set rmetal [dict get $corner params rmetal]
     }
+    set key [list $f0 [format %.4g $inductance]]
+    set element_key [concat $key [dict get $corner temp] $rmetal]
+    if {[info exists elements($element_key)]} {
+        return $elements($element_key)
+    }
+    if {![info exists spirals($key)]} {
+        set spirals($key) [incphase::spiral::design $inductance $f0]
+    }
+    set geometry $spirals($key)
     dict with geometry {}
-    list $L [incphase::spiral::resistance $w $s $d $turns $f0 [dict get $corner temp] $rmetal] $C $geometry
+    set elements($element_key) [list $L \
+        [incphase::spiral::resistance $w $s $d $turns $f0 [dict get $corner temp] $rmetal] $C $geometry]
 }
 
 # 2-port of the phase shifter from the hybrid's S-matrix and the two
@@ -194,12 +201,12 @@ proc incphase::rtps::sweep {design spec limits table corner_name {index {}} {cou
 
     foreach side {through coupled} load [list $design $coupled] {
         set loads($side) {}
+        set spiral1 [spiral_element $spec $corner [dict get $load l1_h]]
+        set spiral2 [spiral_element $spec $corner [dict get $load l2_h]]
         foreach voltage $voltages {
             set c1 [incphase::varactor::model $index $corner_name imos {*}[dict get $load c1] $voltage]
             set c2 [incphase::varactor::model $index $corner_name dsb {*}[dict get $load c2] $voltage]
-            lappend loads($side) [incphase::load::values_with $c1 $c2 \
-                [spiral_element $spec $corner [dict get $load l1_h]] \
-                [spiral_element $spec $corner [dict get $load l2_h]] \
+            lappend loads($side) [incphase::load::values_with $c1 $c2 $spiral1 $spiral2 \
                 [expr {[dict get $load cbyp_f] * $cap_factor}] $mim_r $f0]
         }
     }

@@ -149,32 +149,28 @@ proc incphase::sizer::misses {figures spec} {
     return $result
 }
 
-# Greatest of a figure over the corners' results, with the corner that
-# has it; ties keep the first corner
-proc incphase::sizer::greatest {results name} {
+# Greatest or least of a figure over the corners' results, with the
+# corner that has it; ties keep the first corner
+proc incphase::sizer::extreme {results name sense} {
     if {[llength $results] == 0} {
-        error "no corner to take the greatest $name of"
+        error "no corner to take the $sense $name of"
     }
+    set sign [expr {$sense eq "greatest" ? 1 : -1}]
     set best [lindex $results 0]
     foreach result [lrange $results 1 end] {
-        if {[dict get $result $name] > [dict get $best $name]} {
+        if {$sign * ([dict get $result $name] - [dict get $best $name]) > 0} {
             set best $result
         }
     }
     list [dict get $best $name] [dict get $best corner]
 }
 
+proc incphase::sizer::greatest {results name} {
+    extreme $results $name greatest
+}
+
 proc incphase::sizer::least {results name} {
-    if {[llength $results] == 0} {
-        error "no corner to take the least $name of"
-    }
-    set best [lindex $results 0]
-    foreach result [lrange $results 1 end] {
-        if {[dict get $result $name] < [dict get $best $name]} {
-            set best $result
-        }
-    }
-    list [dict get $best $name] [dict get $best corner]
+    extreme $results $name least
 }
 
 # --------------------------------------------------------------------------
