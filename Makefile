@@ -7,9 +7,9 @@ PDK_ROOT ?= /opt/pdk
 JOBS    ?= $(shell nproc)
 export PDK_ROOT
 
-.PHONY: all characterise table size prelayout layout test unit signoff benchmark clean
+.PHONY: all characterise spirals table size prelayout layout test unit signoff benchmark benchmark-spirals clean
 
-all: characterise layout size prelayout
+all: characterise spirals layout size prelayout
 
 # --------------------------------------------------------------------------
 # Varactor table
@@ -20,9 +20,21 @@ characterise: build/characterise/varactor_table.csv
 build/characterise/varactor_table.csv: bin/incphase lib/incphase/*.tcl characterise/*.sp characterise/grid.tcl
 	tclsh bin/incphase characterise -jobs $(JOBS) -out $@
 
-# Commits the table just built as the small view that signoff compares
-table: build/characterise/varactor_table.csv
-	cp $< characterise/varactor_table.csv
+# --------------------------------------------------------------------------
+# Spiral table and model
+# --------------------------------------------------------------------------
+
+spirals: build/characterise/spiral_table.csv
+
+build/characterise/spiral_table.csv: bin/incphase lib/incphase/*.tcl layout/spiral.tcl characterise/spiral_peec.py extract/spiral_rule.py spec/rtps60.tcl signoff/rtps.limits.toml
+	tclsh bin/incphase spirals -jobs $(JOBS) -out $@ -model build/models/spiral.lib
+
+# Commits the tables and model just built as the small views that signoff
+# compares
+table: build/characterise/varactor_table.csv build/characterise/spiral_table.csv
+	cp build/characterise/varactor_table.csv characterise/varactor_table.csv
+	cp build/characterise/spiral_table.csv characterise/spiral_table.csv
+	cp build/models/spiral.lib models/spiral.lib
 
 # --------------------------------------------------------------------------
 # Sizer
@@ -30,7 +42,7 @@ table: build/characterise/varactor_table.csv
 
 size: build/sizes.tcl
 
-build/sizes.tcl: bin/incphase lib/incphase/*.tcl spec/rtps60.tcl characterise/varactor_table.csv signoff/rtps.limits.toml
+build/sizes.tcl: bin/incphase lib/incphase/*.tcl spec/rtps60.tcl characterise/varactor_table.csv characterise/spiral_table.csv signoff/rtps.limits.toml
 	tclsh bin/incphase size spec/rtps60.tcl -jobs $(JOBS)
 
 prelayout: build/report/prelayout.txt
@@ -58,6 +70,13 @@ signoff: all
 
 benchmark:
 	tclsh tests/benchmark.tcl
+
+# Build time of the spiral table with 8 and with 2 jobs
+benchmark-spirals:
+	for jobs in 8 2; do \
+		tclsh bin/incphase spirals -jobs $$jobs -out build/benchmark/spirals_$$jobs/spiral_table.csv \
+			-model build/benchmark/spirals_$$jobs/spiral.lib || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ Design review
 1. Findings of the plan review
 ==============================
 
-The review of the plan found nine failing cases, R1 to R9. Each row gives the case, its severity, the change made for it and what covers it now. A test named in the last column is in ``tests/`` and runs in ``make test``. Where the part does not exist yet, the column names the step of the plan (Order of work, section 5) that adds the cover.
+The review of the plan found nine failing cases, R1 to R9, and its second reading R10 to R15 (R11 comes with the drawn-array step). Each row gives the case, its severity, the change made for it and what covers it now. A test named in the last column is in ``tests/`` and runs in ``make test``. Where the part does not exist yet, the column names the step of the plan (Order of work, section 5) that adds the cover.
 
 .. list-table::
    :header-rows: 1
@@ -61,6 +61,31 @@ The review of the plan found nine failing cases, R1 to R9. Each row gives the ca
      - medium
      - Two stages from the start within 11.5 mA from both supplies.
      - Step 8 (dc_power at ff, gain at ss).
+   * - R10
+     - With honest spiral Q the hybrid costs 2.8 dB in two passes at ss and the load's worst state 10.3 dB, so the first sizing reaches 12.2 to 12.7 dB of worst-state loss and about 4.1 dB of spread at ss, and about 149.7 deg at ff.
+     - high
+     - The spiral current-sheet model is replaced by a spiral table from a filament solve of the drawn cells with a substrate branch at each pin and the spiral's own capacitance between its pins. The sizer's budgets are the locked limits less the margins for layout (155 deg, 11.5 dB, 3.7 dB, -11 dB), and the search was widened: 100 screen candidates refined, the refine scored at every corner with spiral L at +-3 %, every hybrid form tried, and spiral widths up to 24 um, which the six recorded attempts show to be the change that met every row.
+     - The pre-layout check of run size-2026-12-23 at tt, ss and ff: 159.0 deg, 10.01 dB, 2.88 dB and -14.92 dB at their worst corners, every row within its budget (``doc/runs/size-2026-12-23/``). il_worst, il_spread and phase_range after extraction come with step 6.
+   * - R12
+     - Wiring inductance that no signed-off simulation sees is worth about 0.4 dB of ss loss per 1 % of spiral L.
+     - high
+     - The spiral's leads (32 um from the pin end to the outer turn) are part of the device: the filament solve includes them, the table and the ngspice model carry L, R and Cox terms per um of lead, and the device rule measures the drawn lead and writes ``lead=``. The remaining wiring and the own re-simulation come with steps 4 to 6.
+     - ``spiral-rule-lead`` and ``spiral-rule-lead-turns`` in ``spiral_rule.test`` (the rule's lead against the generator's within 0.1 um, one and two turns), ``spiral-model-lead`` in ``spiral_model.test`` (the model with a 40 um lead against the table within 1 %), ``spiral-element-lead`` in ``spiral.test`` (the lead terms by hand). The interconnect check and the own re-simulation stay open (pending rows ``incphase:part:*``).
+   * - R13
+     - TopMetal2 is skin-limited at 60 GHz, so R grows as the square root of the resistivity, and a hand check written with the linear law would judge the model wrongly.
+     - medium
+     - The filament solve runs at each corner's resistivity (TC1 3800 ppm/K, the corner's temperature and rmetal), and the table holds tt, ss and ff rows. The ngspice model follows all three rows.
+     - ``peec-corner-ss`` and ``peec-corner-ff`` in ``spiral_peec.test`` (R of L1 against the square-root law, +0.5 % and +1.0 %, limit 5 %), ``spiral-model-*`` in ``spiral_model.test`` (the model against the table at tt, ss and ff within 1 %).
+   * - R14
+     - Within the model checks' own tolerances the first sizing's ss loss reached 13.1 to 14.4 dB, which signoff, simulating the same model, cannot see.
+     - medium
+     - The sizer judges and reports every row also with every spiral's L 3 % high, 3 % low and its R 20 % high, and chooses the design with the least excess over a locked limit in those variants.
+     - Sizing report of run size-2026-12-23, section 6, and the datasheet, section 4: every locked row is met in every variant, the spread most thinly (0.18 dB at ss with L 3 % high and at ff with L 3 % low). ``choose-*`` in ``sizer.test`` for the choice.
+   * - R15
+     - The phase shifter netlist holds its DC bleed, a 20 kohm rppd, on the through port only. The 1.9 fF of the rppd unbalances the hybrid, so a second simulation found S11 0.75 dB worse than S22, and the sizer, which had no bleed, did not see it.
+     - low
+     - The bleed stays on the through port, and its capacitance is taken out of that port's drawn capacitor XCN2. The sizer's hybrid network carries the bleed at every corner as the kit's rppd gives it at 60 GHz (1.9 fF behind 70 ohm, beside 20 kohm scaled by the resistor corner and temperature), with the same smaller capacitor.
+     - ``run-match-symmetric`` in ``prelayout.test`` (S11 and S22 of the deck within 0.01 of each other in every state, at every frequency and corner, where the capacitance left on the port parted them by 0.023 to 0.029), ``bleed-match-agrees`` and ``bleed-capacitance-left`` in ``network.test`` (the same bound on the sizer's network, and over 0.03 with the capacitance left on the port), ``bleed-kit`` in ``writers.test`` (ngspice gives the written bleed's R within 1 % and its admittance at 60 GHz within 2 % of the model) and ``netlist-bleed-port`` in ``writers.test``. S11 against S22 of the hybrid bench comes with the hybrid cell (pending row ``incphase:part:hybrid``).
 
 2. Cases of the second review
 =============================

@@ -49,36 +49,42 @@ The following comparison with ngspice .ac was run by ``load.test`` on three desi
 
 A network is a list of lumped elements (L with series R, C with series R, series RC, R). The solver builds the nodal admittance matrix with every port terminated in Z0 and takes S = 2 Z'/Z0 - I, where Z' is the inverse of the terminated matrix. The phase shifter's 2-port follows from the hybrid's 4-port S-matrix terminated at the through and coupled ports by the loads' reflection coefficients, S' = Saa + Sab G (I - Sbb G)^-1 Sba.
 
-Test ``rtps-skrf-*`` in ``network.test`` writes the whole phase shifter as one netlist of lossy ideal elements (hybrid lp2 at ss with the spiral model's R and substrate capacitance and the MIM loss, both loads at 0 V, 0.54 V and 1.08 V) and solves it with scikit-rf's Circuit. S21 agrees within the 1 deg and 0.1 dB of the test at 58, 60 and 62 GHz.
+Test ``rtps-skrf-*`` in ``network.test`` writes the whole phase shifter as one netlist of lossy ideal elements (hybrid lp2 at ss with the spiral table's R, substrate branches and Cab and the MIM loss, both loads at 0 V, 0.54 V and 1.08 V; scikit-rf gets each substrate branch as Cox in series with the parallel impedance of Rsi and Csi) and solves it with scikit-rf's Circuit. S21 agrees within the 1 deg and 0.1 dB of the test at 58, 60 and 62 GHz.
 
-The spirals come from the spiral model (``lib/incphase/spiral.tcl``): for a wanted L it chooses the kit's inductor2 geometry of greatest Q at f0 and 27 degC, and gives its series R at the corner's temperature and rmetal and its capacitance to the substrate, which the network puts half at each end of the spiral. The resistance at 60 GHz is limited by the skin effect and so follows the square root of the metal resistivity, sqrt(rmetal (1 + TC1 (T - 27 degC))) with TC1 = 3800 ppm/K (design review R5).
+The spirals come from the spiral table (``characterise/spiral_table.csv``, read by ``lib/incphase/spiral.tcl``). ``incphase spirals`` writes the shapes of each drawn cell from the Magic generator's own geometry (``spiral::geometry`` of ``layout/spiral.tcl``) and solves them with ``characterise/spiral_peec.py``: every straight piece of TopMetal2 and TopMetal1, leads included, is split into filaments across its width and thickness, graded towards the surfaces, with the partial self and mutual inductances of Grover and Ruehli, and the impedance between the pins is solved at 60 GHz at each corner's resistivity (TC1 3800 ppm/K, the corner's temperature and rmetal). Skin and proximity effects come from the filaments, so R follows roughly the square root of the resistivity (design review R13). The table holds one and two turns of w 4 to 24 um at s 2.1 um, with d from 1 um above the least the generator draws up to 200 um (one turn) and 120 um (two turns) in 10 um steps. Between rows L, R and the other figures are linear in d.
+
+Each row also holds the substrate branch at each pin, Cox in series with Rsi parallel Csi (Yue and Wong, "Physical Modeling of Spiral Inductors on Silicon", 2000): Cox is half the oxide capacitance of the drawn metal with the kit's area and fringe coefficients, and Rsi and Csi come from the 3.75 um epitaxial layer and the bulk of the SG13G2 Process Specification down to the spiral's outer radius. Cab is the capacitance between the pins from the spiral's own metal as the device rule counts it (facing leads in full, facing turns and TopMetal1 under TopMetal2 at a quarter). Lead terms per um of lead let the device rule's measured lead length change L, R and Cox. For a wanted L the sizer takes the geometry of the greatest Q between the pins at tt, branches and Cab included.
+
+The ngspice model ``models/spiral.lib`` is written from the table by ``incphase spirals`` and gives its L and R for the instance's w, d, nr_r and lead, with the corners by rmetal and tc1 and tc2. The substrate branches and Cab are written beside it, by the pre-layout writer in the pre-layout deck and by the device rule in the extracted netlists, so that each is counted once.
+
+Tests ``peec-grover-*`` compare the solve with Grover's bar, pair and square loop (within 0.6 %), ``peec-converge-*`` show that twice the filaments move L by under 0.2 % and R by under 0.2 %, and ``peec-palace-*`` and ``peec-kit-em-*`` compare it with the Palace solves in ``tests/cases/palace_*.txt`` and the kit's EM example. The Palace cases of one turn give 5 % to 7 % more L at 60 GHz than the model, which holds less capacitance between the pins than the field solve; the listed misses are in ``signoff/pending``.
 
 4. Hybrid
 =========
 
 The hybrid is the pi equivalent of the branch-line coupler, with arms of Z0/sqrt(2) (1-2 and 4-3) and Z0 (1-4 and 2-3). Each 90 deg arm is one pi section or two of 45 deg. A section of a line Zc and length theta has the series reactance Zc sin(theta) and the end susceptance tan(theta/2)/Zc, as L and C in the low-pass form and as C and L in the high-pass form. For one low-pass section at 60 GHz and 50 ohm this gives 93.8 pH, 132.6 pH and 128 fF per node (test ``hybrid-hand``).
 
-Every form is evaluated at the three locked corners, each with its cap corner (cap_cmim 1.0, 1.1 and 0.9 times typical), the spiral model's R at the corner and 8 fF of estimated wiring capacitance per node. The wiring capacitance and the spirals' substrate capacitance are taken out of the drawn values: a low-pass node gets a smaller MIM, and a high-pass node a smaller shunt inductor. The design frequency of each form is searched from 0.94 f0 to 1.06 f0 in steps of 0.005 f0 for the least worst match, which is the greatest of S11, S22 and S41 over 58-62 GHz at any corner (design review R3).
+Every form is evaluated at the three locked corners, each with its cap corner (cap_cmim 1.0, 1.1 and 0.9 times typical), the spiral table's R at the corner and 8 fF of estimated wiring capacitance per node. The wiring capacitance and the capacitance of the spirals' substrate branches at f0 are taken out of the drawn values: a low-pass node gets a smaller MIM, and a high-pass node a smaller shunt inductor. The design frequency of each form is searched from 0.94 f0 to 1.06 f0 in steps of 0.005 f0 for the least worst match, which is the greatest of S11, S22 and S41 over 58-62 GHz at any corner (design review R3).
 
-The table below was printed by ``bin/incphase report hybrid`` on 2026-12-22 from ``spec/rtps60.tcl``, with the spirals of the spiral model. S11, S22 and S41 are the worst over 58-62 GHz. The pass loss is -10 log10(\|S21\|^2 + \|S31\|^2) at 60 GHz, and the worst column is its largest value over the match band.
+The table below was printed by ``bin/incphase report hybrid`` on 2026-12-23 from ``spec/rtps60.tcl``, with the spirals of the spiral table. S11, S22 and S41 are the worst over 58-62 GHz. The pass loss is -10 log10(\|S21\|^2 + \|S31\|^2) at 60 GHz, and the worst column is its largest value over the match band.
 
 .. code-block:: text
 
    form  design corner  cap    S11 dB   S22 dB   S41 dB   pass dB  worst dB
-   lp1   1.005  tt      typ     -21.1    -21.1    -20.2      0.42      0.49
-   lp1   1.005  ss      wcs     -15.0    -15.0    -17.2      0.64      0.81
-   lp1   1.005  ff      bcs     -15.0    -15.0    -15.1      0.38      0.57
-   lp2   1.005  tt      typ     -23.0    -23.0    -21.7      0.43      0.48
-   lp2   1.005  ss      wcs     -17.3    -17.3    -19.9      0.61      0.70
-   lp2   1.005  ff      bcs     -17.7    -17.7    -17.2      0.35      0.46
-   hp1   1.005  tt      typ     -19.5    -19.5    -19.3      0.81      0.97
-   hp1   1.005  ss      wcs     -13.7    -13.7    -16.5      1.12      1.24
-   hp1   1.005  ff      bcs     -13.3    -13.3    -13.3      0.80      1.11
-   hp2   0.970  tt      typ     -20.5    -20.5    -20.7      0.48      0.59
-   hp2   0.970  ss      wcs     -14.1    -14.1    -16.3      0.69      0.84
-   hp2   0.970  ff      bcs     -13.9    -13.9    -14.5      0.47      0.75
+   lp1   1.035  tt      typ     -19.9    -19.7    -18.8      0.79      0.88
+   lp1   1.035  ss      wcs     -14.5    -14.6    -17.7      1.11      1.28
+   lp1   1.035  ff      bcs     -14.2    -14.3    -14.2      0.72      0.92
+   lp2   1.025  tt      typ     -22.0    -21.9    -19.8      0.89      0.94
+   lp2   1.025  ss      wcs     -15.8    -15.9    -19.7      1.21      1.31
+   lp2   1.025  ff      bcs     -16.6    -16.8    -15.8      0.74      0.87
+   hp1   1.010  tt      typ     -17.9    -17.9    -18.0      1.62      1.84
+   hp1   1.010  ss      wcs     -12.4    -12.4    -16.6      2.08      2.13
+   hp1   1.010  ff      bcs     -12.6    -12.6    -12.8      1.56      1.93
+   hp2   0.990  tt      typ     -19.8    -19.8    -20.5      0.82      0.95
+   hp2   0.990  ss      wcs     -13.5    -13.5    -16.4      1.11      1.23
+   hp2   0.990  ff      bcs     -14.3    -14.3    -14.4      0.78      1.06
 
-The two-section low-pass form (lp2) is chosen. Its worst match over the three corners is -17.2 dB, the least of the four forms, and its worst pass loss of 0.70 dB is also the least. Its drawn values at 1.005 f0 are 66.0 pH (through arms) and 93.3 pH (cross arms) per section, 45.2 fF and 22.5 fF at the middle nodes and 33.9 fF at each port node, each after the 8 fF of wiring and the spirals' substrate capacitance. These figures are for the hybrid alone with matched ports; the phase shifter's S11 and S22 with its loads are in the sizing report. The pass loss rests on the spiral model's Q, which is an upper estimate (section 3).
+The two-section low-pass form (lp2) is chosen. Its worst match over the three corners is -15.8 dB, the least of the four forms. Its drawn values at 1.025 f0 are 64.7 pH (through arms) and 91.5 pH (cross arms) per section, 47.35 fF and 26.8 fF at the middle nodes and 37.07 fF at each port node, each after the 8 fF of wiring and the spirals' substrate branches. These figures are for the hybrid alone with matched ports; the phase shifter's S11 and S22 with its loads are in the sizing report.
 
 5. Speed
 ========

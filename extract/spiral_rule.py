@@ -92,6 +92,37 @@ def substrate_capacitance(area_um2, perimeter_um, tech):
     return area_um2 * tech["area_tm2"] + perimeter_um * tech["fringe_tm2"]
 
 
+# Substrate under the spiral: epitaxial layer and bulk of the SG13G2
+# Process Specification (Fig. 1.1.2, RSBLK)
+SILICON = {"eps_r": 11.9, "epi_um": 3.75, "epi_ohm_cm": 20.0, "bulk_ohm_cm": 50.0}
+EPS0 = 8.8541878128e-12
+
+
+def substrate_branch(area_um2, perimeter_um, extent_um, tech):
+    """Shunt branch at each pin (Yue and Wong, "Physical Modeling of Spiral
+    Inductors on Silicon", 2000): Cox in series with Rsi parallel Csi.
+
+    area_um2 and perimeter_um hold the drawn metal of each top metal ("tm2",
+    "tm1"), extent_um is the spiral's outer radius. Cox is half the oxide
+    capacitance of the drawn metal with the kit's area and fringe
+    coefficients; Csi = eps_si A / (2 t) and Rsi = 2 rho t / A for the metal's
+    area A. The displacement current into the silicon returns to the
+    substrate contacts around the spiral, so its path t is taken as the
+    epitaxial layer and then bulk as deep as the spiral's outer radius, with
+    rho the series mean of the two.
+    """
+    oxide = sum(area_um2[name] * tech[f"area_{name}"] + perimeter_um[name] * tech[f"fringe_{name}"]
+                for name in ("tm2", "tm1"))
+    footprint = (area_um2["tm2"] + area_um2["tm1"]) * 1e-12
+    if footprint <= 0 or extent_um <= 0:
+        raise SpiralError("a substrate branch needs a positive metal area and extent")
+    depth = SILICON["epi_um"] + extent_um
+    rho = (SILICON["epi_ohm_cm"] * SILICON["epi_um"] + SILICON["bulk_ohm_cm"] * extent_um) / depth * 1e-2
+    return {"cox_f": oxide / 2,
+            "rsi_ohm": 2 * rho * depth * 1e-6 / footprint,
+            "csi_f": SILICON["eps_r"] * EPS0 * footprint / (depth * 1e-6) / 2}
+
+
 def sidewall(length_um, separation_um, pair):
     """Coupling of two facing edges on one metal (F)."""
     factor, offset = pair
@@ -194,6 +225,7 @@ class Spiral:
         self.local_pins = [(db.Region(pin).transformed(self.frame), name) for pin, name in pins]
 
         self.measure()
+        self.measure_leads()
         self.check_joined()
 
     # Geometry
@@ -231,6 +263,29 @@ class Spiral:
                 raise SpiralError(f"spiral at {self.place} shows {len(ends)} trace pieces across its bottom, not the two ends of one turn")
             self.space = ends[1][0] - ends[0][1]
 
+    # Leads, from the pin end to the outer edge of the outer turn
+    def measure_leads(self):
+        boxes = {name: region.bbox() for region, name in self.local_pins}
+        columns = sum((db.Region(db.Box(box.left, -2 * self.reach, box.right, self.reach)) for box in boxes.values()),
+                      db.Region())
+        turns = (self.local["tm2"] & self.outline) - columns
+        if turns.is_empty():
+            raise SpiralError(f"spiral at {self.place} has no TopMetal2 turn beside its leads")
+        self.outer_edge = turns.bbox().bottom
+
+        self.lead_ends, self.leads = {}, {}
+        for name, box in boxes.items():
+            column = db.Region(db.Box(box.left, -2 * self.reach, box.right, self.outer_edge))
+            probe = db.Region(db.Box(box.left, self.outer_edge - 1, box.right, self.outer_edge))
+            for key in ("tm2", "tm1"):
+                pieces = (self.local[key] & column).merged().interacting(probe)
+                if not pieces.is_empty():
+                    break
+            else:
+                raise SpiralError(f"spiral at {self.place}: no TopMetal2 or TopMetal1 lead runs from {name} to the outer turn")
+            self.lead_ends[name] = pieces.bbox().bottom
+            self.leads[name] = self.outer_edge - self.lead_ends[name]
+
     # Continuity from LA to LB inside the marker
     def check_joined(self):
         # The tracer keeps no reference to the regions it is given, so they
@@ -267,83 +322,75 @@ class Spiral:
             raise SpiralError(f"spiral at {self.place} is broken: no path of TopMetal2, TopVia2 and TopMetal1 joins "
                               f"{self.local_pins[0][1]} to {self.local_pins[1][1]}")
 
+    # Substrate branch from the spiral's own metal: the turns, crossover
+    # and underpass inside the marker, and each lead down to its pin end.
+    # The lines where the leads are cut at their pin ends are no edges of
+    # the metal, so they add no fringe.
+    def substrate(self):
+        columns = []
+        for region, name in self.local_pins:
+            box = region.bbox()
+            columns.append(db.Box(box.left, self.lead_ends[name], box.right, self.outer_edge))
+        own = (self.outline + sum((db.Region(column) for column in columns), db.Region())).merged()
+        cuts = db.Edges([db.Edge(column.left, column.bottom, column.right, column.bottom) for column in columns])
+        area, perimeter, extent = {}, {}, 0
+        for key in ("tm2", "tm1"):
+            metal = (self.local[key] & own).merged()
+            area[key] = um(um(metal.area()))
+            perimeter[key] = um((metal.edges() - cuts).length())
+            if not metal.is_empty():
+                box = metal.bbox()
+                extent = max(extent, abs(box.left), abs(box.right))
+        return substrate_branch(area, perimeter, um(extent), self.tech)
+
+    # The model takes one lead length for both leads, whose terms are per
+    # um of each, so two leads that differ are written as their mean
     @property
     def values(self):
-        return {"w": um(self.width), "s": um(self.space), "d": um(self.diameter), "nr_r": self.turns}
+        lead = statistics.fmean(self.leads.values())
+        return {"w": um(self.width), "s": um(self.space), "d": um(self.diameter), "nr_r": self.turns, "lead": um(lead)}
 
     # Wiring and capacitance
-    def parasitics(self, label_levels):
-        """Series R of each terminal's wiring and the capacitors, in ohm and F.
+    def parasitics(self, labels):
+        """Series R and ground C of each terminal's wiring, and the capacitance
+        between the terminals, in ohm and F.
 
-        The inductor2 model counts the TopMetal2 turns between the centres of
-        the two leads, the TopMetal1 crossovers and underpasses and every
-        TopVia2 array. The wiring is each lead from its port label to the
-        centre line of the outer turn. The model holds no capacitance, so all
-        of it is here. A capacitor to a point half way along the winding is
-        lumped between the terminals as a quarter of its value, which keeps
-        its energy when the terminals are driven apart.
+        The inductor2 model holds the spiral from pin end to pin end: turns,
+        TopMetal1 crossover and underpass, TopVia2 arrays and both leads, with
+        the lead length that the rule writes on it. The wiring is therefore
+        only the metal of each lead's column between the port label and the
+        pin end, which is nil when the label lies on the lead itself. The
+        spiral's own metal is left out of the capacitance to ground, because
+        the substrate branch that the rule writes at each pin counts it once.
+
+        The coupling between the terminals is counted here: the slot
+        between the leads in full, and turn-to-turn sidewalls and TopMetal1
+        under TopMetal2 away from the cuts at a quarter. A capacitor to a point
+        half way along the winding is lumped between the terminals as a
+        quarter of its value, which keeps its energy when the terminals are
+        driven apart.
         """
-        tech, width, diameter = self.tech, self.width, self.diameter
+        tech = self.tech
         tm2, tm1, tv2 = self.local["tm2"], self.local["tm1"], self.local["tv2"]
-        inside = self.outline
         boxes = {name: region.bbox() for region, name in self.local_pins}
         series = {name: 0.0 for name in boxes}
         ground = {name: 0.0 for name in boxes}
         across = 0.0
 
-        # Levels of the outer turn's bottom side
-        outermost = diameter / 2 + (self.turns - 1) * (width + self.space)
-        middle = -round(outermost + width / 2)
-        below = -round(outermost + width)
-        centres = sorted(box.center().x for box in boxes.values())
-
-        # Regions of each lead and of the turns
-        lead_regions = {}
+        # Wiring from the port label to the pin end
         for name, box in boxes.items():
-            side = db.Box(min(box.center().x, 0), -round(diameter / 2 + width), max(box.center().x, 0), -round(diameter / 2))
-            lead_regions[name] = db.Region(db.Box(box.left, -2 * self.reach, box.right, below)) + db.Region(side)
-        ends = db.Region(db.Box(centres[0], -round(diameter / 2 + width), centres[1], -round(diameter / 2)))
-        turns = (tm2 & inside) - ends - sum(lead_regions.values(), db.Region())
-
-        # Spiral to substrate, half at each terminal
-        # Where a lead joins the turn, the turn's side counts as the turn's
-        # edge and not the lead's, as in the model's per-length view. The
-        # sum of both stays the drawn metal's.
-        edges2 = tm2.edges()
-        joins = {}
-        for name in boxes:
-            cut = (turns.edges() - edges2) & lead_regions[name]
-            joins[name] = sum(edge.length() for edge in cut.each() if edge.dy() == 0)
-        perimeter = (edges2 & turns).length() + sum(joins.values())
-        self.own_capacitance = substrate_capacitance(um(um(turns.area())), um(perimeter), tech)
-        for name in ground:
-            ground[name] += self.own_capacitance / 2
-
-        # Leads
-        for name, box in boxes.items():
-            on_tm2 = not (tm2 & db.Region(db.Box(box.left, -self.reach, box.right, -self.reach + 1))).is_empty()
-            sheet = tech["sheet_tm2"] if on_tm2 else tech["sheet_tm1"]
-            bottom = label_levels.get(name, -self.reach)
-            series[name] += sheet * (middle - bottom) / box.width()
-            lead = tm2 & lead_regions[name]
-            edge = (edges2 & lead_regions[name]).length() - joins[name]
-            ground[name] += substrate_capacitance(um(um(lead.area())), um(edge), tech)
-
-        # TopMetal1 to substrate where no TopMetal2 covers it
-        edges1 = tm1.edges()
-        taken = db.Region()
-        for name, box in boxes.items():
-            column = db.Region(db.Box(box.left, -2 * self.reach, box.right, 0))
-            taken += column
-            exposed = (tm1 & column) - tm2
-            ground[name] += (um(um(exposed.area())) * tech["area_tm1"]
-                             + um((edges1 & column).outside_part(tm2).length()) * tech["fringe_tm1"])
-        bridge = (tm1 & inside) - taken
-        if not bridge.is_empty():
-            exposed = bridge - tm2
-            share = um(um(exposed.area())) * tech["area_tm1"] + um((edges1 - taken).outside_part(tm2).length()) * tech["fringe_tm1"]
-            for name in ground:
-                ground[name] += share / 2
+            layer, level = labels[name]
+            end = self.lead_ends[name]
+            if level >= end:
+                continue
+            sheet = tech["sheet_tm2"] if layer == TOP_METAL2 else tech["sheet_tm1"]
+            series[name] = sheet * (end - level) / box.width()
+            wire = db.Region(db.Box(box.left, level, box.right, end))
+            top = tm2 & wire
+            exposed = (tm1 & wire) - tm2
+            ground[name] = (substrate_capacitance(um(um(top.area())), um((tm2.edges() & wire).length()), tech)
+                            + um(um(exposed.area())) * tech["area_tm1"]
+                            + um((tm1.edges() & wire).outside_part(tm2).length()) * tech["fringe_tm1"])
 
         # TopMetal1 under TopMetal2 where no cut joins them
         overlap = (tm1 & tm2).merged().not_interacting(tv2)
@@ -351,6 +398,7 @@ class Spiral:
 
         # Sidewalls: the slot between the leads, and turn to turn
         limit = round(self.space) + 10
+        centres = sorted(box.center().x for box in boxes.values())
         gap = abs(centres[1] - centres[0])
         for metal, pair in ((tm2, tech["sidewall_tm2"]), (tm1, tech["sidewall_tm1"])):
             slot = between = 0.0
@@ -400,23 +448,24 @@ def find_spirals(drawing, tech):
 
 
 def port_labels(drawing, spiral):
-    """{LA or LB: port name, label level in the spiral's frame}, from the top cell's metal labels on each lead."""
+    """{LA or LB: (port name, label layer, label level in the spiral's frame)}, from the top cell's metal labels on
+    each lead; of several labels of one port, the one furthest from the spiral."""
     found = {}
     for pin, name in spiral.pins:
         frame_box = db.Region(pin).transformed(spiral.frame).bbox()
         column = db.Box(frame_box.left, -spiral.reach * 2, frame_box.right, -spiral.reach)
         hits = []
-        for text_layer in LABEL.values():
+        for metal, text_layer in LABEL.items():
             for text, point in drawing.texts(text_layer, top_only=True):
                 local = spiral.frame * point
                 if column.contains(local):
-                    hits.append((text, local.y))
-        if len({text for text, _ in hits}) > 1:
-            raise SpiralError(f"the lead of {name} of the spiral at {spiral.place} carries the labels {', '.join(sorted({t for t, _ in hits}))}")
+                    hits.append((text, metal, local.y))
+        if len({text for text, _, _ in hits}) > 1:
+            raise SpiralError(f"the lead of {name} of the spiral at {spiral.place} carries the labels {', '.join(sorted({t for t, _, _ in hits}))}")
         if not hits:
             raise SpiralError(f"the lead of {name} of the spiral at {spiral.place} carries no port label on TopMetal1 "
                               f"or TopMetal2 below the marker; the rule needs the spiral wired straight to its ports")
-        found[name] = hits[0]
+        found[name] = min(hits, key=lambda hit: hit[2])
     return found
 
 
@@ -433,24 +482,38 @@ def extract(path, cell_name, out, pdk_root):
     lines, ports, report = [], [], []
     for index, spiral in enumerate(spirals, 1):
         labels = port_labels(drawing, spiral)
-        levels = {terminal: level for terminal, (_, level) in labels.items()}
-        series, ground, across = spiral.parasitics(levels)
+        series, ground, across = spiral.parasitics({terminal: (layer, level) for terminal, (_, layer, level) in labels.items()})
+        branch = spiral.substrate()
         values = spiral.values
-        coil = {terminal: f"coil{index}_{terminal.lower()}" for terminal in ("LA", "LB")}
-        lines.append(f"L{index} {coil['LA']} {coil['LB']} 0 inductor2 w={values['w']:g}u s={values['s']:g}u "
-                     f"d={values['d']:g}u nr_r={values['nr_r']}")
+
+        # A terminal with wiring gets its own node behind the wiring's R
+        node = {}
         for terminal in ("LA", "LB"):
             port = labels[terminal][0]
             if port not in ports:
                 ports.append(port)
-            lines.append(f"R{index}{terminal.lower()} {port} {coil[terminal]} {number(series[terminal])}")
+            node[terminal] = f"coil{index}_{terminal.lower()}" if series[terminal] > 0 else port
+        lines.append(f"L{index} {node['LA']} {node['LB']} 0 inductor2 w={values['w']:g}u s={values['s']:g}u "
+                     f"d={values['d']:g}u nr_r={values['nr_r']} lead={values['lead']:.6g}u")
         for terminal in ("LA", "LB"):
-            lines.append(f"C{index}{terminal.lower()} {coil[terminal]} 0 {number(ground[terminal])}")
-        lines.append(f"C{index}ab {coil['LA']} {coil['LB']} {number(across)}")
-        total = sum(ground.values()) + across
+            if series[terminal] > 0:
+                lines.append(f"R{index}{terminal.lower()} {labels[terminal][0]} {node[terminal]} {number(series[terminal])}")
+                lines.append(f"C{index}{terminal.lower()} {node[terminal]} 0 {number(ground[terminal])}")
+
+        # Substrate branch at each pin: Cox to the silicon node, Rsi and Csi
+        # from there to ground
+        for terminal in ("LA", "LB"):
+            end = terminal[1].lower()
+            silicon = f"silicon{index}_{terminal.lower()}"
+            lines.append(f"C{index}ox{end} {node[terminal]} {silicon} {number(branch['cox_f'])}")
+            lines.append(f"R{index}si{end} {silicon} 0 {number(branch['rsi_ohm'])}")
+            lines.append(f"C{index}si{end} {silicon} 0 {number(branch['csi_f'])}")
+        lines.append(f"C{index}ab {node['LA']} {node['LB']} {number(across)}")
         report.append(f"spiral_rule: {name}: L{index} at {spiral.place}: turns {values['nr_r']}, w {values['w']:g} um, "
-                      f"s {values['s']:g} um, d {values['d']:g} um; wiring {series['LA']:.4g} + {series['LB']:.4g} ohm, "
-                      f"{total * 1e15:.4g} fF (spiral to substrate {spiral.own_capacitance * 1e15:.4g} fF)")
+                      f"s {values['s']:g} um, d {values['d']:g} um; leads {um(spiral.leads['LA']):g} + {um(spiral.leads['LB']):g} um; "
+                      f"wiring {series['LA']:.4g} + {series['LB']:.4g} ohm, {ground['LA'] * 1e15:.4g} + {ground['LB'] * 1e15:.4g} fF "
+                      f"to ground; {across * 1e15:.4g} fF between the terminals; at each pin Cox {branch['cox_f'] * 1e15:.4g} fF, "
+                      f"Rsi {branch['rsi_ohm']:.4g} ohm, Csi {branch['csi_f'] * 1e15:.4g} fF")
 
     text = [f"* {name}, extracted by extract/spiral_rule.py from {path}",
             f".subckt {name} {' '.join(ports)}", *lines, f".ends {name}", ""]

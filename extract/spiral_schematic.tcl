@@ -2,15 +2,15 @@
 # spiral_schematic.tcl   Schematic writer for the spiral cells
 # ==========================================================================
 
-# The schematic takes its geometry where the cell file does, from
-# build/sizes.tcl or from the defaults in the cell file, but never runs the
-# drawing code, so a layout that draws the wrong spiral fails LVS.
+# The schematic takes its geometry where the cell file does, from the
+# sizes file (build/sizes.tcl unless given), but never runs the drawing
+# code, so a layout that draws the wrong spiral fails LVS.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. layout spiral.tcl]
 
 proc usage {} {
-    puts stderr "usage: tclsh extract/spiral_schematic.tcl CELL_FILE OUT_FILE"
+    puts stderr "usage: tclsh extract/spiral_schematic.tcl CELL_FILE OUT_FILE ?SIZES_FILE?"
     exit 2
 }
 
@@ -24,8 +24,8 @@ proc cell_call {path} {
         rename source {}
         proc source {args} {}
         namespace eval spiral {}
-        proc spiral::cell {name key defaults} {
-            set ::found [list $name $key $defaults]
+        proc spiral::cell {name key} {
+            set ::found [list $name $key]
         }
     }
     if {[catch {$child eval $text} message]} {
@@ -41,9 +41,9 @@ proc cell_call {path} {
     return $found
 }
 
-proc write_schematic {cell_file out} {
-    lassign [cell_call $cell_file] name key defaults
-    set chosen [spiral::sizes $key $defaults]
+proc write_schematic {cell_file out {sizes build/sizes.tcl}} {
+    lassign [cell_call $cell_file] name key
+    set chosen [spiral::sizes $key $sizes]
     foreach option {width space diameter turns} {
         if {![dict exists $chosen $option]} {
             error "spiral_schematic: $cell_file gives no $option for $name"
@@ -74,7 +74,7 @@ proc write_schematic {cell_file out} {
     close $channel
 }
 
-if {[llength $argv] != 2} {
+if {[llength $argv] < 2 || [llength $argv] > 3} {
     usage
 }
 if {[catch {write_schematic {*}$argv} message]} {

@@ -4,9 +4,4 @@
 
 source [file join [file dirname [info script]] spiral.tcl]
 
-spiral::cell rtps_spiral_hp spiral_hp {
-    width     7.0
-    space     2.1
-    diameter 42.70
-    turns     1
-}
+spiral::cell rtps_spiral_hp spiral_hp

@@ -1,12 +1,7 @@
 # ==========================================================================
-# rtps_spiral_l2.tcl   Two-turn test spiral of the reflective load
+# rtps_spiral_l2.tcl   Load spiral L2 of the reflective load
 # ==========================================================================
 
 source [file join [file dirname [info script]] spiral.tcl]
 
-spiral::cell rtps_spiral_l2 spiral_l2 {
-    width     6.0
-    space     2.1
-    diameter 60.0
-    turns     2
-}
+spiral::cell rtps_spiral_l2 spiral_l2

@@ -344,31 +344,30 @@ proc spiral::draw {name folder args} {
 # --------------------------------------------------------------------------
 # Sizes
 # --------------------------------------------------------------------------
-# A spiral takes its geometry from build/sizes.tcl when the sizer has
-# written all four keys of it, and else from the defaults given.
+# A spiral of the design takes its geometry from the sizes file that the
+# sizer writes, build/sizes.tcl unless given. A missing file or key is an
+# error, so a cell is never drawn at any other size.
 
-proc spiral::sizes {key defaults {path build/sizes.tcl}} {
+proc spiral::sizes {key {path build/sizes.tcl}} {
     set names {width w_um space s_um diameter d_um turns turns}
-    set found {}
-    if {[file exists $path]} {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-        set child [interp create -safe]
-        if {[catch {$child eval $text} message]} {
-            interp delete $child
-            error "spiral: $path cannot be read: $message"
-        }
-        foreach {option suffix} $names {
-            if {[$child eval [list info exists sizes(${key}_$suffix)]]} {
-                dict set found $option [$child eval [list set sizes(${key}_$suffix)]]
-            }
-        }
+    if {![file exists $path]} {
+        error "spiral: sizes file '$path' is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set child [interp create -safe]
+    if {[catch {$child eval $text} message]} {
         interp delete $child
+        error "spiral: $path cannot be read: $message"
     }
-    if {[dict size $found] == 0} {
-        return [dict merge {source defaults} $defaults]
+    set found {}
+    foreach {option suffix} $names {
+        if {[$child eval [list info exists sizes(${key}_$suffix)]]} {
+            dict set found $option [$child eval [list set sizes(${key}_$suffix)]]
+        }
     }
+    interp delete $child
     if {[dict size $found] < 4} {
         set missing [lmap {option suffix} $names {expr {[dict exists $found $option] ? [continue] : "${key}_$suffix"}}]
         error "spiral: $path lacks [join $missing {, }]"
@@ -410,12 +409,12 @@ proc spiral::write {name folder options {edit {}}} {
 }
 
 # Draws a cell of the design into build/gds, sized by spiral::sizes
-proc spiral::cell {name key defaults} {
+proc spiral::cell {name key} {
     if {[catch {
-        set chosen [sizes $key $defaults]
+        set chosen [sizes $key]
         puts "spiral: $name from [dict get $chosen source]: [dict remove $chosen source]"
     } message]} {
-        puts stderr "spiral: $name: $message"
+        puts stderr "spiral: $name: [regsub {^spiral: } $message {}]"
         exit 1
     }
     write $name [file join build gds] [list \

@@ -13,9 +13,12 @@ set spec(z0_ohm)           50
 set spec(phase_range_deg)  200
 set spec(corners)          {tt ss ff}
 
-# Budgets of the full network at every corner, each inside its locked limit
-set spec(budget_il_worst_db)   10
-set spec(budget_il_spread_db)  3.5
+# Budgets of the full network at every corner: each locked limit less the
+# margin that the pre-layout figures keep for layout (0.5 dB of loss, 0.3 dB
+# of spread, 5 deg of range, 1 dB of match)
+set spec(budget_phase_range_deg) 155
+set spec(budget_il_worst_db)   11.5
+set spec(budget_il_spread_db)  3.7
 set spec(budget_match_db)      -11
 set spec(budget_settle_share)  0.7
 

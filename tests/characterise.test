@@ -72,9 +72,20 @@ test command-no-figure {characterise exits 1 when ngspice printed no figure} -bo
     characterise_with_log [file join $cases log_no_figure.log]
 } -match glob -result {1 {incphase: *no figure for size 0 at 0.000 V}}
 
-test command-usage {characterise exits 2 on an unknown option} -body {
+test command-usage {characterise exits 2 on an unknown option and names it} -body {
     incphase_run characterise -threads 3
-} -match glob -result {2 {usage:*}}
+} -match glob -result {2 {incphase: characterise: unknown option '-threads'
+usage: incphase characterise *}}
+
+# The PATH is an empty folder, so no ngspice can be found on it
+test command-no-ngspice {characterise says so when ngspice is not on PATH} -body {
+    set saved_path $env(PATH)
+    set env(PATH) [scratch characterise_no_ngspice_path]
+    set folder [scratch characterise_no_ngspice]
+    incphase_run characterise -jobs 1 -out [file join $folder table.csv]
+} -cleanup {
+    set env(PATH) $saved_path
+} -result {1 {incphase: ngspice was not found on PATH}}
 
 # --------------------------------------------------------------------------
 # Q sense

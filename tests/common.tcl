@@ -33,3 +33,22 @@ proc scratch {name} {
     file mkdir $folder
     return $folder
 }
+
+# A case that holds only its change to a base file is read as the base
+# followed by the change. Returns the joined file, which keeps the case's
+# name so that messages name the case.
+proc derived {base name} {
+    global root cases
+    set text ""
+    foreach path [list $base [file join $cases $name]] {
+        set channel [open $path r]
+        append text [read $channel] \n
+        close $channel
+    }
+    set path [file join $root build tests cases $name]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}

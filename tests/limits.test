@@ -48,4 +48,28 @@ test limits-spec-row {a missing specification row fails} -body {
     incphase::limits::spec $limits no_such_row
 } -returnCodes error -result {no row 'no_such_row' in the limits}
 
+# --------------------------------------------------------------------------
+# Kit
+# --------------------------------------------------------------------------
+
+test limits-nokit {a table of another kit fails naming the kit} -body {
+    incphase::limits::read_file [file join $cases limits_nokit.toml]
+} -returnCodes error -match glob -result {limits file '*limits_nokit.toml' is for kit 'nokit', not ihp-sg13g2}
+
+test limits-no-kit {a table that names no kit fails} -body {
+    incphase::limits::read_file [file join $cases limits_no_kit.toml]
+} -returnCodes error -match glob -result {limits file '*limits_no_kit.toml' names no kit}
+
+foreach {name command} {
+    report       {report hybrid}
+    size         {size}
+    characterise {characterise -jobs 1}
+} {
+    test limits-nokit-$name "$name refuses a table of another kit in one line" -body {
+        set folder [scratch limits_nokit_$name]
+        incphase_run {*}$command -limits [file join $cases limits_nokit.toml] \
+            {*}[expr {$name eq "report" ? {} : [list -out [file join $folder out]]}]
+    } -match glob -result {1 {incphase: limits file '*limits_nokit.toml' is for kit 'nokit', not ihp-sg13g2}}
+}
+
 cleanupTests

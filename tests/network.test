@@ -111,6 +111,63 @@ test hybrid-worst-empty {the worst of nothing fails} -body {
     incphase::hybrid::worst {} s11_db
 } -returnCodes error -match glob -result {no evaluation*}
 
+# --------------------------------------------------------------------------
+# DC bleed
+# --------------------------------------------------------------------------
+# The bleed hangs on the through port only. With its capacitance taken out
+# of that port's MIM, S11 and S22 of the loaded hybrid differ by its small
+# loss alone; left on the port, the capacitance parts them by about 0.04.
+
+# Greatest |S11 - S22| of an lp2 hybrid with spirals of Q 20, terminated
+# by two equal loads of four reflections, over the match band at a corner
+proc bleed_asymmetry {corner_name extra} {
+    global limits spec
+    set corner [incphase::limits::corner $limits $corner_name]
+    set drawn [incphase::hybrid::drawn [incphase::hybrid::values lp2 60e9 50] 8e-15]
+    dict set drawn bleed [incphase::hybrid::bleed_at $spec $corner]
+    set elements [concat [incphase::hybrid::netlist $drawn [list incphase::hybrid::ideal_spiral 60e9 20] \
+        [dict get $spec mim_r_ohm] [incphase::spec::cap_factor $corner]] $extra]
+    set worst 0
+    foreach freq {58e9 59e9 60e9 61e9 62e9} {
+        set smatrix [incphase::network::sparams $elements {1 2 3 4} 50 $freq]
+        foreach gamma {{0.6 0.3} {-0.5 0.5} {0.0 -0.8} {-0.7 -0.1}} {
+            lassign [incphase::rtps::two_port $smatrix $gamma $gamma] s11 s21 s12 s22
+            set worst [expr {max($worst, [incphase::cx::mag [incphase::cx::sub $s11 $s22]])}]
+        }
+    }
+    return $worst
+}
+
+test bleed-match-agrees {with the bleed modelled S11 and S22 agree within 0.01 at every corner} -body {
+    lmap corner {tt ss ff} {expr {[bleed_asymmetry $corner {}] < 0.01}}
+} -result {1 1 1}
+
+test bleed-capacitance-left {the bleed's capacitance left on the port parts S11 and S22 by over 0.03} -body {
+    set bleed $incphase::hybrid::bleed
+    lmap corner {tt ss ff} {
+        expr {[bleed_asymmetry $corner [list [list C 2 0 [dict get $bleed c_f] 0.0]]] > 0.03}
+    }
+} -result {1 1 1}
+
+# At ss the bleed is 20 kohm times the rppd factor of 1.1 (wcs) and 1.0205
+# (125 degC), and the MIMs are 1.1 times their drawn value
+test bleed-corner-netlist {the sizer's low-pass hybrid carries the bleed on the through port, the high-pass none} -body {
+    set corner [incphase::limits::corner $limits ss]
+    set low [incphase::hybrid::corner_netlist lp2 60e9 $spec $corner]
+    set high [incphase::hybrid::corner_netlist hp2 60e9 $spec $corner]
+    set mims [lsearch -all -inline $low {C [1-4] 0 * 0.055}]
+    list [lmap element [lsearch -all -inline $low {R *}] {lreplace $element 3 3 [format %.0f [lindex $element 3]]}] \
+        [lsearch -all -inline $low {RC *}] \
+        [format %.2f [expr {([lindex $mims 0 3] - [lindex $mims 1 3]) / 1.1e-15}]] \
+        [llength [lsearch -all -inline $high {R *}]] [llength [lsearch -all -inline $high {RC *}]]
+} -result {{{R 2 0 22451}} {{RC 2 0 1.9e-15 70.0}} 1.90 0 0}
+
+test bleed-high-pass {a bleed on a high-pass form fails} -body {
+    set drawn [incphase::hybrid::drawn [incphase::hybrid::values hp1 60e9 50] 0]
+    dict set drawn bleed $incphase::hybrid::bleed
+    incphase::hybrid::netlist $drawn [list incphase::hybrid::ideal_spiral 60e9 20] 0 1.0
+} -returnCodes error -result {a DC bleed belongs to a low-pass form, not to hp1}
+
 test hybrid-corner-spread {the wcs cap corner is worse matched than typ for lp1} -body {
     set corners [lmap name {tt ss} {incphase::limits::corner $limits $name}]
     set rows [incphase::hybrid::assess lp1 1.0 $spec $corners]

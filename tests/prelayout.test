@@ -65,10 +65,17 @@ test met-sides {a figure is judged on each side of a min and a max bound} -body 
 
 test table-miss {a miss is printed plainly with its figure, beside the locked limit} -body {
     set figures [dict create phase_range_deg 120.0 il_worst_db 7.0 il_spread_db 2.0 \
-        s11_worst_db -15.0 s22_worst_db -9.0 reversals 0]
+        s11_worst_db -15.0 s22_worst_db -9.0 reversals 0 settle_ns 26.8]
     lassign [incphase::prelayout::table [dict create tt $figures] $limits] rows missed
     list [lindex $rows 1] [lindex $rows 5] [lindex $rows 7] $missed
-} -result {{phase_range  min 150 deg    120.0 miss} {s22_band     max -10 dB     -9.00 miss} {settling     max 50 ns      not estimated} {{phase_range at tt, 120.0 deg against min 150 deg} {s22_band at tt, -9.00 dB against max -10 dB}}}
+} -result {{phase_range  min 150 deg    120.0 miss} {s22_band     max -10 dB     -9.00 miss} {settling     max 50 ns      26.8} {{phase_range at tt, 120.0 deg against min 150 deg} {s22_band at tt, -9.00 dB against max -10 dB}}}
+
+test table-not-estimated {a row without its figure is a miss at every corner, never a pass} -body {
+    set figures [dict create phase_range_deg 160.0 il_worst_db 7.0 il_spread_db 2.0 \
+        s11_worst_db -15.0 s22_worst_db -15.0 reversals 0]
+    lassign [incphase::prelayout::table [dict create tt $figures ss $figures] $limits] rows missed
+    list [lindex $rows 7] $missed
+} -result {{settling     max 50 ns      no figure miss  no figure miss} {{settling at tt, not estimated} {settling at ss, not estimated}}}
 
 # --------------------------------------------------------------------------
 # Parser
@@ -116,6 +123,34 @@ test command-bad-jobs {the command refuses a worker count of 0} -body {
     lindex [incphase_run prelayout -jobs 0] 0
 } -result 2
 
+# An older report stands in the output folder, and the PATH is an empty
+# folder, so no ngspice can be found on it
+test command-no-ngspice {without ngspice on PATH the command says so and leaves no older report} -setup {
+    set folder [scratch prelayout_no_ngspice]
+    file mkdir [file join $folder report]
+    set channel [open [file join $folder report prelayout.txt] w]
+    puts $channel "No misses."
+    close $channel
+    set saved_path $env(PATH)
+    set env(PATH) [scratch prelayout_no_ngspice_path]
+} -body {
+    list {*}[incphase_run prelayout -sizes [file join $cases sizes_example.tcl] -out $folder -jobs 1] \
+        [file exists [file join $folder netlists rtps.spice]] [file exists [file join $folder report prelayout.txt]]
+} -cleanup {
+    set env(PATH) $saved_path
+} -result {1 {incphase: ngspice was not found on PATH} 1 0}
+
+test command-bad-sizes {a garbled sizes file fails and leaves no older report} -setup {
+    set folder [scratch prelayout_bad_sizes]
+    file mkdir [file join $folder report]
+    set channel [open [file join $folder report prelayout.txt] w]
+    puts $channel "No misses."
+    close $channel
+} -body {
+    list {*}[incphase_run prelayout -sizes [derived [file join $cases sizes_example.tcl] writers_sizes_garbled.tcl] -out $folder -jobs 1] \
+        [file exists [file join $folder report prelayout.txt]]
+} -match glob -result {1 {incphase: sizes file '*', key c1_w_um: garbled value '1.0u', not a number} 0}
+
 # --------------------------------------------------------------------------
 # Full run and the second simulation
 # --------------------------------------------------------------------------
@@ -146,6 +181,26 @@ test run-report {the report names its command and holds every row} -body {
             regexp -line "^$row\\s" $text
         }]
 } -result {1 {1 1 1 1 1 1 1}}
+
+# The bleed hangs on the through port only, and XCN2 leaves out its
+# capacitance. With that capacitance left on the port, S11 and S22 of the
+# deck parted by 0.023 to 0.029 at some point; with it taken out, by at
+# most 0.005, the bleed's loss.
+test run-match-symmetric {S11 and S22 of the deck agree within 0.01 in every state and at every frequency} -body {
+    lmap name {tt ss ff} {
+        set corner [incphase::limits::corner $limits $name]
+        set voltages [incphase::characterise::voltages [dict get $corner vdd] 0.02]
+        set states [incphase::prelayout::parse_log [file join $out prelayout $name ngspice.log] $voltages $frequencies]
+        set worst 0
+        foreach state $states {
+            dict for {freq values} [dict get $state points] {
+                lassign $values s11 s21 s22
+                set worst [expr {max($worst, [incphase::cx::mag [incphase::cx::sub $s11 $s22]])}]
+            }
+        }
+        expr {$worst < 0.01}
+    }
+} -result {1 1 1}
 
 test run-against-model {at tt the deck and the network model agree on range, loss and match} -body {
     set spec [incphase::spec::read_file [file join $root [dict get $sizes spec]] $limits]

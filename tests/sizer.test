@@ -15,12 +15,14 @@ proc figures {args} {
 }
 
 # --------------------------------------------------------------------------
-# Budgets: 10 dB worst loss, 3.5 dB spread, -11 dB match, no reversal
+# Budgets: 155 deg range, 11.5 dB worst loss, 3.7 dB spread, -11 dB
+# match, no reversal
 # --------------------------------------------------------------------------
 
 foreach {name key inside past} {
-    loss      il_worst_db   9.99   10.01
-    spread    il_spread_db  3.49   3.51
+    range     phase_range_deg 155.01 154.99
+    loss      il_worst_db   11.49  11.51
+    spread    il_spread_db  3.69   3.71
     s11       s11_worst_db  -11.01 -10.99
     s22       s22_worst_db  -11.01 -10.99
     monotonic reversals     0      1
@@ -73,6 +75,18 @@ test choose-tie-loss {a tie in range goes to the lower loss in both orders} -bod
     list [dict get [incphase::sizer::choose [list $high $low]] candidate] \
         [dict get [incphase::sizer::choose [list $low $high]] candidate]
 } -result {low low}
+
+# A candidate that misses a locked limit with some spiral variant of
+# design review R14 carries the greatest excess over the limit
+test choose-least-excess {the least excess in the spiral variants wins over a wider range in both orders} -body {
+    set over [dict merge [judged over 140.0 8.0 {}] {excess 0.17}]
+    set under [dict merge [judged under 125.0 8.0 {}] {excess 0.0}]
+    set near [dict merge [judged near 130.0 8.0 {}] {excess 0.01}]
+    list [dict get [incphase::sizer::choose [list $over $under]] candidate] \
+        [dict get [incphase::sizer::choose [list $under $over]] candidate] \
+        [dict get [incphase::sizer::choose [list $over $near]] candidate] \
+        [dict get [incphase::sizer::choose [list $near $over]] candidate]
+} -result {under under near near}
 
 test choose-none {no candidate within the budgets gives nothing} -body {
     incphase::sizer::choose [list [judged only 120.0 8.0 {{tt reversals 1 against max 0}}]]
@@ -179,15 +193,42 @@ test two-port-orders {the written-out 2-port equals the general termination, loa
 # --------------------------------------------------------------------------
 
 test size-garbled-spec {a garbled specification exits 1} -body {
-    incphase_run size [file join $cases spec_garbled.tcl] -out [scratch size_garbled]
+    incphase_run size [derived [file join $root spec rtps60.tcl] spec_garbled.tcl] -out [scratch size_garbled]
 } -match glob -result {1 {incphase: specification '*', key z0_ohm: '50 ohm' is not a number}}
 
 test size-missing-table {a missing varactor table exits 1} -body {
     incphase_run size -table [file join $cases no_such.csv] -out [scratch size_missing]
 } -match glob -result {1 {incphase: varactor table '*no_such.csv' is missing}}
 
+test size-nan-table {a table with nan exits 1 in one line naming the file, the line and the field} -body {
+    incphase_run size -table [file join $cases table_nan.csv] -out [scratch size_nan]
+} -match glob -result {1 {incphase: *table_nan.csv:4: c_ff 'nan' is not a finite decimal number}}
+
+test size-no-ss-imos {a table without the ss IMOS rows exits 1 in one line} -body {
+    lassign [incphase_run size -table [file join $cases table_no_ss_imos.csv] -out [scratch size_no_ss_imos]] code output
+    list $code [llength [split $output \n]] \
+        [string match {incphase: varactor table '*table_no_ss_imos.csv' has no imos rows at corner ss} $output]
+} -result {1 1 1}
+
+# A screen worker reads the files itself, so it can fail where the sizer
+# did not. Its reason reaches the sizer as one line.
+test worker-one-line {a screen worker on a table without the ss IMOS rows prints one line} -body {
+    set code [catch {exec [info nameofexecutable] [file join $root lib incphase screen_worker.tcl] \
+        [file join $root spec rtps60.tcl] [file join $root signoff rtps.limits.toml] \
+        [file join $cases table_no_ss_imos.csv] [file join $root characterise spiral_table.csv] \
+        {form lp2 scale 1.0} 5 0 1 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    list $code [llength [split $output \n]] [string match {varactor table '*' has no imos rows at corner ss} $output]
+} -result {1 1 1}
+
+test worker-relayed {the sizer passes on a worker's one-line reason} -body {
+    incphase::sizer::prepare $spec $limits $table {form lp2 scale 1.0} 5
+    incphase::sizer::screen_parallel [dict create spec [file join $root spec rtps60.tcl] \
+        limits [file join $root signoff rtps.limits.toml] table [file join $cases table_no_ss_imos.csv]] 2
+} -returnCodes error -match glob -result {screen worker failed: varactor table '*table_no_ss_imos.csv' has no imos rows at corner ss}
+
 test size-no-design {a grid with no design within the budgets exits 1} -body {
-    incphase_run size [file join $cases spec_no_design.tcl] -out [scratch size_no_design]
+    incphase_run size [derived [file join $root spec rtps60.tcl] spec_no_design.tcl] -out [scratch size_no_design]
 } -match glob -result {1 *incphase: no candidate of the screen grid meets the load bounds*}
 
 cleanupTests

@@ -11,9 +11,10 @@ test spec-read {the phase shifter specification reads} -body {
     list [dict get $spec f0_hz] [dict get $spec match_band_hz] [dict get $spec corners]
 } -result {60e9 {58e9 62e9} {tt ss ff}}
 
+# The specification with the one change of a case
 proc report_with {name} {
-    global cases
-    incphase_run report hybrid -spec [file join $cases $name]
+    global root
+    incphase_run report hybrid -spec [derived [file join $root spec rtps60.tcl] $name]
 }
 
 test spec-missing-key {a missing key exits 1 and names the key} -body {
@@ -41,7 +42,7 @@ test spec-band-falling {a band given high to low exits 1} -body {
 } -match glob -result {1 {incphase: specification '*', key band_hz: '64e9 57e9' is not a rising pair*}}
 
 test spec-missing-file {a missing specification exits 1} -body {
-    report_with no_such.tcl
+    incphase_run report hybrid -spec [file join $cases no_such.tcl]
 } -match glob -result {1 {incphase: specification '*no_such.tcl' is missing}}
 
 test spec-frequencies {the match band in 0.5 GHz steps has 9 points, both ends in} -body {

@@ -11,8 +11,6 @@ namespace eval spiral_rule_test {
     variable rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 }
 
-testConstraint spiralModel [llength [info commands incphase::spiral::capacitance]]
-
 # --------------------------------------------------------------------------
 # Helpers
 # --------------------------------------------------------------------------
@@ -47,11 +45,13 @@ proc spiral_rule_test::rule {gds args} {
 
 # The values that the rule reports for the first spiral
 proc spiral_rule_test::measured {output} {
-    if {![regexp {turns (\d+), w (\S+) um, s (\S+) um, d (\S+) um;.*spiral to substrate (\S+) fF} \
-            $output -> turns width space diameter farads]} {
+    set pattern {turns (\d+), w (\S+) um, s (\S+) um, d (\S+) um; leads (\S+) \+ (\S+) um; }
+    append pattern {wiring (\S+) \+ (\S+) ohm, (\S+) \+ (\S+) fF to ground; (\S+) fF between}
+    if {![regexp $pattern $output -> turns width space diameter lead_a lead_b ohm_a ohm_b ground_a ground_b across]} {
         error "no spiral in the rule's output: $output"
     }
-    dict create turns $turns w $width s $space d $diameter own_fF $farads
+    dict create turns $turns w $width s $space d $diameter leads [list $lead_a $lead_b] \
+        wiring_ohm [list $ohm_a $ohm_b] ground_fF [list $ground_a $ground_b] across_fF $across
 }
 
 proc spiral_rule_test::geometry {name} {
@@ -59,7 +59,67 @@ proc spiral_rule_test::geometry {name} {
     if {$code != 0} {
         error "the rule failed on $name: $output"
     }
-    dict remove [measured $output] own_fF
+    dict filter [measured $output] key turns w s d
+}
+
+# Draws tests/cases/spiral_cell.tcl in its own folder from the case's
+# sizes, as the design's cells are drawn, and returns its GDS
+proc spiral_rule_test::draw_cell {} {
+    variable rcfile
+    set folder [scratch spiral_rule_cell]
+    file mkdir [file join $folder build]
+    file copy [file join $::cases spiral_cell_sizes.tcl] [file join $folder build sizes.tcl]
+    if {[catch {exec sh -c {cd "$1" && magic -dnull -noconsole -rcfile "$2" "$3" </dev/null} \
+            sh $folder $rcfile [file join $::cases spiral_cell.tcl] 2>@1} output]} {
+        error "magic on spiral_cell failed: $output"
+    }
+    return [file join $folder build gds spiral_cell.gds]
+}
+
+# The filament solver's row for one geometry at tt, from the shapes that
+# the generator draws
+proc spiral_rule_test::solved {turns w s d} {
+    variable python
+    set shapes [incphase::spiral::shapes solved $turns $w $s $d]
+    set row [exec $python [file join $::root characterise spiral_peec.py] - << $shapes 2>@1]
+    set fields {row name corner freq l_h r_ohm q lead_um cox_f rsi_ohm csi_f area_um2 cab_f}
+    if {[llength $row] != [llength $fields] || [lindex $row 0] ne "row"} {
+        error "no row from the solver: $row"
+    }
+    set result [dict create]
+    foreach field $fields value $row {
+        dict set result $field $value
+    }
+    return $result
+}
+
+# The value of the element named element in the rule's netlist
+proc spiral_rule_test::element {output element} {
+    if {![regexp -line "^$element \\S+ \\S+ (\\S+)\$" $output -> value]} {
+        error "no $element in the rule's netlist: $output"
+    }
+    return $value
+}
+
+# Rule against solver: the ratio less 1 of each pair, as a list of
+# misses over tolerance
+proc spiral_rule_test::against {pairs tolerance} {
+    set misses {}
+    foreach {name rule solver} $pairs {
+        if {abs($rule / $solver - 1) > $tolerance} {
+            lappend misses [format "%s rule %.5g, solver %.5g" $name $rule $solver]
+        }
+    }
+    expr {[llength $misses] ? $misses : "agree"}
+}
+
+# The generator's lead: from the pin end to the outer edge of the outer turn
+proc spiral_rule_test::drawn_lead {args} {
+    set shapes [spiral::geometry {*}$args]
+    set outer [tcl::mathfunc::min {*}[concat {*}[lmap polygon [dict get $shapes m7] {
+        lmap {x y} $polygon {set y}
+    }]]]
+    lmap box [dict get $shapes leads] {expr {$outer - [lindex $box 1]}}
 }
 
 # --------------------------------------------------------------------------
@@ -101,24 +161,110 @@ test spiral-rule-missing-file {a layout that is not there fails} -body {
     list $code [regexp {error: no layout at} $output]
 } -result {1 1}
 
-test spiral-rule-netlist {the netlist names the schematic's device and the wiring} -body {
+# The labels lie on the leads, so the ports are the inductor's own pins
+test spiral-rule-netlist {the netlist names the schematic's device with its lead, the substrate branches and the coupling} -body {
     set gds [spiral_rule_test::draw spiral_base]
     lassign [spiral_rule_test::rule $gds] code output
     set lines [split $output \n]
     list $code \
         [expr {".subckt spiral_base LA LB" in $lines}] \
-        [expr {"L1 coil1_la coil1_lb 0 inductor2 w=6u s=2.1u d=40u nr_r=1" in $lines}] \
-        [llength [lsearch -all -regexp $lines {^R1l[ab] L[AB] coil1_l[ab] [0-9.e-]+$}]] \
-        [llength [lsearch -all -regexp $lines {^C1l[ab] coil1_l[ab] 0 [0-9.e-]+$}]]
-} -result {0 1 1 2 2}
+        [expr {"L1 LA LB 0 inductor2 w=6u s=2.1u d=40u nr_r=1 lead=32u" in $lines}] \
+        [llength [lsearch -all -regexp $lines {^[RC]1l[ab] }]] \
+        [llength [lsearch -all -regexp $lines {^C1ab LA LB [0-9.e-]+$}]] \
+        [lmap end {a b} {
+            llength [lsearch -all -regexp $lines \
+                "^(C1ox$end L[string toupper $end] silicon1_l$end|R1si$end silicon1_l$end 0|C1si$end silicon1_l$end 0) \[0-9.e+-\]+\$"]
+        }]
+} -result {0 1 1 0 1 {3 3}}
 
-test spiral-rule-capacitance {the rule's spiral capacitance agrees with the model within 1 %} -constraints spiralModel -body {
+test spiral-rule-lead {the lead measured on a drawn cell is the generator's within 0.1 um} -body {
+    lassign [spiral_rule_test::rule [spiral_rule_test::draw_cell]] code output
+    set measured [dict get [spiral_rule_test::measured $output] leads]
+    set drawn [spiral_rule_test::drawn_lead -turns 1 -width 6.0 -space 2.1 -diameter 40.0]
+    list $code [lmap a $measured b $drawn {expr {abs($a - $b) < 0.1 ? "agree" : "rule $a um, generator $b um"}}] \
+        [regexp -line {^L1 LA LB 0 inductor2 .* lead=32u$} $output]
+} -result {0 {agree agree} 1}
+
+test spiral-rule-lead-turns {the TopMetal1 leads of two turns, placed a quarter turn round, are the generator's} -body {
+    lassign [spiral_rule_test::rule [spiral_rule_test::draw spiral_rotated]] code output
+    set measured [dict get [spiral_rule_test::measured $output] leads]
+    set drawn [spiral_rule_test::drawn_lead -turns 2 -width 6.0 -space 2.1 -diameter 60.0]
+    list $code [lmap a $measured b $drawn {expr {abs($a - $b) < 0.1 ? "agree" : "rule $a um, generator $b um"}}]
+} -result {0 {agree agree}}
+
+# The spiral's own metal reaches ground only through its substrate
+# branches, and the coupling stays at 2.163 fF
+test spiral-rule-ground {the spiral's own metal has no wiring capacitance to ground and the coupling stays} -body {
     lassign [spiral_rule_test::rule [spiral_rule_test::draw spiral_base]] code output
-    set drawn [dict get [spiral_rule_test::measured $output] own_fF]
-    set model [expr {[incphase::spiral::capacitance 6.0 2.1 40.0 1] * 1e15}]
-    set error [expr {abs($drawn / $model - 1)}]
-    expr {$error < 0.01 ? "agree" : "rule $drawn fF, model $model fF"}
-} -result agree
+    set values [spiral_rule_test::measured $output]
+    list $code [dict get $values ground_fF] [dict get $values wiring_ohm] \
+        [expr {abs([dict get $values across_fF] / 2.163 - 1) < 0.001}]
+} -result {0 {0 0} {0 0} 1}
+
+test spiral-rule-branch {the branch of the drawn cell is the filament solver's within 2 %} -body {
+    lassign [spiral_rule_test::rule [spiral_rule_test::draw_cell]] code output
+    set solver [spiral_rule_test::solved 1 6.0 2.1 40.0]
+    set pairs {}
+    foreach end {a b} {
+        lappend pairs \
+            Cox$end [spiral_rule_test::element $output C1ox$end] [dict get $solver cox_f] \
+            Rsi$end [spiral_rule_test::element $output R1si$end] [dict get $solver rsi_ohm] \
+            Csi$end [spiral_rule_test::element $output C1si$end] [dict get $solver csi_f]
+    }
+    list $code [spiral_rule_test::against $pairs 0.02]
+} -result {0 agree}
+
+test spiral-rule-across-one {the coupling of one turn is the filament solver's within 10 %} -body {
+    lassign [spiral_rule_test::rule [spiral_rule_test::draw spiral_base]] code output
+    set solver [spiral_rule_test::solved 1 6.0 2.1 40.0]
+    list $code [spiral_rule_test::against [list Cab [spiral_rule_test::element $output C1ab] [dict get $solver cab_f]] 0.1]
+} -result {0 agree}
+
+# The solver takes the sidewalls and overlap of its pieces, which end on
+# the centre line of each via array, and the rule takes the drawn metal,
+# so two turns differ at the via arrays of the leads and the crossover
+test spiral-rule-across-two {the coupling of two turns is the filament solver's within 10 %} -body {
+    lassign [spiral_rule_test::rule [spiral_rule_test::draw spiral_turns]] code output
+    set solver [spiral_rule_test::solved 2 6.0 2.1 60.0]
+    list $code [spiral_rule_test::against [list Cab [spiral_rule_test::element $output C1ab] [dict get $solver cab_f]] 0.1]
+} -result {0 agree}
+
+# Two turns whose TopMetal1 leads continue as TopMetal2 wiring, 9 um from
+# the pin end to the port labels
+test spiral-rule-wiring {wiring beyond the pin end keeps its R and its own C to ground} -setup {
+    set folder [scratch spiral_rule_wiring]
+    set script [file join $folder spiral_wired.tcl]
+    set channel [open $script w]
+    puts $channel [list source [file join $root layout spiral.tcl]]
+    puts $channel [list spiral::write spiral_wired $folder {-turns 2 -width 6.0 -space 2.1 -diameter 60.0} {
+        foreach {x1 x2 port} {-7.05 -1.05 LA 1.05 7.05 LB} {
+            box values ${x1}um -12um ${x2}um -1um
+            paint m7
+            box values ${x1}um -12um ${x2}um -10um
+            label $port c m7
+        }
+    }]
+    close $channel
+    exec magic -dnull -noconsole -rcfile $spiral_rule_test::rcfile $script </dev/null 2>@1
+    set tech [exec $spiral_rule_test::python -c {
+import os, sys
+sys.path.insert(0, sys.argv[1])
+from spiral_rule import coefficients
+tech = coefficients(os.environ.get("PDK_ROOT", "/opt/pdk"))
+print(tech["sheet_tm2"], tech["area_tm2"], tech["fringe_tm2"])
+} [file join $root extract]]
+} -body {
+    lassign $tech sheet area fringe
+    lassign [spiral_rule_test::rule [file join $folder spiral_wired.gds]] code output
+    set values [spiral_rule_test::measured $output]
+    set ohm [expr {$sheet * 9.0 / 6.0}]
+    set farads [expr {(9.0 * 6.0 * $area + 2 * 9.0 * $fringe) * 1e15}]
+    list $code [dict get $values leads] \
+        [lmap value [dict get $values wiring_ohm] {expr {abs($value / $ohm - 1) < 0.001}}] \
+        [lmap value [dict get $values ground_fF] {expr {abs($value / $farads - 1) < 0.001}}] \
+        [regexp -line {^L1 coil1_la coil1_lb 0 inductor2 w=6u s=2.1u d=60u nr_r=2 lead=32u$} $output] \
+        [regexp -line {^R1la LA coil1_la \S+$} $output] [regexp -line {^C1lb coil1_lb 0 \S+$} $output]
+} -result {0 {32 32} {1 1} {1 1} 1 1 1}
 
 # --------------------------------------------------------------------------
 # Generator and schematic writer
@@ -138,22 +284,68 @@ test spiral-sizes-partial {a sizes file with some of a spiral's keys is refused}
     puts $channel "set sizes(spiral_x_w_um) 6\nset sizes(spiral_x_s_um) 2.1\nset sizes(spiral_x_d_um) 40"
     close $channel
 } -body {
-    spiral::sizes spiral_x {width 6.0 space 2.1 diameter 40.0 turns 1} $path
+    spiral::sizes spiral_x $path
 } -returnCodes error -result {spiral: */sizes.tcl lacks spiral_x_turns} -match glob
 
-test spiral-schematic-defaults {the writer takes the cell file's defaults} -setup {
-    set out [file join [scratch spiral_schematic] spiral_cell.spice]
+test spiral-sizes-none {a sizes file without the spiral's keys is refused} -body {
+    spiral::sizes spiral_x [file join $cases spiral_cell_sizes.tcl]
+} -returnCodes error -match glob \
+    -result {spiral: *spiral_cell_sizes.tcl lacks spiral_x_w_um, spiral_x_s_um, spiral_x_d_um, spiral_x_turns}
+
+test spiral-sizes-missing {a missing sizes file is refused} -body {
+    spiral::sizes spiral_case [file join $cases no_such_sizes.tcl]
+} -returnCodes error -match glob -result {spiral: sizes file '*no_such_sizes.tcl' is missing}
+
+# Runs the schematic writer from the project root
+proc spiral_rule_test::schematic {args} {
     set here [pwd]
-    cd $root
-} -body {
-    exec [info nameofexecutable] extract/spiral_schematic.tcl [file join $cases spiral_cell.tcl] $out
+    cd $::root
+    set code [catch {exec [info nameofexecutable] extract/spiral_schematic.tcl {*}$args 2>@1} output options]
+    cd $here
+    if {$code} {
+        regsub {\nchild process exited abnormally$} $output {} output
+        return [list [lindex [dict get $options -errorcode] 2] $output]
+    }
+    list 0 $output
+}
+
+test spiral-schematic-sizes {the writer takes the spiral's geometry from the sizes file} -body {
+    set out [file join [scratch spiral_schematic] spiral_cell.spice]
+    spiral_rule_test::schematic [file join $cases spiral_cell.tcl] $out [file join $cases spiral_cell_sizes.tcl]
     set channel [open $out r]
     set lines [split [read $channel] \n]
     close $channel
     list [expr {".subckt spiral_cell LA LB" in $lines}] \
         [expr {"L1 LA LB 0 inductor2 w=6u s=2.1u d=40u nr_r=1" in $lines}]
-} -cleanup {
-    cd $here
 } -result {1 1}
+
+test spiral-schematic-no-sizes {the writer fails without a sizes file} -body {
+    spiral_rule_test::schematic [file join $cases spiral_cell.tcl] \
+        [file join [scratch spiral_schematic] spiral_cell.spice] [file join $cases no_such_sizes.tcl]
+} -match glob -result {1 {spiral: sizes file '*no_such_sizes.tcl' is missing}}
+
+test spiral-schematic-defaults {a cell file that still gives default geometry fails} -body {
+    spiral_rule_test::schematic [file join $cases spiral_cell_defaults.tcl] \
+        [file join [scratch spiral_schematic] spiral_cell.spice] [file join $cases spiral_cell_sizes.tcl]
+} -match glob -result {1 {spiral_schematic: *spiral_cell_defaults.tcl cannot be read: wrong # args*}}
+
+# The cells of the design give no geometry of their own, so every one of
+# them fails on a sizes file that lacks its keys
+test spiral-cells-no-defaults {every spiral cell of the design fails without its sizes} -body {
+    set folder [scratch spiral_cells]
+    lmap cell {rtps_spiral_l1 rtps_spiral_l2 rtps_spiral_hs rtps_spiral_hp} {
+        lassign [spiral_rule_test::schematic [file join $root layout $cell.tcl] \
+            [file join $folder $cell.spice] [file join $cases spiral_cell_sizes.tcl]] code output
+        list $code [string match "spiral: *spiral_cell_sizes.tcl lacks spiral_[string range $cell 12 end]_w_um,*" $output]
+    }
+} -result {{1 1} {1 1} {1 1} {1 1}}
+
+test spiral-cell-magic-no-sizes {Magic exits 1 and writes no GDS when build/sizes.tcl is missing} -body {
+    set folder [scratch spiral_no_sizes]
+    set code [catch {exec sh -c {cd "$1" && magic -dnull -noconsole -rcfile "$2" "$3" </dev/null} \
+        sh $folder $spiral_rule_test::rcfile [file join $root layout rtps_spiral_hs.tcl] 2>@1} output]
+    list $code [regexp -line {^spiral: rtps_spiral_hs: sizes file 'build/sizes.tcl' is missing$} $output] \
+        [file exists [file join $folder build gds rtps_spiral_hs.gds]]
+} -result {1 1 0}
 
 cleanupTests

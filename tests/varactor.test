@@ -39,6 +39,18 @@ test table-twice {one row given twice in another spelling fails} -body {
     incphase::varactor::read_table [file join $cases table_twice.csv]
 } -returnCodes error -match glob -result {*:4: row '*' given twice}
 
+test table-nan {nan in a figure fails with the file, the line and the field} -body {
+    incphase::varactor::read_table [file join $cases table_nan.csv]
+} -returnCodes error -match glob -result {*table_nan.csv:4: c_ff 'nan' is not a finite decimal number}
+
+test table-inf {inf in a figure fails with the file, the line and the field} -body {
+    incphase::varactor::read_table [file join $cases table_inf.csv]
+} -returnCodes error -match glob -result {*table_inf.csv:3: qp 'inf' is not a finite decimal number}
+
+test table-no-ss-imos {a corner without the IMOS rows of the others fails} -body {
+    incphase::varactor::read_table [file join $cases table_no_ss_imos.csv]
+} -returnCodes error -match glob -result {varactor table '*table_no_ss_imos.csv' has no imos rows at corner ss}
+
 test table-missing {a missing table fails} -body {
     incphase::varactor::read_table [file join $cases no_such.csv]
 } -returnCodes error -match glob -result {*is missing}
@@ -63,10 +75,20 @@ test command-no-corner {a table without the corner asked for exits 1} -body {
         -table [file join $cases table_tt_only.csv]
 } -result {1 {incphase: varactor table has no corner 'ss' (have: tt)}}
 
-test command-no-size {a size outside the table exits 1} -body {
+test command-no-size {a size outside the table exits 1 and gives the table's range} -body {
     incphase_run varactor -corner tt -conn dsb -fingers 4 -w 1 -l 0.5 -vt 0 \
         -table [file join $cases table_tt_only.csv]
-} -match glob -result {1 {incphase: varactor table has no row for dsb, 4 fingers*}}
+} -result {1 {incphase: cannot interpolate dsb 4 x 1/0.5 um at corner tt: fingers 4 is outside the table (8 to 8)}}
+
+test command-nan {a table with nan exits 1 naming the file, the line and the field} -body {
+    incphase_run varactor -corner tt -conn dsb -fingers 8 -w 1 -l 0.5 -vt 0.02 \
+        -table [file join $cases table_nan.csv]
+} -match glob -result {1 {incphase: *table_nan.csv:4: c_ff 'nan' is not a finite decimal number}}
+
+test command-inf {a table with inf exits 1 naming the file, the line and the field} -body {
+    incphase_run varactor -corner tt -conn imos -fingers 8 -w 1 -l 0.5 -vt 0 \
+        -table [file join $cases table_inf.csv]
+} -match glob -result {1 {incphase: *table_inf.csv:3: qp 'inf' is not a finite decimal number}}
 
 test command-garbled-table {a garbled table exits 1} -body {
     incphase_run varactor -corner tt -conn dsb -fingers 8 -w 1 -l 0.5 \
@@ -76,7 +98,26 @@ test command-garbled-table {a garbled table exits 1} -body {
 test command-row {one row prints its figures} -body {
     incphase_run varactor -corner tt -conn dsb -fingers 8 -w 1 -l 0.5 -vt 0.02 \
         -table [file join $cases table_tt_only.csv]
-} -result "0 {c_ff     13.0\nq        3.4}"
+} -result "0 {c_ff     13\nq        3.4}"
+
+# The sizer's C1 of 32 fingers lies between the table's 8 and 64
+test command-interpolated {a size between the table's rows gives the sizer's figures to five digits} -body {
+    lassign [incphase_run varactor -corner tt -conn imos -fingers 32 -w 1 -l 1 -vt 0.61] code output
+    set model [incphase::varactor::model [incphase::varactor::index $table] tt imos 32 1 1 0.61]
+    set printed [dict create {*}[regexp -all -inline {\S+} $output]]
+    list $code [lsort [dict keys $printed]] \
+        [lmap name {c_ff q ca_ff qa cp_ff qp} {
+            expr {[dict get $printed $name] eq [format %.5g [dict get $model $name]]}
+        }]
+} -result {0 {c_ff ca_ff cp_ff q qa qp} {1 1 1 1 1 1}}
+
+test command-sweep-precision {the sweep of the sizer's C1 prints voltages to the mV and figures to five digits} -body {
+    lassign [incphase_run varactor -corner tt -conn imos -fingers 32 -w 1 -l 1] code output
+    set printed [dict create {*}[regexp -all -inline {\S+} $output]]
+    list $code [dict keys $printed] [dict values [dict map {name text} $printed {
+        expr {$text eq [format [expr {[string match *_vt $name] ? "%.3f" : "%.5g"}] $text]}
+    }]]
+} -result {0 {c_min_ff c_min_vt c_max_ff c_max_vt q_min q_min_vt ratio} {1 1 1 1 1 1 1}}
 
 # --------------------------------------------------------------------------
 # Least and greatest of a sweep

@@ -140,10 +140,23 @@ proc incphase::characterise::write_deck {template path conn corner sizes grid} {
 # and writes ngspice.log. Returns a dict of folder to exit status.
 
 proc incphase::characterise::run_jobs {folders jobs} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice was not found on PATH"
+    }
+    run_each $folders $jobs [list apply {{folder} {
+        list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 \
+            sh -c {cd "$1" && exec ngspice -b deck.sp > ngspice.log 2>&1} sh $folder
+    }}]
+}
+
+# Runs the command that maker gives for each folder, at most jobs at once.
+# Returns a dict of folder to exit status.
+proc incphase::characterise::run_each {folders jobs maker} {
     variable pending $folders
     variable running 0
     variable status [dict create]
     variable limit [expr {max(1, $jobs)}]
+    variable make $maker
     start_more
     while {$running > 0} {
         vwait [namespace current]::running
@@ -155,12 +168,11 @@ proc incphase::characterise::start_more {} {
     variable pending
     variable running
     variable limit
+    variable make
     while {$running < $limit && [llength $pending] > 0} {
         set folder [lindex $pending 0]
         set pending [lrange $pending 1 end]
-        set command [list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 \
-            sh -c {cd "$1" && exec ngspice -b deck.sp > ngspice.log 2>&1} sh $folder]
-        set channel [open |$command r]
+        set channel [open |[{*}$make $folder] r]
         fconfigure $channel -blocking 0
         fileevent $channel readable [list [namespace current]::finished $channel $folder]
         incr running

@@ -18,6 +18,16 @@ namespace eval incphase::hybrid {
         cross   1 4 7
         cross   2 3 8
     }
+
+    # DC bleed of the low-pass forms, an rppd from the through port (node 2)
+    # to ground. Its resistance is at typ and 27 degC. The kit's rppd of that
+    # size (w 0.5 um, l 39.11 um) puts c_f on the port behind its end
+    # resistance r_ohm, both fitted to ngspice at 60 GHz.
+    variable bleed {
+        ohm    20e3
+        c_f    1.9e-15
+        r_ohm  70.0
+    }
 }
 
 proc incphase::hybrid::parse_form {form} {
@@ -102,21 +112,37 @@ proc incphase::hybrid::drawn {values cw {extra {}}} {
     return $result
 }
 
-# Substrate capacitance that the spirals put on each node kind, from a
-# command that gives {L R C ...} for an inductance
-proc incphase::hybrid::spiral_loading {values spiral} {
+# Capacitance that the spirals' substrate branches put on each node kind
+# at freq, from a command that gives {L R {Cox Rsi Csi Cab} ...} for an
+# inductance: the branch's susceptance over w, one branch at each pin, and
+# Cab of a shunt spiral, which lies between its node and ground
+proc incphase::hybrid::spiral_loading {values spiral freq} {
     lassign [parse_form [dict get $values form]] kind sections
+    set omega [expr {2 * 3.14159265358979 * $freq}]
+    set pin [list apply {{spiral omega value} {
+        set branch [lindex [{*}$spiral $value] 2]
+        if {[llength $branch] < 3} {
+            return 0.0
+        }
+        lassign $branch cox rsi csi
+        set y [incphase::spiral::branch_admittance [dict create cox_f $cox rsi_ohm $rsi csi_f $csi] $omega]
+        expr {[lindex $y 1] / $omega}
+    }} $spiral $omega]
+    set across [list apply {{spiral value} {
+        set cab [lindex [{*}$spiral $value] 2 3]
+        expr {$cab eq "" ? 0.0 : $cab}
+    }} $spiral]
     set result [dict create shunt_port 0.0 shunt_middle_through 0.0 shunt_middle_cross 0.0]
     if {$kind eq "lp"} {
-        set through [lindex [{*}$spiral [dict get $values series_through]] 2]
-        set cross [lindex [{*}$spiral [dict get $values series_cross]] 2]
-        dict set result shunt_port [expr {($through + $cross) / 2}]
-        dict set result shunt_middle_through $through
-        dict set result shunt_middle_cross $cross
+        set through [{*}$pin [dict get $values series_through]]
+        set cross [{*}$pin [dict get $values series_cross]]
+        dict set result shunt_port [expr {$through + $cross}]
+        dict set result shunt_middle_through [expr {2 * $through}]
+        dict set result shunt_middle_cross [expr {2 * $cross}]
     } else {
         foreach name {shunt_port shunt_middle_through shunt_middle_cross} {
             if {[dict exists $values $name]} {
-                dict set result $name [expr {[lindex [{*}$spiral [dict get $values $name]] 2] / 2}]
+                dict set result $name [expr {[{*}$pin [dict get $values $name]] + [{*}$across [dict get $values $name]]}]
             }
         }
     }
@@ -126,9 +152,9 @@ proc incphase::hybrid::spiral_loading {values spiral} {
 # --------------------------------------------------------------------------
 # Network
 # --------------------------------------------------------------------------
-# Each spiral comes from the command spiral, which gives {L R C ...} for an
-# inductance: its series R and its substrate capacitance, half at each
-# end. MIM capacitors get the kit's series resistance, and the MIM value
+# Each spiral comes from the command spiral, which gives {L R {Cox Rsi
+# Csi Cab} ...} for an inductance: its series R, its substrate branch at
+# each pin and the capacitance between its pins. MIM capacitors get the kit's series resistance, and the MIM value
 # is scaled by the cap corner's factor. Wiring capacitance is lossless and
 # does not scale.
 
@@ -136,12 +162,16 @@ proc incphase::hybrid::netlist {drawn spiral mim_r cap_factor} {
     variable arms
     lassign [parse_form [dict get $drawn form]] kind sections
     set inductor [list apply {{spiral first second value} {
-        lassign [{*}$spiral $value] inductance resistance capacitance
+        lassign [{*}$spiral $value] inductance resistance branch
         set elements [list [list L $first $second $inductance $resistance]]
         foreach node [list $first $second] {
-            if {$node != 0 && $capacitance > 0} {
-                lappend elements [list C $node 0 [expr {$capacitance / 2}] 0.0]
+            if {$node != 0 && [llength $branch] >= 3} {
+                lappend elements [list SUB $node 0 [lrange $branch 0 2]]
             }
+        }
+        set cab [lindex $branch 3]
+        if {$cab ne "" && $cab > 0} {
+            lappend elements [list C $first $second $cab 0.0]
         }
         return $elements
     }} $spiral]
@@ -172,7 +202,11 @@ proc incphase::hybrid::netlist {drawn spiral mim_r cap_factor} {
         lappend nodes 5 6 7 8
     }
     foreach node {1 2 3 4} {
-        lappend elements {*}[{*}$shunt $node 0 [dict get $drawn shunt_port]]
+        set value [dict get $drawn shunt_port]
+        if {$node == 2 && [dict exists $drawn bleed]} {
+            set value [expr {$value - [dict get $drawn bleed c_f]}]
+        }
+        lappend elements {*}[{*}$shunt $node 0 $value]
     }
     set cw [dict get $drawn wiring]
     if {$cw > 0} {
@@ -180,14 +214,30 @@ proc incphase::hybrid::netlist {drawn spiral mim_r cap_factor} {
             lappend elements [list C $node 0 $cw 0.0]
         }
     }
+
+    # Bleed, whose capacitance the MIM of node 2 above leaves out
+    if {[dict exists $drawn bleed]} {
+        if {$kind ne "lp"} {
+            error "a DC bleed belongs to a low-pass form, not to [dict get $drawn form]"
+        }
+        set bleed [dict get $drawn bleed]
+        lappend elements [list R 2 0 [dict get $bleed ohm]] \
+            [list RC 2 0 [dict get $bleed c_f] [dict get $bleed r_ohm]]
+    }
     return $elements
 }
 
-# Spiral of a given Q and no capacitance, for a hybrid studied before its
-# spirals are drawn: {L R 0} with R = w0 L / Q at the design frequency
+# The bleed at a corner, its resistance scaled as the kit's rppd
+proc incphase::hybrid::bleed_at {spec corner} {
+    variable bleed
+    dict replace $bleed ohm [expr {[dict get $bleed ohm] * [incphase::spec::rppd_factor $spec $corner]}]
+}
+
+# Spiral of a given Q and no substrate branch, for a hybrid studied before
+# its spirals are drawn: {L R {}} with R = w0 L / Q at the design frequency
 proc incphase::hybrid::ideal_spiral {freq q inductance} {
     variable pi
-    list $inductance [expr {2 * $pi * $freq * $inductance / $q}] 0.0
+    list $inductance [expr {2 * $pi * $freq * $inductance / $q}] {}
 }
 
 # --------------------------------------------------------------------------
@@ -251,11 +301,16 @@ proc incphase::hybrid::worst {evaluations name} {
 proc incphase::hybrid::drawn_values {form freq spec corner} {
     set values [values $form $freq [dict get $spec z0_ohm]]
     set spiral [list incphase::rtps::spiral_element $spec $corner]
-    drawn $values [expr {[dict get $spec wiring_ff] * 1e-15}] [spiral_loading $values $spiral]
+    drawn $values [expr {[dict get $spec wiring_ff] * 1e-15}] [spiral_loading $values $spiral $freq]
 }
 
+# A low-pass form carries the bleed at the corner
 proc incphase::hybrid::corner_netlist {form freq spec corner} {
-    netlist [drawn_values $form $freq $spec $corner] [list incphase::rtps::spiral_element $spec $corner] \
+    set drawn [drawn_values $form $freq $spec $corner]
+    if {[string match lp* $form]} {
+        dict set drawn bleed [bleed_at $spec $corner]
+    }
+    netlist $drawn [list incphase::rtps::spiral_element $spec $corner] \
         [dict get $spec mim_r_ohm] [incphase::spec::cap_factor $corner]
 }
 

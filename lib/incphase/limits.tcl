@@ -9,6 +9,9 @@
 
 namespace eval incphase::limits {
     namespace export read_file corner corner_names spec
+
+    # The one process kit that the tool and its kit paths know
+    variable kit ihp-sg13g2
 }
 
 # --------------------------------------------------------------------------
@@ -40,6 +43,14 @@ proc incphase::limits::value {text where} {
         return $table
     }
     error "$where: garbled value '$text'"
+}
+
+# A plain finite decimal number. string is double also takes nan, inf,
+# hexadecimal and blanks around the number, which no input of the tool
+# may hold, and expr reads a whole number with a leading zero as octal.
+proc incphase::limits::finite {text} {
+    expr {[regexp {^[+-]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text]
+        && [scan $text %g value] == 1 && abs($value) < Inf}
 }
 
 # --------------------------------------------------------------------------
@@ -94,6 +105,15 @@ proc incphase::limits::read_file {path} {
     }
     if {[llength [dict get $result corner]] == 0} {
         error "limits file '$path' holds no \[\[corner\]\]"
+    }
+
+    # Kit
+    variable kit
+    if {![dict exists $result top kit]} {
+        error "limits file '$path' names no kit"
+    }
+    if {[dict get $result top kit] ne $kit} {
+        error "limits file '$path' is for kit '[dict get $result top kit]', not $kit"
     }
     return $result
 }

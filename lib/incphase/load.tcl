@@ -53,8 +53,8 @@ proc incphase::load::series_rc {c_ff q freq} {
 }
 
 # Element values of one load in one state. c1 is an IMOS row of the table
-# and c2 a D=S=B row; each value is {C R}, or {L R C} for a spiral whose
-# capacitance to the substrate C sits half at each end.
+# and c2 a D=S=B row; each value is {C R}, or {L R {Cox Rsi Csi Cab}} for
+# a spiral with its substrate branch at each pin and Cab between its pins.
 proc incphase::load::values_with {c1 c2 spiral1 spiral2 cbyp mim_r table_freq} {
     dict create \
         c1s  [series_rc [dict get $c1 c_ff] [dict get $c1 q] $table_freq] \
@@ -66,30 +66,40 @@ proc incphase::load::values_with {c1 c2 spiral1 spiral2 cbyp mim_r table_freq} {
         cbyp [list $cbyp $mim_r]
 }
 
-# The same with spirals of a given Q and no capacitance, whose R is their
+# The same with spirals of a given Q and no substrate branch, whose R is their
 # reactance at the table's frequency over Q
 proc incphase::load::values {c1 c2 l1 l2 cbyp spiral_q mim_r table_freq} {
     variable pi
     set w [expr {2 * $pi * $table_freq}]
-    values_with $c1 $c2 [list $l1 [expr {$w * $l1 / $spiral_q}] 0.0] \
-        [list $l2 [expr {$w * $l2 / $spiral_q}] 0.0] $cbyp $mim_r $table_freq
+    values_with $c1 $c2 [list $l1 [expr {$w * $l1 / $spiral_q}] {}] \
+        [list $l2 [expr {$w * $l2 / $spiral_q}] {}] $cbyp $mim_r $table_freq
 }
 
 proc incphase::load::element_z {kind value freq} {
     variable pi
     set w [expr {2 * $pi * $freq}]
-    lassign $value amount loss
+    lassign $value amount loss branch
     if {$kind eq "L"} {
-        return [list $loss [expr {$w * $amount}]]
+        set z [list $loss [expr {$w * $amount}]]
+        set cab [lindex $branch 3]
+        if {$cab ne "" && $cab > 0} {
+            set z [incphase::cx::par $z [list 0.0 [expr {-1.0 / ($w * $cab)}]]]
+        }
+        return $z
     }
     list $loss [expr {-1.0 / ($w * $amount)}]
 }
 
-# Susceptance of half a spiral's capacitance to the substrate
-proc incphase::load::half_spiral {value freq} {
+# Admittance of a spiral's substrate branch at one pin, none for a
+# spiral without one
+proc incphase::load::pin_branch {value freq} {
     variable pi
-    set c [lindex $value 2]
-    list 0.0 [expr {$c eq "" ? 0.0 : $pi * $freq * $c}]
+    set branch [lindex $value 2]
+    if {[llength $branch] < 3} {
+        return {0.0 0.0}
+    }
+    lassign $branch cox rsi csi
+    incphase::spiral::branch_admittance [dict create cox_f $cox rsi_ohm $rsi csi_f $csi] [expr {2 * $pi * $freq}]
 }
 
 # Load impedance by series and parallel reduction
@@ -99,7 +109,7 @@ proc incphase::load::impedance {values freq} {
     }
     foreach name {l1 l2} {
         set z($name) [element_z L [dict get $values $name] $freq]
-        set y($name) [half_spiral [dict get $values $name] $freq]
+        set y($name) [pin_branch [dict get $values $name] $freq]
     }
     set node_b [incphase::cx::inv [incphase::cx::add [incphase::cx::inv $z(c2)] $y(l1)]]
     set node_t [incphase::cx::inv [incphase::cx::add [incphase::cx::inv $z(cbyp)] $y(l2)]]
@@ -123,9 +133,13 @@ proc incphase::load::netlist {values} {
         [list L  2 4 {*}[lrange [dict get $values l2] 0 1]] \
         [list C  4 0 {*}[dict get $values cbyp]]]
     foreach name {l1 l2} far {3 4} {
-        set c [lindex [dict get $values $name] 2]
-        if {$c ne "" && $c > 0} {
-            lappend elements [list C 2 0 [expr {$c / 2}] 0.0] [list C $far 0 [expr {$c / 2}] 0.0]
+        set branch [lindex [dict get $values $name] 2]
+        if {[llength $branch] >= 3} {
+            lappend elements [list SUB 2 0 [lrange $branch 0 2]] [list SUB $far 0 [lrange $branch 0 2]]
+        }
+        set cab [lindex $branch 3]
+        if {$cab ne "" && $cab > 0} {
+            lappend elements [list C 2 $far $cab 0.0]
         }
     }
     return $elements

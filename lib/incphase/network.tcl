@@ -7,6 +7,8 @@
 #   C   capacitance in F, loss given as a series resistance in ohm
 #   RC  series R and C, value C in F, loss R in ohm
 #   R   resistance in ohm
+#   SUB substrate branch, value {Cox Rsi Csi}: Cox in series with Rsi
+#       parallel Csi (Yue and Wong)
 # Ports are nodes, each referred to ground with the same real z0.
 
 namespace eval incphase::network {
@@ -37,6 +39,13 @@ proc incphase::network::admittance {element freq} {
                 error "resistance must be positive, not $value"
             }
             return [list [expr {1.0 / $value}] 0.0]
+        }
+        SUB {
+            lassign $value cox rsi csi
+            if {[llength $value] != 3 || $cox <= 0 || $rsi <= 0 || $csi <= 0} {
+                error "substrate branch needs positive Cox, Rsi and Csi, not '$value'"
+            }
+            return [incphase::spiral::branch_admittance [dict create cox_f $cox rsi_ohm $rsi csi_f $csi] $omega]
         }
         default {
             error "unknown element kind '$kind'"

@@ -219,7 +219,8 @@ proc incphase::prelayout::figure_text {figure name} {
     }
 }
 
-# Table lines and the misses, from the figures of each corner
+# Table lines and the misses, from the figures of each corner. A row
+# without its figure cannot be judged, so it counts as a miss.
 proc incphase::prelayout::table {results limits} {
     set names [dict keys $results]
     set line [format "%-12s %-14s" row limit]
@@ -236,7 +237,8 @@ proc incphase::prelayout::table {results limits} {
         foreach name $names {
             set figures [dict get $results $name]
             if {![dict exists $figures $figure]} {
-                append line [format " %-15s" "not estimated"]
+                lappend misses "$row at $name, not estimated"
+                append line [format " %-15s" "no figure miss"]
                 continue
             }
             set value [dict get $figures $figure]
@@ -257,8 +259,9 @@ proc incphase::prelayout::table {results limits} {
 # --------------------------------------------------------------------------
 # Runs one deck per corner on the netlists that writers::write_all put in
 # outdir/netlists, prints the table and writes it to
-# outdir/report/prelayout.txt. names picks the corners, tt, ss and ff
-# unless given. Returns the figures of each corner.
+# outdir/report/prelayout.txt. An older report is deleted first, so that
+# a failed run leaves none. names picks the corners, tt, ss and ff unless
+# given. Returns the figures of each corner.
 
 proc incphase::prelayout::run {sizes limits outdir jobs {names {}}} {
     variable root
@@ -267,6 +270,8 @@ proc incphase::prelayout::run {sizes limits outdir jobs {names {}}} {
     if {$names eq ""} {
         set names $corners
     }
+    set report [file join $outdir report prelayout.txt]
+    file delete $report
     set netlists [file join $outdir netlists]
     foreach file {rtps.spice rtps_load.spice prelayout_spirals.spice} {
         if {![file readable [file join $netlists $file]]} {
@@ -333,7 +338,7 @@ proc incphase::prelayout::run {sizes limits outdir jobs {names {}}} {
         [expr {$f0 / 1e9}] [expr {[lindex $frequencies 0] / 1e9}] [expr {[lindex $frequencies end] / 1e9}]]
     set text [list $title "" {*}$lines ""]
     if {![dict exists $sizes settle_ns]} {
-        lappend text "Settling is not estimated: the sizes file has no settle_ns."
+        lappend text "Settling is not estimated, because the sizes file has no settle_ns."
     } else {
         lappend text "Settling is the sizer's estimate from the sizes file, not simulated here."
     }
@@ -347,7 +352,6 @@ proc incphase::prelayout::run {sizes limits outdir jobs {names {}}} {
     lappend text [format "ngspice: %d corner %s in %.1f s, at most %d at once" $count \
         [expr {$count == 1 ? "run" : "runs"}] $seconds $jobs]
 
-    set report [file join $outdir report prelayout.txt]
     file mkdir [file dirname $report]
     set channel [open $report w]
     puts $channel "# prelayout.txt   Pre-layout check of the phase shifter"

@@ -95,7 +95,7 @@ proc incphase::report::sizing {result path command} {
     append text [title "3. Load" =] "\n"
     lassign [dict get $candidate c1] c1f c1w c1l
     lassign [dict get $candidate c2] c2f c2w c2l
-    append text "The load is the fourth-order asymmetric load (A New Millimeter Wave Phase Shifter for Phased Arrays, section 7.5.3): C1 from the hybrid port P to node A, L2 from A to the tuning node T, and L1 from A to node B with C2 from B to ground. Its impedance is Zx = jwL2 (w^2 L1 C2 - 1) / (w^2 C2 (L1 + L2) - 1), ZA = Zx || 1/(jwC1a), ZL = (ZA + 1/(jwC1s)) || 1/(jwC1p), with C1 as the two-port of design review R1. The printed form of the reference has the opposite sign on its w^2 C2 terms and is not used. On the full network every element carries its loss: the varactors their table Q, the spirals the R and substrate capacitance of the spiral model (section 4), and Cbyp the kit's MIM resistance.\n\n"
+    append text "The load is the fourth-order asymmetric load (A New Millimeter Wave Phase Shifter for Phased Arrays, section 7.5.3): C1 from the hybrid port P to node A, L2 from A to the tuning node T, and L1 from A to node B with C2 from B to ground. Its impedance is Zx = jwL2 (w^2 L1 C2 - 1) / (w^2 C2 (L1 + L2) - 1), ZA = Zx || 1/(jwC1a), ZL = (ZA + 1/(jwC1s)) || 1/(jwC1p), with C1 as the two-port of design review R1. The printed form of the reference has the opposite sign on its w^2 C2 terms and is not used. On the full network every element carries its loss: the varactors their table Q, the spirals the R and substrate branches of the spiral table (section 4), and Cbyp the kit's MIM resistance.\n\n"
     set rows [list \
         [list C1 "IMOS sg13_lv_nmos, $c1f fingers of $c1w/$c1l um" "search on the varactor table (incphase characterise)"] \
         [list C2 "D=S=B sg13_lv_nmos, $c2f fingers of $c2w/$c2l um" "search on the varactor table"] \
@@ -107,35 +107,37 @@ proc incphase::report::sizing {result path command} {
 
     # Spirals
     append text [title "4. Spirals" =] "\n"
-    append text "Each spiral is the kit's octagonal TopMetal2 inductor geometry (inductor2), chosen by the spiral model for the greatest Q at f0 and 27 degC: L from the current-sheet expression (Mohan, Hershenson, Boyd and Lee, \"Simple Accurate Expressions for Planar Spiral Inductances\", 1999), R from the drawn trace with the skin effect at f0, the temperature coefficient of TopMetal2 and rmetal, and C to the substrate from the drawn area and perimeter, half at each end. The model leaves out substrate loss and current crowding, so its Q is an upper estimate.\n\n"
+    append text "Each spiral is the kit's octagonal TopMetal2 inductor geometry (inductor2) as the project's generator draws it, with its two 32 um leads. Its L and R between the pins come from the spiral table (incphase spirals), a filament solve of the drawn metal at f0 at each corner's resistivity (partial inductances of Grover and Ruehli, skin and proximity effects by the filaments), interpolated linearly in d. At each pin a substrate branch, Cox in series with Rsi parallel Csi (Yue and Wong, \"Physical Modeling of Spiral Inductors on Silicon\", 2000), holds the oxide capacitance of the drawn metal from the kit's extraction coefficients and the silicon of the SG13G2 Process Specification. Cab between the pins is the spiral's own coupling as the device rule counts it: the facing leads in full, facing turns and TopMetal1 under TopMetal2 at a quarter. Of the table's geometries of each L, the one with the greatest Q at tt between its pins, branches included (Qport), is chosen.\n\n"
     set rows {}
     foreach {name spiral} [incphase::sizer::spirals $result] {
+        set nominal [dict get $spiral corners [lindex [dict get $spec corners] 0]]
         set row [list rtps_spiral_$name [format %.1f [expr {[dict get $spiral L] * 1e12}]] \
             "[dict get $spiral w] / [dict get $spiral s] / [format %.2f [dict get $spiral d]] / [dict get $spiral turns]" \
-            [format %.1f [expr {[dict get $spiral C] * 1e15}]]]
+            "[format %.1f [expr {[dict get $nominal Cox] * 1e15}]] / [format %.3g [expr {[dict get $nominal Rsi] / 1e3}]] / [format %.1f [expr {[dict get $nominal Csi] * 1e15}]]" \
+            [format %.2f [expr {[dict get $nominal Cab] * 1e15}]]]
         dict for {corner figures} [dict get $spiral corners] {
-            lappend row "[format %.3f [dict get $figures R]] / [format %.1f [dict get $figures Q]]"
+            lappend row "[format %.3f [dict get $figures R]] / [format %.1f [dict get $figures Q]] / [format %.1f [dict get $figures Qport]]"
         }
         lappend rows $row
     }
-    set header [list Spiral {L (pH)} {w / s / d (um) / turns} {C (fF)}]
+    set header [list Spiral {L at tt (pH)} {w / s / d (um) / turns} {Cox (fF) / Rsi (kohm) / Csi (fF) per pin} {Cab (fF)}]
     foreach corner [dict get $spec corners] {
-        lappend header "R (ohm) / Q at $corner"
+        lappend header "R (ohm) / Q / Qport at $corner"
     }
     append text [table $header $rows] "\n"
 
     # Search
     append text [title "5. Search" =] "\n"
     set grid $incphase::sizer::grid
-    append text "The search is exhaustive on a stated grid and then deterministic, with no random draw. The screen took every pair of varactor sizes with fingers [join [dict get $grid screen_fingers] {, }], W [join [dict get $grid screen_width] {, }] um and L [join [dict get $grid lengths] {, }] um, with L1 and L2 each from [join [dict get $grid screen_ph] {, }] pH, on the lossy load alone at [dict get $grid screen_corner] and f0 in [dict get $grid screen_step_v] V steps: [dict get $search screened] candidates. Of those that moved one way within the load bounds (loss within the worst-state budget less two passes of the hybrid, spread within the spread budget), the [dict get $search kept] widest were refined by a coordinate search over fingers [join [dict get $grid refine_fingers] {, }], W [join [dict get $grid refine_width] {, }] um and L1 and L2 in [dict get $grid refine_ph_step] pH steps, for the widest range at tt and ss. Each refined candidate was then judged on the full lossy network at every corner in 20 mV steps against the budgets of incphase architecture, section 2: worst-state loss [dict get $spec budget_il_worst_db] dB, spread [dict get $spec budget_il_spread_db] dB, S11 and S22 [dict get $spec budget_match_db] dB, no reversal. The design with the widest phase range at its worst corner was chosen.\n\n"
+    append text "The search is exhaustive on a stated grid and then deterministic, with no random draw. The screen took every pair of varactor sizes with fingers [join [dict get $grid screen_fingers] {, }], W [join [dict get $grid screen_width] {, }] um and L [join [dict get $grid lengths] {, }] um, with L1 and L2 each from [join [dict get $grid screen_ph] {, }] pH, on the lossy load alone at [dict get $grid screen_corner] and f0 in [dict get $grid screen_step_v] V steps: [dict get $search screened] candidates. Of those that moved one way within the load bounds (loss within the worst-state budget less two passes of the hybrid, spread within the spread budget), the [dict get $search kept] widest were refined by a coordinate search over fingers [join [dict get $grid refine_fingers] {, }], W [join [dict get $grid refine_width] {, }] um and L1 and L2 in [dict get $grid refine_ph_step] pH steps, for the widest range of the load at every corner with every spiral's L as drawn, 3 % high and 3 % low. Each refined candidate was then judged on the full lossy network at every corner in 20 mV steps against the budgets, each locked limit less its margin for layout: phase range [dict get $spec budget_phase_range_deg] deg, worst-state loss [dict get $spec budget_il_worst_db] dB, spread [dict get $spec budget_il_spread_db] dB, S11 and S22 [dict get $spec budget_match_db] dB, no reversal, and with every spiral's L 3 % high, 3 % low or its R 20 % high (design review R14) against the locked limits. Of the candidates within the budgets, the design with the least excess over a locked limit in those spiral variants (none when every variant meets them), then the widest phase range at its worst corner, was chosen.\n\n"
     set rows {}
     foreach entry [dict get $search judged] {
-        set misses [dict get $entry misses]
+        set misses [concat [dict get $entry misses] [dict get $entry variant_misses]]
         lappend rows [list [incphase::sizer::describe [dict get $entry candidate]] \
             [format %.1f [dict get $entry range]] [dict get $entry range_corner] \
             [format %.2f [dict get $entry loss]] [expr {[llength $misses] ? [join $misses {; }] : "none"}]]
     }
-    append text [table {Candidate {Range at worst corner (deg)} Corner {Worst loss (dB)} {Budgets missed}} $rows] "\n"
+    append text [table {Candidate {Range at worst corner (deg)} Corner {Worst loss (dB)} {Budgets and spiral variants missed}} $rows] "\n"
 
     # Figures
     append text [title "6. Figures on the sizer's model" =] "\n"
@@ -157,6 +159,22 @@ proc incphase::report::sizing {result path command} {
     } else {
         append text "The chosen design meets every binding row on the sizer's model.\n\n"
     }
+
+    append text "The same rows with every spiral's L 3 % high, 3 % low and its R 20 % high (design review R14), the margin to the locked limit beside the nominal one:\n\n"
+    set rows {}
+    set variants [dict keys [dict get $result margins]]
+    dict for {corner entries} [dict get $result rows] {
+        foreach entry $entries {
+            lassign $entry row figure bound sense met margin
+            set line [list $corner $row "$sense $bound" [format %.2f $margin]]
+            foreach variant $variants {
+                set other [lsearch -inline -index 0 [dict get $result margins $variant $corner] $row]
+                lappend line "[format %.2f [lindex $other 5]][expr {[lindex $other 4] ? "" : " MISS"}]"
+            }
+            lappend rows $line
+        }
+    }
+    append text [table [concat {Corner Row Limit {Margin, nominal}} [lmap variant $variants {string cat "Margin, " $variant}]] $rows] "\n"
 
     # Tuning network
     append text [title "7. Tuning network and settling" =] "\n"

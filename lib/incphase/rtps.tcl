@@ -8,37 +8,66 @@
 namespace eval incphase::rtps {
     variable spirals
     variable elements
+    variable table_path {}
+
+    # Factors on every spiral's L and R, for the margins of design review R14
+    variable spiral_scale {l 1.0 r 1.0}
 }
 
 # --------------------------------------------------------------------------
 # Spirals
 # --------------------------------------------------------------------------
-# The spiral of a wanted L: the geometry of greatest Q at f0 and 27 degC
-# from the spiral model, with its R at the corner's temperature and
-# rmetal and its capacitance to the substrate. Returns {L R C geometry}.
-# Geometries are cached by f0 and L, and elements also by temperature and
-# rmetal, because the search asks for the same values some million times.
+# The spiral of a wanted L: the geometry of greatest Q at the nominal
+# corner from the spiral table, with its L, R and substrate branch at the
+# corner. Returns {L R {Cox Rsi Csi Cab} geometry}: the substrate branch
+# at each pin and the capacitance between the pins.
+# Geometries are cached by L, and elements also by corner, because the
+# search asks for the same values some million times. table_path names
+# the spiral table, the committed one when empty; spiral_scale scales the
+# L and R of every element.
+
+proc incphase::rtps::spiral_table {} {
+    variable table_path
+    incphase::spiral::table $table_path
+}
 
 proc incphase::rtps::spiral_element {spec corner inductance} {
     variable spirals
     variable elements
-    set f0 [dict get $spec f0_hz]
+    variable table_path
+    variable spiral_scale
+    set name [dict get $corner name]
+    set key [list $table_path [format %.4g $inductance]]
+    set element_key [concat $key $name $spiral_scale]
+    if {[info exists elements($element_key)]} {
+        return $elements($element_key)
+    }
+    set table [spiral_table]
+    if {abs([dict get $table freq_hz] - [dict get $spec f0_hz]) > 1.0} {
+        error "spiral table '[dict get $table path]' is at [expr {[dict get $table freq_hz] / 1e9}] GHz, not at f0"
+    }
+    if {![dict exists $table corners $name]} {
+        error "spiral table '[dict get $table path]' has no corner $name"
+    }
     set rmetal 1.0
     if {[dict exists $corner params rmetal]} {
         set rmetal [dict get $corner params rmetal]
     }
-    set key [list $f0 [format %.4g $inductance]]
-    set element_key [concat $key [dict get $corner temp] $rmetal]
-    if {[info exists elements($element_key)]} {
-        return $elements($element_key)
+    lassign [dict get $table corners $name] temp table_rmetal
+    if {abs($temp - [dict get $corner temp]) > 1e-9 || abs($table_rmetal - $rmetal) > 1e-9} {
+        error "spiral table '[dict get $table path]' has corner $name at $temp degC and rmetal $table_rmetal, not at [dict get $corner temp] degC and rmetal $rmetal"
     }
     if {![info exists spirals($key)]} {
-        set spirals($key) [incphase::spiral::design $inductance $f0]
+        set spirals($key) [incphase::spiral::design $table $inductance]
     }
     set geometry $spirals($key)
     dict with geometry {}
-    set elements($element_key) [list $L \
-        [incphase::spiral::resistance $w $s $d $turns $f0 [dict get $corner temp] $rmetal] $C $geometry]
+    set figures [incphase::spiral::element $table $name $turns $w $s $d]
+    dict set geometry lead [dict get $figures lead_um]
+    set elements($element_key) [list [expr {[dict get $figures l_h] * [dict get $spiral_scale l]}] \
+        [expr {[dict get $figures r_ohm] * [dict get $spiral_scale r]}] \
+        [list [dict get $figures cox_f] [dict get $figures rsi_ohm] [dict get $figures csi_f] [dict get $figures cab_f]] \
+        $geometry]
 }
 
 # 2-port of the phase shifter from the hybrid's S-matrix and the two

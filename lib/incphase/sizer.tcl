@@ -14,7 +14,7 @@ namespace eval incphase::sizer {
         screen_ph       {40 60 80 100 130 160 200 250 300}
         screen_step_v   0.12
         screen_corner   ss
-        keep            30
+        keep            100
         refine_fingers  {2 3 4 6 8 12 16 24 32 48 64}
         refine_width    {0.5 1 2}
         refine_ph_step  10
@@ -47,47 +47,74 @@ proc incphase::sizer::states {index corner c1 c2 voltages freq} {
 }
 
 # Reflection coefficient of one load state at one frequency. The spirals
-# are {L R C} with half of C at each end, Cbyp is {C R}. Written out in
+# are {L R {Cox Rsi Csi Cab}} with the substrate branch at each pin and
+# Cab between the pins, Cbyp is {C R}. Written out in
 # full because the search calls it some million times.
 proc incphase::sizer::gamma {state freq l1 l2 cbyp z0} {
     variable pi
     lassign $state rs cs ra ca rp cp r2 c2
-    lassign $l1 l1h l1r l1c
-    lassign $l2 l2h l2r l2c
+    lassign $l1 l1h l1r l1b
+    lassign $l2 l2h l2r l2b
     lassign $cbyp cb rb
     set w [expr {2 * $pi * $freq}]
-    set half1 [expr {$l1c eq "" ? 0.0 : $w * $l1c / 2}]
-    set half2 [expr {$l2c eq "" ? 0.0 : $w * $l2c / 2}]
 
-    # Node B: C2 and half of L1's capacitance, then L1 in series
+    # Each spiral: R + j w L with Cab across it, and the substrate branch at
+    # each pin, 1/(j w Cox) + Rsi/(1 + j w Rsi Csi)
+    foreach branch [list $l1b $l2b] side {1 2} inductance [list $l1h $l2h] resistance [list $l1r $l2r] {
+        set x [expr {$w * $inductance}]
+        if {[llength $branch] < 3} {
+            set bg($side) 0.0
+            set bb($side) 0.0
+            set sr($side) $resistance
+            set si($side) $x
+            continue
+        }
+        lassign $branch cox rsi csi cab
+        set a [expr {$w * $rsi * $csi}]
+        set zr [expr {$rsi / (1 + $a * $a)}]
+        set zi [expr {-$rsi * $a / (1 + $a * $a) - 1 / ($w * $cox)}]
+        set n [expr {$zr * $zr + $zi * $zi}]
+        set bg($side) [expr {$zr / $n}]
+        set bb($side) [expr {-$zi / $n}]
+
+        # (R + j x) / (1 - x w Cab + j R w Cab)
+        set b [expr {$cab eq "" ? 0.0 : $w * $cab}]
+        set dr [expr {1 - $x * $b}]
+        set di [expr {$resistance * $b}]
+        set n [expr {$dr * $dr + $di * $di}]
+        set sr($side) [expr {($resistance * $dr + $x * $di) / $n}]
+        set si($side) [expr {($x * $dr - $resistance * $di) / $n}]
+    }
+
+    # Node B: C2 and L1's branch, then L1 in series
     set xi [expr {-1.0 / ($w * $c2)}]
     set n [expr {$r2 * $r2 + $xi * $xi}]
-    set gr [expr {$r2 / $n}]
-    set gi [expr {-$xi / $n + $half1}]
+    set gr [expr {$r2 / $n + $bg(1)}]
+    set gi [expr {-$xi / $n + $bb(1)}]
     set n [expr {$gr * $gr + $gi * $gi}]
-    set xr [expr {$gr / $n + $l1r}]
-    set xi [expr {-$gi / $n + $w * $l1h}]
+    set xr [expr {$gr / $n + $sr(1)}]
+    set xi [expr {-$gi / $n + $si(1)}]
     set n [expr {$xr * $xr + $xi * $xi}]
     set yr [expr {$xr / $n}]
     set yi [expr {-$xi / $n}]
 
-    # Node T: Cbyp and half of L2's capacitance, then L2 in series
+    # Node T: Cbyp and L2's branch, then L2 in series
     set xi [expr {-1.0 / ($w * $cb)}]
     set n [expr {$rb * $rb + $xi * $xi}]
-    set gr [expr {$rb / $n}]
-    set gi [expr {-$xi / $n + $half2}]
+    set gr [expr {$rb / $n + $bg(2)}]
+    set gi [expr {-$xi / $n + $bb(2)}]
     set n [expr {$gr * $gr + $gi * $gi}]
-    set xr [expr {$gr / $n + $l2r}]
-    set xi [expr {-$gi / $n + $w * $l2h}]
+    set xr [expr {$gr / $n + $sr(2)}]
+    set xi [expr {-$gi / $n + $si(2)}]
     set n [expr {$xr * $xr + $xi * $xi}]
     set yr [expr {$yr + $xr / $n}]
     set yi [expr {$yi - $xi / $n}]
 
-    # Gate-side shunt of C1 and the spirals' halves at A
+    # Gate-side shunt of C1 and the spirals' branches at A
     set xi [expr {-1.0 / ($w * $ca)}]
     set n [expr {$ra * $ra + $xi * $xi}]
-    set yr [expr {$yr + $ra / $n}]
-    set yi [expr {$yi - $xi / $n + $half1 + $half2}]
+    set yr [expr {$yr + $ra / $n + $bg(1) + $bg(2)}]
+    set yi [expr {$yi - $xi / $n + $bb(1) + $bb(2)}]
 
     # ZA plus the series element of C1
     set n [expr {$yr * $yr + $yi * $yi}]
@@ -136,6 +163,10 @@ proc incphase::sizer::load_figures {states freq l1 l2 cbyp z0} {
 
 proc incphase::sizer::misses {figures spec} {
     set result {}
+    if {[dict get $figures phase_range_deg] < [dict get $spec budget_phase_range_deg]} {
+        lappend result [format "phase_range %.4g against min %g" [dict get $figures phase_range_deg] \
+            [dict get $spec budget_phase_range_deg]]
+    }
     foreach {name figure bound sense} [list \
             il_worst  [dict get $figures il_worst_db]  [dict get $spec budget_il_worst_db]  max \
             il_spread [dict get $figures il_spread_db] [dict get $spec budget_il_spread_db] max \
@@ -372,17 +403,18 @@ proc incphase::sizer::screen_parallel {paths jobs} {
         set first [expr {$job * $total / $jobs}]
         set last [expr {($job + 1) * $total / $jobs}]
         set command [list [info nameofexecutable] $worker [dict get $paths spec] [dict get $paths limits] \
-            [dict get $paths table] $hybrid $cache(load_bound) $first $last]
+            [dict get $paths table] [incphase::spiral::table_file $incphase::rtps::table_path] \
+            $hybrid $cache(load_bound) $first $last]
         lappend channels [open |[concat $command [list 2>@1]] r]
     }
     set count 0
     set passed {}
     foreach channel $channels {
-        set output [read $channel]
+        set output [string trim [read $channel]]
         if {[catch {close $channel} message]} {
-            error "screen worker failed: [string trim $output] $message"
+            error "screen worker failed: [expr {$output eq "" ? $message : $output}]"
         }
-        set result [string trim $output]
+        set result $output
         if {[llength $result] != 2 || ![string is integer -strict [lindex $result 0]]} {
             error "screen worker printed no result: $result"
         }
@@ -457,16 +489,25 @@ proc incphase::sizer::search {spec limits table {log {}} {paths {}} {jobs 1}} {
         hybrid $hybrid hybrid_study $choice
 }
 
-# Worst-corner range of the load at tt and ss, -1 outside the bounds
+# Worst range of the load at every corner, with every spiral's L as
+# drawn, 3 % high and 3 % low (design review R14), -1 outside the bounds
 proc incphase::sizer::refine_score {context candidate} {
     upvar #0 $context cache
     set score Inf
-    foreach corner {tt ss} {
-        set figures [candidate_load $context $candidate $corner]
-        if {![load_ok $figures $cache(spec) $cache(load_bound)]} {
-            return -1
+    set saved $incphase::rtps::spiral_scale
+    try {
+        foreach scale {1.0 1.03 0.97} {
+            set incphase::rtps::spiral_scale [list l $scale r 1.0]
+            foreach corner [dict get $cache(spec) corners] {
+                set figures [candidate_load $context $candidate $corner]
+                if {![load_ok $figures $cache(spec) $cache(load_bound)]} {
+                    return -1
+                }
+                set score [expr {min($score, [dict get $figures range])}]
+            }
         }
-        set score [expr {min($score, [dict get $figures range])}]
+    } finally {
+        set incphase::rtps::spiral_scale $saved
     }
     return $score
 }
@@ -530,8 +571,11 @@ proc incphase::sizer::refine {context candidate} {
     return $best
 }
 
-# Full network at every corner of the specification
+# Full network at every corner of the specification, against the
+# budgets, and with each spiral variant of design review R14 against the
+# locked limits
 proc incphase::sizer::judge {candidate spec limits table index {coupled {}}} {
+    variable spiral_variants
     set design [design $candidate $spec]
     set results {}
     set misses {}
@@ -542,21 +586,45 @@ proc incphase::sizer::judge {candidate spec limits table index {coupled {}}} {
             lappend misses "$corner $miss"
         }
     }
+    set variant_misses {}
+    set excess 0.0
+    if {$coupled eq ""} {
+        dict for {variant rows} [spiral_margins $candidate $spec $limits $table $index] {
+            dict for {corner entries} $rows {
+                foreach entry $entries {
+                    lassign $entry row figure bound sense met margin
+                    if {!$met} {
+                        lappend variant_misses [format "%s %s with spiral %s %.4g against %s %g" $corner $row $variant $figure $sense $bound]
+                        set excess [expr {max($excess, -$margin)}]
+                    }
+                }
+            }
+        }
+    }
     lassign [least $results phase_range_deg] range range_corner
     lassign [greatest $results il_worst_db] loss loss_corner
     dict create candidate $candidate results $results misses $misses \
+        variant_misses $variant_misses excess $excess \
         range $range range_corner $range_corner loss $loss
 }
 
+# Of the candidates within the budgets, the widest range at the worst
+# corner, then the lower loss. Where every one misses a locked limit with
+# some spiral variant, the least excess over the limits goes first.
 proc incphase::sizer::choose {judged} {
     set chosen {}
     foreach entry $judged {
         if {[llength [dict get $entry misses]] > 0} {
             continue
         }
+        set excess [expr {[dict exists $entry excess] ? [dict get $entry excess] : 0.0}]
+        if {$chosen ne ""} {
+            set best_excess [expr {[dict exists $chosen excess] ? [dict get $chosen excess] : 0.0}]
+        }
         if {$chosen eq ""
-                || [dict get $entry range] > [dict get $chosen range]
-                || ([dict get $entry range] == [dict get $chosen range]
+                || $excess < $best_excess
+                || ($excess == $best_excess && [dict get $entry range] > [dict get $chosen range])
+                || ($excess == $best_excess && [dict get $entry range] == [dict get $chosen range]
                     && [dict get $entry loss] < [dict get $chosen loss])} {
             set chosen $entry
         }
@@ -684,8 +752,43 @@ proc incphase::sizer::run {spec_path limits_path table_path out {log {}} {jobs 1
     }
     set result [dict create spec $spec spec_path $spec_path limits $limits candidate $candidate \
         chosen $chosen search $search tuning $tuning faults $fault_report rows $corners \
+        margins [spiral_margins $candidate $spec $limits $table $index] \
         hybrid [dict get $search hybrid] hybrid_study [dict get $search hybrid_study]]
     write_sizes [file join $out sizes.tcl] $result
+    return $result
+}
+
+# --------------------------------------------------------------------------
+# Spiral margins
+# --------------------------------------------------------------------------
+# The chosen design's rows with every spiral's L 3 % high, 3 % low and
+# its R 20 % high (design review R14), in the order the report shows them.
+# Returns a dict of variant name to a dict of corner to rows.
+
+namespace eval incphase::sizer {
+    variable spiral_variants {
+        {L +3 %}  {l 1.03 r 1.0}
+        {L -3 %}  {l 0.97 r 1.0}
+        {R +20 %} {l 1.0  r 1.2}
+    }
+}
+
+proc incphase::sizer::spiral_margins {candidate spec limits table index} {
+    variable spiral_variants
+    set design [design $candidate $spec]
+    set result [dict create]
+    set saved $incphase::rtps::spiral_scale
+    try {
+        foreach {name scale} $spiral_variants {
+            set incphase::rtps::spiral_scale $scale
+            foreach corner [dict get $spec corners] {
+                set figures [incphase::rtps::sweep $design $spec $limits $table $corner $index]
+                dict set result $name $corner [judge_rows $figures $limits]
+            }
+        }
+    } finally {
+        set incphase::rtps::spiral_scale $saved
+    }
     return $result
 }
 
@@ -719,11 +822,16 @@ proc incphase::sizer::spirals {result} {
         set corners [dict create]
         foreach corner_name [dict get $spec corners] {
             set corner [incphase::limits::corner $limits $corner_name]
-            lassign [incphase::rtps::spiral_element $spec $corner $inductance] value resistance capacitance geometry
-            dict set corners $corner_name [dict create R $resistance \
-                Q [expr {2 * 3.14159265358979 * [dict get $spec f0_hz] * $value / $resistance}]]
+            lassign [incphase::rtps::spiral_element $spec $corner $inductance] value resistance branch geometry
+            lassign $branch cox rsi csi cab
+            set figures [dict create l_h $value r_ohm $resistance cox_f $cox rsi_ohm $rsi csi_f $csi cab_f $cab]
+            set omega [expr {2 * 3.14159265358979 * [dict get $spec f0_hz]}]
+            dict set corners $corner_name [dict create L $value R $resistance Q [expr {$omega * $value / $resistance}] \
+                Qport [incphase::spiral::port_q $figures $omega] Cox $cox Rsi $rsi Csi $csi Cab $cab]
         }
-        lappend list $name [dict merge $geometry [dict create wanted $inductance corners $corners]]
+        set nominal [dict get $corners [lindex [dict get $spec corners] 0]]
+        lappend list $name [dict merge $geometry [dict create wanted $inductance corners $corners \
+            Cox [dict get $nominal Cox] Rsi [dict get $nominal Rsi] Csi [dict get $nominal Csi] Cab [dict get $nominal Cab]]]
     }
     return $list
 }
@@ -770,7 +878,11 @@ proc incphase::sizer::write_sizes {path result} {
             spiral_${name}_s_um  [dict get $spiral s] \
             spiral_${name}_d_um  [format %.2f [dict get $spiral d]] \
             spiral_${name}_turns [dict get $spiral turns] \
-            spiral_${name}_c_f   [format %.4g [dict get $spiral C]]
+            spiral_${name}_lead_um [format %.2f [dict get $spiral lead]] \
+            spiral_${name}_cox_f [format %.5g [dict get $spiral Cox]] \
+            spiral_${name}_rsi_ohm [format %.5g [dict get $spiral Rsi]] \
+            spiral_${name}_csi_f [format %.5g [dict get $spiral Csi]] \
+            spiral_${name}_cab_f [format %.5g [dict get $spiral Cab]]
     }
 
     file mkdir [file dirname $path]

@@ -14,6 +14,7 @@ namespace eval incphase::spec {
         mim_r_ohm       nonnegative
         wiring_ff       nonnegative
         cbyp_f          positive
+        budget_phase_range_deg positive
         budget_il_worst_db   positive
         budget_il_spread_db  positive
         budget_match_db      number

@@ -1,518 +1,529 @@
 # ==========================================================================
-# spiral.tcl   TopMetal2 spiral inductor model and sizing
+# spiral.tcl   Spiral table: filament solves, reader, design
 # ==========================================================================
-# Lengths in um, frequencies in Hz, temperatures in degC. The geometry is
-# that of the kit's inductor2 PCell (inductors_code.py): w, s, d (the
-# inner flat-to-flat width of the innermost turn) and turns. Turn k has
-# the inner width d + 2 k (w + s + 0.01), because the PCell adds one grid
-# step per turn.
+# Every figure of a spiral comes from the spiral table, which the
+# filament solve of characterise/spiral_peec.py writes from the shapes
+# that the Magic generator draws (spiral::geometry of layout/spiral.tcl).
+# Between the table's diameters L, R and the substrate branch are
+# interpolated linearly in d.
 
 namespace eval incphase::spiral {
-    variable pi  3.14159265358979
-    variable mu0 [expr {4e-7 * 3.14159265358979}]
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
-    # Kit values
-    # Process specification SG13G2_os_process_spec.pdf rev. 1.2: RSTM2,
-    # RSTM1 and TC1RSTM2 in section 2.13, RTV2 in 2.14, TTM2 and TTM1 in
-    # 2.16. PCell: DMIN of inductor2_code.py line 24, Smin and Wmin (defS
-    # and defW) of inductors_code.py lines 34 and 35; Wmin is also rule
-    # TM2.a.
-    variable kit {
-        sheet_top2      0.011
-        sheet_top1      0.018
-        thick_top2      3.0
-        thick_top1      2.0
-        via_top2        1.1
-        tc1_top2        3800e-6
-        grid            0.01
-        diameter_min    15.48
-        space_min       2.1
-        width_min       2.0
+    # Geometries the sizer may choose: d in steps of step_um from the
+    # least the generator draws up to the largest of each turn count
+    variable grid {
+        turns     {1 2}
+        widths    {4 6 8 10 12 14 16 20 24}
+        space     2.1
+        step_um   10
+        largest   {1 200 2 120}
     }
 
-    # Model range
-    # Width up to the 30 um that needs no slit (rule Slt.c), spacing up to
-    # twice the width, up to five turns, inner width up to 300 um. Over this
-    # range the current-sheet expression reproduces the segment summation
-    # of a thin sheet within 4 %.
-    variable range {
-        width_max       30.0
-        space_ratio     2.0
-        turns_max       5
-        diameter_max    300.0
+    # Filaments across the width (density) and through TopMetal2, and
+    # how far the leads are lengthened for the lead terms
+    variable solver {
+        across    3
+        through   6
+        lead_step 10.0
+        chunk     4
     }
 
-    # Current-sheet coefficients of the octagon
-    variable current_sheet {c1 1.07 c2 2.29 c3 0.0 c4 0.19}
+    variable columns {corner temp_c rmetal turns w_um s_um d_um freq_ghz l_ph r_ohm q lead_um
+        dl_ph_um dr_ohm_um cox_ff rsi_ohm csi_ff dcox_ff_um area_um2 cab_ff dcab_ff_um}
+
+    variable tables
 }
 
-proc incphase::spiral::kit {key} {
-    variable kit
-    dict get $kit $key
-}
+source [file join $incphase::spiral::root layout spiral.tcl]
 
 # --------------------------------------------------------------------------
-# Geometry
+# Shapes
 # --------------------------------------------------------------------------
+# The generator's shapes in the solver's line format. extend lengthens
+# both leads at their pin ends, for the lead terms of the table.
 
-# The PCell's GridFix on its 0.005 um grid
-proc incphase::spiral::grid_fix {value} {
-    expr {floor($value * 200 + 0.001) / 200.0}
-}
-
-# Smallest d that the PCell draws as given: inductor_minD of
-# utility_functions.py (the PCell raises a smaller d to it), and never
-# below DMIN
-proc incphase::spiral::minimum_diameter {w s turns} {
-    set root [expr {1 + sqrt(2)}]
-    if {$turns == 1} {
-        set drawn [expr {2 * [grid_fix [expr {($s + 2 * $w) * $root / 2 + 0.02}]]}]
-    } elseif {$turns == 2} {
-        set cross [expr {[grid_fix [expr {$w / sqrt(2) + $s / 2}]] + [grid_fix [expr {$s * 0.4143}]]}]
-        set drawn [grid_fix [expr {($cross + 0.02 + $w) * 2 * $root + 0.01}]]
-    } else {
-        set cross [expr {[grid_fix [expr {$w / sqrt(2) + $s / 2}]] + [grid_fix [expr {$s * 0.4143}]]}]
-        set drawn [grid_fix [expr {($cross * 2 + 2 * $s + 4 * $w) * $root}]]
-    }
-    expr {max($drawn, [kit diameter_min])}
-}
-
-# Fails with a message where the model does not hold
-proc incphase::spiral::check {w s d turns} {
-    variable range
-    foreach {name value} [list w $w s $s d $d turns $turns] {
-        if {![string is double -strict $value]} {
-            error "spiral $name '$value' is not a number"
+proc incphase::spiral::shapes {name turns w s d {extend 0.0}} {
+    set drawn [::spiral::geometry -turns $turns -width $w -space $s -diameter $d]
+    set lines [list "spiral $name $turns $w $s $d"]
+    foreach metal {m7 m6} {
+        foreach polygon [dict get $drawn $metal] {
+            lappend lines "$metal $polygon"
         }
     }
-    if {![string is integer -strict $turns] || $turns < 1 || $turns > [dict get $range turns_max]} {
-        error "spiral turns $turns outside the model's range (1 to [dict get $range turns_max])"
+    foreach box [dict get $drawn via6] {
+        lappend lines "via6 $box"
     }
-    if {$w < [kit width_min] - 1e-9 || $w > [dict get $range width_max] + 1e-9} {
-        error "spiral width $w um outside the model's range ([kit width_min] to [dict get $range width_max] um)"
+    foreach box [dict get $drawn leads] {
+        lassign $box x1 y1 x2 y2
+        set y1 [expr {$y1 - $extend}]
+        lappend lines "lead [dict get $drawn lead_layer] $x1 $y1 $x2 $y2"
     }
-    set widest [expr {[dict get $range space_ratio] * $w}]
-    if {$s < [kit space_min] - 1e-9 || $s > $widest + 1e-9} {
-        error "spiral spacing $s um outside the model's range ([kit space_min] um to twice the width, $widest um)"
-    }
-    set smallest [minimum_diameter $w $s $turns]
-    if {$d < $smallest - 1e-6 || $d > [dict get $range diameter_max] + 1e-9} {
-        error "spiral inner width d $d um outside the model's range ($smallest to [dict get $range diameter_max] um at w $w um, s $s um, $turns turns)"
-    }
+    lappend lines end
+    join $lines \n
 }
 
-# Inner flat-to-flat width of each turn, innermost first
-proc incphase::spiral::turn_diameters {w s d turns} {
-    set pitch [expr {$w + $s + [kit grid]}]
+# Least d that the generator draws for turns and w, on the 0.01 um grid
+proc incphase::spiral::least_diameter {turns w s} {
+    set d 10.0
+    for {set tries 0} {$tries < 400} {incr tries} {
+        if {![catch {::spiral::geometry -turns $turns -width $w -space $s -diameter $d} message]} {
+            return $d
+        }
+        if {[regexp {must be at least ([0-9.]+) um} $message -> least] && $least > $d} {
+            set d [format %.2f [expr {ceil($least * 100 - 1e-6) / 100.0}]]
+        } else {
+            set d [format %.2f [expr {$d + 0.01}]]
+        }
+    }
+    error "spiral: no diameter draws $turns turns of $w um at $s um spacing"
+}
+
+# The table's geometries as {turns w s d}. The first d of a series is
+# 1 um above the least, where the lead would meet the turn's mitre. Two
+# turns also need the crossover to end within the inner turn's straight
+# top side (end = w/sqrt(2) + s (sqrt(2) - 1/2) against d/2 tan(22.5 deg)),
+# because the solve splits each side into one quadrilateral.
+
+proc incphase::spiral::geometries {} {
+    variable grid
+    set space [dict get $grid space]
+    set step [dict get $grid step_um]
     set result {}
-    for {set turn 0} {$turn < $turns} {incr turn} {
-        lappend result [expr {$d + 2 * $turn * $pitch}]
-    }
-    return $result
-}
-
-# Trace of the PCell between its terminals, leaving out the feed lines
-# from the spiral to the pins, which are the layout's wiring. TopMetal2:
-# the centre line of every turn, less the terminal gap (w + s) and, at
-# each crossover, the half that runs on TopMetal1. TopMetal1: each
-# crossover, and the two underpasses below the outer turns. TopVia2: two
-# arrays per crossover and one under each terminal, nr_vias by nr_vias
-# vias each (inductors_code.py line 135).
-proc incphase::spiral::drawn_trace {w s d turns} {
-    variable pi
-    set side [expr {tan($pi / 8)}]
-    set top2 [expr {-($w + $s)}]
-    foreach diameter [turn_diameters $w $s $d $turns] {
-        set top2 [expr {$top2 + 8 * $side * ($diameter + $w)}]
-    }
-    set crossings [expr {$turns - 1}]
-    set via_x [expr {$w / sqrt(2) + $s / 2 + 0.4143 * $s + 0.02}]
-    set top2 [expr {$top2 - $crossings * 2 * $via_x}]
-    set top1 [expr {$crossings * (2 * $via_x + $w + 0.4142 * ($w + $s) + 2 * ($w + $s))}]
-    set arrays [expr {$turns > 1 ? 2 * $turns : 0}]
-    set per_side [expr {max(1, int(floor(($w + 0.06) / 1.96)))}]
-    dict create top2 $top2 top1 $top1 via_arrays $arrays vias_per_array [expr {$per_side * $per_side}]
-}
-
-# --------------------------------------------------------------------------
-# Inductance
-# --------------------------------------------------------------------------
-# Current-sheet expression (Mohan, Hershenson, Boyd and Lee, "Simple
-# Accurate Expressions for Planar Spiral Inductances", 1999):
-#     L = mu0 n^2 d_avg c1 / 2 (ln(c2 / rho) + c3 rho + c4 rho^2)
-# with d_avg = (d_out + d_in) / 2 and rho = (d_out - d_in) / (d_out + d_in).
-# d_in and d_out are flat-to-flat widths of the octagon: d_in = d and
-# d_out = d + 2 n w + 2 (n - 1) (s + 0.01).
-
-proc incphase::spiral::inductance {w s d turns} {
-    variable mu0
-    variable current_sheet
-    check $w $s $d $turns
-    set inner $d
-    set outer [expr {$d + 2 * $turns * $w + 2 * ($turns - 1) * ($s + [kit grid])}]
-    set average [expr {($outer + $inner) / 2.0 * 1e-6}]
-    set fill [expr {($outer - $inner) / double($outer + $inner)}]
-    dict with current_sheet {
-        expr {$mu0 * $turns * $turns * $average * $c1 / 2
-            * (log($c2 / $fill) + $c3 * $fill + $c4 * $fill * $fill)}
-    }
-}
-
-# --------------------------------------------------------------------------
-# Segment summation
-# --------------------------------------------------------------------------
-# Greenhouse's method on the centre lines of the turns, each a closed
-# octagon of eight straight segments, all carrying current in the same
-# sense. Terminal gaps and crossovers are left out, as in the current-sheet
-# expression. L = sum of partial self inductances + sum over all ordered
-# pairs of mutual inductances.
-#   Self (Grover, bar of length l and section w x t):
-#     L = mu0 l / (2 pi) (ln(2 l / (w + t)) + 0.50049 + (w + t) / (3 l))
-#   Parallel segments at distance D, segment 2 starting p past the start
-#   of segment 1 along it (Grover):
-#     M = mu0 / (4 pi) (g(p + l2) - g(p + l2 - l1) - g(p) + g(p - l1))
-#     g(x) = x asinh(x / D) - sqrt(x^2 + D^2)
-#   with D replaced by the geometric mean distance of two w-wide bars,
-#     ln GMD = ln D - (w/D)^2 / 12 - (w/D)^4 / 60 - (w/D)^6 / 168,
-#   and the sign of the product of the two directions.
-#   Segments at 45 or 135 degrees are not covered by those expressions.
-#   Their mutual inductance is the Neumann integral of the two centre
-#   lines, mu0 / (4 pi) cos(angle) (integral over 1 of the integral over 2
-#   of dl1 dl2 / r), the inner one in closed form and the outer one by
-#   Gauss-Legendre on intervals graded towards both ends. Perpendicular
-#   segments have none.
-# The thickness defaults to the 3 um of TopMetal2. Note that the current
-# sheet has no thickness: for a thin sheet (thickness 0) the two agree
-# within 4 % over the model's range, but with 3 um the summation is up to
-# 24 % lower, the most for narrow traces, where the metal is thicker than
-# it is wide.
-
-namespace eval incphase::spiral {
-    variable gauss_nodes {
-        -0.9602898564975363 0.1012285362903763
-        -0.7966664774136267 0.2223810344533745
-        -0.5255324099163290 0.3137066458778873
-        -0.1834346424956498 0.3626837833783620
-         0.1834346424956498 0.3626837833783620
-         0.5255324099163290 0.3137066458778873
-         0.7966664774136267 0.2223810344533745
-         0.9602898564975363 0.1012285362903763
-    }
-    variable gauss_breaks {0.0 0.001 0.01 0.05 0.2 0.5 0.8 0.95 0.99 0.999 1.0}
-}
-
-proc incphase::spiral::segments {w s d turns} {
-    variable pi
-    set result {}
-    foreach diameter [turn_diameters $w $s $d $turns] {
-        set radius [expr {($diameter + $w) / 2.0 / cos($pi / 8)}]
-        for {set corner 0} {$corner < 8} {incr corner} {
-            set start [expr {$pi / 8 + $corner * $pi / 4}]
-            set end [expr {$start + $pi / 4}]
-            lappend result [list [expr {$radius * cos($start)}] [expr {$radius * sin($start)}] \
-                [expr {$radius * cos($end)}] [expr {$radius * sin($end)}]]
+    foreach turns [dict get $grid turns] {
+        set largest [dict get $grid largest $turns]
+        foreach w [dict get $grid widths] {
+            set least [least_diameter $turns $w $space]
+            if {$turns == 2} {
+                set end [expr {$w / sqrt(2.0) + $space * (sqrt(2.0) - 0.5)}]
+                set least [expr {max($least, $end / (sqrt(2.0) - 1) * 2)}]
+            }
+            set d [format %.2f [expr {ceil(($least + 1.0) * 50) / 50.0}]]
+            while {$d <= $largest + 1e-9} {
+                lappend result [list $turns $w $space [format %g $d]]
+                set d [expr {(floor($d / $step + 1e-9) + 1) * $step}]
+            }
         }
     }
     return $result
 }
 
-proc incphase::spiral::self_partial {length w t} {
-    variable mu0
-    variable pi
-    expr {$mu0 * $length * 1e-6 / (2 * $pi)
-        * (log(2 * $length / ($w + $t)) + 0.50049 + ($w + $t) / (3 * $length))}
-}
-
-proc incphase::spiral::grover_g {x distance} {
-    set ratio [expr {$x / $distance}]
-    expr {$x * log($ratio + sqrt($ratio * $ratio + 1)) - sqrt($x * $x + $distance * $distance)}
-}
-
-# Integral of dl / r along segment a-b from the point (px, py)
-proc incphase::spiral::line_integral {px py ax ay bx by} {
-    set length [expr {hypot($bx - $ax, $by - $ay)}]
-    set ux [expr {($bx - $ax) / $length}]
-    set uy [expr {($by - $ay) / $length}]
-    set near [expr {hypot($ax - $px, $ay - $py) + ($ax - $px) * $ux + ($ay - $py) * $uy}]
-    set far [expr {hypot($bx - $px, $by - $py) + ($bx - $px) * $ux + ($by - $py) * $uy}]
-    expr {log($far / $near)}
-}
-
-proc incphase::spiral::mutual {first second w} {
-    variable mu0
-    variable pi
-    variable gauss_nodes
-    variable gauss_breaks
-    lassign $first ax ay bx by
-    lassign $second cx cy dx dy
-    set length1 [expr {hypot($bx - $ax, $by - $ay)}]
-    set length2 [expr {hypot($dx - $cx, $dy - $cy)}]
-    set ux [expr {($bx - $ax) / $length1}]
-    set uy [expr {($by - $ay) / $length1}]
-    set vx [expr {($dx - $cx) / $length2}]
-    set vy [expr {($dy - $cy) / $length2}]
-    set cosine [expr {$ux * $vx + $uy * $vy}]
-    set sine [expr {$ux * $vy - $uy * $vx}]
-    if {abs($cosine) < 1e-9} {
-        return 0.0
+# The geometry of each series whose leads are lengthened: the middle one
+proc incphase::spiral::lead_geometries {geometries} {
+    set series [dict create]
+    foreach geometry $geometries {
+        dict lappend series [lrange $geometry 0 2] $geometry
     }
-
-    # Parallel
-    if {abs($sine) < 1e-9} {
-        set distance [expr {abs(($cx - $ax) * $uy - ($cy - $ay) * $ux)}]
-        set ratio [expr {$w / $distance}]
-        set distance [expr {$distance * exp(-pow($ratio, 2) / 12 - pow($ratio, 4) / 60 - pow($ratio, 6) / 168)}]
-        set head [expr {($cx - $ax) * $ux + ($cy - $ay) * $uy}]
-        set tail [expr {($dx - $ax) * $ux + ($dy - $ay) * $uy}]
-        set begin [expr {min($head, $tail)}]
-        set sum [expr {[grover_g [expr {$begin + $length2}] $distance]
-            - [grover_g [expr {$begin + $length2 - $length1}] $distance]
-            - [grover_g $begin $distance] + [grover_g [expr {$begin - $length1}] $distance]}]
-        return [expr {($cosine > 0 ? 1 : -1) * $mu0 / (4 * $pi) * $sum * 1e-6}]
+    set result [dict create]
+    dict for {key members} $series {
+        dict set result $key [lindex $members [expr {[llength $members] / 2}]]
     }
+    return $result
+}
 
-    # Inclined
-    set sum 0.0
-    foreach low [lrange $gauss_breaks 0 end-1] high [lrange $gauss_breaks 1 end] {
-        set half [expr {($high - $low) / 2}]
-        set middle [expr {($high + $low) / 2}]
-        foreach {node weight} $gauss_nodes {
-            set along [expr {($middle + $half * $node) * $length1}]
-            set integral [line_integral [expr {$ax + $along * $ux}] [expr {$ay + $along * $uy}] \
-                $cx $cy $dx $dy]
-            set sum [expr {$sum + $weight * $half * $length1 * $integral}]
+# --------------------------------------------------------------------------
+# Table build
+# --------------------------------------------------------------------------
+# Each job solves a chunk of geometries at every corner. The lead terms
+# of a series (turns and w) come from its middle geometry solved again
+# with its leads lengthened. Jobs run at most jobs at once,
+# each on one thread.
+
+# PYTHON_EXE, else python3 on PATH; either must have numpy
+proc incphase::spiral::python {} {
+    foreach candidate [list [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : ""}] [auto_execok python3]] {
+        if {$candidate ne "" && [file executable $candidate]} {
+            return $candidate
         }
     }
-    expr {$mu0 / (4 * $pi) * $cosine * $sum * 1e-6}
+    error "no Python with numpy: set PYTHON_EXE (KLayout's Python) or put python3 on PATH"
 }
 
-proc incphase::spiral::greenhouse {w s d turns {thickness {}}} {
-    check $w $s $d $turns
-    if {$thickness eq ""} {
-        set thickness [kit thick_top2]
+proc incphase::spiral::build {limits freq out jobs} {
+    variable root
+    variable solver
+    variable columns
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "spiral table: jobs must be a whole number of at least 1, not '$jobs'"
     }
-    set parts [segments $w $s $d $turns]
-    set total 0.0
-    foreach part $parts {
-        lassign $part ax ay bx by
-        set total [expr {$total + [self_partial [expr {hypot($bx - $ax, $by - $ay)}] $w $thickness]}]
+    set started [clock milliseconds]
+
+    # Corners
+    set corners {}
+    set corner_text {}
+    foreach entry [dict get $limits corner] {
+        set rmetal 1.0
+        if {[dict exists $entry params rmetal]} {
+            set rmetal [dict get $entry params rmetal]
+        }
+        lappend corners [list [dict get $entry name] [dict get $entry temp] $rmetal]
+        lappend corner_text [join [list [dict get $entry name] [dict get $entry temp] $rmetal] :]
     }
-    set count [llength $parts]
-    for {set first 0} {$first < $count} {incr first} {
-        for {set second [expr {$first + 1}]} {$second < $count} {incr second} {
-            set total [expr {$total + 2 * [mutual [lindex $parts $first] [lindex $parts $second] $w]}]
+
+    # Chunks of shapes
+    set work [file join [file dirname [file normalize $out]] spiral_work]
+    file delete -force $work
+    file mkdir $work
+    set geometries [geometries]
+    set leads [lead_geometries $geometries]
+    set size [dict get $solver chunk]
+    set folders {}
+    for {set first 0} {$first < [llength $geometries]} {incr first $size} {
+        set texts {}
+        foreach geometry [lrange $geometries $first [expr {$first + $size - 1}]] {
+            lassign $geometry turns w s d
+            set name [join $geometry _]
+            lappend texts [shapes $name $turns $w $s $d]
+            if {[dict get $leads [lrange $geometry 0 2]] eq $geometry} {
+                lappend texts [shapes $name+lead $turns $w $s $d [dict get $solver lead_step]]
+            }
+        }
+        set folder [file join $work [format chunk%03d [llength $folders]]]
+        file mkdir $folder
+        set channel [open [file join $folder shapes.txt] w]
+        puts $channel [join $texts \n]
+        close $channel
+        lappend folders $folder
+    }
+
+    # Solves
+    set command [list env OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 MKL_NUM_THREADS=1 \
+        [python] [file join $root characterise spiral_peec.py] shapes.txt \
+        --freq $freq --corners [join $corner_text ,] \
+        --across [dict get $solver across] --through [dict get $solver through]]
+    set status [incphase::characterise::run_each $folders $jobs [list apply {{command folder} {
+        list sh -c {cd "$1" && shift && exec "$@" > rows.txt 2> solve.log} sh $folder {*}$command
+    }} $command]]
+    set found [dict create]
+    foreach folder $folders {
+        if {[dict get $status $folder] != 0} {
+            set log [file join $folder solve.log]
+            error "spiral table: the solve in '$folder' failed: [last_line $log], see $log"
+        }
+        set channel [open [file join $folder rows.txt] r]
+        foreach line [split [read $channel] \n] {
+            if {[llength $line] == 0} {
+                continue
+            }
+            if {[lindex $line 0] ne "row" || [llength $line] != 13} {
+                error "spiral table: unparsed solver line in '$folder': $line"
+            }
+            lassign $line - name corner - l r q lead cox rsi csi area cab
+            dict set found $name $corner [dict create l $l r $r q $q lead $lead cox $cox rsi $rsi csi $csi area $area cab $cab]
+        }
+        close $channel
+    }
+
+    # Rows, with the lead terms taken per um of both leads
+    set step [dict get $solver lead_step]
+    set lines {}
+    foreach corner $corners {
+        lassign $corner name temp rmetal
+        foreach geometry $geometries {
+            lassign $geometry turns w s d
+            set key [join $geometry _]
+            set lead_key [join [dict get $leads [lrange $geometry 0 2]] _]
+            foreach variant [list $key $lead_key $lead_key+lead] {
+                if {![dict exists $found $variant $name]} {
+                    error "spiral table: the solver gave no row for $variant at $name"
+                }
+            }
+            set drawn [dict get $found $key $name]
+            set middle [dict get $found $lead_key $name]
+            set longer [dict get $found $lead_key+lead $name]
+            dict with drawn {}
+            set values [list $name $temp $rmetal $turns $w $s $d [format %g [expr {$freq / 1e9}]] \
+                [format %.5g [expr {$l * 1e12}]] [format %.5g $r] [format %.4g $q] [format %.2f $lead] \
+                [format %.4g [expr {([dict get $longer l] - [dict get $middle l]) * 1e12 / $step}]] \
+                [format %.4g [expr {([dict get $longer r] - [dict get $middle r]) / $step}]] \
+                [format %.5g [expr {$cox * 1e15}]] [format %.5g $rsi] [format %.5g [expr {$csi * 1e15}]] \
+                [format %.4g [expr {([dict get $longer cox] - [dict get $middle cox]) * 1e15 / $step}]] [format %.1f $area] \
+                [format %.4g [expr {$cab * 1e15}]] \
+                [format %.4g [expr {([dict get $longer cab] - [dict get $middle cab]) * 1e15 / $step}]]]
+            lappend lines [join $values ,]
         }
     }
-    return $total
+
+    # File
+    file mkdir [file dirname $out]
+    set channel [open $out w]
+    puts $channel "# spiral_table.csv   TopMetal2 spirals at [format %g [expr {$freq / 1e9}]] GHz from the filament solve"
+    puts $channel "# Generated by 'incphase spirals' (lib/incphase/spiral.tcl) with characterise/spiral_peec.py"
+    puts $channel "# from the shapes of layout/spiral.tcl; do not edit. Filaments: across [dict get $solver across], through [dict get $solver through]."
+    puts $channel "# l_ph, r_ohm and q between the pins, leads of lead_um included; dl_ph_um, dr_ohm_um and dcox_ff_um"
+    puts $channel "# per um added to each lead, from the middle d of each turns and w; cox_ff, rsi_ohm and csi_ff the substrate branch at each pin;"
+    puts $channel "# cab_ff the capacitance between the pins from the spiral's own metal, dcab_ff_um its lead term."
+    puts $channel [join $columns ,]
+    puts $channel [join $lines \n]
+    close $channel
+    file delete -force $work
+    list [llength $geometries] [expr {([clock milliseconds] - $started) / 1000.0}]
+}
+
+proc incphase::spiral::last_line {path} {
+    if {[catch {open $path r} channel]} {
+        return "no log"
+    }
+    set lines [lsearch -all -inline -not [split [read $channel] \n] {}]
+    close $channel
+    expr {[llength $lines] ? [lindex $lines end] : "empty log"}
 }
 
 # --------------------------------------------------------------------------
-# Resistance
+# Table reader
 # --------------------------------------------------------------------------
-# The skin depth of each top metal follows from its resistivity, sheet
-# resistance times thickness: delta = sqrt(rho / (pi f mu0)). For
-# TopMetal2 at 60 GHz that is 0.373 um, a little more than the 0.334 um of
-# pure aluminium, because the alloy's 33 nohm m is higher. The current is
-# taken to flow in one skin depth around the whole cross-section,
-# A = w t - (w - 2 delta) (t - 2 delta), because a spiral has no nearby
-# return plane that would pull it to one face. Current crowding at the
-# inner edges and substrate loss are left out, so R is a lower bound and
-# Q an upper one. The TopVia2 arrays keep their DC value.
-# At a corner the whole R is scaled by sqrt(rmetal (1 + TC1 (T - 27)))
-# (design review R5), because with delta small against w and t, R follows
-# the square root of the resistivity. TopMetal1 and the vias take the
-# TopMetal2 factor.
+# Returns a dict: corners (name to {temp rmetal}), freq_hz and series, the
+# rows of each {corner turns w s} in rising d, each row a dict of the
+# columns. A garbled, short or missing table fails with file and line.
 
-proc incphase::spiral::skin_depth {sheet thickness freq} {
-    variable pi
-    variable mu0
-    expr {sqrt($sheet * $thickness * 1e-6 / ($pi * $freq * $mu0)) * 1e6}
-}
-
-# Conducting section in um^2, failing where the skin depth is not small
-proc incphase::spiral::skin_area {w thickness depth} {
-    if {$depth > $thickness / 4.0} {
-        error "skin depth [format %.3g $depth] um is not small against the $thickness um metal, so the skin-effect resistance does not hold"
+proc incphase::spiral::read_table {path} {
+    variable columns
+    if {![file readable $path]} {
+        error "spiral table '$path' is missing"
     }
-    expr {$w * $thickness - ($w - 2 * $depth) * ($thickness - 2 * $depth)}
-}
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
 
-proc incphase::spiral::corner_factor {temp rmetal} {
-    set factor [expr {$rmetal * (1 + [kit tc1_top2] * ($temp - 27.0))}]
-    if {$factor <= 0} {
-        error "spiral resistance factor $factor at $temp degC and rmetal $rmetal is not positive"
+    set header {}
+    set series [dict create]
+    set corners [dict create]
+    set freq {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [split $line ,]
+        if {$header eq ""} {
+            if {[join $fields ,] ne [join $columns ,]} {
+                error "$path:$number: the column line is not '[join $columns ,]'"
+            }
+            set header $fields
+            continue
+        }
+        if {[llength $fields] != [llength $columns]} {
+            error "$path:$number: [llength $fields] fields, not [llength $columns]"
+        }
+        set row [dict create]
+        foreach name $columns value $fields {
+            if {$name ne "corner" && ![incphase::limits::finite $value]} {
+                error "$path:$number: garbled $name '$value'"
+            }
+            dict set row $name $value
+        }
+        dict with row {}
+        if {$corner eq "" || $turns < 1 || $w_um <= 0 || $d_um <= 0 || $l_ph <= 0 || $r_ohm <= 0
+                || $cox_ff <= 0 || $rsi_ohm <= 0 || $csi_ff <= 0 || $area_um2 <= 0 || $cab_ff < 0} {
+            error "$path:$number: a figure that must be positive is not"
+        }
+        if {$freq eq ""} {
+            set freq $freq_ghz
+        } elseif {$freq_ghz != $freq} {
+            error "$path:$number: frequency $freq_ghz GHz differs from the table's $freq GHz"
+        }
+        if {[dict exists $corners $corner] && [dict get $corners $corner] ne [list $temp_c $rmetal]} {
+            error "$path:$number: corner $corner at $temp_c degC and rmetal $rmetal differs from its earlier rows"
+        }
+        dict set corners $corner [list $temp_c $rmetal]
+        set key [list $corner [expr {int($turns)}] [expr {double($w_um)}] [expr {double($s_um)}]]
+        if {[dict exists $series $key]} {
+            set last [lindex [dict get $series $key] end]
+            if {$d_um <= [dict get $last d_um]} {
+                error "$path:$number: d $d_um um does not rise within turns $turns, w $w_um um"
+            }
+        }
+        dict lappend series $key $row
     }
-    return $factor
-}
-
-proc incphase::spiral::dc_resistance {w s d turns {temp 27.0} {rmetal 1.0}} {
-    check $w $s $d $turns
-    set trace [drawn_trace $w $s $d $turns]
-    set total [expr {[kit sheet_top2] * [dict get $trace top2] / $w
-        + [kit sheet_top1] * [dict get $trace top1] / $w
-        + [dict get $trace via_arrays] * [kit via_top2] / [dict get $trace vias_per_array]}]
-    expr {$total * [corner_factor $temp $rmetal]}
-}
-
-proc incphase::spiral::resistance {w s d turns freq temp rmetal} {
-    check $w $s $d $turns
-    set trace [drawn_trace $w $s $d $turns]
-    set total 0.0
-    foreach metal {top2 top1} {
-        set sheet [kit sheet_$metal]
-        set thickness [kit thick_$metal]
-        set area [skin_area $w $thickness [skin_depth $sheet $thickness $freq]]
-        set total [expr {$total + $sheet * $thickness * [dict get $trace $metal] / $area}]
+    if {$header eq ""} {
+        error "spiral table '$path' has no column line"
     }
-    set total [expr {$total + [dict get $trace via_arrays] * [kit via_top2] / [dict get $trace vias_per_array]}]
-    expr {$total * sqrt([corner_factor $temp $rmetal])}
-}
-
-proc incphase::spiral::quality {w s d turns freq temp rmetal} {
-    variable pi
-    expr {2 * $pi * $freq * [inductance $w $s $d $turns] / [resistance $w $s $d $turns $freq $temp $rmetal]}
-}
-
-# Resistor tc1 and tc2 for the ngspice model: least-squares fit of
-# 1 + tc1 dT + tc2 dT^2 to sqrt(1 + TC1 dT) from low to high degC
-proc incphase::spiral::temperature_fit {{low -40.0} {high 125.0}} {
-    set tc1 [kit tc1_top2]
-    lassign {0.0 0.0 0.0 0.0 0.0} x2 x3 x4 xy x2y
-    for {set temp $low} {$temp <= $high + 1e-9} {set temp [expr {$temp + 1.0}]} {
-        set x [expr {$temp - 27.0}]
-        set y [expr {sqrt(1 + $tc1 * $x) - 1}]
-        set x2 [expr {$x2 + $x * $x}]
-        set x3 [expr {$x3 + $x * $x * $x}]
-        set x4 [expr {$x4 + $x * $x * $x * $x}]
-        set xy [expr {$xy + $x * $y}]
-        set x2y [expr {$x2y + $x * $x * $y}]
+    if {[dict size $series] == 0} {
+        error "spiral table '$path' has no rows"
     }
-    set determinant [expr {$x2 * $x4 - $x3 * $x3}]
-    list [expr {($xy * $x4 - $x2y * $x3) / $determinant}] [expr {($x2 * $x2y - $x3 * $xy) / $determinant}]
+
+    # Every corner holds the same geometries
+    set shapes [dict create]
+    dict for {key rows} $series {
+        dict set shapes [lrange $key 1 end] [lmap row $rows {dict get $row d_um}]
+    }
+    dict for {key rows} $series {
+        set geometry [lrange $key 1 end]
+        if {[llength $rows] < 2} {
+            error "spiral table '$path' has fewer than two diameters for turns [lindex $key 1], w [lindex $key 2] um at [lindex $key 0]"
+        }
+        foreach corner [dict keys $corners] {
+            if {![dict exists $series [list $corner {*}$geometry]]
+                    || [lmap row [dict get $series [list $corner {*}$geometry]] {dict get $row d_um}] ne [dict get $shapes $geometry]} {
+                error "spiral table '$path' lacks turns [lindex $key 1], w [lindex $key 2] um at corner $corner or holds other diameters there"
+            }
+        }
+    }
+    dict create path $path corners $corners freq_hz [expr {$freq * 1e9}] series $series
+}
+
+# The table at path, read once; the committed one when path is empty
+proc incphase::spiral::table_file {path} {
+    variable root
+    expr {$path eq "" ? [file join $root characterise spiral_table.csv] : $path}
+}
+
+proc incphase::spiral::table {{path {}}} {
+    variable tables
+    set path [table_file $path]
+    if {![info exists tables($path)]} {
+        set tables($path) [read_table $path]
+    }
+    return $tables($path)
 }
 
 # --------------------------------------------------------------------------
-# Capacitance to substrate
+# Element
 # --------------------------------------------------------------------------
-# From the drawn TopMetal2 of the trace: area w l and perimeter 2 l.
-# The fringe term takes no shielding by the neighbouring turn, so the
-# figure is high for multi-turn spirals. The TopMetal1 underpass is left
-# out.
+# Figures of one geometry at one corner, linear in d between the table's
+# rows, with leads of lead um (the table's own length when empty).
+# Returns a dict: l_h, r_ohm, q, cox_f, rsi_ohm, csi_f, cab_f, lead_um and
+# q_port.
 
-proc incphase::spiral::coefficients {} {
-    dict create \
-        area_af_um2     3.233 \
-        fringe_af_um    31.175 \
-        source          "ihp-sg13g2 libs.tech/magic/ihp-sg13g2-extract.tech, nominal variant (), defaultareacap and defaultperimeter of allm7 metal7"
+proc incphase::spiral::element {table corner turns w s d {lead {}}} {
+    set key [list $corner [expr {int($turns)}] [expr {double($w)}] [expr {double($s)}]]
+    if {![dict exists $table series $key]} {
+        if {![dict exists $table corners $corner]} {
+            error "spiral table '[dict get $table path]' has no corner $corner"
+        }
+        error "spiral geometry of $turns turns, w $w um, s $s um is not in the spiral table '[dict get $table path]'"
+    }
+    set rows [dict get $table series $key]
+    set least [dict get [lindex $rows 0] d_um]
+    set largest [dict get [lindex $rows end] d_um]
+    if {$d < $least - 1e-9 || $d > $largest + 1e-9} {
+        error "spiral d $d um of $turns turns, w $w um is outside the spiral table (d from $least to $largest um)"
+    }
+
+    # Interval and weight
+    set index 0
+    while {$index < [llength $rows] - 2 && $d > [dict get [lindex $rows $index+1] d_um]} {
+        incr index
+    }
+    set low [lindex $rows $index]
+    set high [lindex $rows $index+1]
+    set weight [expr {($d - [dict get $low d_um]) / double([dict get $high d_um] - [dict get $low d_um])}]
+    foreach name {l_ph r_ohm cox_ff rsi_ohm csi_ff area_um2 dl_ph_um dr_ohm_um dcox_ff_um lead_um cab_ff dcab_ff_um} {
+        set value($name) [expr {(1 - $weight) * [dict get $low $name] + $weight * [dict get $high $name]}]
+    }
+
+    # Leads: L, R and Cox per um, Rsi and Csi with the metal's area
+    set extra [expr {$lead eq "" ? 0.0 : $lead - $value(lead_um)}]
+    set area [expr {$value(area_um2) + 2 * $w * $extra}]
+    if {$area <= 0} {
+        error "spiral leads of $lead um leave no metal"
+    }
+    set l [expr {($value(l_ph) + $value(dl_ph_um) * $extra) * 1e-12}]
+    set r [expr {$value(r_ohm) + $value(dr_ohm_um) * $extra}]
+    set omega [expr {2 * 3.14159265358979 * [dict get $table freq_hz]}]
+    set figures [dict create \
+        l_h     $l \
+        r_ohm   $r \
+        q       [expr {$omega * $l / $r}] \
+        cox_f   [expr {($value(cox_ff) + $value(dcox_ff_um) * $extra) * 1e-15}] \
+        rsi_ohm [expr {$value(rsi_ohm) * $value(area_um2) / $area}] \
+        csi_f   [expr {$value(csi_ff) * 1e-15 * $area / $value(area_um2)}] \
+        cab_f   [expr {max(0.0, $value(cab_ff) + $value(dcab_ff_um) * $extra) * 1e-15}] \
+        lead_um [expr {$value(lead_um) + $extra}]]
+    dict set figures q_port [port_q $figures $omega]
+    return $figures
 }
 
-proc incphase::spiral::capacitance {w s d turns} {
-    check $w $s $d $turns
-    set length [dict get [drawn_trace $w $s $d $turns] top2]
-    set values [coefficients]
-    expr {([dict get $values area_af_um2] * $w * $length
-        + [dict get $values fringe_af_um] * 2 * $length) * 1e-18}
+# Q of the one-port between the pins: R + j w L with Cab across it and
+# the two pins' substrate branches in series through the substrate
+proc incphase::spiral::port_q {figures omega} {
+    lassign [branch_admittance $figures $omega] g b
+    set n [expr {$g * $g + $b * $b}]
+    set y [incphase::cx::inv [list [expr {2 * $g / $n}] [expr {-2 * $b / $n}]]]
+    set y [incphase::cx::add $y [incphase::cx::inv [list [dict get $figures r_ohm] [expr {$omega * [dict get $figures l_h]}]]]]
+    if {[dict exists $figures cab_f]} {
+        set y [incphase::cx::add $y [list 0.0 [expr {$omega * [dict get $figures cab_f]}]]]
+    }
+    set z [incphase::cx::inv $y]
+    expr {[lindex $z 1] / [lindex $z 0]}
+}
+
+# Admittance of one pin's substrate branch at omega: Cox in series with
+# Rsi parallel Csi, as {re im}
+proc incphase::spiral::branch_admittance {figures omega} {
+    set cox [dict get $figures cox_f]
+    set rsi [dict get $figures rsi_ohm]
+    set csi [dict get $figures csi_f]
+
+    # Z = 1/(j w Cox) + Rsi / (1 + j w Rsi Csi)
+    set a [expr {$omega * $rsi * $csi}]
+    set zr [expr {$rsi / (1 + $a * $a)}]
+    set zi [expr {-$rsi * $a / (1 + $a * $a) - 1 / ($omega * $cox)}]
+    set norm [expr {$zr * $zr + $zi * $zi}]
+    list [expr {$zr / $norm}] [expr {-$zi / $norm}]
 }
 
 # --------------------------------------------------------------------------
 # Design
 # --------------------------------------------------------------------------
+# The geometry of a wanted L with the greatest Q at the nominal corner,
+# the Q of the one-port between its pins with the substrate branches
+# (port_q), so that a large spiral pays for its substrate loss: for each
+# turn count and width, d from L(d) inverted between the table's rows and
+# put on the 0.01 um grid. Returns {turns w s d L Q Qport}, Q being w L / R,
+# or an error if no geometry of the table reaches the L within the
+# tolerance.
 
-# Candidate with the greatest Q; the first of equals
-proc incphase::spiral::best {candidates} {
-    set result {}
-    foreach candidate $candidates {
-        if {$result eq "" || [dict get $candidate Q] > [dict get $result Q]} {
-            set result $candidate
+proc incphase::spiral::design {table target args} {
+    set options [dict merge [dict create -corner tt -turns {} -widths {} -tolerance 0.005] $args]
+    set corner [dict get $options -corner]
+    set tolerance [dict get $options -tolerance]
+    set best {}
+    dict for {key rows} [dict get $table series] {
+        lassign $key name turns w s
+        if {$name ne $corner} {
+            continue
         }
-    }
-    return $result
-}
-
-# d on the 0.01 um grid whose L is nearest the target, or {} if none
-# lies within the tolerance
-proc incphase::spiral::solve_diameter {target w s turns tolerance} {
-    variable range
-    set smallest [expr {ceil([minimum_diameter $w $s $turns] * 100 - 1e-6) / 100.0}]
-    set largest [dict get $range diameter_max]
-    if {[inductance $w $s $smallest $turns] > $target * (1 + $tolerance)
-            || [inductance $w $s $largest $turns] < $target * (1 - $tolerance)} {
-        return {}
-    }
-
-    # Bisection
-    set low $smallest
-    set high $largest
-    while {$high - $low > 0.001} {
-        set middle [expr {($low + $high) / 2}]
-        if {[inductance $w $s $middle $turns] < $target} {
-            set low $middle
-        } else {
-            set high $middle
+        if {([dict get $options -turns] ne "" && $turns ni [dict get $options -turns])
+                || ([dict get $options -widths] ne "" && [lsearch -real [dict get $options -widths] $w] < 0)} {
+            continue
         }
-    }
-
-    # Nearest grid point
-    set found {}
-    set nearest {}
-    foreach diameter [list [expr {floor($low * 100) / 100.0}] [expr {ceil($high * 100) / 100.0}]] {
-        set diameter [expr {min(max($diameter, $smallest), $largest)}]
-        set error [expr {abs([inductance $w $s $diameter $turns] / $target - 1)}]
-        if {$error <= $tolerance && ($nearest eq "" || $error < $nearest)} {
-            set found $diameter
-            set nearest $error
-        }
-    }
-    return $found
-}
-
-proc incphase::spiral::design {target freq args} {
-    variable pi
-    variable range
-    set options [dict create \
-        -turns      {1 2 3} \
-        -widths     {2 3 4 5 6 7 8 9 10 11 12} \
-        -space      [kit space_min] \
-        -tolerance  0.005]
-    if {[llength $args] % 2} {
-        error "spiral design option '[lindex $args end]' has no value"
-    }
-    foreach {name value} $args {
-        if {![dict exists $options $name]} {
-            error "unknown spiral design option '$name' ([join [dict keys $options] {, }])"
-        }
-        dict set options $name $value
-    }
-    if {![string is double -strict $target] || $target <= 0} {
-        error "spiral design needs a positive L, not '$target'"
-    }
-    set space [dict get $options -space]
-
-    set candidates {}
-    set reach {}
-    foreach turns [dict get $options -turns] {
-        foreach w [dict get $options -widths] {
-            set smallest [minimum_diameter $w $space $turns]
-            check $w $space $smallest $turns
-            lappend reach [inductance $w $space $smallest $turns] \
-                [inductance $w $space [dict get $range diameter_max] $turns]
-            set d [solve_diameter $target $w $space $turns [dict get $options -tolerance]]
-            if {$d eq ""} {
-                continue
+        set target_ph [expr {$target * 1e12}]
+        set found {}
+        for {set index 0} {$index < [llength $rows] - 1} {incr index} {
+            set low [lindex $rows $index]
+            set high [lindex $rows $index+1]
+            set l0 [dict get $low l_ph]
+            set l1 [dict get $high l_ph]
+            if {$l1 <= $l0} {
+                error "spiral table '[dict get $table path]': L does not rise with d at turns $turns, w $w um"
             }
-            set resistance [resistance $w $space $d $turns $freq 27.0 1.0]
-            set inductance [inductance $w $space $d $turns]
-            lappend candidates [dict create w $w s $space d $d turns $turns \
-                L $inductance R $resistance \
-                Q [expr {2 * $pi * $freq * $inductance / $resistance}] \
-                C [capacitance $w $space $d $turns]]
+            if {$target_ph >= $l0 && $target_ph <= $l1} {
+                set d0 [dict get $low d_um]
+                set found [expr {$d0 + ($target_ph - $l0) / ($l1 - $l0) * ([dict get $high d_um] - $d0)}]
+                break
+            }
+        }
+        if {$found eq ""} {
+            continue
+        }
+
+        # 0.01 um grid within the table
+        set least [dict get [lindex $rows 0] d_um]
+        set largest [dict get [lindex $rows end] d_um]
+        set d [expr {min(max(round($found * 100) / 100.0, $least), $largest)}]
+        set figures [element $table $corner $turns $w $s $d]
+        if {abs([dict get $figures l_h] / $target - 1) > $tolerance} {
+            continue
+        }
+        if {$best eq "" || [dict get $figures q_port] > [dict get $best Qport]} {
+            set best [dict create turns $turns w [format %g $w] s [format %g $s] d [format %.2f $d] \
+                L [dict get $figures l_h] Q [dict get $figures q] Qport [dict get $figures q_port]]
         }
     }
-    if {[llength $candidates] == 0} {
-        error [format "no spiral of the grid reaches L = %.4g pH; the grid spans %.4g to %.4g pH (turns %s, w %s um, s %s um, d up to %s um)" \
-            [expr {$target * 1e12}] [expr {[tcl::mathfunc::min {*}$reach] * 1e12}] \
-            [expr {[tcl::mathfunc::max {*}$reach] * 1e12}] [dict get $options -turns] \
-            [dict get $options -widths] $space [dict get $range diameter_max]]
+    if {$best eq ""} {
+        error [format "no spiral of the spiral table gives %.4g pH within %g %%" [expr {$target * 1e12}] [expr {$tolerance * 100}]]
     }
-    best $candidates
+    return $best
 }

@@ -84,6 +84,9 @@ proc incphase::varactor::read_table {path} {
             if {![string is double -strict $value]} {
                 error "$path:$number: garbled $name '$value'"
             }
+            if {![incphase::limits::finite $value]} {
+                error "$path:$number: $name '$value' is not a finite decimal number"
+            }
             if {$name in {c_ff q ca_ff qa cp_ff qp}} {
                 dict set figures $name $value
             }
@@ -99,6 +102,20 @@ proc incphase::varactor::read_table {path} {
     }
     if {[dict size $table] == 0} {
         error "varactor table '$path' has no rows"
+    }
+
+    # Every corner has the same connections
+    set found [dict create]
+    foreach key [dict keys $table] {
+        dict set found [lindex $key 0] [lindex $key 1] 1
+    }
+    set conns [lsort -unique [concat {*}[lmap corner [dict keys $found] {dict keys [dict get $found $corner]}]]]
+    foreach corner [lsort [dict keys $found]] {
+        foreach conn $conns {
+            if {![dict exists $found $corner $conn]} {
+                error "varactor table '$path' has no $conn rows at corner $corner"
+            }
+        }
     }
     return $table
 }

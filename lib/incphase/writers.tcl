@@ -36,9 +36,6 @@ namespace eval incphase::writers {
     variable rppd_width  0.5
     variable rppd_min    0.5
 
-    # Bleed resistor of the low-pass hybrid
-    variable bleed_ohm   20e3
-
     variable pi 3.14159265358979
 }
 
@@ -112,7 +109,11 @@ proc incphase::writers::spiral_keys {form} {
             spiral_${name}_s_um  positive \
             spiral_${name}_d_um  positive \
             spiral_${name}_turns count \
-            spiral_${name}_c_f   nonnegative
+            spiral_${name}_lead_um positive \
+            spiral_${name}_cox_f positive \
+            spiral_${name}_rsi_ohm positive \
+            spiral_${name}_csi_f positive \
+            spiral_${name}_cab_f nonnegative
     }
     return $result
 }
@@ -397,7 +398,7 @@ proc incphase::writers::load_lines {sizes} {
 # the middle nodes N5 (1-2), N6 (4-3), N7 (1-4) and N8 (2-3).
 
 proc incphase::writers::rtps_lines {sizes} {
-    variable bleed_ohm
+    set bleed $incphase::hybrid::bleed
     set cmim [cmim_terms]
     set values [hybrid_values $sizes]
     lassign [incphase::hybrid::parse_form [dict get $values form]] kind sections
@@ -443,7 +444,11 @@ proc incphase::writers::rtps_lines {sizes} {
     foreach {node place} $shunts {
         set name [dict get $names $node]
         if {$kind eq "lp"} {
-            lappend lines "XCN$node $name VSS [{*}$capacitor [dict get $values shunt_$place]]"
+            set value [dict get $values shunt_$place]
+            if {$node == 2} {
+                set value [expr {$value - [dict get $bleed c_f]}]
+            }
+            lappend lines "XCN$node $name VSS [{*}$capacitor $value]"
         } else {
             set spiral [dict get {port rtps_spiral_hn middle_through rtps_spiral_hmt
                 middle_cross rtps_spiral_hmc} $place]
@@ -457,13 +462,14 @@ proc incphase::writers::rtps_lines {sizes} {
 
     if {$kind eq "lp"} {
         set rppd [rppd_terms]
-        lassign [rppd_size $rppd $bleed_ohm] width length
+        lassign [rppd_size $rppd [dict get $bleed ohm]] width length
         lappend lines "" \
             "* DC bleed" \
             "* The low-pass hybrid has no DC path to ground of its own. This holds the" \
             "* drain and source of C1 at 0 V whatever drives the ports, so that C1 sees" \
-            [format "* VGS = VTUNE. A %.0f kohm shunt on a 50 ohm node costs about 0.01 dB." \
-                [expr {$bleed_ohm / 1e3}]] \
+            [format "* VGS = VTUNE. The rppd of %.0f kohm also puts %.2f fF on THROUGH, which" \
+                [expr {[dict get $bleed ohm] / 1e3}] [expr {[dict get $bleed c_f] * 1e15}]] \
+            "* XCN2 leaves out, so that THROUGH carries what the other ports carry." \
             [format "XRBLEED THROUGH VSS VSS rppd w=%.3fu l=%.3fu" $width $length]
     }
     lappend lines ".ends rtps"
@@ -474,12 +480,14 @@ proc incphase::writers::rtps_lines {sizes} {
 # Spirals of the pre-layout deck
 # --------------------------------------------------------------------------
 # Each spiral is a call of the spiral model's inductor2 (models/spiral.lib)
-# with its drawn geometry, and its substrate capacitance as two capacitors,
-# half at each end, as the project's extraction adds them for sign-off. The
-# hybrid spirals also carry the estimated wiring capacitance that the
-# drawn node capacitors leave out: in the low-pass form half of wiring_f at
-# each end (two spirals meet at every node), in the high-pass form all of
-# it at the node end of each shunt spiral.
+# with its drawn geometry and leads, which gives L and R only. Beside it
+# stand what the device rule writes from the layout: the substrate branch
+# at each end (Cox in series with Rsi parallel Csi to ground) and Cab
+# between the ends, from the spiral table. The hybrid spirals also carry
+# the estimated wiring capacitance that the drawn node capacitors leave
+# out: in the low-pass form half of wiring_f at each end (two spirals
+# meet at every node), in the high-pass form all of it at the node end of
+# each shunt spiral.
 
 proc incphase::writers::spiral_lines {sizes} {
     set form [dict get $sizes hybrid_form]
@@ -494,7 +502,6 @@ proc incphase::writers::spiral_lines {sizes} {
         "* from their layout through the project's spiral extraction."
     foreach name [spiral_names $form] {
         set prefix spiral_$name
-        set capacitance [dict get $sizes ${prefix}_c_f]
         if {$name in {l1 l2}} {
             set first 0.0
             set second 0.0
@@ -508,11 +515,30 @@ proc incphase::writers::spiral_lines {sizes} {
         lappend lines "" \
             [format "* L = %.4g pH" [expr {[dict get $sizes ${prefix}_l_h] * 1e12}]] \
             ".subckt rtps_spiral_$name a b" \
-            [format "XL1 a b 0 inductor2 w=%gu s=%gu d=%gu nr_r=%d" [dict get $sizes ${prefix}_w_um] \
-                [dict get $sizes ${prefix}_s_um] [dict get $sizes ${prefix}_d_um] [dict get $sizes ${prefix}_turns]] \
-            [format "CA a 0 %.6g" [expr {$capacitance / 2 + $first}]] \
-            [format "CB b 0 %.6g" [expr {$capacitance / 2 + $second}]] \
-            ".ends rtps_spiral_$name"
+            [format "XL1 a b 0 inductor2 w=%gu s=%gu d=%gu nr_r=%d lead=%gu" [dict get $sizes ${prefix}_w_um] \
+                [dict get $sizes ${prefix}_s_um] [dict get $sizes ${prefix}_d_um] [dict get $sizes ${prefix}_turns] \
+                [dict get $sizes ${prefix}_lead_um]]
+
+        # Substrate branches and coupling
+        foreach end {a b} {
+            set upper [string toupper $end]
+            lappend lines \
+                [format "COX$upper $end silicon_$end %.6g" [dict get $sizes ${prefix}_cox_f]] \
+                [format "RSI$upper silicon_$end 0 %.6g" [dict get $sizes ${prefix}_rsi_ohm]] \
+                [format "CSI$upper silicon_$end 0 %.6g" [dict get $sizes ${prefix}_csi_f]]
+        }
+        if {[dict get $sizes ${prefix}_cab_f] > 0} {
+            lappend lines [format "CAB a b %.6g" [dict get $sizes ${prefix}_cab_f]]
+        }
+
+        # Wiring
+        if {$first > 0} {
+            lappend lines [format "CA a 0 %.6g" $first]
+        }
+        if {$second > 0} {
+            lappend lines [format "CB b 0 %.6g" $second]
+        }
+        lappend lines ".ends rtps_spiral_$name"
     }
     return $lines
 }

@@ -1,32 +1,5 @@
 # ==========================================================================
-# spec_band_falling.tcl   test case whose band is given high to low
+# spec_band_falling.tcl   The specification with its band high to low
 # ==========================================================================
 
-# Frequencies and reference impedance
-set spec(f0_hz)            60e9
-set spec(band_hz)          {64e9 57e9}
-set spec(match_band_hz)    {58e9 62e9}
-set spec(step_hz)          0.5e9
-set spec(z0_ohm)           50
-
-# Phase range: design target at tt; the locked limit holds at every corner
-set spec(phase_range_deg)  200
-set spec(corners)          {tt ss ff}
-
-# Passives: cap_cmim series resistance of the kit's model, estimated
-# wiring capacitance of one hybrid node, bypass capacitor of the tuning node
-set spec(mim_r_ohm)        0.055
-set spec(wiring_ff)        8
-set spec(cbyp_f)           1e-12
-
-# Budgets of the full network at every corner, each inside its locked limit
-set spec(budget_il_worst_db)   10
-set spec(budget_il_spread_db)  3.5
-set spec(budget_match_db)      -11
-set spec(budget_settle_share)  0.7
-
-# rppd of the tuning feed: sheet resistance at each resistor corner and
-# temperature coefficients of the kit's model
-set spec(rppd_sheet_ohm)   {typ 260 wcs 286 bcs 234}
-set spec(rppd_tc1)         170e-6
-set spec(rppd_tc2)         0.4e-6
+set spec(band_hz)  {64e9 57e9}

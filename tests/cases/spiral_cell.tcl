@@ -4,9 +4,4 @@
 
 source [file join [file dirname [info script]] .. .. layout spiral.tcl]
 
-spiral::cell spiral_cell spiral_case {
-    width     6.0
-    space     2.1
-    diameter 40.0
-    turns     1
-}
+spiral::cell spiral_cell spiral_case

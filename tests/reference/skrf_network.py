@@ -26,6 +26,11 @@ def element(media, kind, values, name):
         network = media.resistor(values[1]) ** media.inductor(values[0])
     elif kind in ("C", "RC"):
         network = media.resistor(values[1]) ** media.capacitor(values[0])
+    elif kind == "SUB":
+        # Cox, then Rsi parallel Csi as a series impedance
+        cox, rsi, csi = values
+        omega = media.frequency.w
+        network = media.capacitor(cox) ** media.resistor(rsi / (1 + 1j * omega * rsi * csi))
     else:
         raise ValueError(f"unknown element kind '{kind}'")
     network.name = name
@@ -42,8 +47,8 @@ def read(path):
             if words[0] == "port" and len(words) == 2:
                 ports.append(int(words[1]))
                 continue
-            wanted = 4 if words[0] == "R" else 5
-            if words[0] not in ("R", "L", "C", "RC") or len(words) != wanted:
+            wanted = {"R": 4, "SUB": 6}.get(words[0], 5)
+            if words[0] not in ("R", "L", "C", "RC", "SUB") or len(words) != wanted:
                 raise ValueError(f"{path}:{number}: unparsed line '{line.strip()}'")
             nodes = int(words[1]), int(words[2])
             elements.append((words[0], nodes, [float(word) for word in words[3:]]))

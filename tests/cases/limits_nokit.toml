@@ -1,0 +1,8 @@
+# limits_nokit.toml   test case of a table for a kit that is not on this machine
+kind = "analog"
+kit  = "nokit"
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 1.2
+temp    = 27

@@ -10,10 +10,10 @@ Two commands do all the work from a clone.
 
 | Command     | What it does |
 |-------------|--------------|
-| `make`      | Main job: characterises the varactors at tt, ss and ff, runs the sizer on `spec/rtps60.tcl`, builds the varactor and spiral cells and runs the pre-layout check (`build/`) |
+| `make`      | Main job: characterises the varactors and solves the spiral table at tt, ss and ff, runs the sizer on `spec/rtps60.tcl`, builds the varactor and spiral cells and runs the pre-layout check (`build/`) |
 | `make test` | Runs the main job, every unit test (`tests/all.tcl`) and `signoff run signoff/rtps.toml` whole |
 
-`make table` copies the varactor table just built over the committed one in `characterise/`. `make benchmark` times the load models against ngspice. CI (`.ci/run`) installs the Debian packages it uses, runs `make test` with an empty HOME and prints `signoff/pending`.
+`make table` copies the varactor and spiral tables and the spiral model just built over the committed ones. `make benchmark` times the load models against ngspice, and `make benchmark-spirals` the spiral table. CI (`.ci/run`) installs the Debian packages it uses, runs `make test` with an empty HOME and prints `signoff/pending`.
 
 ## 2. Tools
 
@@ -26,20 +26,39 @@ The following tools must be on PATH, with the IHP SG13G2 kit in `$PDK_ROOT/ihp-s
 | Magic     | layout generators (batch, `-dnull`) |
 | signoff   | sign-off: DRC, LVS, extraction, benches, faults, committed views |
 | python3 with scikit-rf | independent reference for the network solver in the tests |
+| `$PYTHON_EXE` (KLayout's Python with numpy) | spiral filament solve and the spiral device rule |
 
 `signoff` is the project's sign-off and is needed for `make test`. A run that ends in `SIGNOFF OPEN` has every failing item on the pending list and is not signed off.
 
 ## 3. Command line
 
+Every command runs from the project's root.
+
 | Command | Result |
 |---------|--------|
-| `bin/incphase characterise ?-jobs N? ?-out FILE?` | Varactor table at the locked corners, ngspice runs in N parallel workers |
-| `bin/incphase varactor -corner C -conn dsb\|imos -fingers N -w UM -l UM ?-vt V?` | One row of the table, or without `-vt` the least and greatest C and the least Q of the sweep |
-| `bin/incphase report hybrid ?-spec FILE?` | Hybrid forms at every corner, and the form chosen (`doc/models.rst`) |
-| `bin/incphase size ?SPEC? ?-out DIR?` | Sizer: writes `build/sizes.tcl`, the netlists, decks and layout scripts, and `build/report/sizing.rst` |
-| `bin/incphase prelayout ?-sizes FILE? ?-jobs N?` | Pre-layout S-parameter check at tt, ss and ff beside the locked limits (`build/report/prelayout.txt`) |
+| `bin/incphase characterise ?-jobs N? ?-out FILE? ?-limits FILE?` | Varactor table at the locked corners, ngspice runs in N parallel workers |
+| `bin/incphase spirals ?-jobs N? ?-out FILE? ?-model FILE? ?-spec FILE? ?-limits FILE?` | Spiral table from the filament solve at the locked corners in N parallel workers, and the ngspice spiral model written from it |
+| `bin/incphase varactor -corner C -conn dsb\|imos -fingers N -w UM -l UM ?-vt V? ?-table FILE?` | One row of the table, or without `-vt` the least and greatest C and the least Q of the sweep. A size between the table's rows is interpolated as the sizer does. |
+| `bin/incphase report hybrid ?-spec FILE? ?-limits FILE?` | Hybrid forms at every corner, and the form chosen (`doc/models.rst`) |
+| `bin/incphase size ?SPEC? ?-table FILE? ?-spirals FILE? ?-limits FILE? ?-out DIR? ?-jobs N?` | Sizer: writes `DIR/sizes.tcl`, the netlists, decks and layout scripts, and `DIR/report/sizing.rst`, with the screen in N worker processes |
+| `bin/incphase prelayout ?-sizes FILE? ?-out DIR? ?-jobs N?` | Pre-layout S-parameter check at tt, ss and ff beside the locked limits (`DIR/report/prelayout.txt`), N ngspice runs at once |
 
-An error prints `incphase: ` and the reason, and exits 1. A usage error exits 2.
+The options have the following defaults.
+
+| Option    | Default |
+|-----------|---------|
+| `SPEC`, `-spec` | `spec/rtps60.tcl` |
+| `-limits` | `signoff/rtps.limits.toml` |
+| `-table`  | `characterise/varactor_table.csv` |
+| `-spirals` | `characterise/spiral_table.csv` |
+| `-model`  | `build/models/spiral.lib` |
+| `-sizes`  | `build/sizes.tcl` |
+| `-out`    | `build/characterise/varactor_table.csv` for `characterise`, `build/characterise/spiral_table.csv` for `spirals`, `build` for `size` and `prelayout` |
+| `-jobs`   | the number of processors, 3 for `prelayout` |
+
+A limits file must be for the kit `ihp-sg13g2`. `varactor` prints tuning voltages to the mV and figures to five significant digits, as the table holds them. A row of the pre-layout check without its figure, such as settling from a sizes file without `settle_ns`, counts as a miss. A failed `prelayout` leaves no report.
+
+An error prints `incphase: ` and the reason on one line, and exits 1. A usage error prints the reason and the usage of that command, and exits 2, as does `-h`.
 
 ## 4. Varactor table
 
@@ -49,13 +68,19 @@ Each finger is simulated as its own instance with the kit's RF model (`rfmode=1`
 
 The table has 13,176 rows from 6 ngspice runs (three corners, two connections). In the `make table` run of 2026-12-22 on an 8-core machine, the ngspice runs took 12.4 s on 8 workers.
 
-## 5. Models
+## 5. Spiral table
+
+`incphase spirals` solves every spiral geometry that the sizer may choose, from the shapes that the Magic generator draws, with the filament solver `characterise/spiral_peec.py` (run with `$PYTHON_EXE`, KLayout's Python with numpy), one thread per solve. It writes `build/characterise/spiral_table.csv` and the ngspice model `build/models/spiral.lib` from it. `make table` copies both over the committed `characterise/spiral_table.csv` and `models/spiral.lib`, which signoff compares with the ones that CI builds. The method and its checks are in `doc/models.rst`, section 3.
+
+The table holds 228 geometries (one and two turns, w 4 to 24 um, s 2.1 um, d in 10 um steps) at tt, ss and ff, at 60 GHz. `make benchmark-spirals` builds it with 8 and with 2 jobs. BENCHMARK_LINE
+
+## 6. Models
 
 The specification of the phase shifter is `spec/rtps60.tcl`. The load, network and hybrid models, their checks against ngspice, scikit-rf and hand values, and the hybrid table are described in `doc/models.rst`. In the `make benchmark` run of 2026-12-22 on the 8-core machine, the closed-form load evaluated 662 candidates per second in all 61 states, 21 times faster than one ngspice run of the same candidate, and the full lossy network 86 per second, 2.7 times faster.
 
-The sizer's report, its fault analysis and the pre-layout check of the run of 2026-12-22 are kept in `doc/runs/size-2026-12-22/`. On that run the chosen design meets every binding row in the pre-layout deck at tt, ss and ff, with its thinnest margins on the phase range at ff (153.5 deg against 150) and the spread at ss (3.58 dB against 4). These margins rest on the spiral model, whose Q is an upper estimate. `make size` takes about 45 s on 8 cores, most of it the screen of 1,166,400 candidates.
+The sizer's report, its fault analysis, the pre-layout check and the record of the sizing attempts of the run of 2026-12-23 are kept in `doc/runs/size-2026-12-23/`. On that run the chosen design meets every binding row in the pre-layout deck at tt, ss and ff within the sizer's budgets (the locked limits less 5 deg, 0.5 dB, 0.3 dB and 1 dB), with its thinnest margins on the phase range at ss (159.0 deg against 150) and the spread at ff (2.88 dB against 4). On the sizer's model every row also holds with every spiral's L 3 % high or low and its R 20 % high, the spread most thinly (0.18 dB). `make size` takes about 90 s on 8 cores, most of it the screen of 1,166,400 candidates and the refine of the 100 widest.
 
-## 6. Layout
+## 7. Layout
 
 Each cell has one Magic Tcl file under `layout/`, which calls a generator (`layout/varactor_array.tcl` or `layout/spiral.tcl`) and writes `build/gds/CELL.gds`. The varactor schematics in `cells/` are written by hand. A spiral cell takes its geometry from `build/sizes.tcl`; its schematic is written from the same file by `extract/spiral_schematic.tcl`, and its extracted netlist by the project's spiral device rule `extract/spiral_rule.py` (KLayout Python, run with `$PYTHON_EXE`), which signoff takes as the cell's `extracted` view.
 
@@ -68,8 +93,8 @@ Each cell has one Magic Tcl file under `layout/`, which calls a generator (`layo
 | rtps_spiral_hs  | hybrid through-arm spiral | sizer's value, one turn     | LA LB      |
 | rtps_spiral_hp  | hybrid cross-arm spiral  | sizer's value, one turn      | LA LB      |
 
-The spiral model for ngspice is `models/spiral.lib`, given to signoff as `spice.include`. The datasheet, with the spirals' L, R and Q at every corner, is `doc/datasheet.rst`.
+The spiral model for ngspice is `models/spiral.lib`, given to signoff as `spice.include`. It holds the spiral's L and R with its leads. The device rule measures each spiral's w, s, d, turns and lead from the drawn metal and writes the substrate branch at each pin and the capacitance between the pins beside the device, with the wiring beyond the pins. The datasheet, with the spirals' L, R and Q at every corner, is `doc/datasheet.rst`.
 
-## 7. Design review
+## 8. Design review
 
 The findings of the design review and the tests that cover them are kept in `doc/design_review.rst`.
