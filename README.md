@@ -72,7 +72,7 @@ The table has 13,176 rows from 6 ngspice runs (three corners, two connections). 
 
 `incphase spirals` solves every spiral geometry that the sizer may choose, from the shapes that the Magic generator draws, with the filament solver `characterise/spiral_peec.py` (run with `$PYTHON_EXE`, KLayout's Python with numpy), one thread per solve. It writes `build/characterise/spiral_table.csv` and the ngspice model `build/models/spiral.lib` from it. `make table` copies both over the committed `characterise/spiral_table.csv` and `models/spiral.lib`, which signoff compares with the ones that CI builds. The method and its checks are in `doc/models.rst`, section 3.
 
-The table holds 228 geometries (one and two turns, w 4 to 24 um, s 2.1 um, d in 10 um steps) at tt, ss and ff, at 60 GHz. `make benchmark-spirals` builds it with 8 and with 2 jobs. BENCHMARK_LINE
+The table holds 228 geometries (one and two turns, w 4 to 24 um, s 2.1 um, d in 10 um steps) at tt, ss and ff, at 60 GHz. `make benchmark-spirals` builds it with 8 and with 2 jobs. In its run of 2026-12-23 on the 8-core machine the solves took 329 s with 8 jobs (one test file ran beside it for part of that time) and 691 s with 2, and both tables were the same as the committed one. CI builds the table once, so on a machine of 2 cores it adds about 12 minutes.
 
 ## 6. Models
 
