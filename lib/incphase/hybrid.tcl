@@ -120,13 +120,7 @@ proc incphase::hybrid::spiral_loading {values spiral freq} {
     lassign [parse_form [dict get $values form]] kind sections
     set omega [expr {2 * 3.14159265358979 * $freq}]
     set pin [list apply {{spiral omega value} {
-        set branch [lindex [{*}$spiral $value] 2]
-        if {[llength $branch] < 3} {
-            return 0.0
-        }
-        lassign $branch cox rsi csi
-        set y [incphase::spiral::branch_admittance [dict create cox_f $cox rsi_ohm $rsi csi_f $csi] $omega]
-        expr {[lindex $y 1] / $omega}
+        expr {[lindex [incphase::spiral::pin_admittance [lindex [{*}$spiral $value] 2] $omega] 1] / $omega}
     }} $spiral $omega]
     set across [list apply {{spiral value} {
         set cab [lindex [{*}$spiral $value] 2 3]

@@ -94,12 +94,7 @@ proc incphase::load::element_z {kind value freq} {
 # spiral without one
 proc incphase::load::pin_branch {value freq} {
     variable pi
-    set branch [lindex $value 2]
-    if {[llength $branch] < 3} {
-        return {0.0 0.0}
-    }
-    lassign $branch cox rsi csi
-    incphase::spiral::branch_admittance [dict create cox_f $cox rsi_ohm $rsi csi_f $csi] [expr {2 * $pi * $freq}]
+    incphase::spiral::pin_admittance [lindex $value 2] [expr {2 * $pi * $freq}]
 }
 
 # Load impedance by series and parallel reduction

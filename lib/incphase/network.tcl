@@ -45,7 +45,7 @@ proc incphase::network::admittance {element freq} {
             if {[llength $value] != 3 || $cox <= 0 || $rsi <= 0 || $csi <= 0} {
                 error "substrate branch needs positive Cox, Rsi and Csi, not '$value'"
             }
-            return [incphase::spiral::branch_admittance [dict create cox_f $cox rsi_ohm $rsi csi_f $csi] $omega]
+            return [incphase::spiral::pin_admittance $value $omega]
         }
         default {
             error "unknown element kind '$kind'"

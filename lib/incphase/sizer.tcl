@@ -588,8 +588,10 @@ proc incphase::sizer::judge {candidate spec limits table index {coupled {}}} {
     }
     set variant_misses {}
     set excess 0.0
+    set margins {}
     if {$coupled eq ""} {
-        dict for {variant rows} [spiral_margins $candidate $spec $limits $table $index] {
+        set margins [spiral_margins $candidate $spec $limits $table $index]
+        dict for {variant rows} $margins {
             dict for {corner entries} $rows {
                 foreach entry $entries {
                     lassign $entry row figure bound sense met margin
@@ -604,7 +606,7 @@ proc incphase::sizer::judge {candidate spec limits table index {coupled {}}} {
     lassign [least $results phase_range_deg] range range_corner
     lassign [greatest $results il_worst_db] loss loss_corner
     dict create candidate $candidate results $results misses $misses \
-        variant_misses $variant_misses excess $excess \
+        variant_misses $variant_misses excess $excess margins $margins \
         range $range range_corner $range_corner loss $loss
 }
 
@@ -752,7 +754,7 @@ proc incphase::sizer::run {spec_path limits_path table_path out {log {}} {jobs 1
     }
     set result [dict create spec $spec spec_path $spec_path limits $limits candidate $candidate \
         chosen $chosen search $search tuning $tuning faults $fault_report rows $corners \
-        margins [spiral_margins $candidate $spec $limits $table $index] \
+        margins [dict get $chosen margins] \
         hybrid [dict get $search hybrid] hybrid_study [dict get $search hybrid_study]]
     write_sizes [file join $out sizes.tcl] $result
     return $result

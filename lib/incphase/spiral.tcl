@@ -464,6 +464,16 @@ proc incphase::spiral::branch_admittance {figures omega} {
     list [expr {$zr / $norm}] [expr {-$zi / $norm}]
 }
 
+# The same for a branch given as {Cox Rsi Csi ...}, as the spiral elements
+# carry it; {0 0} for a spiral without one
+proc incphase::spiral::pin_admittance {branch omega} {
+    if {[llength $branch] < 3} {
+        return {0.0 0.0}
+    }
+    lassign $branch cox rsi csi
+    branch_admittance [dict create cox_f $cox rsi_ohm $rsi csi_f $csi] $omega
+}
+
 # --------------------------------------------------------------------------
 # Design
 # --------------------------------------------------------------------------
