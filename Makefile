@@ -62,7 +62,7 @@ include layout/layout.mk
 
 test: unit signoff
 
-unit: characterise
+unit: all
 	tclsh tests/all.tcl
 
 signoff: all

@@ -45,3 +45,24 @@ $(SPIRAL_SCHEMATICS): build/cells/%.spice: layout/%.tcl layout/spiral.tcl extrac
 $(SPIRAL_NETLISTS): build/spiral/%.spice: build/gds/%.gds extract/spiral_rule.py
 	@rm -f $@
 	$(PYTHON_EXE) extract/spiral_rule.py $< --cell $* --out $@
+
+# --------------------------------------------------------------------------
+# Reflective load
+# --------------------------------------------------------------------------
+# The load reads its spirals and arrays as built, and its own netlist is
+# Magic's extraction of the rest with each spiral from its device rule.
+
+LOAD_CELLS := rtps_spiral_l1 rtps_spiral_l2 rtps_c1 rtps_c2
+
+layout: build/gds/rtps_load.gds build/load/rtps_load.spice
+
+build/gds/rtps_load.gds: layout/rtps_load.tcl layout/spiral.tcl $(LOAD_CELLS:%=build/gds/%.gds) $(SPIRAL_SIZES)
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null >build/gds/rtps_load.log 2>&1 \
+		|| { cat build/gds/rtps_load.log; exit 1; }
+	@test -s $@ || { cat build/gds/rtps_load.log; echo "layout: $@ was not written" >&2; exit 1; }
+
+build/load/rtps_load.spice: build/gds/rtps_load.gds extract/load_extract.py $(SPIRAL_NETLISTS)
+	@rm -f $@
+	$(PYTHON_EXE) extract/load_extract.py $< --cell rtps_load --ports "P VT VSS" --spirals build/spiral --out $@
