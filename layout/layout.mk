@@ -66,3 +66,13 @@ build/gds/rtps_load.gds: layout/rtps_load.tcl layout/spiral.tcl $(LOAD_CELLS:%=b
 build/load/rtps_load.spice: build/gds/rtps_load.gds extract/load_extract.py $(SPIRAL_NETLISTS)
 	@rm -f $@
 	$(PYTHON_EXE) extract/load_extract.py $< --cell rtps_load --ports "P VT VSS" --spirals build/spiral --out $@
+
+# Wiring inductance of the load against 0.5 % of each branch. A failed
+# report is kept as .fail, so that make runs the check again.
+layout: build/report/wiring_rtps_load.txt
+
+build/report/wiring_rtps_load.txt: build/gds/rtps_load.gds build/sizes.tcl extract/wiring_check.py characterise/spiral_peec.py extract/spiral_rule.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) extract/wiring_check.py $< --cell rtps_load --sizes build/sizes.tcl \
+		--branch L1 rtps_spiral_l1 A,B l1_h --branch L2 rtps_spiral_l2 A,T l2_h --report-net P --out $@ \
+		|| { status=$$?; [ ! -f $@ ] || mv -f $@ $@.fail; exit $$status; }

@@ -21,6 +21,7 @@ namespace eval load {
         topvia2_inside  0.5
         mim_m5          0.6
         mim_pin         0.2
+        t_columns       2
         mim_tm1         0.2
         m5_space        0.21
         rppd_block      0.18
@@ -340,10 +341,14 @@ proc load::draw {sizes} {
     # T from L2's pin into the top plate through TopVia2
     set t_pad [paint_box m7 {*}$t_pin]
     name_box T m7 $t_pad
+    # TopVia2 only in the first columns by the pin, so that T leaves
+    # TopMetal2 where it enters the gap
     lassign [dict get $cap top] tx1 ty1 tx2 ty2
     set inside $rule(topvia2_inside)
-    paint_box via6 [expr {max(0, $tx1) + $inside}] [expr {max([lindex $t_pin 1], $ty1) + $inside}] \
-        [expr {min($gap, $tx2) - $inside}] [expr {[lindex $t_pin 3] - $inside}]
+    set via_x1 [expr {max(0, $tx1) + $inside}]
+    set via_x2 [expr {min($gap, $tx2, $via_x1 + $rule(t_columns) * ($rule(topvia2) + $rule(topvia2_space)) - $rule(topvia2_space)) }]
+    paint_box via6 $via_x1 [expr {max([lindex $t_pin 1], $ty1) + $inside}] \
+        $via_x2 [expr {[lindex $t_pin 3] - $inside}]
 
     # Tuning feed: T carried down on TopMetal2 past the capacitor to Rfeed
     lassign [dict get $cap bottom] bx1 by1 bx2 by2

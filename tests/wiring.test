@@ -347,4 +347,16 @@ test wiring-stale-report {a check that stops leaves no report behind} -constrain
     list $code [file exists $out]
 } -result {2 0}
 
+# --------------------------------------------------------------------------
+# The drawn load
+# --------------------------------------------------------------------------
+
+test wiring-rtps-load {the drawn load's wiring is within 0.5 % of each branch} -body {
+    set report [file join $::root build report wiring_rtps_load.txt]
+    set channel [open $report r]
+    set text [read $channel]
+    close $channel
+    list [regexp -line {^verdict PASS$} $text] [regexp -all -line {^branch L[12] .* PASS$} $text]
+} -result {1 2}
+
 cleanupTests
