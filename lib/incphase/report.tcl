@@ -218,8 +218,71 @@ proc incphase::report::sizing {result path command} {
         append text [expr {[llength $caught] ? "Caught by: [join $caught {, }].\n\n" : "Not caught: no row that the clean design meets at every corner fails under this fault on the sizer's model.\n\n"}]
     }
 
+    # Load alone
+    append text [load_section $result] "\n"
+
     file mkdir [file dirname $path]
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
+}
+
+# --------------------------------------------------------------------------
+# Load alone
+# --------------------------------------------------------------------------
+# The load's own figures at every corner in the load bench's states, and
+# the bounds that the search held the load to, which are the load's rows
+# in the sign-off configuration. The load bound is given floored to four
+# decimals, so that a row that copies it is no looser than the search.
+
+proc incphase::report::floored {value} {
+    expr {floor($value * 1e4) / 1e4}
+}
+
+proc incphase::report::load_section {result} {
+    set spec [dict get $result spec]
+    set limits [dict get $result limits]
+    set search [dict get $result search]
+    set text {}
+    append text [title "9. Load alone on the sizer's model" =] "\n"
+    set bound [floored [dict get $search load_bound]]
+    set step [expr {round($incphase::reflection::step_v * 1000)}]
+    append text "The load of section 3 alone, driven from Z0 = [dict get $spec z0_ohm] ohm at f0, in the $step mV states from 0 V to vdd that the load bench (benches/load.sp) steps on the drawn load. Its reflection phase is unwrapped and its reversals are counted as for S21, and its return loss is -20 log10 |Gamma|. The elements are those of the full network (sections 3 and 4).\n\n"
+    set rows {}
+    set ranges {}
+    dict for {corner figures} [dict get $result load] {
+        lappend rows [list $corner [format %.2f [dict get $figures phase_range_deg]] \
+            [format %.3f [dict get $figures rl_worst_db]] [format %.3f [dict get $figures rl_best_db]] \
+            [format %.3f [dict get $figures rl_spread_db]] [dict get $figures phase_reversals]]
+        foreach network [dict get $result chosen results] {
+            if {[dict get $network corner] eq $corner} {
+                lappend ranges [expr {[dict get $figures phase_range_deg] - [dict get $network phase_range_deg]}]
+            }
+        }
+    }
+    append text "The load's figures at each corner:\n\n"
+    append text [table {Corner {Phase range (deg)} {Worst return loss (dB)} {Best return loss (dB)} {Spread (dB)} Reversals} $rows] "\n"
+
+    append text "The screen and the refinement of section 5 held the load to a worst return loss within the load bound, a spread within the spread budget and no reversal at every corner. The load bound is the worst-state budget of [dict get $spec budget_il_worst_db] dB less two passes of the hybrid at [dict get $incphase::sizer::grid screen_corner], [format %.4f [dict get $search pass_loss]] dB each, and is given floored to four decimals. S21 of the phase shifter follows the reflection of its loads, so the load's phase range must also reach the phase-range budget. The lossy hybrid takes [format %.1f [tcl::mathfunc::min {*}$ranges]] to [format %.1f [tcl::mathfunc::max {*}$ranges]] deg of the load's range on the way (section 6), so that bound is necessary but not sufficient, and the phase shifter's own row completes it. These bounds are the load's rows in the sign-off configuration:\n\n"
+    set bounds [list \
+        phase_range_deg min [dict get $spec budget_phase_range_deg] "phase-range budget" \
+        rl_worst_db     max $bound "load bound" \
+        rl_spread_db    max [dict get $spec budget_il_spread_db] "spread budget" \
+        phase_reversals max 0 "no reversal"]
+    set rows {}
+    foreach {figure sense limit source} $bounds {
+        set least Inf
+        set where {}
+        dict for {corner figures} [dict get $result load] {
+            set value [dict get $figures $figure]
+            set margin [expr {$sense eq "min" ? $value - $limit : $limit - $value}]
+            if {$margin < $least} {
+                set least $margin
+                set where $corner
+            }
+        }
+        lappend rows [list $figure "$sense $limit" $source [format %.3f $least] $where]
+    }
+    append text [table {Figure Bound Source {Least margin} Corner} $rows]
+    return $text
 }

@@ -155,6 +155,24 @@ proc incphase::sizer::load_figures {states freq l1 l2 cbyp z0} {
         reversals [incphase::rtps::reversals $phases]
 }
 
+# The load alone at one corner in the load bench's 20 mV states, on the
+# varactor and spiral tables: the figures that the bench measures on the
+# drawn load. Returns the reflection figures with the corner, the
+# voltages and each state's reflection coefficient.
+proc incphase::sizer::load_alone {candidate spec limits index corner_name} {
+    set corner [incphase::limits::corner $limits $corner_name]
+    set f0 [dict get $spec f0_hz]
+    set voltages [incphase::reflection::voltages [dict get $corner vdd]]
+    set states [states $index $corner_name [dict get $candidate c1] [dict get $candidate c2] $voltages $f0]
+    set l1 [incphase::rtps::spiral_element $spec $corner [dict get $candidate l1]]
+    set l2 [incphase::rtps::spiral_element $spec $corner [dict get $candidate l2]]
+    set cbyp [list [expr {[dict get $spec cbyp_f] * [incphase::spec::cap_factor $corner]}] [dict get $spec mim_r_ohm]]
+    set z0 [dict get $spec z0_ohm]
+    set gammas [lmap state $states {gamma $state $f0 $l1 $l2 $cbyp $z0}]
+    dict merge [incphase::reflection::figures $gammas] \
+        [dict create corner $corner_name voltages $voltages gammas $gammas]
+}
+
 # --------------------------------------------------------------------------
 # Budgets
 # --------------------------------------------------------------------------
@@ -424,6 +442,17 @@ proc incphase::sizer::screen_parallel {paths jobs} {
     list $count [best $passed]
 }
 
+# The load may lose what the worst-state budget leaves after two passes
+# through the hybrid at the screen corner. Returns the bound and the loss
+# of one pass, in dB.
+proc incphase::sizer::load_bound {spec limits hybrid} {
+    variable grid
+    set screen [incphase::limits::corner $limits [dict get $grid screen_corner]]
+    set pass [dict get [lindex [incphase::hybrid::assess [dict get $hybrid form] \
+        [dict get $hybrid scale] $spec [list $screen]] 0] loss_db]
+    list [expr {[dict get $spec budget_il_worst_db] - 2 * $pass}] $pass
+}
+
 proc incphase::sizer::search {spec limits table {log {}} {paths {}} {jobs 1}} {
     variable grid
     variable hybrid
@@ -436,11 +465,7 @@ proc incphase::sizer::search {spec limits table {log {}} {paths {}} {jobs 1}} {
     }
     set screen [dict get $grid screen_corner]
 
-    # The load may lose what the worst-state budget leaves after two passes
-    # through the hybrid at the screen corner
-    set pass [dict get [lindex [incphase::hybrid::assess [dict get $chosen_hybrid form] \
-        [dict get $chosen_hybrid scale] $spec [list [incphase::limits::corner $limits $screen]]] 0] loss_db]
-    set bound [expr {[dict get $spec budget_il_worst_db] - 2 * $pass}]
+    lassign [load_bound $spec $limits $chosen_hybrid] bound pass
     prepare $spec $limits $table $chosen_hybrid $bound
     if {$log ne ""} {
         {*}$log [format "load bound: %.2f dB (%.2f dB budget less two passes of %.2f dB)" \
@@ -486,7 +511,7 @@ proc incphase::sizer::search {spec limits table {log {}} {paths {}} {jobs 1}} {
         error "no design of the grid meets the budgets at every corner:\n[join $lines \n]"
     }
     dict create chosen $chosen judged $judged screened $count kept [llength $kept] \
-        hybrid $hybrid hybrid_study $choice
+        hybrid $hybrid hybrid_study $choice load_bound $bound pass_loss $pass
 }
 
 # Worst range of the load at every corner, with every spiral's L as
@@ -747,6 +772,11 @@ proc incphase::sizer::run {spec_path limits_path table_path out {log {}} {jobs 1
     }
     set tuning [tuning $spec $limits $slope $varactor]
 
+    set load [dict create]
+    foreach corner [dict get $spec corners] {
+        dict set load $corner [load_alone $candidate $spec $limits $index $corner]
+    }
+
     set fault_report [faults $candidate $spec $limits $table $index]
     set corners [dict create]
     foreach result [dict get $chosen results] {
@@ -754,7 +784,7 @@ proc incphase::sizer::run {spec_path limits_path table_path out {log {}} {jobs 1
     }
     set result [dict create spec $spec spec_path $spec_path limits $limits candidate $candidate \
         chosen $chosen search $search tuning $tuning faults $fault_report rows $corners \
-        margins [dict get $chosen margins] \
+        margins [dict get $chosen margins] load $load \
         hybrid [dict get $search hybrid] hybrid_study [dict get $search hybrid_study]]
     write_sizes [file join $out sizes.tcl] $result
     return $result

@@ -42,6 +42,7 @@ Every command runs from the project's root.
 | `bin/incphase report hybrid ?-spec FILE? ?-limits FILE?` | Hybrid forms at every corner, and the form chosen (`doc/models.rst`) |
 | `bin/incphase size ?SPEC? ?-table FILE? ?-spirals FILE? ?-limits FILE? ?-out DIR? ?-jobs N?` | Sizer: writes `DIR/sizes.tcl`, the netlists, decks and layout scripts, and `DIR/report/sizing.rst`, with the screen in N worker processes |
 | `bin/incphase prelayout ?-sizes FILE? ?-out DIR? ?-jobs N?` | Pre-layout S-parameter check at tt, ss and ff beside the locked limits (`DIR/report/prelayout.txt`), N ngspice runs at once |
+| `bin/incphase loadbench ?-sizes FILE? ?-out DIR? ?-jobs N?` | The load bench `benches/load.sp` on the pre-layout load at tt, ss and ff beside the sizer's model of the same load (`DIR/report/loadbench.txt`), N ngspice runs at once |
 
 The options have the following defaults.
 
@@ -53,10 +54,10 @@ The options have the following defaults.
 | `-spirals` | `characterise/spiral_table.csv` |
 | `-model`  | `build/models/spiral.lib` |
 | `-sizes`  | `build/sizes.tcl` |
-| `-out`    | `build/characterise/varactor_table.csv` for `characterise`, `build/characterise/spiral_table.csv` for `spirals`, `build` for `size` and `prelayout` |
-| `-jobs`   | the number of processors, 3 for `prelayout` |
+| `-out`    | `build/characterise/varactor_table.csv` for `characterise`, `build/characterise/spiral_table.csv` for `spirals`, `build` for `size`, `prelayout` and `loadbench` |
+| `-jobs`   | the number of processors, 3 for `prelayout` and `loadbench` |
 
-A limits file must be for the kit `ihp-sg13g2`. `varactor` prints tuning voltages to the mV and figures to five significant digits, as the table holds them. A row of the pre-layout check without its figure, such as settling from a sizes file without `settle_ns`, counts as a miss. A failed `prelayout` leaves no report.
+A limits file must be for the kit `ihp-sg13g2`. `varactor` prints tuning voltages to the mV and figures to five significant digits, as the table holds them. A row of the pre-layout check without its figure, such as settling from a sizes file without `settle_ns`, counts as a miss. A failed `prelayout` or `loadbench` leaves no report.
 
 An error prints `incphase: ` and the reason on one line, and exits 1. A usage error prints the reason and the usage of that command, and exits 2, as does `-h`.
 
