@@ -14,7 +14,68 @@ For the network, each element of the table becomes a series R and C with the sam
 2. Reflective load
 ==================
 
-The load is C1 in series with L2 in parallel with the series pair L1 and C2, as section 1.1 of the plan gives it. The lossless closed form is
+The load is C1 in series with L2 in parallel with the series pair L1 and C2, as section 1.1 of the plan gives it. It is described once, in ``lib/incphase/load.tcl``, as a list of elements on the nodes P (hybrid port), A (C1 gate), B (C2 gate), T (tuning node behind L2), VT (tuning input) and VSS (RF ground and p substrate). P, VT and VSS are the pins of the load cell. The elements of the list are given below, each pin with its node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Kind
+     - Pins on nodes
+     - Device
+     - In the RF forms
+   * - C1
+     - imos
+     - G A, DS P, SUB VSS
+     - rtps_c1, sg13_lv_nmos array
+     - yes
+   * - L1
+     - spiral
+     - LA A, LB B
+     - rtps_spiral_l1
+     - yes
+   * - L2
+     - spiral
+     - LA A, LB T
+     - rtps_spiral_l2
+     - yes
+   * - C2
+     - dsb
+     - G B, B VSS
+     - rtps_c2, sg13_lv_nmos array
+     - yes
+   * - Cbyp
+     - cmim
+     - PLUS T, MINUS VSS
+     - cap_cmim, top plate on T
+     - as a bypass
+   * - Rfeed
+     - rppd
+     - 1 VT, 2 T, bn VSS
+     - rppd
+     - no
+
+A bypass is a short in the lossless forms, so Cbyp is folded into L2 there. Rfeed is left out of the RF forms, because its 3 kohm lie beside the 2.7 ohm of Cbyp at 60 GHz. Every form of the load is made from this list, as the following table shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - Procedure
+   * - lossless network of one state
+     - ``load::ideal_network``
+   * - arguments of the closed form
+     - ``load::closed_inputs``
+   * - ngspice deck of ideal loads
+     - ``load::ideal_deck``
+   * - lossy network for the nodal solver, and its impedance
+     - ``load::netlist``, ``load::impedance``
+   * - pre-layout subcircuit (``netlists/rtps_load.spice``)
+     - ``writers::load_lines``
+   * - cell schematics (``cells/rtps_load.spice``, ``rtps_c1.spice``, ``rtps_c2.spice``)
+     - ``writers::load_cell_lines``, ``writers::array_lines``
+
+The lossless closed form is
 
 .. code-block:: text
 
@@ -22,7 +83,9 @@ The load is C1 in series with L2 in parallel with the series pair L1 and C2, as 
    ZA = Zx || 1/(jwC1a)
    ZL = (ZA + 1/(jwC1s)) || 1/(jwC1p)
 
-with C1 as a two-port: C1s in series, C1a from node A to ground and C1p from port P to ground (design review R1). The lossy load uses the same topology with the varactor elements as series R and C, the spirals with R = w0 L / Q, and Cbyp as a MIM capacitor with the kit's 55 mohm. Its impedance is found by series and parallel reduction, and the nodal solver gives the same reflection on the same elements (test ``lossy-nodal``).
+with C1 as a two-port: C1s in series, C1a from node A to ground and C1p from port P to ground (design review R1). Its arguments are the parts of the lossless network, and an element that the closed form does not cover is an error (test ``closed-inputs-extra``).
+
+The lossy network carries the varactor elements as series R and C, the spirals with their R, the substrate branch at each pin and Cab, and Cbyp as a MIM capacitor with the kit's 55 mohm. ``load::impedance`` solves it nodally. The search and the sweeps of the full network take the load's reflection from ``sizer::gamma``, the same load written out by hand for speed, which is the only statement of the topology besides the list and the closed form's own expression. Tests ``gamma-list-table`` and ``gamma-list-plain`` in ``sizer.test`` hold it to the nodal solve of the list's lossy network at tt, ss and ff, for two designs at 0 V, vdd/2 and vdd and at 58, 60 and 62 GHz, with the spiral table's spirals and with plain spirals of Q 15. Over the 108 points of the two tests the largest difference of the reflection coefficient was 1.0e-15, computed on 2026-12-23 with the tests' own procedure (the bound is 1e-12). With L1 and L2 swapped in the list the difference exceeds 0.01 (test ``gamma-list-changed``).
 
 The closed form printed in the reference (A New Millimeter Wave Phase Shifter for Phased Arrays, section 7.5.3) has the opposite sign on its w^2 C2 terms. On the plan's example (L1 = 150 pH, L2 = 100 pH, C1 = 60 fF, C2 = 40 fF, 60 GHz) it gives -j88.3 ohm where the netlist gives -j57.4 ohm.
 
@@ -89,7 +152,7 @@ The two-section low-pass form (lp2) is chosen. Its worst match over the three co
 5. Speed
 ========
 
-``make benchmark`` times one load candidate (C1 IMOS 8 x 1/0.5 um, C2 D=S=B 8 x 1/0.25 um, L1 150 pH, L2 100 pH) in all 61 tt states at 60 GHz. In the run of 2026-12-22 on the 8-core machine, with nothing else running, it printed the following.
+``make benchmark`` times one load candidate (C1 IMOS 8 x 1/0.5 um, C2 D=S=B 8 x 1/0.25 um, L1 150 pH, L2 100 pH) in all 61 tt states at 60 GHz. The network solver row takes both loads from ``sizer::gamma``, as the sweeps do. In the run of 2026-12-23 on the 8-core machine, with a load average of 1 to 2 from other jobs, it printed the following.
 
 .. list-table::
    :header-rows: 1
@@ -99,14 +162,14 @@ The two-section low-pass form (lp2) is chosen. Its worst match over the three co
      - Candidates per second
      - Against one ngspice run
    * - closed form, lossless load
-     - 1.51 ms
-     - 662
-     - 21 times faster
+     - 1.21 ms
+     - 823
+     - 39 times faster
    * - network solver, lossy hybrid and both loads
-     - 11.6 ms
-     - 86
-     - 2.7 times faster
+     - 3.78 ms
+     - 264
+     - 12.4 times faster
    * - one ngspice .ac run of the same ideal load
-     - 31.7 ms
-     - 32
+     - 46.9 ms
+     - 21
      - 1

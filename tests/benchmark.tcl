@@ -37,14 +37,17 @@ for {set run 0} {$run < $repeats} {incr run} {
 }
 set closed [expr {([clock microseconds] - $start) / 1e6 / $repeats}]
 
-# Network solver: lossy hybrid and both loads, every state at f0
+# Network solver: lossy hybrid and both loads, every state at f0, as the
+# sweeps of the search take them
 set hybrid [incphase::hybrid::corner_netlist lp2 [expr {1.015 * $f0}] $spec $corner]
+set inputs [lmap values $loads {incphase::sizer::gamma_inputs $values}]
 set repeats 20
 set start [clock microseconds]
 for {set run 0} {$run < $repeats} {incr run} {
     set smatrix [incphase::network::sparams $hybrid {1 2 3 4} 50 $f0]
-    foreach values $loads {
-        set gamma [incphase::cx::gamma [incphase::load::impedance $values $f0] 50]
+    foreach load $inputs {
+        lassign $load state l1 l2 cbyp
+        set gamma [incphase::sizer::gamma $state $f0 $l1 $l2 $cbyp 50]
         incphase::rtps::two_port $smatrix $gamma $gamma
     }
 }

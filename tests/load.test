@@ -60,7 +60,7 @@ proc state_values {c1 c2 l1 l2 voltage} {
     incphase::load::values $imos $dsb $l1 $l2 1e-12 15.0 0.055 60e9
 }
 
-test lossy-nodal {series-parallel reduction and the nodal solver agree} -body {
+test lossy-nodal {the load impedance and the nodal S-parameter agree} -body {
     set values [state_values {8 1 0.5} {8 1 0.25} 150e-12 100e-12 0.6]
     set gamma [incphase::cx::gamma [incphase::load::impedance $values 61e9] 50]
     set nodal [lindex [incphase::network::sparams [incphase::load::netlist $values] {1} 50 61e9] 0 0]
@@ -74,6 +74,91 @@ test lossless-closed {with no loss the reduction equals the closed form} -body {
     set closed [incphase::load::closed_form 60e9 150e-12 100e-12 30e-15 5e-15 2e-15 40e-15]
     expr {abs([lindex $reduced 1] - [lindex $closed 1]) < 1e-6 * abs([lindex $closed 1])}
 } -result 1
+
+# --------------------------------------------------------------------------
+# Description
+# --------------------------------------------------------------------------
+# A garbled description is set for one test and the committed one put
+# back after it.
+
+proc with_elements {elements body} {
+    set saved $incphase::load::elements
+    set incphase::load::elements $elements
+    try {
+        uplevel 1 $body
+    } finally {
+        set incphase::load::elements $saved
+    }
+}
+
+proc elements_with {name field value} {
+    set result {}
+    foreach {element kind cell nodes role} $incphase::load::elements {
+        set row [list $element $kind $cell $nodes $role]
+        if {$element eq $name} {
+            lset row [lsearch {name kind cell nodes role} $field] $value
+        }
+        lappend result {*}$row
+    }
+    return $result
+}
+
+test description-pins {the load cell's pins and the network's node numbers} -body {
+    list [incphase::load::cell_pins] [incphase::load::numbers]
+} -result {{P VT VSS} {VSS 0 P 1 A 2 B 3 T 4}}
+
+test description-network {the lossy network holds every RF part on its nodes and no tuning feed} -body {
+    set values [state_values {8 1 0.5} {8 1 0.25} 150e-12 100e-12 0.6]
+    lmap element [incphase::load::netlist $values] {lrange $element 0 2}
+} -result {{RC 1 2} {RC 2 0} {RC 1 0} {L 2 3} {L 2 4} {RC 3 0} {C 4 0}}
+
+test description-ideal {the lossless network shorts Cbyp, so L2 ends on ground} -body {
+    set state [dict create l1 150e-12 l2 100e-12 c1s 30e-15 c1a 5e-15 c1p 0 c2 40e-15]
+    lmap part [incphase::load::ideal_network $state] {lrange $part 0 3}
+} -result {{C1s C P A} {C1a C A VSS} {C1p C P VSS} {L1 L A B} {L2 L A VSS} {C2 C B VSS}}
+
+test closed-inputs {the closed form takes its arguments from the lossless network} -body {
+    set state [dict create c2 40e-15 c1p 2e-15 c1a 5e-15 c1s 30e-15 l2 100e-12 l1 150e-12]
+    incphase::load::closed_inputs $state
+} -result {150e-12 100e-12 30e-15 5e-15 2e-15 40e-15}
+
+test closed-inputs-extra {an element that the closed form does not cover fails} -body {
+    with_elements [concat $incphase::load::elements {C3 dsb rtps_c3 {G A B VSS} rf}] {
+        incphase::load::closed_inputs [dict create l1 1e-10 l2 1e-10 c1s 3e-14 c1a 0 c1p 0 c2 4e-14 c3 1e-14]
+    }
+} -returnCodes error -result {the closed form has no term for C3 of the load's description}
+
+test closed-inputs-missing {a state without a value of the network fails} -body {
+    incphase::load::closed_inputs [dict create l1 1e-10 l2 1e-10 c1s 3e-14 c1a 0 c2 4e-14]
+} -returnCodes error -result {load state has no value c1p}
+
+test description-unknown-node {a pin on a node that is not in the node list fails} -body {
+    with_elements [elements_with L2 nodes {LA A LB TT}] {
+        incphase::load::description
+    }
+} -returnCodes error -result {load description, element L2: pin LB on unknown node 'TT'}
+
+test description-wrong-pins {pins that are not the kind's fail} -body {
+    with_elements [elements_with C1 nodes {G A D P SUB VSS}] {
+        incphase::load::netlist {}
+    }
+} -returnCodes error -result {load description, element C1: pins 'G D SUB', not the imos pins 'G DS SUB'}
+
+test description-unknown-kind {an unknown kind fails} -body {
+    with_elements [elements_with Cbyp kind mim] {
+        incphase::load::cell_pins
+    }
+} -returnCodes error -result {load description, element Cbyp: unknown kind 'mim'}
+
+test description-garbled {a row with a field missing fails} -body {
+    with_elements [lrange $incphase::load::elements 0 end-1] {
+        incphase::load::description
+    }
+} -returnCodes error -result {load description: garbled element list}
+
+test description-restored {the committed description is back after the garbled ones} -body {
+    llength [incphase::load::description]
+} -result 6
 
 # --------------------------------------------------------------------------
 # Closed form against ngspice .ac
@@ -135,8 +220,7 @@ test closed-ngspice {the closed form is within 1 deg of ngspice in every state} 
     set states [ideal_states 1]
     set impedances [run_ideal closed_ngspice $states]
     set error [phase_error $states $impedances {apply {{state} {
-        dict with state {}
-        incphase::load::closed_form 60e9 $l1 $l2 $c1s $c1a $c1p $c2
+        incphase::load::closed_form 60e9 {*}[incphase::load::closed_inputs $state]
     }}}]
     list [llength $states] [expr {$error < 1.0}]
 } -result {183 1}

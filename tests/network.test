@@ -24,6 +24,14 @@ test nodal-shunt {a 25 ohm shunt has S11 = -1/3} -body {
     rounded [incphase::network::sparams {{R 1 0 25}} {1} 50 1e9]
 } -result {{{-0.3333 0.0000}}}
 
+test impedance-divider {the impedance at a node is its resistors in series and parallel} -body {
+    format %.6f [lindex [incphase::network::impedance {{R 1 0 50} {R 1 2 100} {R 2 0 100}} 1 1e9] 0]
+} -result 40.000000
+
+test impedance-bad-node {an impedance at no node of the network fails} -body {
+    incphase::network::impedance {{R 1 0 50}} 2 1e9
+} -returnCodes error -result {node 2 is not a node of the network}
+
 test nodal-unknown-kind {an unknown element kind fails} -body {
     incphase::network::sparams {{K 1 2 0.5}} {1 2} 50 1e9
 } -returnCodes error -result {unknown element kind 'K'}

@@ -170,6 +170,57 @@ test gamma-kernel {the written-out load gamma equals the reduction of load.tcl} 
     expr {[incphase::cx::mag [incphase::cx::sub $general $kernel]] < 1e-9}
 } -result 1
 
+# The search's load gamma against the nodal solve of the description's
+# lossy network: two designs at every corner, at 0 V, mid-range and vdd,
+# at both band edges and f0, with the spirals of the spiral table
+# (substrate branches and Cab) and with plain spirals of Q 15
+proc gamma_error {corner design voltage freq spirals} {
+    global index spec limits
+    lassign $design c1 c2 l1 l2
+    set imos [incphase::varactor::model $index $corner imos {*}$c1 $voltage]
+    set dsb [incphase::varactor::model $index $corner dsb {*}$c2 $voltage]
+    if {$spirals eq "table"} {
+        set entry [incphase::limits::corner $limits $corner]
+        set values [incphase::load::values_with $imos $dsb [incphase::rtps::spiral_element $spec $entry $l1] \
+            [incphase::rtps::spiral_element $spec $entry $l2] 1.1e-12 0.055 60e9]
+    } else {
+        set values [incphase::load::values $imos $dsb $l1 $l2 1.1e-12 15.0 0.055 60e9]
+    }
+    lassign [incphase::sizer::gamma_inputs $values] state first second cbyp
+    set kernel [incphase::sizer::gamma $state $freq $first $second $cbyp 50]
+    set nodal [lindex [incphase::network::sparams [incphase::load::netlist $values] {1} 50 $freq] 0 0]
+    incphase::cx::mag [incphase::cx::sub $kernel $nodal]
+}
+
+foreach spirals {table plain} {
+    test gamma-list-$spirals "the search's load gamma equals the nodal solve of the load's description, $spirals spirals" -body {
+        set worst 0.0
+        set count 0
+        foreach corner {tt ss ff} {
+            set vdd [dict get [incphase::limits::corner $limits $corner] vdd]
+            foreach design {{{48 0.5 1} {16 0.5 1} 260e-12 190e-12} {{8 2 0.25} {32 1 0.5} 80e-12 300e-12}} {
+                foreach voltage [list 0.0 [format %.2f [expr {$vdd / 2}]] $vdd] {
+                    foreach freq {58e9 60e9 62e9} {
+                        set worst [expr {max($worst, [gamma_error $corner $design $voltage $freq $spirals])}]
+                        incr count
+                    }
+                }
+            }
+        }
+        list $count [expr {$worst < 1e-12}]
+    } -result {54 1}
+}
+
+# L1 and L2 swapped in the description
+test gamma-list-changed {a description that differs from the fast path is caught} -setup {
+    set saved $incphase::load::elements
+    set incphase::load::elements [string map {{LA A  LB B} {LA A  LB T} {LA A  LB T} {LA A  LB B}} $saved]
+} -body {
+    expr {[gamma_error tt {{48 0.5 1} {16 0.5 1} 260e-12 190e-12} 0.6 60e9 table] > 0.01}
+} -cleanup {
+    set incphase::load::elements $saved
+} -result 1
+
 test two-port-orders {the written-out 2-port equals the general termination, loads in both orders} -body {
     set corner [incphase::limits::corner $limits tt]
     set smatrix [incphase::network::sparams [incphase::hybrid::corner_netlist lp2 60e9 $spec $corner] {1 2 3 4} 50 59e9]

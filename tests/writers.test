@@ -38,11 +38,15 @@ proc written {name folder} {
 
 test sizes-example {the example sizes file reads with every key} -body {
     list [dict size $sizes] [dict get $sizes c1_fingers] [dict get $sizes hybrid_form]
-} -result {62 32 lp2}
+} -result {66 32 lp2}
 
 test sizes-missing {a sizes file without a key fails naming it} -body {
     incphase::writers::read_sizes [example_with writers_sizes_no_cbyp.tcl]
 } -returnCodes error -match glob -result {*has no key cbyp_f}
+
+test sizes-missing-drawn {a sizes file without a drawn size fails naming it} -body {
+    incphase::writers::read_sizes [example_with writers_sizes_no_cbyp_length.tcl]
+} -returnCodes error -match glob -result {*has no key cbyp_l_um}
 
 test sizes-garbled {a garbled value fails naming its key} -body {
     incphase::writers::read_sizes [example_with writers_sizes_garbled.tcl]
@@ -245,6 +249,46 @@ test rppd-too-small {a resistance under the shortest rppd fails} -body {
     incphase::writers::rppd_size [incphase::writers::rppd_terms] 100
 } -returnCodes error -match glob -result {rppd of 100 ohm needs a length of*}
 
+# Cbyp of 1 pF is 10 um wide, and l = (C - 2 CJSW w) / (CJ w + 2 CJSW)
+# = (1000 - 0.8) fF / 15.08 fF/um = 66.26 um; Rfeed of 3 kohm at 0.5 um
+# is l = (3000 - 140) ohm 0.512 um / 260 ohm = 5.632 um
+test drawn-keys {the drawn Cbyp and Rfeed of the sizes file} -body {
+    incphase::writers::drawn_keys 1e-12 3000
+} -result {cbyp_w_um 10.000 cbyp_l_um 66.260 rfeed_w_um 0.500 rfeed_l_um 5.630}
+
+# The strip's least length is 2 um (30.96 fF) and its largest area the
+# 5625 um2 of MIM.g (8.4833 pF)
+test cmim-strip-limits {a strip just inside each limit is drawn and just past it fails} -body {
+    set terms [incphase::writers::cmim_terms]
+    lmap farads {30.96e-15 30.9e-15 8.48e-12 8.49e-12} {
+        expr {[catch {incphase::writers::cmim_strip $terms $farads 10.0}] ? "fails" : "drawn"}
+    }
+} -result {drawn fails drawn fails}
+
+test cmim-strip-short {a strip under the least length names the limit} -body {
+    incphase::writers::cmim_strip [incphase::writers::cmim_terms] 30.9e-15 10.0
+} -returnCodes error -result {cap_cmim of 3.09e-14 F at w = 10 um needs l = 1.995 um, under the 2 um minimum}
+
+test cmim-strip-long {a strip over the largest MIM names the limit} -body {
+    incphase::writers::cmim_strip [incphase::writers::cmim_terms] 8.49e-12 10.0
+} -returnCodes error -result {cap_cmim of 8.49e-12 F at w = 10 um needs l = 562.945 um, over the 5625 um2 of one MIM}
+
+test drawn-example {the example's drawn Cbyp and Rfeed are within 1 % of its sized values} -body {
+    lassign [incphase::writers::drawn_passives $sizes] cbyp rfeed
+    list [format %.2f [expr {[lindex $cbyp 2] * 1e15}]] [format %.1f [lindex $rfeed 2]]
+} -result {1000.00 2999.0}
+
+foreach {case name sign} {
+    cbyp_long   Cbyp  +1.10
+    cbyp_short  Cbyp  -1.10
+    rfeed_long  Rfeed +1.15
+    rfeed_short Rfeed -1.13
+} {
+    test drawn-$case "a drawn $name $sign % off its sized value fails" -body {
+        incphase::writers::drawn_passives [incphase::writers::read_sizes [example_with writers_sizes_$case.tcl]]
+    } -returnCodes error -match glob -result "drawn $name of * is $sign % off the sized *, more than 1 %"
+}
+
 # The kit's own models in ngspice at typ and 27 degC, so that a wrong
 # formula or a wrong unit shows
 test kit-ngspice {ngspice gives the sized cap_cmim and rppd within 1 %} -body {
@@ -299,6 +343,175 @@ test bleed-kit {ngspice gives the written bleed's R and 60 GHz admittance of the
     lassign [lindex [incphase::network::nodal $elements 60e9] 0 0] model_g model_b
     list [expr {abs($ohms / [dict get $bleed ohm] - 1) < 0.01}] \
         [expr {abs($g / $model_g - 1) < 0.02}] [expr {abs($b / $model_b - 1) < 0.02}]
+} -result {1 1 1}
+
+# Cbyp drawn as a strip and Rfeed as written, in ngspice at typ and 27 degC
+test kit-ngspice-load {ngspice gives the load cell's Cbyp and Rfeed within 1 %} -body {
+    set run [scratch writers_kit_load]
+    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $run
+    set lines [device_lines [file join $folder cells rtps_load.spice]]
+    if {![regexp {cap_cmim (w=\S+ l=\S+)$} [lsearch -inline $lines XCBYP*] -> cap]
+            || ![regexp {rppd (w=\S+ l=\S+)$} [lsearch -inline $lines XRFEED*] -> resistor]} {
+        error "no Cbyp or Rfeed in the load cell"
+    }
+    set channel [open [file join $run deck.sp] w]
+    puts $channel [join [list "* load cell passives" \
+        ".lib cornerCAP.lib cap_typ" ".lib cornerRES.lib res_typ" ".temp 27" \
+        "Vc c 0 dc 0 ac 1" "XC c 0 cap_cmim $cap" "Vr r 0 dc 1m" "XR r 0 0 rppd $resistor" \
+        ".control" "op" "let ohms = -1m / i(vr)" "echo \"R \$&ohms\"" \
+        "ac lin 1 1e6 1e6" "let farads = imag(-i(vc)) / (2 * pi * 1e6)" "echo \"C \$&farads\"" \
+        "quit" ".endc" ".end"] \n]
+    close $channel
+    exec sh -c {cd "$1" && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1} sh $run
+    set channel [open [file join $run ngspice.log] r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^R (\S+)$} $text -> ohms] || ![regexp -line {^C (\S+)$} $text -> farads]} {
+        error "no figure in [file join $run ngspice.log]"
+    }
+    list $cap [expr {abs($ohms / [dict get $sizes rfeed_ohm] - 1) < 0.01}] \
+        [expr {abs($farads / [dict get $sizes cbyp_f] - 1) < 0.01}]
+} -result {{w=10.000u l=66.260u} 1 1}
+
+# --------------------------------------------------------------------------
+# Cell schematics
+# --------------------------------------------------------------------------
+
+proc cell_file {name} {
+    global folder
+    file join $folder cells $name
+}
+
+# Subcircuits of SPICE files: name to its pins and device lines
+proc subcircuits {paths} {
+    set result [dict create]
+    foreach path $paths {
+        set channel [open $path r]
+        set lines [split [read $channel] \n]
+        close $channel
+        set name ""
+        foreach line $lines {
+            set line [string trim $line]
+            if {[regexp {^\.subckt\s+(\S+)\s*(.*)$} $line -> name pins]} {
+                dict set result $name [dict create pins $pins lines {}]
+            } elseif {[string match .ends* $line]} {
+                set name ""
+            } elseif {$name ne "" && $line ne "" && [string index $line 0] ne "*"} {
+                dict set result $name lines [concat [dict get $result $name lines] [list $line]]
+            }
+        }
+    }
+    return $result
+}
+
+# Devices of one subcircuit down to those it does not define, each
+# {model nodes w l} on the nodes of the subcircuit
+proc flat_devices {definitions name {map {}}} {
+    set result {}
+    foreach line [dict get $definitions $name lines] {
+        set positional [lsearch -all -inline -not [regexp -all -inline {\S+} $line] *=*]
+        set model [lindex $positional end]
+        set nodes [lmap node [lrange $positional 1 end-1] {
+            expr {[dict exists $map $node] ? [dict get $map $node] : $node}
+        }]
+        if {[dict exists $definitions $model]} {
+            set inner [dict create]
+            foreach pin [dict get $definitions $model pins] node $nodes {
+                dict set inner $pin $node
+            }
+            lappend result {*}[flat_devices $definitions $model $inner]
+            continue
+        }
+        set size {}
+        foreach parameter {w l} {
+            if {[regexp "\\y$parameter=(\[0-9.\]+)u" $line -> value]} {
+                lappend size [expr {$value + 0.0}]
+            }
+        }
+        lappend result [list $model $nodes {*}$size]
+    }
+    return $result
+}
+
+test cells-load {the load cell calls its arrays and spirals and draws Cbyp and Rfeed} -body {
+    device_lines [cell_file rtps_load.spice]
+} -result {{XC1 A P VSS rtps_c1} {XL1 A B rtps_spiral_l1} {XL2 A T rtps_spiral_l2} {XC2 B VSS rtps_c2} {XCBYP T VSS cap_cmim w=10.000u l=66.260u} {XRFEED VT T VSS rppd w=0.500u l=5.630u}}
+
+test cells-pins {each cell has the pins of its layout} -body {
+    set definitions [subcircuits [lmap name {rtps_load rtps_c1 rtps_c2} {cell_file $name.spice}]]
+    lmap name {rtps_load rtps_c1 rtps_c2} {dict get $definitions $name pins}
+} -result {{P VT VSS} {G DS SUB} {G B}}
+
+test cells-arrays {one sg13_lv_nmos per finger with the RF model and no m=} -body {
+    lmap name {rtps_c1 rtps_c2} pattern {{^XM\d+ DS G DS SUB sg13_lv_nmos w=1u l=1u rfmode=1$} {^XM\d+ B G B B sg13_lv_nmos w=1u l=1u rfmode=1$}} {
+        set lines [device_lines [cell_file $name.spice]]
+        list [llength $lines] [llength [lsearch -all -regexp $lines $pattern]] \
+            [llength [lsearch -all -regexp $lines {\ym\s*=}]]
+    }
+} -result {{32 32 0} {32 32 0}}
+
+# The schematic and the pre-layout netlist come from one description, so
+# flattened they hold the same devices on the same nodes
+test cells-flat {the cells flattened hold the devices of the pre-layout load} -body {
+    set cells [subcircuits [lmap name {rtps_load rtps_c1 rtps_c2} {cell_file $name.spice}]]
+    set netlist [subcircuits [list [written rtps_load.spice $folder]]]
+    set flat [lsort [flat_devices $cells rtps_load]]
+    list [llength $flat] [expr {$flat eq [lsort [flat_devices $netlist rtps_load]]}]
+} -result {68 1}
+
+test cells-headers {every cell schematic names its generator} -body {
+    lmap name {rtps_load rtps_c1 rtps_c2} {
+        set channel [open [cell_file $name.spice] r]
+        set text [read $channel 1000]
+        close $channel
+        string match "*Generated by incphase::writers::write_all*" $text
+    }
+} -result {1 1 1}
+
+# The cell hierarchy beside the pre-layout load in ngspice, at tt, 0.6 V
+# and 60 GHz. The array cells leave each finger's diffusion to the kit's
+# defaults, where the pre-layout fingers share it as the table's decks
+# do, and the two impedances differed by 2.4 %. The bound is twice that.
+test cells-ngspice {ngspice runs the load cell, VT reaches A and B, and ZL is the pre-layout one within 5 %} -body {
+    set run [scratch writers_cells]
+    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $run
+    set channel [open [cell_file rtps_load.spice] r]
+    set cell [string map {rtps_load rtps_load_cell} [read $channel]]
+    close $channel
+    set channel [open [file join $run cell_load.spice] w]
+    puts $channel $cell
+    close $channel
+    set include [list apply {{path} {format ".include \"%s\"" [file normalize $path]}}]
+    set channel [open [file join $run deck.sp] w]
+    puts $channel [join [list "* load cell against the pre-layout load" \
+        ".lib cornerMOSlv.lib mos_tt" ".lib cornerCAP.lib cap_typ" ".lib cornerRES.lib res_typ" \
+        ".temp 27" ".param rmetal = 1.0" \
+        [{*}$include [file join $root models spiral.lib]] \
+        [{*}$include [written prelayout_spirals.spice $folder]] \
+        [{*}$include [cell_file rtps_c1.spice]] [{*}$include [cell_file rtps_c2.spice]] \
+        [{*}$include [file join $run cell_load.spice]] [{*}$include [written rtps_load.spice $folder]] \
+        "Xcell pc vt 0 rtps_load_cell" "Xflat pf vt 0 rtps_load" "Vt vt 0 dc 0.6" \
+        "Vc pc 0 dc 0 ac 1" "Vf pf 0 dc 0 ac 1" \
+        ".control" "op" "let va = v(xcell.a)" "let vb = v(xcell.b)" "echo \"DC \$&va \$&vb\"" \
+        "ac lin 1 60e9 60e9" "let zc = -1 / i(vc)" "let zf = -1 / i(vf)" \
+        "let zcr = real(zc)" "let zci = imag(zc)" "let zfr = real(zf)" "let zfi = imag(zf)" \
+        "echo \"Z \$&zcr \$&zci \$&zfr \$&zfi\"" "quit" ".endc" ".end"] \n]
+    close $channel
+    exec sh -c {cd "$1" && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1} sh $run
+    set channel [open [file join $run ngspice.log] r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[incphase::characterise::error_line $line]} {
+            error "ngspice reported '[string trim $line]'"
+        }
+    }
+    if {![regexp -line {^DC (\S+) (\S+)$} $text -> va vb]
+            || ![regexp -line {^Z (\S+) (\S+) (\S+) (\S+)$} $text -> zcr zci zfr zfi]} {
+        error "no figure in [file join $run ngspice.log]"
+    }
+    set difference [expr {hypot($zcr - $zfr, $zci - $zfi) / hypot($zfr, $zfi)}]
+    list [expr {abs($va - 0.6) < 1e-3}] [expr {abs($vb - 0.6) < 1e-3}] [expr {$difference < 0.05}]
 } -result {1 1 1}
 
 # --------------------------------------------------------------------------

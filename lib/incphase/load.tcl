@@ -1,11 +1,171 @@
 # ==========================================================================
-# load.tcl   Reflective load: closed form and lossy elements
+# load.tcl   Reflective load: its description and the forms made from it
 # ==========================================================================
-# Node names of the load: P (hybrid port), A (C1 gate), B (C2 gate),
-# T (tuning node behind L2).
 
 namespace eval incphase::load {
     variable pi 3.14159265358979
+
+    # Nodes and their roles. The ones that are not inner are the pins of
+    # the load cell, in this order.
+    variable nodes {
+        P    port    {hybrid port}
+        A    inner   {C1 gate}
+        B    inner   {C2 gate}
+        T    inner   {tuning node behind L2}
+        VT   tuning  {tuning input}
+        VSS  ground  {RF ground and p substrate}
+    }
+
+    # Element kinds: pins in the order of the cell or kit subcircuit, the
+    # lumped parts of the RF forms {suffix kind pin pin}, and for a
+    # varactor array the pins on d g s b of each sg13_lv_nmos finger
+    variable kinds {
+        imos    {pins {G DS SUB}   parts {{s RC DS G} {a RC G SUB} {p RC DS SUB}}  finger {DS G DS SUB}}
+        dsb     {pins {G B}        parts {{{} RC G B}}                             finger {B G B B}}
+        spiral  {pins {LA LB}      parts {{{} L LA LB}}}
+        cmim    {pins {PLUS MINUS} parts {{{} C PLUS MINUS}}}
+        rppd    {pins {1 2 bn}     parts {{{} R 1 2}}}
+    }
+
+    # Elements: name, kind, cell (- for a kit device drawn in the load
+    # cell), the node on each pin and the role in the RF forms:
+    #   rf      in every form
+    #   bypass  a short in the lossless forms, which fold Cbyp into L2
+    #   dc      in the netlists and schematics only
+    # The tuning feed is left out of the RF forms because its kohm sit
+    # beside the few ohm of Cbyp at f0. Values and sizes keys take the
+    # name in lower case (c1s, cbyp_w_um), instances in upper case (XCBYP).
+    variable elements {
+        C1     imos    rtps_c1         {G A  DS P  SUB VSS}    rf
+        L1     spiral  rtps_spiral_l1  {LA A  LB B}            rf
+        L2     spiral  rtps_spiral_l2  {LA A  LB T}            rf
+        C2     dsb     rtps_c2         {G B  B VSS}            rf
+        Cbyp   cmim    -               {PLUS T  MINUS VSS}     bypass
+        Rfeed  rppd    -               {1 VT  2 T  bn VSS}     dc
+    }
+
+    # Arguments of closed_form after the frequency, by value key
+    variable closed_arguments {l1 l2 c1s c1a c1p c2}
+
+    variable checked {}
+}
+
+# --------------------------------------------------------------------------
+# Description
+# --------------------------------------------------------------------------
+
+proc incphase::load::check {nodes kinds elements} {
+    if {[llength $nodes] % 3 != 0} {
+        error "load description: garbled node list"
+    }
+    set roles {}
+    foreach {node role text} $nodes {
+        if {$role ni {port inner tuning ground}} {
+            error "load description: node $node has an unknown role '$role'"
+        }
+        dict set roles $node $role
+    }
+    foreach role {port ground} {
+        if {[llength [lsearch -all [dict values $roles] $role]] != 1} {
+            error "load description: there must be exactly one $role node"
+        }
+    }
+    if {[llength $elements] % 5 != 0} {
+        error "load description: garbled element list"
+    }
+    set result {}
+    set names {}
+    foreach {name kind cell connections role} $elements {
+        set where "load description, element $name"
+        if {$name in $names} {
+            error "$where: named twice"
+        }
+        lappend names $name
+        if {![dict exists $kinds $kind]} {
+            error "$where: unknown kind '$kind'"
+        }
+        set pins [dict get $kinds $kind pins]
+        if {[llength $connections] % 2 != 0 || [dict keys $connections] ne $pins} {
+            error "$where: pins '[dict keys $connections]', not the $kind pins '$pins'"
+        }
+        dict for {pin node} $connections {
+            if {![dict exists $roles $node]} {
+                error "$where: pin $pin on unknown node '$node'"
+            }
+        }
+        if {$role ni {rf bypass dc}} {
+            error "$where: unknown role '$role'"
+        }
+        if {$role eq "bypass" && [llength $pins] != 2} {
+            error "$where: a bypass needs two pins"
+        }
+        if {($kind in {imos dsb spiral}) != ($cell ne "-")} {
+            error "$where: cell '$cell' does not suit a $kind"
+        }
+        lappend result [dict create name $name key [string tolower $name] kind $kind cell $cell \
+            nodes $connections role $role]
+    }
+    return $result
+}
+
+# The checked elements, each a dict of name, key, kind, cell, nodes (pin
+# to node) and role
+proc incphase::load::description {} {
+    variable nodes
+    variable kinds
+    variable elements
+    variable checked
+    set source [list $nodes $kinds $elements]
+    if {[lindex $checked 0] ne $source} {
+        set checked [list $source [check $nodes $kinds $elements]]
+    }
+    lindex $checked 1
+}
+
+proc incphase::load::node_names {wanted} {
+    variable nodes
+    description
+    lmap {node role text} $nodes {expr {$role eq $wanted ? $node : [continue]}}
+}
+
+# Pins of the load cell
+proc incphase::load::cell_pins {} {
+    variable nodes
+    description
+    lmap {node role text} $nodes {expr {$role eq "inner" ? [continue] : $node}}
+}
+
+# Lumped parts of one element on its nodes: {name kind first second key}
+proc incphase::load::parts {element} {
+    variable kinds
+    set connections [dict get $element nodes]
+    lmap part [dict get $kinds [dict get $element kind] parts] {
+        lassign $part suffix kind first second
+        list [dict get $element name]$suffix $kind [dict get $connections $first] \
+            [dict get $connections $second] [dict get $element key]$suffix
+    }
+}
+
+# Each node joined by a bypass element, to the node it is joined to
+proc incphase::load::shorted {} {
+    set map [dict create]
+    foreach element [description] {
+        if {[dict get $element role] eq "bypass"} {
+            lassign [dict values [dict get $element nodes]] first second
+            dict set map $first $second
+        }
+    }
+    return $map
+}
+
+proc incphase::load::follow {map node} {
+    for {set step 0} {[dict exists $map $node]} {incr step} {
+        if {$step > [dict size $map]} {
+            error "load description: the bypass elements form a loop at $node"
+        }
+        set node [dict get $map $node]
+    }
+    return $node
 }
 
 # --------------------------------------------------------------------------
@@ -35,6 +195,50 @@ proc incphase::load::closed_form {freq l1 l2 c1s c1a c1p c2} {
     return $zl
 }
 
+# Lossless network of one state, a dict of amounts by value key (l1 and
+# l2 in H, c1s, c1a, c1p and c2 in F). Returns its parts {name kind first
+# second amount key} on node names, with every bypass shorted and the
+# tuning feed left out.
+proc incphase::load::ideal_network {state} {
+    set map [shorted]
+    set result {}
+    foreach element [description] {
+        if {[dict get $element role] ne "rf"} {
+            continue
+        }
+        foreach part [parts $element] {
+            lassign $part name kind first second key
+            if {![dict exists $state $key]} {
+                error "load state has no value $key"
+            }
+            set kind [expr {$kind eq "RC" ? "C" : $kind}]
+            lappend result [list $name $kind [follow $map $first] [follow $map $second] \
+                [dict get $state $key] $key]
+        }
+    }
+    return $result
+}
+
+# Arguments of closed_form after the frequency, from the lossless network
+# of a state. The closed form must cover every part of the network.
+proc incphase::load::closed_inputs {state} {
+    variable closed_arguments
+    set amounts [dict create]
+    foreach part [ideal_network $state] {
+        lassign $part name kind first second amount key
+        if {$key ni $closed_arguments} {
+            error "the closed form has no term for $name of the load's description"
+        }
+        dict set amounts $key $amount
+    }
+    lmap key $closed_arguments {
+        if {![dict exists $amounts $key]} {
+            error "the load's description has no part $key for the closed form"
+        }
+        dict get $amounts $key
+    }
+}
+
 # --------------------------------------------------------------------------
 # Lossy elements
 # --------------------------------------------------------------------------
@@ -52,9 +256,10 @@ proc incphase::load::series_rc {c_ff q freq} {
     list [expr {$c * (1 + 1.0 / ($q * $q))}] [expr {$q / ($w * $c * ($q * $q + 1))}]
 }
 
-# Element values of one load in one state. c1 is an IMOS row of the table
-# and c2 a D=S=B row; each value is {C R}, or {L R {Cox Rsi Csi Cab}} for
-# a spiral with its substrate branch at each pin and Cab between its pins.
+# Element values of one load in one state, by value key. c1 is an IMOS
+# row of the table and c2 a D=S=B row; each value is {C R}, or
+# {L R {Cox Rsi Csi Cab}} for a spiral with its substrate branch at each
+# pin and Cab between its pins.
 proc incphase::load::values_with {c1 c2 spiral1 spiral2 cbyp mim_r table_freq} {
     dict create \
         c1s  [series_rc [dict get $c1 c_ff] [dict get $c1 q] $table_freq] \
@@ -75,95 +280,92 @@ proc incphase::load::values {c1 c2 l1 l2 cbyp spiral_q mim_r table_freq} {
         [list $l2 [expr {$w * $l2 / $spiral_q}] {}] $cbyp $mim_r $table_freq
 }
 
-proc incphase::load::element_z {kind value freq} {
-    variable pi
-    set w [expr {2 * $pi * $freq}]
-    lassign $value amount loss branch
-    if {$kind eq "L"} {
-        set z [list $loss [expr {$w * $amount}]]
-        set cab [lindex $branch 3]
-        if {$cab ne "" && $cab > 0} {
-            set z [incphase::cx::par $z [list 0.0 [expr {-1.0 / ($w * $cab)}]]]
+# Node numbers of the lossy network: ground 0, the port 1, then every
+# other node that an RF part touches, in the order of the node list
+proc incphase::load::numbers {} {
+    variable nodes
+    set used {}
+    foreach element [description] {
+        if {[dict get $element role] ne "dc"} {
+            lappend used {*}[dict values [dict get $element nodes]]
         }
-        return $z
     }
-    list $loss [expr {-1.0 / ($w * $amount)}]
+    set result [dict create [node_names ground] 0 [node_names port] 1]
+    foreach {node role text} $nodes {
+        if {$node in $used && ![dict exists $result $node]} {
+            dict set result $node [dict size $result]
+        }
+    }
+    return $result
 }
 
-# Admittance of a spiral's substrate branch at one pin, none for a
-# spiral without one
-proc incphase::load::pin_branch {value freq} {
-    variable pi
-    incphase::spiral::pin_admittance [lindex $value 2] [expr {2 * $pi * $freq}]
-}
-
-# Load impedance by series and parallel reduction
-proc incphase::load::impedance {values freq} {
-    foreach name {c1s c1a c1p c2 cbyp} {
-        set z($name) [element_z C [dict get $values $name] $freq]
-    }
-    foreach name {l1 l2} {
-        set z($name) [element_z L [dict get $values $name] $freq]
-        set y($name) [pin_branch [dict get $values $name] $freq]
-    }
-    set node_b [incphase::cx::inv [incphase::cx::add [incphase::cx::inv $z(c2)] $y(l1)]]
-    set node_t [incphase::cx::inv [incphase::cx::add [incphase::cx::inv $z(cbyp)] $y(l2)]]
-    set branch_b [incphase::cx::add $z(l1) $node_b]
-    set branch_t [incphase::cx::add $z(l2) $node_t]
-    set admittance [incphase::cx::add [incphase::cx::inv $z(c1a)] \
-        [incphase::cx::add [incphase::cx::inv $branch_b] [incphase::cx::inv $branch_t]]]
-    set admittance [incphase::cx::add $admittance [incphase::cx::add $y(l1) $y(l2)]]
-    set za [incphase::cx::inv $admittance]
-    incphase::cx::par [incphase::cx::add $za $z(c1s)] $z(c1p)
-}
-
-# The same load as a network for the nodal solver: P = 1, A = 2, B = 3, T = 4
+# The lossy load as a network for the nodal solver, the port on node 1.
+# A spiral adds its substrate branch at each pin and Cab between them.
 proc incphase::load::netlist {values} {
-    set elements [list \
-        [list RC 1 2 {*}[dict get $values c1s]] \
-        [list RC 2 0 {*}[dict get $values c1a]] \
-        [list RC 1 0 {*}[dict get $values c1p]] \
-        [list L  2 3 {*}[lrange [dict get $values l1] 0 1]] \
-        [list RC 3 0 {*}[dict get $values c2]] \
-        [list L  2 4 {*}[lrange [dict get $values l2] 0 1]] \
-        [list C  4 0 {*}[dict get $values cbyp]]]
-    foreach name {l1 l2} far {3 4} {
-        set branch [lindex [dict get $values $name] 2]
-        if {[llength $branch] >= 3} {
-            lappend elements [list SUB 2 0 [lrange $branch 0 2]] [list SUB $far 0 [lrange $branch 0 2]]
+    set numbers [numbers]
+    set result {}
+    foreach element [description] {
+        if {[dict get $element role] eq "dc"} {
+            continue
         }
-        set cab [lindex $branch 3]
-        if {$cab ne "" && $cab > 0} {
-            lappend elements [list C 2 $far $cab 0.0]
+        foreach part [parts $element] {
+            lassign $part name kind first second key
+            if {![dict exists $values $key]} {
+                error "load values have no $key"
+            }
+            lassign [dict get $values $key] amount loss branch
+            set first [dict get $numbers $first]
+            set second [dict get $numbers $second]
+            lappend result [list $kind $first $second $amount $loss]
+            if {$kind ne "L"} {
+                continue
+            }
+            if {[llength $branch] >= 3} {
+                lappend result [list SUB $first 0 [lrange $branch 0 2]] [list SUB $second 0 [lrange $branch 0 2]]
+            }
+            set cab [lindex $branch 3]
+            if {$cab ne "" && $cab > 0} {
+                lappend result [list C $first $second $cab 0.0]
+            }
         }
     }
-    return $elements
+    return $result
+}
+
+# Load impedance by the nodal solve of the network. The search takes the
+# reflection from sizer::gamma, which is held to this in the tests.
+proc incphase::load::impedance {values freq} {
+    incphase::network::impedance [netlist $values] 1 $freq
 }
 
 # --------------------------------------------------------------------------
 # ngspice deck of ideal loads
 # --------------------------------------------------------------------------
-# One load per state, each fed by a 1 A AC current into its port, so that
-# V(p) is ZL. A shunt of 0 F is left out. The control script prints one
-# line 'Z index re im' per state.
+# One lossless network per state, each fed by a 1 A AC current into its
+# port, so that V(p) is ZL. A shunt of 0 F is left out. The control
+# script prints one line 'Z index re im' per state.
 
 proc incphase::load::ideal_deck {path freq states} {
+    set ground [node_names ground]
+    set port [string tolower [node_names port]]
+    set node [list apply {{ground name index} {
+        expr {$name eq $ground ? 0 : "[string tolower $name]$index"}
+    }} $ground]
     set lines [list "* [file tail $path]   Ideal reflective loads, one per state" \
         "* Written by incphase::load::ideal_deck." ""]
     set index 0
     foreach state $states {
-        dict with state {}
-        lappend lines "I$index  0 p$index  dc 0  ac 1"
-        lappend lines "C1s$index  p$index a$index  $c1s"
-        if {$c1a > 0} {
-            lappend lines "C1a$index  a$index 0  $c1a"
+        lappend lines "I$index  0 $port$index  dc 0  ac 1"
+        foreach part [ideal_network $state] {
+            lassign $part name kind first second amount
+            if {$kind eq "C" && $amount == 0} {
+                continue
+            }
+            if {![string match -nocase $kind* $name]} {
+                set name $kind$name
+            }
+            lappend lines "$name$index  [{*}$node $first $index] [{*}$node $second $index]  $amount"
         }
-        if {$c1p > 0} {
-            lappend lines "C1p$index  p$index 0  $c1p"
-        }
-        lappend lines "L2$index  a$index 0  $l2"
-        lappend lines "L1$index  a$index b$index  $l1"
-        lappend lines "C2$index  b$index 0  $c2"
         incr index
     }
     set indexes {}
@@ -171,7 +373,7 @@ proc incphase::load::ideal_deck {path freq states} {
         lappend indexes $number
     }
     lappend lines "" ".control" "ac lin 1 $freq $freq" "foreach k $indexes" \
-        "  let zr = real(v(p\$k))" "  let zi = imag(v(p\$k))" "  echo \"Z \$k \$&zr \$&zi\"" \
+        "  let zr = real(v($port\$k))" "  let zi = imag(v($port\$k))" "  echo \"Z \$k \$&zr \$&zi\"" \
         "end" "quit" ".endc" "" ".end"
     set channel [open $path w]
     puts $channel [join $lines \n]

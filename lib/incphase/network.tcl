@@ -97,6 +97,15 @@ proc incphase::network::nodal {elements freq} {
     return $matrix
 }
 
+# Impedance between one node and ground, the other nodes left open
+proc incphase::network::impedance {elements node freq} {
+    set matrix [nodal $elements $freq]
+    if {![string is integer -strict $node] || $node < 1 || $node > [llength $matrix]} {
+        error "node $node is not a node of the network"
+    }
+    lindex [incphase::cx::matinv $matrix] $node-1 $node-1
+}
+
 # S-matrix at the port nodes, in the order given. Each port is terminated
 # in z0, so that S = 2 Z'/z0 - I with Z' the inverse of the terminated
 # nodal matrix, which also holds for networks with no path to ground.

@@ -228,6 +228,7 @@ proc incphase::rtps::sweep {design spec limits table corner_name {index {}} {cou
         error "varactor table sweeps to [lindex $voltages end] V at $corner_name, not to vdd [dict get $corner vdd] V"
     }
 
+    # Each load state as the arguments of the search's load gamma
     foreach side {through coupled} load [list $design $coupled] {
         set loads($side) {}
         set spiral1 [spiral_element $spec $corner [dict get $load l1_h]]
@@ -235,8 +236,8 @@ proc incphase::rtps::sweep {design spec limits table corner_name {index {}} {cou
         foreach voltage $voltages {
             set c1 [incphase::varactor::model $index $corner_name imos {*}[dict get $load c1] $voltage]
             set c2 [incphase::varactor::model $index $corner_name dsb {*}[dict get $load c2] $voltage]
-            lappend loads($side) [incphase::load::values_with $c1 $c2 $spiral1 $spiral2 \
-                [expr {[dict get $load cbyp_f] * $cap_factor}] $mim_r $f0]
+            lappend loads($side) [incphase::sizer::gamma_inputs [incphase::load::values_with $c1 $c2 \
+                $spiral1 $spiral2 [expr {[dict get $load cbyp_f] * $cap_factor}] $mim_r $f0]]
         }
     }
 
@@ -246,12 +247,14 @@ proc incphase::rtps::sweep {design spec limits table corner_name {index {}} {cou
     set loss {}
     foreach freq $freqs {
         set smatrix [incphase::network::sparams $hybrid {1 2 3 4} $z0 $freq]
-        foreach through $loads(through) coupled_values $loads(coupled) {
-            set gamma_through [incphase::cx::gamma [incphase::load::impedance $through $freq] $z0]
-            if {$coupled_values eq $through} {
+        foreach through $loads(through) coupled_inputs $loads(coupled) {
+            lassign $through state l1 l2 cbyp
+            set gamma_through [incphase::sizer::gamma $state $freq $l1 $l2 $cbyp $z0]
+            if {$coupled_inputs eq $through} {
                 set gamma_coupled $gamma_through
             } else {
-                set gamma_coupled [incphase::cx::gamma [incphase::load::impedance $coupled_values $freq] $z0]
+                lassign $coupled_inputs state l1 l2 cbyp
+                set gamma_coupled [incphase::sizer::gamma $state $freq $l1 $l2 $cbyp $z0]
             }
             lassign [two_port $smatrix $gamma_through $gamma_coupled] r11 r21 r12 r22
             if {abs($freq - $f0) < 1.0} {

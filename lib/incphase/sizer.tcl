@@ -49,7 +49,10 @@ proc incphase::sizer::states {index corner c1 c2 voltages freq} {
 # Reflection coefficient of one load state at one frequency. The spirals
 # are {L R {Cox Rsi Csi Cab}} with the substrate branch at each pin and
 # Cab between the pins, Cbyp is {C R}. Written out in
-# full because the search calls it some million times.
+# full because the search calls it some million times. Apart from the
+# closed form, it is the one statement of the load's topology besides
+# the description in load.tcl, and the gamma-list tests hold the two
+# together.
 proc incphase::sizer::gamma {state freq l1 l2 cbyp z0} {
     variable pi
     lassign $state rs cs ra ca rp cp r2 c2
@@ -137,6 +140,17 @@ proc incphase::sizer::gamma {state freq l1 l2 cbyp z0} {
     set bi [expr {$z0 * $yi}]
     set n [expr {$br * $br + $bi * $bi}]
     list [expr {($ar * $br + $ai * $bi) / $n}] [expr {($ai * $br - $ar * $bi) / $n}]
+}
+
+# Arguments of gamma after the state's frequency from a dict of load
+# values as load::values_with makes them: {state l1 l2 cbyp}
+proc incphase::sizer::gamma_inputs {values} {
+    set state {}
+    foreach key {c1s c1a c1p c2} {
+        lassign [dict get $values $key] capacitance resistance
+        lappend state $resistance $capacitance
+    }
+    list $state [dict get $values l1] [dict get $values l2] [dict get $values cbyp]
 }
 
 # Phase range, worst loss, loss spread and reversals of the load alone
@@ -863,6 +877,7 @@ proc incphase::sizer::write_sizes {path result} {
         l2_h       [format %.4g [dict get $candidate l2]] \
         cbyp_f     [dict get $spec cbyp_f] \
         rfeed_ohm  [dict get $result tuning rfeed_ohm] \
+        {*}[incphase::writers::drawn_keys [dict get $spec cbyp_f] [dict get $result tuning rfeed_ohm]] \
         settle_ns  [format %.2f [expr {[dict get $result tuning settle_s] * 1e9}]] \
         hybrid_form  [dict get $hybrid form] \
         hybrid_scale [dict get $hybrid scale]]

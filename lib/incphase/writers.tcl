@@ -19,7 +19,11 @@ namespace eval incphase::writers {
         l1_h                          positive
         l2_h                          positive
         cbyp_f                        positive
+        cbyp_w_um                     positive
+        cbyp_l_um                     positive
         rfeed_ohm                     positive
+        rfeed_w_um                    positive
+        rfeed_l_um                    positive
         hybrid_form                   form
         hybrid_scale                  positive
         wiring_f                      nonnegative
@@ -29,12 +33,21 @@ namespace eval incphase::writers {
         settle_ns                     positive
     }
 
-    # Drawing limits of the kit's cells (um) and the layout grid
+    # Drawing limits of the kit's cells (um) and the layout grid. The
+    # largest cap_cmim is rule MIM.g of the kit's DRC deck (um2).
     variable grid        0.005
     variable cmim_min    2.0
     variable cmim_max    30.0
+    variable cmim_area   5625.0
     variable rppd_width  0.5
     variable rppd_min    0.5
+
+    # Cbyp is a strip of this width (um) so that it fits beside the
+    # spiral pins
+    variable cbyp_width  10.0
+
+    # Drawn Cbyp and Rfeed against the sized values
+    variable drawn_tolerance 0.01
 
     variable pi 3.14159265358979
 }
@@ -262,6 +275,24 @@ proc incphase::writers::cmim_size {terms farads} {
     list $side $side
 }
 
+# cap_cmim of capacitance farads at a given width: {w l} in um
+proc incphase::writers::cmim_strip {terms farads width} {
+    variable cmim_min
+    variable cmim_area
+    set area [dict get $terms area]
+    set perimeter [dict get $terms perimeter]
+    set length [snap [expr {($farads - 2 * $perimeter * $width) / ($area * $width + 2 * $perimeter)}]]
+    if {$length < $cmim_min || $width < $cmim_min} {
+        error [format "cap_cmim of %.4g F at w = %g um needs l = %.3f um, under the %g um minimum" \
+            $farads $width $length $cmim_min]
+    }
+    if {$width * $length > $cmim_area} {
+        error [format "cap_cmim of %.4g F at w = %g um needs l = %.3f um, over the %g um2 of one MIM" \
+            $farads $width $length $cmim_area]
+    }
+    list $width $length
+}
+
 proc incphase::writers::rppd_value {terms width length} {
     expr {[dict get $terms sheet] * $length / ($width + [dict get $terms width_offset])
         + 2 * [dict get $terms end] / ($width * 1e-6)}
@@ -290,6 +321,35 @@ proc incphase::writers::finger {fingers width length} {
         [dict get $grid z1_um] [dict get $grid z2_um]] as ad ps pd
     format "sg13_lv_nmos w=%gu l=%gu ng=1 rfmode=1 as=%.6gp ad=%.6gp ps=%.6gu pd=%.6gu" \
         $width $length $as $ad $ps $pd
+}
+
+# Drawn sizes of Cbyp and Rfeed for the sizes file
+proc incphase::writers::drawn_keys {cbyp_f rfeed_ohm} {
+    variable cbyp_width
+    lassign [cmim_strip [cmim_terms] $cbyp_f $cbyp_width] cbyp_w cbyp_l
+    lassign [rppd_size [rppd_terms] $rfeed_ohm] rfeed_w rfeed_l
+    list cbyp_w_um [format %.3f $cbyp_w] cbyp_l_um [format %.3f $cbyp_l] \
+        rfeed_w_um [format %.3f $rfeed_w] rfeed_l_um [format %.3f $rfeed_l]
+}
+
+# Drawn Cbyp and Rfeed of the sizes with their values at the typical
+# corner: {w l farads} and {w l ohms}. Each must be within the tolerance
+# of its sized value, so that netlists, schematics and layout, which all
+# take the drawn sizes, stay with the value that the sizer used.
+proc incphase::writers::drawn_passives {sizes} {
+    variable drawn_tolerance
+    set cbyp [list [dict get $sizes cbyp_w_um] [dict get $sizes cbyp_l_um]]
+    set rfeed [list [dict get $sizes rfeed_w_um] [dict get $sizes rfeed_l_um]]
+    lappend cbyp [cmim_value [cmim_terms] {*}$cbyp]
+    lappend rfeed [rppd_value [rppd_terms] {*}$rfeed]
+    foreach {name drawn key unit} [list Cbyp [lindex $cbyp 2] cbyp_f F Rfeed [lindex $rfeed 2] rfeed_ohm ohm] {
+        set sized [dict get $sizes $key]
+        if {abs($drawn / $sized - 1) > $drawn_tolerance} {
+            error [format "drawn %s of %.4g %s is %+.2f %% off the sized %g %s, more than %g %%" \
+                $name $drawn $unit [expr {($drawn / $sized - 1) * 100}] $sized $unit [expr {$drawn_tolerance * 100}]]
+        }
+    }
+    list $cbyp $rfeed
 }
 
 # --------------------------------------------------------------------------
@@ -346,13 +406,72 @@ proc incphase::writers::relative {target base} {
 # --------------------------------------------------------------------------
 # Reflective load
 # --------------------------------------------------------------------------
+# Every form below is written from the load's description in load.tcl.
 
-proc incphase::writers::load_lines {sizes} {
+namespace eval incphase::writers {
+    variable kind_names {
+        imos    {IMOS varactor}
+        dsb     {D=S=B varactor}
+        spiral  spiral
+        cmim    {MIM capacitor}
+        rppd    {poly resistor}
+    }
+}
+
+proc incphase::writers::passive_comments {sizes} {
     set cmim [cmim_terms]
     set rppd [rppd_terms]
-    lassign [cmim_size $cmim [dict get $sizes cbyp_f]] cbyp_w cbyp_l
-    lassign [rppd_size $rppd [dict get $sizes rfeed_ohm]] rfeed_w rfeed_l
+    lassign [drawn_passives $sizes] cbyp rfeed
+    list \
+        [format "* Cbyp   cap_cmim w = %.3f um, l = %.3f um, C = %g fF/um2 w l + %g fF/um 2 (w + l) = %.2f fF (cap_typ)" \
+            {*}[lrange $cbyp 0 1] [expr {[dict get $cmim area] * 1e15}] [expr {[dict get $cmim perimeter] * 1e15}] \
+            [expr {[lindex $cbyp 2] * 1e15}]] \
+        [format "* Rfeed  rppd w = %.3f um, l = %.3f um, R = %g ohm l / (w + %g um) + 2 (%g ohm um) / w = %.1f ohm (res_typ)" \
+            {*}[lrange $rfeed 0 1] [dict get $rppd sheet] [dict get $rppd width_offset] \
+            [expr {[dict get $rppd end] * 1e6}] [lindex $rfeed 2]]
+}
 
+# Instance lines of one element. A varactor array is a call of its array
+# cell in the cell form, and its fingers stated as in the varactor
+# table's decks in the pre-layout form.
+proc incphase::writers::element_lines {sizes element form} {
+    set instance X[string toupper [dict get $element name]]
+    set key [dict get $element key]
+    set connections [dict get $element nodes]
+    set nodes [dict values $connections]
+    switch -- [dict get $element kind] {
+        imos - dsb {
+            if {$form eq "cell"} {
+                return [list "$instance $nodes [dict get $element cell]"]
+            }
+            set fingers [dict get $sizes ${key}_fingers]
+            set device [finger $fingers [dict get $sizes ${key}_w_um] [dict get $sizes ${key}_l_um]]
+            set terminals [lmap pin [dict get $incphase::load::kinds [dict get $element kind] finger] {
+                dict get $connections $pin
+            }]
+            set lines {}
+            for {set index 1} {$index <= $fingers} {incr index} {
+                lappend lines "${instance}_$index $terminals $device"
+            }
+            return $lines
+        }
+        spiral {
+            return [list "$instance $nodes [dict get $element cell]"]
+        }
+        cmim {
+            return [list [format "%s %s cap_cmim w=%.3fu l=%.3fu" $instance $nodes \
+                [dict get $sizes ${key}_w_um] [dict get $sizes ${key}_l_um]]]
+        }
+        rppd {
+            return [list [format "%s %s rppd w=%.3fu l=%.3fu" $instance $nodes \
+                [dict get $sizes ${key}_w_um] [dict get $sizes ${key}_l_um]]]
+        }
+    }
+}
+
+# Pre-layout subcircuit of the load, flat down to the kit's devices
+proc incphase::writers::load_lines {sizes} {
+    variable kind_names
     set lines [header * rtps_load.spice "Reflective load of the phase shifter" $sizes]
     lappend lines \
         "*" \
@@ -361,34 +480,66 @@ proc incphase::writers::load_lines {sizes} {
         "* in the varactor table's decks (RF model, the finger's share of the" \
         "* array's diffusion). The spirals are defined outside this cell." \
         "*" \
-        [format "* Cbyp   cap_cmim w = l = %.3f um, C = %g fF/um2 w l + %g fF/um 2 (w + l) = %.2f fF (cap_typ)" \
-            $cbyp_w [expr {[dict get $cmim area] * 1e15}] [expr {[dict get $cmim perimeter] * 1e15}] \
-            [expr {[cmim_value $cmim $cbyp_w $cbyp_l] * 1e15}]] \
-        [format "* Rfeed  rppd w = %.3f um, l = %.3f um, R = %g ohm l / (w + %g um) + 2 (%g ohm um) / w = %.1f ohm (res_typ)" \
-            $rfeed_w $rfeed_l [dict get $rppd sheet] [dict get $rppd width_offset] \
-            [expr {[dict get $rppd end] * 1e6}] [rppd_value $rppd $rfeed_w $rfeed_l]] \
+        {*}[passive_comments $sizes] \
         "" \
-        ".subckt rtps_load P VTUNE VSS"
-
-    lappend lines "" "* C1, IMOS: gate on A, drain and source on P"
-    set device [finger [dict get $sizes c1_fingers] [dict get $sizes c1_w_um] [dict get $sizes c1_l_um]]
-    for {set index 1} {$index <= [dict get $sizes c1_fingers]} {incr index} {
-        lappend lines "XC1_$index P A P VSS $device"
+        ".subckt rtps_load [incphase::load::cell_pins]"
+    foreach element [incphase::load::description] {
+        set kind [dict get $element kind]
+        lappend lines "" [format "* %s, %s: %s on %s" [dict get $element name] [dict get $kind_names $kind] \
+            [dict keys [dict get $element nodes]] [dict values [dict get $element nodes]]]
+        lappend lines {*}[element_lines $sizes $element prelayout]
     }
-    lappend lines "" "* C2, D=S=B: gate on B"
-    set device [finger [dict get $sizes c2_fingers] [dict get $sizes c2_w_um] [dict get $sizes c2_l_um]]
-    for {set index 1} {$index <= [dict get $sizes c2_fingers]} {incr index} {
-        lappend lines "XC2_$index VSS B VSS VSS $device"
-    }
-    lappend lines \
-        "" "* Spirals" \
-        "XL1 A B rtps_spiral_l1" \
-        "XL2 A T rtps_spiral_l2" \
-        "" "* Tuning feed" \
-        [format "XCBYP T VSS cap_cmim w=%.3fu l=%.3fu" $cbyp_w $cbyp_l] \
-        [format "XRFEED VTUNE T VSS rppd w=%.3fu l=%.3fu" $rfeed_w $rfeed_l] \
-        ".ends rtps_load"
+    lappend lines ".ends rtps_load"
     return $lines
+}
+
+# Schematic of the load cell: the array and spiral cells are called, and
+# their own files define them
+proc incphase::writers::load_cell_lines {sizes} {
+    set lines [header * rtps_load.spice "Reflective load cell" $sizes]
+    lappend lines \
+        "*" \
+        "* The varactor arrays and the spirals are cells of their own. Cbyp and" \
+        "* Rfeed are drawn in this cell. VSS is the RF ground and the p substrate." \
+        "*" \
+        {*}[passive_comments $sizes] \
+        "" \
+        ".subckt rtps_load [incphase::load::cell_pins]"
+    foreach element [incphase::load::description] {
+        lappend lines {*}[element_lines $sizes $element cell]
+    }
+    lappend lines ".ends rtps_load"
+    return $lines
+}
+
+# Schematic of one varactor array cell: one sg13_lv_nmos per finger with
+# the RF model, which made the varactor table, as signoff simulates it
+proc incphase::writers::array_lines {sizes element} {
+    variable kind_names
+    set kind [dict get $element kind]
+    set cell [dict get $element cell]
+    set key [dict get $element key]
+    set pins [dict get $incphase::load::kinds $kind pins]
+    set finger [dict get $incphase::load::kinds $kind finger]
+    set lines [header * $cell.spice "[dict get $kind_names $kind] [dict get $element name] of the load" $sizes]
+    lappend lines \
+        "*" \
+        "* One sg13_lv_nmos per finger, as drawn, with the kit's RF model." \
+        "" \
+        ".subckt $cell $pins"
+    for {set index 1} {$index <= [dict get $sizes ${key}_fingers]} {incr index} {
+        lappend lines [format "XM%d %s sg13_lv_nmos w=%gu l=%gu rfmode=1" $index $finger \
+            [dict get $sizes ${key}_w_um] [dict get $sizes ${key}_l_um]]
+    }
+    lappend lines ".ends $cell"
+    return $lines
+}
+
+# Elements of the load that are varactor arrays
+proc incphase::writers::arrays {} {
+    lmap element [incphase::load::description] {
+        expr {[dict get $element kind] in {imos dsb} ? $element : [continue]}
+    }
 }
 
 # --------------------------------------------------------------------------
@@ -547,19 +698,20 @@ proc incphase::writers::spiral_lines {sizes} {
 # Varactor layout scripts
 # --------------------------------------------------------------------------
 
-proc incphase::writers::layout_lines {sizes cell folder} {
+proc incphase::writers::layout_lines {sizes element folder} {
     variable root
+    variable kind_names
     set array [relative [file join $root layout varactor_array.tcl] $folder]
-    if {$cell eq "rtps_c1"} {
-        set prefix c1
-        set connection imos
-        set description "Series IMOS varactor C1 of the load"
-        set pins {G metal1 gate 1 DS metal2 drain_source 2 SUB metal1 substrate 3}
-    } else {
-        set prefix c2
-        set connection dsb
-        set description "Shunt D=S=B varactor C2 of the load"
-        set pins {G metal1 gate 1 B metal1 substrate 2}
+    set cell [dict get $element cell]
+    set prefix [dict get $element key]
+    set connection [dict get $element kind]
+    set description "[dict get $kind_names $connection] [dict get $element name] of the load"
+    set pins [dict get {
+        imos {G metal1 gate 1 DS metal2 drain_source 2 SUB metal1 substrate 3}
+        dsb  {G metal1 gate 1 B metal1 substrate 2}
+    } $connection]
+    if {[lmap {name layer box order} $pins {set name}] ne [dict get $incphase::load::kinds $connection pins]} {
+        error "layout pins of $cell are not the pins of its kind $connection"
     }
     set lines [header # $cell.tcl $description $sizes]
     # The generator divides its sizes with expr, so they are written with a
@@ -587,13 +739,22 @@ proc incphase::writers::layout_lines {sizes cell folder} {
 proc incphase::writers::write_all {sizes outdir} {
     set netlists [file join $outdir netlists]
     set layout [file join $outdir layout]
-    write_file [file join $netlists rtps_load.spice] [load_lines $sizes]
-    write_file [file join $netlists rtps.spice] [rtps_lines $sizes]
-    write_file [file join $netlists prelayout_spirals.spice] [spiral_lines $sizes]
-    foreach cell {rtps_c1 rtps_c2} {
-        write_file [file join $layout $cell.tcl] [layout_lines $sizes $cell $layout]
+    set cells [file join $outdir cells]
+    set written [list [file join $netlists rtps_load.spice] [file join $netlists rtps.spice] \
+        [file join $netlists prelayout_spirals.spice]]
+    write_file [lindex $written 0] [load_lines $sizes]
+    write_file [lindex $written 1] [rtps_lines $sizes]
+    write_file [lindex $written 2] [spiral_lines $sizes]
+    foreach element [arrays] {
+        set cell [dict get $element cell]
+        lappend written [file join $layout $cell.tcl]
+        write_file [lindex $written end] [layout_lines $sizes $element $layout]
     }
-    list [file join $netlists rtps_load.spice] [file join $netlists rtps.spice] \
-        [file join $netlists prelayout_spirals.spice] \
-        [file join $layout rtps_c1.tcl] [file join $layout rtps_c2.tcl]
+    lappend written [file join $cells rtps_load.spice]
+    write_file [lindex $written end] [load_cell_lines $sizes]
+    foreach element [arrays] {
+        lappend written [file join $cells [dict get $element cell].spice]
+        write_file [lindex $written end] [array_lines $sizes $element]
+    }
+    return $written
 }

@@ -40,7 +40,7 @@ Every command runs from the project's root.
 | `bin/incphase spirals ?-jobs N? ?-out FILE? ?-model FILE? ?-spec FILE? ?-limits FILE?` | Spiral table from the filament solve at the locked corners in N parallel workers, and the ngspice spiral model written from it |
 | `bin/incphase varactor -corner C -conn dsb\|imos -fingers N -w UM -l UM ?-vt V? ?-table FILE?` | One row of the table, or without `-vt` the least and greatest C and the least Q of the sweep. A size between the table's rows is interpolated as the sizer does. |
 | `bin/incphase report hybrid ?-spec FILE? ?-limits FILE?` | Hybrid forms at every corner, and the form chosen (`doc/models.rst`) |
-| `bin/incphase size ?SPEC? ?-table FILE? ?-spirals FILE? ?-limits FILE? ?-out DIR? ?-jobs N?` | Sizer: writes `DIR/sizes.tcl`, the netlists, decks and layout scripts, and `DIR/report/sizing.rst`, with the screen in N worker processes |
+| `bin/incphase size ?SPEC? ?-table FILE? ?-spirals FILE? ?-limits FILE? ?-out DIR? ?-jobs N?` | Sizer: writes `DIR/sizes.tcl`, the netlists, decks and layout scripts, the schematics of the load cell and its varactor arrays (`DIR/cells/rtps_load.spice`, `rtps_c1.spice`, `rtps_c2.spice`), and `DIR/report/sizing.rst`, with the screen in N worker processes |
 | `bin/incphase prelayout ?-sizes FILE? ?-out DIR? ?-jobs N?` | Pre-layout S-parameter check at tt, ss and ff beside the locked limits (`DIR/report/prelayout.txt`), N ngspice runs at once |
 
 The options have the following defaults.
@@ -76,7 +76,7 @@ The table holds 228 geometries (one and two turns, w 4 to 24 um, s 2.1 um, d in 
 
 ## 6. Models
 
-The specification of the phase shifter is `spec/rtps60.tcl`. The load, network and hybrid models, their checks against ngspice, scikit-rf and hand values, and the hybrid table are described in `doc/models.rst`. In the `make benchmark` run of 2026-12-22 on the 8-core machine, the closed-form load evaluated 662 candidates per second in all 61 states, 21 times faster than one ngspice run of the same candidate, and the full lossy network 86 per second, 2.7 times faster.
+The specification of the phase shifter is `spec/rtps60.tcl`. The load, network and hybrid models, their checks against ngspice, scikit-rf and hand values, and the hybrid table are described in `doc/models.rst`. In the `make benchmark` run of 2026-12-23 on the 8-core machine, beside other jobs, the closed-form load evaluated 823 candidates per second in all 61 states, 39 times faster than one ngspice run of the same candidate, and the full lossy network 264 per second, 12.4 times faster.
 
 The sizer's report, its fault analysis, the pre-layout check and the record of the sizing attempts of the run of 2026-12-23 are kept in `doc/runs/size-2026-12-23/`. On that run the chosen design meets every binding row in the pre-layout deck at tt, ss and ff within the sizer's budgets (the locked limits less 5 deg, 0.5 dB, 0.3 dB and 1 dB), with its thinnest margins on the phase range at ss (159.0 deg against 150) and the spread at ff (2.88 dB against 4). On the sizer's model every row also holds with every spiral's L 3 % high or low and its R 20 % high, the spread most thinly (0.18 dB). `make size` takes about 90 s on 8 cores, most of it the screen of 1,166,400 candidates and the refine of the 100 widest.
 
@@ -92,6 +92,8 @@ Each cell has one Magic Tcl file under `layout/`, which calls a generator (`layo
 | rtps_spiral_l2  | load spiral L2           | sizer's L2, one turn         | LA LB      |
 | rtps_spiral_hs  | hybrid through-arm spiral | sizer's value, one turn     | LA LB      |
 | rtps_spiral_hp  | hybrid cross-arm spiral  | sizer's value, one turn      | LA LB      |
+
+The reflective load cell `rtps_load` and its varactor arrays `rtps_c1` and `rtps_c2` get their schematics from `incphase size` in `build/cells/`, written from the load's description (`doc/models.rst`, section 2) with one sg13_lv_nmos per finger and `rfmode=1`. The load cell calls the arrays and the spirals, whose own files define them, and holds Cbyp and Rfeed. Both are drawn at the sizes that `build/sizes.tcl` gives in `cbyp_w_um`, `cbyp_l_um`, `rfeed_w_um` and `rfeed_l_um`: Cbyp as a cap_cmim strip 10 um wide, so that it fits beside the spiral pins, and Rfeed as a straight rppd 0.5 um wide. The netlists and schematics take the same keys, and the writers stop where a drawn value is more than 1 % off `cbyp_f` or `rfeed_ohm`. Magic's cap_cmim generator limits w and l to 30 um, so the strip (66.26 um long for 1 pF) must be drawn as plain layers; the kit's DRC allows one MIM of up to 5625 um2 (MIM.g). The load cell has no layout yet.
 
 The spiral model for ngspice is `models/spiral.lib`, given to signoff as `spice.include`. It holds the spiral's L and R with its leads. The device rule measures each spiral's w, s, d, turns and lead from the drawn metal and writes the substrate branch at each pin and the capacitance between the pins beside the device, with the wiring beyond the pins. The datasheet, with the spirals' L, R and Q at every corner, is `doc/datasheet.rst`.
 
