@@ -249,12 +249,12 @@ test rppd-too-small {a resistance under the shortest rppd fails} -body {
     incphase::writers::rppd_size [incphase::writers::rppd_terms] 100
 } -returnCodes error -match glob -result {rppd of 100 ohm needs a length of*}
 
-# Cbyp of 1 pF is 10 um wide, and l = (C - 2 CJSW w) / (CJ w + 2 CJSW)
-# = (1000 - 0.8) fF / 15.08 fF/um = 66.26 um; Rfeed of 3 kohm at 0.5 um
+# Cbyp of 1 pF is 8 um wide, and l = (C - 2 CJSW w) / (CJ w + 2 CJSW)
+# = (1000 - 0.64) fF / 12.08 fF/um = 82.73 um; Rfeed of 3 kohm at 0.5 um
 # is l = (3000 - 140) ohm 0.512 um / 260 ohm = 5.632 um
 test drawn-keys {the drawn Cbyp and Rfeed of the sizes file} -body {
     incphase::writers::drawn_keys 1e-12 3000
-} -result {cbyp_w_um 10.000 cbyp_l_um 66.260 rfeed_w_um 0.500 rfeed_l_um 5.630}
+} -result {cbyp_w_um 8.000 cbyp_l_um 82.730 rfeed_w_um 0.500 rfeed_l_um 5.630}
 
 # The strip's least length is 2 um (30.96 fF) and its largest area the
 # 5625 um2 of MIM.g (8.4833 pF)
@@ -276,7 +276,7 @@ test cmim-strip-long {a strip over the largest MIM names the limit} -body {
 test drawn-example {the example's drawn Cbyp and Rfeed are within 1 % of its sized values} -body {
     lassign [incphase::writers::drawn_passives $sizes] cbyp rfeed
     list [format %.2f [expr {[lindex $cbyp 2] * 1e15}]] [format %.1f [lindex $rfeed 2]]
-} -result {1000.00 2999.0}
+} -result {1000.02 2999.0}
 
 foreach {case name sign} {
     cbyp_long   Cbyp  +1.10
@@ -371,7 +371,7 @@ test kit-ngspice-load {ngspice gives the load cell's Cbyp and Rfeed within 1 %} 
     }
     list $cap [expr {abs($ohms / [dict get $sizes rfeed_ohm] - 1) < 0.01}] \
         [expr {abs($farads / [dict get $sizes cbyp_f] - 1) < 0.01}]
-} -result {{w=10.000u l=66.260u} 1 1}
+} -result {{w=8.000u l=82.730u} 1 1}
 
 # --------------------------------------------------------------------------
 # Cell schematics
@@ -435,7 +435,7 @@ proc flat_devices {definitions name {map {}}} {
 
 test cells-load {the load cell calls its arrays and spirals and draws Cbyp and Rfeed} -body {
     device_lines [cell_file rtps_load.spice]
-} -result {{XC1 A P VSS rtps_c1} {XL1 A B rtps_spiral_l1} {XL2 A T rtps_spiral_l2} {XC2 B VSS rtps_c2} {XCBYP T VSS cap_cmim w=10.000u l=66.260u} {XRFEED VT T VSS rppd w=0.500u l=5.630u}}
+} -result {{XC1 A P VSS rtps_c1} {L1 A B VSS inductor2 w=16u s=2.1u d=59.45u nr_r=1} {L2 A T VSS inductor2 w=16u s=2.1u d=83.66u nr_r=1} {XC2 B VSS rtps_c2} {XCBYP T VSS cap_cmim w=8.000u l=82.730u} {XRFEED VT T VSS rppd w=0.500u l=5.630u}}
 
 test cells-pins {each cell has the pins of its layout} -body {
     set definitions [subcircuits [lmap name {rtps_load rtps_c1 rtps_c2} {cell_file $name.spice}]]
@@ -452,10 +452,23 @@ test cells-arrays {one sg13_lv_nmos per finger with the RF model and no m=} -bod
 
 # The schematic and the pre-layout netlist come from one description, so
 # flattened they hold the same devices on the same nodes
+# The cell writes each spiral as the kit's inductor2 on VSS, the
+# pre-layout load calls its spiral subcircuit on the same two nodes
+proc spirals_as_calls {devices} {
+    lmap device $devices {
+        lassign $device model nodes
+        if {$model ne "inductor2"} {
+            set device
+        } else {
+            list [expr {[lindex $nodes 1] eq "B" ? "rtps_spiral_l1" : "rtps_spiral_l2"}] [lrange $nodes 0 1]
+        }
+    }
+}
+
 test cells-flat {the cells flattened hold the devices of the pre-layout load} -body {
     set cells [subcircuits [lmap name {rtps_load rtps_c1 rtps_c2} {cell_file $name.spice}]]
     set netlist [subcircuits [list [written rtps_load.spice $folder]]]
-    set flat [lsort [flat_devices $cells rtps_load]]
+    set flat [lsort [spirals_as_calls [flat_devices $cells rtps_load]]]
     list [llength $flat] [expr {$flat eq [lsort [flat_devices $netlist rtps_load]]}]
 } -result {68 1}
 
@@ -477,6 +490,8 @@ test cells-ngspice {ngspice runs the load cell, VT reaches A and B, and ZL is th
     file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $run
     set channel [open [cell_file rtps_load.spice] r]
     set cell [string map {rtps_load rtps_load_cell} [read $channel]]
+    regsub -all -line {^L1 (\S+) (\S+) \S+ inductor2 .*$} $cell {XL1 \1 \2 rtps_spiral_l1} cell
+    regsub -all -line {^L2 (\S+) (\S+) \S+ inductor2 .*$} $cell {XL2 \1 \2 rtps_spiral_l2} cell
     close $channel
     set channel [open [file join $run cell_load.spice] w]
     puts $channel $cell

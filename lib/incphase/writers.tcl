@@ -44,7 +44,7 @@ namespace eval incphase::writers {
 
     # Cbyp is a strip of this width (um) so that it fits beside the
     # spiral pins
-    variable cbyp_width  10.0
+    variable cbyp_width  8.0
 
     # Drawn Cbyp and Rfeed against the sized values
     variable drawn_tolerance 0.01
@@ -456,7 +456,17 @@ proc incphase::writers::element_lines {sizes element form} {
             return $lines
         }
         spiral {
-            return [list "$instance $nodes [dict get $element cell]"]
+            if {$form ne "cell"} {
+                return [list "$instance $nodes [dict get $element cell]"]
+            }
+
+            # The kit's LVS form, with the substrate on the load's ground,
+            # because the load's layout holds the spiral as that device
+            set spiral [string range [dict get $element cell] [string length rtps_] end]
+            set device [string toupper [dict get $element name]]
+            return [list [format "%s %s %s inductor2 w=%gu s=%gu d=%gu nr_r=%d" $device $nodes \
+                [incphase::load::node_names ground] [dict get $sizes ${spiral}_w_um] [dict get $sizes ${spiral}_s_um] \
+                [dict get $sizes ${spiral}_d_um] [dict get $sizes ${spiral}_turns]]]
         }
         cmim {
             return [list [format "%s %s cap_cmim w=%.3fu l=%.3fu" $instance $nodes \
@@ -499,8 +509,10 @@ proc incphase::writers::load_cell_lines {sizes} {
     set lines [header * rtps_load.spice "Reflective load cell" $sizes]
     lappend lines \
         "*" \
-        "* The varactor arrays and the spirals are cells of their own. Cbyp and" \
-        "* Rfeed are drawn in this cell. VSS is the RF ground and the p substrate." \
+        "* The varactor arrays are cells of their own. The spirals are cells too," \
+        "* but the kit's LVS sees each as an inductor2 on the substrate, so they" \
+        "* are written in that form. Cbyp and Rfeed are drawn in this cell. VSS" \
+        "* is the RF ground and the p substrate." \
         "*" \
         {*}[passive_comments $sizes] \
         "" \

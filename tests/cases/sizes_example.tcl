@@ -18,8 +18,8 @@ set sizes(c2_l_um)                        1
 set sizes(l1_h)                           100e-12
 set sizes(l2_h)                           150e-12
 set sizes(cbyp_f)                         1e-12
-set sizes(cbyp_w_um)                      10.000
-set sizes(cbyp_l_um)                      66.260
+set sizes(cbyp_w_um)                      8.000
+set sizes(cbyp_l_um)                      82.730
 set sizes(rfeed_ohm)                      3000
 set sizes(rfeed_w_um)                     0.500
 set sizes(rfeed_l_um)                     5.630

@@ -2,4 +2,4 @@
 # writers_sizes_cbyp_long.tcl   Example sizes with Cbyp drawn 1.1 % long
 # ==========================================================================
 
-set sizes(cbyp_l_um)  66.990
+set sizes(cbyp_l_um)  83.640

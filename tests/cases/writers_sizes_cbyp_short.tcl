@@ -2,4 +2,4 @@
 # writers_sizes_cbyp_short.tcl   Example sizes with Cbyp drawn 1.1 % short
 # ==========================================================================
 
-set sizes(cbyp_l_um)  65.530
+set sizes(cbyp_l_um)  81.820

@@ -94,7 +94,7 @@ Each cell has one Magic Tcl file under `layout/`, which calls a generator (`layo
 | rtps_spiral_hs  | hybrid through-arm spiral | sizer's value, one turn     | LA LB      |
 | rtps_spiral_hp  | hybrid cross-arm spiral  | sizer's value, one turn      | LA LB      |
 
-The reflective load cell `rtps_load` and its varactor arrays `rtps_c1` and `rtps_c2` get their schematics from `incphase size` in `build/cells/`, written from the load's description (`doc/models.rst`, section 2) with one sg13_lv_nmos per finger and `rfmode=1`. The load cell calls the arrays and the spirals, whose own files define them, and holds Cbyp and Rfeed. Both are drawn at the sizes that `build/sizes.tcl` gives in `cbyp_w_um`, `cbyp_l_um`, `rfeed_w_um` and `rfeed_l_um`: Cbyp as a cap_cmim strip 10 um wide, so that it fits beside the spiral pins, and Rfeed as a straight rppd 0.5 um wide. The netlists and schematics take the same keys, and the writers stop where a drawn value is more than 1 % off `cbyp_f` or `rfeed_ohm`. Magic's cap_cmim generator limits w and l to 30 um, so the strip (66.26 um long for 1 pF) must be drawn as plain layers; the kit's DRC allows one MIM of up to 5625 um2 (MIM.g). The load cell has no layout yet.
+The reflective load cell `rtps_load` and its varactor arrays `rtps_c1` and `rtps_c2` get their schematics from `incphase size` in `build/cells/`, written from the load's description (`doc/models.rst`, section 2) with one sg13_lv_nmos per finger and `rfmode=1`. The load cell calls the arrays, writes each spiral as the kit's inductor2 on VSS (the form in which the kit's LVS finds it in the load), and holds Cbyp and Rfeed. Both are drawn at the sizes that `build/sizes.tcl` gives in `cbyp_w_um`, `cbyp_l_um`, `rfeed_w_um` and `rfeed_l_um`: Cbyp as a cap_cmim strip 8 um wide, so that it fits under L2's T pin in the gap between the spirals, and Rfeed as a straight rppd 0.5 um wide. The netlists and schematics take the same keys, and the writers stop where a drawn value is more than 1 % off `cbyp_f` or `rfeed_ohm`. Magic's cap_cmim generator limits w and l to 30 um, so the strip (82.73 um long for 1 pF) is drawn as plain layers; the kit's DRC allows one MIM of up to 5625 um2 (MIM.g).
 
 The spiral model for ngspice is `models/spiral.lib`, given to signoff as `spice.include`. It holds the spiral's L and R with its leads. The device rule measures each spiral's w, s, d, turns and lead from the drawn metal and writes the substrate branch at each pin and the capacitance between the pins beside the device, with the wiring beyond the pins. The datasheet, with the spirals' L, R and Q at every corner, is `doc/datasheet.rst`.
 
