@@ -3,14 +3,15 @@
 # ==========================================================================
 
 MAGIC_RC       := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-VARACTOR_CELLS := rtps_var_imos rtps_var_dsb
+VARACTOR_CELLS := rtps_c1 rtps_c2
 VARACTOR_GDS   := $(VARACTOR_CELLS:%=build/gds/%.gds)
 
 layout: $(VARACTOR_GDS)
 
-# Magic exits 0 after a script error and waits on its console, so stdin
-# is closed and the rule checks that a fresh GDS was written.
-$(VARACTOR_GDS): build/gds/%.gds: layout/%.tcl layout/varactor_array.tcl
+# Each array takes its size from build/sizes.tcl. Magic exits 0 after a
+# script error and waits on its console, so stdin is closed and the rule
+# checks that a fresh GDS was written.
+$(VARACTOR_GDS): build/gds/%.gds: layout/%.tcl layout/varactor_array.tcl build/sizes.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null >build/gds/$*.log 2>&1 \
