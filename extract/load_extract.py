@@ -254,6 +254,65 @@ def spiral_lines(path, cell, nets, index, ground):
     return renamed
 
 
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_number(text):
+    """A SPICE number with its scale letter, or None."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)", text.lower())
+    if not match:
+        return None
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def capacitor_islands(body, ports, ground):
+    """Magic gives a resistor's body a node of its own that only capacitors
+    reach, which leaves the DC solution singular. Each such node is joined
+    to the net, other than ground, that it couples to most. Returns the
+    body and one line of report per join."""
+    devices, couplings = set(), {}
+    for line in body:
+        words = line.split()
+        if words[0][0] in "Cc" and len(words) >= 4:
+            first, second, value = words[1], words[2], words[3]
+            farads = spice_number(value)
+            if farads is None:
+                raise ExtractError(f"Magic's capacitor line '{line}' has no value")
+            for node, other in ((first, second), (second, first)):
+                couplings.setdefault(node, {}).setdefault(other, 0.0)
+                couplings[node][other] += farads
+        else:
+            devices.update(word for word in words[1:] if "=" not in word)
+    joins, report = {}, []
+    for node in sorted(couplings):
+        if node in devices or node in ports or node == ground:
+            continue
+        choices = {other: farads for other, farads in couplings[node].items() if other not in (ground, node)}
+        if not choices:
+            raise ExtractError(f"node {node} of Magic's netlist is reached only by capacitors to {ground}")
+        target = max(sorted(choices), key=lambda other: choices[other])
+        joins[node] = target
+        total = sum(couplings[node].values())
+        report.append(f"node {node}, reached only by capacitors ({total * 1e15:.3g} fF), joined to {target}")
+    if not joins:
+        return body, report
+    for node, target in list(joins.items()):
+        while target in joins:
+            target = joins[target]
+        joins[node] = target
+    joined = []
+    for line in body:
+        words = line.split()
+        if words[0][0] in "Cc" and len(words) >= 4:
+            first, second = joins.get(words[1], words[1]), joins.get(words[2], words[2])
+            if first == second:
+                continue
+            words[1:3] = [first, second]
+            line = " ".join(words)
+        joined.append(line)
+    return joined, report
+
+
 def assemble(cell, ports, body, spirals, source):
     devices = 0
     lines = []
@@ -300,6 +359,8 @@ def extract(gds, cell, ports, spiral_folder, out, work, ground, pdk_root):
     if ground not in ports:
         raise ExtractError(f"the ground {ground} is not one of the ports {' '.join(ports)}")
 
+    body, joins = capacitor_islands(body, ports, ground)
+
     spirals = [(name, spiral_lines(Path(spiral_folder) / f"{name}.spice", name, nets[name], index, ground))
                for index, name in enumerate(sorted(names), 1)]
     text, devices = assemble(cell, ports, body, spirals, gds)
@@ -309,6 +370,7 @@ def extract(gds, cell, ports, spiral_folder, out, work, ground, pdk_root):
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
     report = [f"load_extract: {cell}: {devices} {VARACTOR} devices with {RF_PARAMETERS}"]
+    report += [f"load_extract: {cell}: {line}" for line in joins]
     report += [f"load_extract: {cell}: {name} LA on {nets[name]['LA']}, LB on {nets[name]['LB']}" for name in sorted(names)]
     return report
 

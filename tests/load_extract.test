@@ -36,7 +36,7 @@ proc load_extract_test::run {args} {
 proc load_extract_test::call {function args} {
     variable python
     set code "import sys; sys.path.insert(0, '[file join $::root extract]'); import load_extract as x; "
-    append code "print(x.$function([join $args {, }]))"
+    append code "print(x.${function}([join $args {, }]))"
     exec $python -c $code 2>@1
 }
 
@@ -96,7 +96,7 @@ test load-extract-lacking-found {the netlist check names the one device without 
     set two {X2 VSS B VSS VSS sg13_lv_nmos w=0.5u l=1u pre_layout=0}
     list [load_extract_test::call varactor_lines '[join [list $one $two] {\n}]'] \
         [load_extract_test::call varactor_lines '[join [list $two $one] {\n}]']
-} -match glob -result {{*['X2 VSS B VSS VSS sg13_lv_nmos w=0.5u l=1u pre_layout=0'])} {*['X2 VSS B VSS VSS sg13_lv_nmos w=0.5u l=1u pre_layout=0'])}}
+} -result {{(['X1 P A P VSS sg13_lv_nmos w=0.5u l=1u rfmode=1 pre_layout=0', 'X2 VSS B VSS VSS sg13_lv_nmos w=0.5u l=1u pre_layout=0'], ['X2 VSS B VSS VSS sg13_lv_nmos w=0.5u l=1u pre_layout=0'])} {(['X2 VSS B VSS VSS sg13_lv_nmos w=0.5u l=1u pre_layout=0', 'X1 P A P VSS sg13_lv_nmos w=0.5u l=1u rfmode=1 pre_layout=0'], ['X2 VSS B VSS VSS sg13_lv_nmos w=0.5u l=1u pre_layout=0'])}}
 
 test load-extract-spiral-nets {a spiral's lines take the load's nets, VSS for its substrate, and own names inside} -body {
     set folder [scratch load_extract_spiral]
@@ -106,6 +106,25 @@ test load-extract-spiral-nets {a spiral's lines take the load's nets, VSS for it
     close $channel
     load_extract_test::call spiral_lines '$path' 'rtps_spiral_l1' "{'LA': 'A', 'LB': 'B'}" 1 'VSS'
 } -result {['L1_s1 A B VSS inductor2 w=20u s=2.1u d=136.85u nr_r=1 lead=32u', 'C1oxa_s1 A s1_silicon1_la 3.7e-14', 'R1sia_s1 s1_silicon1_la VSS 7730']}
+
+test load-extract-island-greater {a node that only capacitors reach joins the net it couples to most, in either order} -body {
+    set first {['C1 T R9 0.03f', 'C2 VT R9 0.02f', 'C3 R9 VSS 0.75f', 'X1 T VT VSS rppd l=5u w=0.5u']}
+    set second {['C1 T R9 0.02f', 'C2 VT R9 0.03f', 'C3 R9 VSS 0.75f', 'X1 T VT VSS rppd l=5u w=0.5u']}
+    list [load_extract_test::call capacitor_islands $first {['VT', 'VSS']} 'VSS'] \
+        [load_extract_test::call capacitor_islands $second {['VT', 'VSS']} 'VSS']
+} -result {{(['C2 VT T 0.02f', 'C3 T VSS 0.75f', 'X1 T VT VSS rppd l=5u w=0.5u'], ['node R9, reached only by capacitors (0.8 fF), joined to T'])} {(['C1 T VT 0.02f', 'C3 VT VSS 0.75f', 'X1 T VT VSS rppd l=5u w=0.5u'], ['node R9, reached only by capacitors (0.8 fF), joined to VT'])}}
+
+test load-extract-island-ground {a node that only capacitors to ground reach is refused} -body {
+    catch {load_extract_test::call capacitor_islands {['C1 R9 VSS 0.75f', 'X1 T VT VSS rppd l=5u w=0.5u']} {['VT', 'VSS']} 'VSS'} message
+    regexp -line {ExtractError: .*$} $message found
+    set found
+} -result {ExtractError: node R9 of Magic's netlist is reached only by capacitors to VSS}
+
+test load-extract-garbled-capacitor {a capacitor without a value is refused} -body {
+    catch {load_extract_test::call capacitor_islands {['C1 R9 VSS ten', 'X1 T VT VSS rppd l=5u w=0.5u']} {['VT', 'VSS']} 'VSS'} message
+    regexp -line {ExtractError: .*$} $message found
+    set found
+} -result {ExtractError: Magic's capacitor line 'C1 R9 VSS ten' has no value}
 
 # --------------------------------------------------------------------------
 # Bad input
