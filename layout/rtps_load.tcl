@@ -26,7 +26,7 @@ namespace eval load {
         m5_space        0.21
         rppd_block      0.18
         p_strap         2.0
-        p_reach         3.0
+        p_reach         1.0
         port            1.0
         rppd_head       0.43
         rppd_pad        0.15
@@ -323,10 +323,11 @@ proc load::draw {sizes} {
     set b_tab [paint_box m7 [expr {$gap - $rule(tm2_width)}] $dy1 $gap $dy2]
     name_box B m7 $b_tab
 
-    # P: C1's drain-source strap carried up past C2 to the cell's edge
+    # P on C1's drain-source strap, just past the block's end, so that the
+    # load holds no wire of P; the hybrid's wire to it is the top cell's
     lassign $c1 orientation dx dy
     lassign [turn [label_box rtps_c1 DS] $orientation $dx $dy] x1 y1 x2 y2
-    set p_top [expr {$b_high + $rule(p_reach)}]
+    set p_top [expr {$y2 + $rule(p_reach)}]
     set p_strap [paint_box m3 $x1 $y1 [expr {max($x2, $x1 + $rule(p_strap))}] $p_top]
     name_box P m3 [list [lindex $p_strap 0] [expr {$p_top - $rule(port)}] [lindex $p_strap 2] $p_top] 1
 
