@@ -353,7 +353,7 @@ set out [scratch reflection_run]
 incphase::writers::write_all $sizes $out
 set results [incphase::reflection::run $sizes $limits $out 1 tt]
 
-test stand-in-ports {the stand-in names the tuning port VT and holds both load spirals} -body {
+test stand-in-ports {the stand-in keeps the tuning port VT and holds both load spirals} -body {
     set channel [open [file join $out loadbench rtps_load.spice] r]
     set text [read $channel]
     close $channel

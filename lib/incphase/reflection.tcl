@@ -137,10 +137,9 @@ proc incphase::reflection::post {folder vdd} {
 # Pre-layout runs
 # --------------------------------------------------------------------------
 # The bench on the pre-layout load, with the kit's models at each corner,
-# beside the sizer's model of the same load. The pre-layout netlist names
-# its tuning port VTUNE; the copy written here names it VT, as the cell
-# does, and holds the two pre-layout spirals, so that it also serves as
-# a stand-in schematic of rtps_load.
+# beside the sizer's model of the same load. The copy of the pre-layout
+# netlist written here also holds the two pre-layout spirals, so that it
+# serves as a stand-in schematic of rtps_load.
 
 proc incphase::reflection::stand_in {netlists path} {
     set load [file join $netlists rtps_load.spice]
@@ -153,10 +152,9 @@ proc incphase::reflection::stand_in {netlists path} {
     set channel [open $load r]
     set text [read $channel]
     close $channel
-    if {![regexp -line {^\.subckt rtps_load P VTUNE VSS$} $text]} {
-        error "netlist '$load' has no '.subckt rtps_load P VTUNE VSS' line"
+    if {![regexp -line {^\.subckt rtps_load P VT VSS$} $text]} {
+        error "netlist '$load' has no '.subckt rtps_load P VT VSS' line"
     }
-    regsub -all {\yVTUNE\y} $text VT text
     set channel [open $spirals r]
     set spiral_text [read $channel]
     close $channel
