@@ -31,7 +31,6 @@ namespace eval varactor {
         pad           0.50
         top_via       0.62
         tooth         0.40
-        link          0.30
         column_gap    0.70
         metal_gap     0.24
         ds_strap      2.00
@@ -113,10 +112,11 @@ proc varactor::column_step {length} {
 # One row
 # --------------------------------------------------------------------------
 # Diffusion from y = bottom with the fingers along x from the origin, and
-# the drain and source stripes on metal1 with their strap on metal2.
-# Returns the stripe centres, the poly span of each finger and the strap.
+# the drain and source stripes on metal1, with a Via1 cut to a strap on
+# metal2 where strapped. Returns the stripe centres, the poly span of each
+# finger and the strap.
 
-proc varactor::row {fingers width length bottom} {
+proc varactor::row {fingers width length bottom strapped} {
     variable rule
     set inner [expr {2 * $rule(cont_to_gate) + $rule(cont)}]
     set outer [expr {$rule(diff_on_cont) + $rule(cont) + $rule(cont_to_gate)}]
@@ -150,11 +150,13 @@ proc varactor::row {fingers width length bottom} {
     foreach centre $centres {
         rect ndc [expr {$centre - $half_cont}] $stripe_low [expr {$centre + $half_cont}] $stripe_high
         rect metal1 [expr {$centre - $half_metal}] $stripe_low [expr {$centre + $half_metal}] $stripe_high
-        rect via1 [expr {$centre - $half_via}] $via_low [expr {$centre + $half_via}] $via_high
+        if {$strapped} {
+            rect via1 [expr {$centre - $half_via}] $via_low [expr {$centre + $half_via}] $via_high
+        }
     }
 
     dict create centres $centres right $right gates $gates bottom $bottom top $top \
-        ds [list $via_low $via_high]
+        ds [list $via_low $via_high] stripes [list $stripe_low $stripe_high] half_stripe $half_metal
 }
 
 # --------------------------------------------------------------------------
@@ -166,13 +168,13 @@ proc varactor::row {fingers width length bottom} {
 # Draws from y = bottom and returns the rows, the strap centre and the
 # top of the group.
 
-proc varactor::group {counts width length bottom} {
+proc varactor::group {counts width length bottom strapped} {
     variable rule
-    set lower [row [lindex $counts 0] $width $length [expr {$bottom + $rule(side_gap)}]]
+    set lower [row [lindex $counts 0] $width $length [expr {$bottom + $rule(side_gap)}] $strapped]
     set contact [expr {[dict get $lower top] + $rule(cont_to_diff)}]
     set rows [list $lower]
     if {[llength $counts] == 2} {
-        set upper [row [lindex $counts 1] $width $length [expr {$contact + $rule(cont) + $rule(cont_to_diff)}]]
+        set upper [row [lindex $counts 1] $width $length [expr {$contact + $rule(cont) + $rule(cont_to_diff)}] $strapped]
         lappend rows $upper
         set top [expr {[dict get $upper top] + $rule(side_gap)}]
     } else {
@@ -240,11 +242,11 @@ proc varactor::stack {x y} {
 # two about a shared gate strap, and the groups share the substrate ring
 # where they abut; the lower left corner of the lowest ring is the
 # origin. Every gate strap carries gate stacks spread along it, and a
-# TopMetal1 plate under a TopMetal2 pad joins them over the block. Between
-# the stacks the drain and source are joined: for IMOS by Metal3 teeth
-# down to a Metal3 strap along the lower long side, for D=S=B by Metal2
-# links to the nearer ring. Returns a dict of the drawn boxes that a cell
-# above can connect to.
+# TopMetal1 plate under a TopMetal2 pad joins them over the block. For
+# IMOS the drain and source stripes are strapped on Metal2 and joined
+# between the stacks by Metal3 teeth down to a Metal3 strap along the
+# lower long side; for D=S=B every stripe runs on to the nearer ring.
+# Returns a dict of the drawn boxes that a cell above can connect to.
 
 proc varactor::array {args} {
     variable rule
@@ -284,7 +286,8 @@ proc varactor::array {args} {
     set y 0.0
     for {set row 0} {$row < [llength $counts]} {incr row 2} {
         lappend rings $y
-        set drawn [group [lrange $counts $row $row+1] $width $length [expr {$y + $rule(ring)}]]
+        set drawn [group [lrange $counts $row $row+1] $width $length [expr {$y + $rule(ring)}] \
+            [expr {$connection eq "imos"}]]
         lappend groups $drawn
         set y [dict get $drawn top]
     }
@@ -378,34 +381,20 @@ proc varactor::array {args} {
         dict set result drain_source $strap
         dict set result outline [list $left $strap_bottom $right $top]
     } else {
-        # Straps out to both ring sides, and links to the nearer ring
-        set ring_middle [expr {$rule(ring) / 2}]
+        # Stripes on to the nearer ring, the lower row's down and the upper
+        # row's up, so no drain-source metal runs beside the gate stacks
         foreach drawn $groups ring [lrange $rings 0 end-1] {
             set place 0
             foreach shape [dict get $drawn rows] {
-                lassign [dict get $shape ds] low high
-                rect metal2 $left $low $right $high
-                foreach x [list [expr {$left + $ring_middle}] [expr {$right - $ring_middle}]] {
-                    rect via1 [expr {$x - $half_via}] $low [expr {$x + $half_via}] $high
-                }
+                lassign [dict get $shape stripes] low high
+                set half [dict get $shape half_stripe]
                 if {$place == 0} {
-                    set near [expr {$ring + $ring_middle}]
+                    set span [list [expr {$ring + $rule(ring)}] $low]
                 } else {
-                    set near [expr {[dict get $drawn top] + $ring_middle}]
+                    set span [list $high [dict get $drawn top]]
                 }
-                foreach {column centre} $teeth {
-                    if {$column >= [llength [dict get $shape centres]]} {
-                        continue
-                    }
-                    set half_link [expr {$rule(link) / 2}]
-                    if {$near < $low} {
-                        set span [list [expr {$near - $half_link}] $high]
-                    } else {
-                        set span [list $low [expr {$near + $half_link}]]
-                    }
-                    rect metal2 [expr {$centre - $half_link}] [lindex $span 0] \
-                        [expr {$centre + $half_link}] [lindex $span 1]
-                    centred via1 $centre $near $half_via $half_via
+                foreach centre [dict get $shape centres] {
+                    rect metal1 [expr {$centre - $half}] [lindex $span 0] [expr {$centre + $half}] [lindex $span 1]
                 }
                 incr place
             }
