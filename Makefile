@@ -7,9 +7,9 @@ PDK_ROOT ?= /opt/pdk
 JOBS    ?= $(shell nproc)
 export PDK_ROOT
 
-.PHONY: all characterise spirals table size prelayout layout test unit signoff benchmark benchmark-spirals clean
+.PHONY: all characterise spirals table size prelayout layout drawn drawn-table drawn-check test unit signoff benchmark benchmark-spirals clean
 
-all: characterise spirals layout size prelayout
+all: characterise spirals size layout drawn prelayout
 
 # --------------------------------------------------------------------------
 # Varactor table
@@ -42,7 +42,7 @@ table: build/characterise/varactor_table.csv build/characterise/spiral_table.csv
 
 size: build/sizes.tcl
 
-build/sizes.tcl: bin/incphase lib/incphase/*.tcl spec/rtps60.tcl characterise/varactor_table.csv characterise/spiral_table.csv signoff/rtps.limits.toml
+build/sizes.tcl: bin/incphase lib/incphase/*.tcl spec/rtps60.tcl characterise/varactor_table.csv characterise/drawn_arrays.csv characterise/spiral_table.csv signoff/rtps.limits.toml
 	tclsh bin/incphase size spec/rtps60.tcl -jobs $(JOBS)
 
 prelayout: build/report/prelayout.txt
@@ -57,10 +57,35 @@ build/report/prelayout.txt: build/sizes.tcl benches/prelayout/*.sp
 include layout/layout.mk
 
 # --------------------------------------------------------------------------
+# Drawn arrays
+# --------------------------------------------------------------------------
+# The sizer reads the committed drawn table, and the arrays are drawn from
+# its sizes, so the table built here is only compared: with the committed
+# one by signoff, and with the sizer's look-up by drawn-check. After a
+# change, make drawn-table commits it and make size draws again, until the
+# sizes hold.
+
+DRAWN_NETLISTS := $(VARACTOR_CELLS:%=build/extracted/%.spice)
+
+drawn: build/characterise/drawn_arrays.csv
+
+$(DRAWN_NETLISTS) &: $(VARACTOR_GDS) $(VARACTOR_CELLS:%=build/cells/%.spice) signoff/rtps.toml
+	signoff extract signoff/rtps.toml $(VARACTOR_CELLS)
+
+build/characterise/drawn_arrays.csv: $(DRAWN_NETLISTS) build/sizes.tcl bin/incphase lib/incphase/*.tcl characterise/varactor_table.csv characterise/varactor_*.sp characterise/grid.tcl
+	tclsh bin/incphase drawn -jobs $(JOBS) -out $@
+
+drawn-table: build/characterise/drawn_arrays.csv
+	cp build/characterise/drawn_arrays.csv characterise/drawn_arrays.csv
+
+drawn-check: build/characterise/drawn_arrays.csv
+	tclsh bin/incphase check-drawn
+
+# --------------------------------------------------------------------------
 # Tests and sign-off
 # --------------------------------------------------------------------------
 
-test: unit signoff
+test: unit drawn-check signoff
 
 unit: characterise
 	tclsh tests/all.tcl

@@ -19,20 +19,20 @@ The cells below pass signoff's drc, lvs and pex (``signoff run signoff/rtps.toml
      - Device
      - Size
      - Area (um2)
-   * - rtps_var_imos
-     - IMOS sg13_lv_nmos array
-     - 8 fingers, W 1 um, L 0.5 um
-     - 35.2
-   * - rtps_var_dsb
-     - D=S=B sg13_lv_nmos array
-     - 8 fingers, W 1 um, L 0.25 um
-     - 28.2
+   * - rtps_c1
+     - IMOS sg13_lv_nmos array C1, folded
+     - 32 fingers, W 0.5 um, L 1 um
+     - 92.9
+   * - rtps_c2
+     - D=S=B sg13_lv_nmos array C2, folded
+     - 64 fingers, W 1 um, L 1 um
+     - 189.7
    * - rtps_spiral_l1, rtps_spiral_l2, rtps_spiral_hs, rtps_spiral_hp
      - TopMetal2 spirals (inductor2)
      - section 3
      - 
 
-The varactor cells are arrays at representative sizes. The load's own varactor arrays (C1 of 48 fingers of 0.5/1 um and C2 of 16 fingers of 0.5/1 um) are drawn by the same generator from ``build/layout/`` and will be signed off with the reflective load cell, which is not built yet.
+The varactor arrays are drawn at the last sizes of the run drawn-2026-12-23 (round B1 of ``doc/runs/drawn-2026-12-23/rounds.rst``) and passed drc, lvs and pex in ``signoff run signoff/rtps.toml --only drc,lvs,pex`` of 2026-12-23. On the drawn arrays the sizer found no design within its budgets, so these sizes are not those of sections 1, 3 and 4, which remain the run size-2026-12-23.
 
 3. Spirals
 ==========

@@ -5,7 +5,7 @@ Design review
 1. Findings of the plan review
 ==============================
 
-The review of the plan found nine failing cases, R1 to R9, and its second reading R10 to R15 (R11 comes with the drawn-array step). Each row gives the case, its severity, the change made for it and what covers it now. A test named in the last column is in ``tests/`` and runs in ``make test``. Where the part does not exist yet, the column names the step of the plan (Order of work, section 5) that adds the cover.
+The review of the plan found nine failing cases, R1 to R9, and its second reading R10 to R15. Each row gives the case, its severity, the change made for it and what covers it now. A test named in the last column is in ``tests/`` and runs in ``make test``. Where the part does not exist yet, the column names the step of the plan (Order of work, section 5) that adds the cover.
 
 .. list-table::
    :header-rows: 1
@@ -66,6 +66,11 @@ The review of the plan found nine failing cases, R1 to R9, and its second readin
      - high
      - The spiral current-sheet model is replaced by a spiral table from a filament solve of the drawn cells with a substrate branch at each pin and the spiral's own capacitance between its pins. The sizer's budgets are the locked limits less the margins for layout (155 deg, 11.5 dB, 3.7 dB, -11 dB), and the search was widened: 100 screen candidates refined, the refine scored at every corner with spiral L at +-3 %, every hybrid form tried, and spiral widths up to 24 um, which the six recorded attempts show to be the change that met every row.
      - The pre-layout check of run size-2026-12-23 at tt, ss and ff: 159.0 deg, 10.01 dB, 2.88 dB and -14.92 dB at their worst corners, every row within its budget (``doc/runs/size-2026-12-23/``). il_worst, il_spread and phase_range after extraction come with step 6.
+   * - R11
+     - signoff simulates the extracted varactors with ``pre_layout=0``, Magic's wiring capacitance and the junction of a whole array on one device, so it would judge another load than the one sized on the table.
+     - high
+     - C1 and C2 are drawn as folded arrays from the sizes, and ``incphase drawn`` measures their extracted netlists as signoff simulates them. The sizer takes the table with the drawn-to-table ratios of every element of the same corner, connection and L. On the drawn arrays of the run drawn-2026-12-23 it found no design within its budgets, and the sizes did not settle.
+     - ``drawn-committed`` and ``drawn-check-*`` in ``drawn.test`` (the committed drawn C at 0 V and vdd against the sizer's look-up within 5 %, cases at 4.9 % and 5.1 % on either side, missing and garbled tables), ``make drawn-check`` (the built arrays against the committed ratios) and signoff's rebuilt check of ``characterise/drawn_arrays.csv``. The sizing on the drawn arrays stays open.
    * - R12
      - Wiring inductance that no signed-off simulation sees is worth about 0.4 dB of ss loss per 1 % of spiral L.
      - high

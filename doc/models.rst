@@ -110,3 +110,64 @@ The two-section low-pass form (lp2) is chosen. Its worst match over the three co
      - 31.7 ms
      - 32
      - 1
+
+6. Drawn varactor arrays
+========================
+
+The varactor table (section 1) holds the kit's devices as the characteriser states them, one finger per instance with its share of the diffusion and the model's default ``pre_layout=1``. signoff simulates other devices. It gives every extracted sg13_lv_nmos ``pre_layout=0``, with which the kit model leaves out the gate fringe capacitance that it expects the extraction to add, and ``rfmode=1`` where the schematic marks the device so. Magic adds wiring capacitance only, and puts the junction area and perimeter of a whole array on one of its devices (design review R11). ``incphase drawn`` therefore measures C1 and C2 as drawn: it reads the netlists that ``signoff extract`` writes, gives every device ``rfmode=1 pre_layout=0`` as signoff does, and runs the table's decks and admittance formulas at tt, ss and ff from 0 V to vdd in 20 mV steps. The committed ``characterise/drawn_arrays.csv`` holds the drawn figures and their ratios to the table's figures of the same size.
+
+The sizer multiplies every row of the table of the same corner, connection and L by the ratios at its tuning voltage, whatever its fingers and W. The interpolation acts on the admittance per finger, so a ratio measured at one finger count scales every other finger count and every point between the table's rows alike. It is exact at the measured size only. The wiring grows with the finger count about as the device does, but not with W, so a ratio taken to another W is wrong by the share of wiring that W changes. A connection and L that were not measured keep the table's figures. The arrays are then drawn again at the new sizes and measured, and the check (``incphase check-drawn``) holds every drawn C at 0 V and vdd within 5 % of the figure the sizer took.
+
+The following table compares the drawn arrays of the run drawn-2026-12-23 (round B1 of its record, C1 of 32 fingers of 0.5/1 um, C2 of 64 fingers of 1/1 um) with the table at tt. The IMOS series element is C1s, its gate-side shunt C1a and its drain-source shunt C1p.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Drawn at 0 V, C (fF) / Q
+     - Table at 0 V, C (fF) / Q
+     - Drawn at 1.2 V, C (fF) / Q
+     - Table at 1.2 V, C (fF) / Q
+   * - C1s
+     - 29.81 / 10.57
+     - 30.82 / 16.13
+     - 131.1 / 1.30
+     - 132.0 / 1.28
+   * - C1a
+     - 11.59 / 1.38
+     - 0.53 / 0.058
+     - 13.05 / 2.34
+     - 2.10 / 0.34
+   * - C1p
+     - 7.73 / 1.92
+     - 2.71 / 1.11
+     - 6.67 / 1.01
+     - 1.60 / 0.31
+   * - C2
+     - 103.1 / 2.46
+     - 99.09 / 2.37
+     - 438.0 / 1.15
+     - 431.7 / 1.10
+
+The C of C1s and C2 comes within 5 % of the table at these sizes only because two effects cancel. The following table takes them apart at 0 V, tt, on copies of the same extracted netlists edited by hand (a study of the run, not part of the flow).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - C1s, C (fF) / Q
+     - C2, C (fF) / Q
+   * - extracted devices with the table's diffusion shares and ``pre_layout=1``
+     - 30.77 / 16.76
+     - 99.09 / 2.37
+   * - the same with ``pre_layout=0``
+     - 20.64 / 14.66
+     - 69.22 / 1.73
+   * - Magic's diffusion (the whole array's junction on one device), ``pre_layout=0``
+     - 21.14 / 7.50
+     - 71.06 / 1.69
+   * - as extracted, with the wiring capacitance (the drawn array)
+     - 29.81 / 10.57
+     - 103.1 / 2.46
+
+``pre_layout=0`` takes about 30 % off C at 0 V, and the extracted wiring (8.7 fF from G to DS on C1, 32 fF from G to B on C2) puts it back. The junction of the whole array on one device halves the Q of C1s at 0 V. C1a and C1p, which the table holds at under 3 fF, take the wiring from G and DS to the substrate (11.1 fF and 5.2 fF). With the drawn figures the sizer finds no design within its budgets (run record, round B2); with the table's C1a and C1p in their place it does.

@@ -215,7 +215,7 @@ test size-no-ss-imos {a table without the ss IMOS rows exits 1 in one line} -bod
 test worker-one-line {a screen worker on a table without the ss IMOS rows prints one line} -body {
     set code [catch {exec [info nameofexecutable] [file join $root lib incphase screen_worker.tcl] \
         [file join $root spec rtps60.tcl] [file join $root signoff rtps.limits.toml] \
-        [file join $cases table_no_ss_imos.csv] [file join $root characterise spiral_table.csv] \
+        [file join $cases table_no_ss_imos.csv] {} [file join $root characterise spiral_table.csv] \
         {form lp2 scale 1.0} 5 0 1 2>@1} output]
     regsub {\nchild process exited abnormally$} $output {} output
     list $code [llength [split $output \n]] [string match {varactor table '*' has no imos rows at corner ss} $output]
@@ -224,7 +224,8 @@ test worker-one-line {a screen worker on a table without the ss IMOS rows prints
 test worker-relayed {the sizer passes on a worker's one-line reason} -body {
     incphase::sizer::prepare $spec $limits $table {form lp2 scale 1.0} 5
     incphase::sizer::screen_parallel [dict create spec [file join $root spec rtps60.tcl] \
-        limits [file join $root signoff rtps.limits.toml] table [file join $cases table_no_ss_imos.csv]] 2
+        limits [file join $root signoff rtps.limits.toml] table [file join $cases table_no_ss_imos.csv] \
+        drawn {}] 2
 } -returnCodes error -match glob -result {screen worker failed: varactor table '*table_no_ss_imos.csv' has no imos rows at corner ss}
 
 test size-no-design {a grid with no design within the budgets exits 1} -body {

@@ -1,5 +1,5 @@
 # ==========================================================================
-# writers.test   Sizes reader, written netlists and layout scripts
+# writers.test   Sizes reader and written netlists
 # ==========================================================================
 
 source [file join [file dirname [info script]] common.tcl]
@@ -175,7 +175,6 @@ test netlist-bleed-port {the through port's capacitor leaves out the bleed's cap
 
 test netlist-headers {every written file names its generator} -body {
     set files [glob -directory [file join $folder netlists] *.spice]
-    lappend files {*}[glob -directory [file join $folder layout] *.tcl]
     set missing {}
     foreach path $files {
         set channel [open $path r]
@@ -186,7 +185,7 @@ test netlist-headers {every written file names its generator} -body {
         }
     }
     list [llength $files] $missing
-} -result {5 {}}
+} -result {3 {}}
 
 test netlist-hybrid-hp2 {the hp2 hybrid has shunt spirals, series capacitors and no bleed} -body {
     set other [scratch writers_hp2]
@@ -300,33 +299,5 @@ test bleed-kit {ngspice gives the written bleed's R and 60 GHz admittance of the
     list [expr {abs($ohms / [dict get $bleed ohm] - 1) < 0.01}] \
         [expr {abs($g / $model_g - 1) < 0.02}] [expr {abs($b / $model_b - 1) < 0.02}]
 } -result {1 1 1}
-
-# --------------------------------------------------------------------------
-# Layout scripts
-# --------------------------------------------------------------------------
-
-test layout-magic {Magic runs both varactor scripts in batch and writes their GDS without problems} -body {
-    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-    set result {}
-    foreach cell {rtps_c1 rtps_c2} {
-        set script [file join $folder layout $cell.tcl]
-        set gds [file join $folder build gds $cell.gds]
-        exec sh -c {cd "$1" && magic -dnull -noconsole -rcfile "$2" "$3" </dev/null > "$4.log" 2>&1} \
-            sh $folder $rc $script $cell
-        set channel [open [file join $folder $cell.log] r]
-        set log [read $channel]
-        close $channel
-        lappend result [expr {[file exists $gds] && [file size $gds] > 0}] \
-            [regexp -inline {\d+ problems occurred} $log]
-    }
-    set result
-} -result {1 {} 1 {}}
-
-test layout-sizes {the C1 script draws the sized IMOS array} -body {
-    set channel [open [file join $folder layout rtps_c1.tcl] r]
-    set text [read $channel]
-    close $channel
-    regexp -inline {varactor::array [^\]]*} $text
-} -result {{varactor::array -fingers 32 -width 1.000 -length 1.000 -connection imos}}
 
 cleanupTests

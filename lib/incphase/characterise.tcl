@@ -103,7 +103,9 @@ proc incphase::characterise::instance_lines {conn sizes grid} {
     join $lines \n
 }
 
-proc incphase::characterise::write_deck {template path conn corner sizes grid} {
+# instances replaces the per-finger instances of the sizes, for a deck
+# that measures other devices with the same sources and ammeters
+proc incphase::characterise::write_deck {template path conn corner sizes grid {instances {}}} {
     if {![file readable $template]} {
         error "deck template '$template' is missing"
     }
@@ -123,7 +125,7 @@ proc incphase::characterise::write_deck {template path conn corner sizes grid} {
         @FREQ@      [dict get $grid freq_hz] \
         @VOLTAGES@  [voltages [dict get $corner vdd] [dict get $grid step_v]] \
         @INDEXES@   $indexes \
-        @INSTANCES@ [instance_lines $conn $sizes $grid]]
+        @INSTANCES@ [expr {$instances eq "" ? [instance_lines $conn $sizes $grid] : $instances}]]
     set text [string map $map $text]
     if {[regexp {@[A-Z]+@} $text missing]} {
         error "deck template '$template' has an unknown field $missing"

@@ -96,9 +96,13 @@ proc incphase::report::sizing {result path command} {
     lassign [dict get $candidate c1] c1f c1w c1l
     lassign [dict get $candidate c2] c2f c2w c2l
     append text "The load is the fourth-order asymmetric load (A New Millimeter Wave Phase Shifter for Phased Arrays, section 7.5.3): C1 from the hybrid port P to node A, L2 from A to the tuning node T, and L1 from A to node B with C2 from B to ground. Its impedance is Zx = jwL2 (w^2 L1 C2 - 1) / (w^2 C2 (L1 + L2) - 1), ZA = Zx || 1/(jwC1a), ZL = (ZA + 1/(jwC1s)) || 1/(jwC1p), with C1 as the two-port of design review R1. The printed form of the reference has the opposite sign on its w^2 C2 terms and is not used. On the full network every element carries its loss: the varactors their table Q, the spirals the R and substrate branches of the spiral table (section 4), and Cbyp the kit's MIM resistance.\n\n"
+    set source "search on the varactor table (incphase characterise)"
+    if {[dict exists $result drawn_path] && [dict get $result drawn_path] ne ""} {
+        append source " with the drawn-array ratios of [dict get $result drawn_path] (incphase drawn)"
+    }
     set rows [list \
-        [list C1 "IMOS sg13_lv_nmos, $c1f fingers of $c1w/$c1l um" "search on the varactor table (incphase characterise)"] \
-        [list C2 "D=S=B sg13_lv_nmos, $c2f fingers of $c2w/$c2l um" "search on the varactor table"] \
+        [list C1 "IMOS sg13_lv_nmos, $c1f fingers of $c1w/$c1l um" $source] \
+        [list C2 "D=S=B sg13_lv_nmos, $c2f fingers of $c2w/$c2l um" $source] \
         [list L1 "[format %.0f [expr {[dict get $candidate l1] * 1e12}]] pH" "search"] \
         [list L2 "[format %.0f [expr {[dict get $candidate l2] * 1e12}]] pH" "search"] \
         [list Cbyp "[number [expr {[dict get $spec cbyp_f] * 1e12}]] pF" "specification; 1/(w Cbyp) = [format %.2f [expr {1.0 / (2 * $pi * $f0 * [dict get $spec cbyp_f])}]] ohm at f0, folded into L2"] \

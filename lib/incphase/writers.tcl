@@ -1,5 +1,5 @@
 # ==========================================================================
-# writers.tcl   Sizes reader, netlist and layout script writers
+# writers.tcl   Sizes reader and netlist writers
 # ==========================================================================
 
 namespace eval incphase::writers {
@@ -329,20 +329,6 @@ proc incphase::writers::write_file {path lines} {
     close $channel
 }
 
-# Path of target relative to the folder base
-proc incphase::writers::relative {target base} {
-    set to [file split [file normalize $target]]
-    set from [file split [file normalize $base]]
-    set common 0
-    while {$common < [llength $to] && $common < [llength $from]
-            && [lindex $to $common] eq [lindex $from $common]} {
-        incr common
-    }
-    set parts [lrepeat [expr {[llength $from] - $common}] ..]
-    set result [file join {*}$parts {*}[lrange $to $common end]]
-    expr {$result eq "" ? "." : $result}
-}
-
 # --------------------------------------------------------------------------
 # Reflective load
 # --------------------------------------------------------------------------
@@ -544,56 +530,14 @@ proc incphase::writers::spiral_lines {sizes} {
 }
 
 # --------------------------------------------------------------------------
-# Varactor layout scripts
-# --------------------------------------------------------------------------
-
-proc incphase::writers::layout_lines {sizes cell folder} {
-    variable root
-    set array [relative [file join $root layout varactor_array.tcl] $folder]
-    if {$cell eq "rtps_c1"} {
-        set prefix c1
-        set connection imos
-        set description "Series IMOS varactor C1 of the load"
-        set pins {G metal1 gate 1 DS metal2 drain_source 2 SUB metal1 substrate 3}
-    } else {
-        set prefix c2
-        set connection dsb
-        set description "Shunt D=S=B varactor C2 of the load"
-        set pins {G metal1 gate 1 B metal1 substrate 2}
-    }
-    set lines [header # $cell.tcl $description $sizes]
-    # The generator divides its sizes with expr, so they are written with a
-    # decimal point to keep a whole-number size out of integer division.
-    lappend lines "" \
-        "source \[file join \[file dirname \[info script\]\] [list $array]\]" \
-        "" \
-        "varactor::cell $cell \{" \
-        [format "    set boxes \[varactor::array -fingers %d -width %.3f -length %.3f -connection %s\]" \
-            [dict get $sizes ${prefix}_fingers] [dict get $sizes ${prefix}_w_um] \
-            [dict get $sizes ${prefix}_l_um] $connection] \
-        "" \
-        "    # Ports"
-    foreach {name layer box order} $pins {
-        lappend lines [format "    varactor::pin %-3s %s \[dict get \$boxes %s\] %d" $name $layer $box $order]
-    }
-    lappend lines "\}"
-    return $lines
-}
-
-# --------------------------------------------------------------------------
 # All files
 # --------------------------------------------------------------------------
 
 proc incphase::writers::write_all {sizes outdir} {
     set netlists [file join $outdir netlists]
-    set layout [file join $outdir layout]
     write_file [file join $netlists rtps_load.spice] [load_lines $sizes]
     write_file [file join $netlists rtps.spice] [rtps_lines $sizes]
     write_file [file join $netlists prelayout_spirals.spice] [spiral_lines $sizes]
-    foreach cell {rtps_c1 rtps_c2} {
-        write_file [file join $layout $cell.tcl] [layout_lines $sizes $cell $layout]
-    }
     list [file join $netlists rtps_load.spice] [file join $netlists rtps.spice] \
-        [file join $netlists prelayout_spirals.spice] \
-        [file join $layout rtps_c1.tcl] [file join $layout rtps_c2.tcl]
+        [file join $netlists prelayout_spirals.spice]
 }

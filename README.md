@@ -10,10 +10,10 @@ Two commands do all the work from a clone.
 
 | Command     | What it does |
 |-------------|--------------|
-| `make`      | Main job: characterises the varactors and solves the spiral table at tt, ss and ff, runs the sizer on `spec/rtps60.tcl`, builds the varactor and spiral cells and runs the pre-layout check (`build/`) |
-| `make test` | Runs the main job, every unit test (`tests/all.tcl`) and `signoff run signoff/rtps.toml` whole |
+| `make`      | Main job: characterises the varactors and solves the spiral table at tt, ss and ff, runs the sizer on `spec/rtps60.tcl`, builds the varactor arrays and spiral cells, measures the drawn arrays and runs the pre-layout check (`build/`) |
+| `make test` | Runs the main job, every unit test (`tests/all.tcl`), the drawn-array check and `signoff run signoff/rtps.toml` whole |
 
-`make table` copies the varactor and spiral tables and the spiral model just built over the committed ones. `make benchmark` times the load models against ngspice, and `make benchmark-spirals` the spiral table. CI (`.ci/run`) installs the Debian packages it uses, runs `make test` with an empty HOME and prints `signoff/pending`.
+`make table` copies the varactor and spiral tables and the spiral model just built over the committed ones, and `make drawn-table` the drawn-array table (section 6). `make benchmark` times the load models against ngspice, and `make benchmark-spirals` the spiral table. CI (`.ci/run`) installs the Debian packages it uses, runs `make test` with an empty HOME and prints `signoff/pending`.
 
 ## 2. Tools
 
@@ -38,9 +38,11 @@ Every command runs from the project's root.
 |---------|--------|
 | `bin/incphase characterise ?-jobs N? ?-out FILE? ?-limits FILE?` | Varactor table at the locked corners, ngspice runs in N parallel workers |
 | `bin/incphase spirals ?-jobs N? ?-out FILE? ?-model FILE? ?-spec FILE? ?-limits FILE?` | Spiral table from the filament solve at the locked corners in N parallel workers, and the ngspice spiral model written from it |
-| `bin/incphase varactor -corner C -conn dsb\|imos -fingers N -w UM -l UM ?-vt V? ?-table FILE?` | One row of the table, or without `-vt` the least and greatest C and the least Q of the sweep. A size between the table's rows is interpolated as the sizer does. |
+| `bin/incphase varactor -corner C -conn dsb\|imos -fingers N -w UM -l UM ?-vt V? ?-table FILE? ?-drawn FILE\|none?` | One row of the table, or without `-vt` the least and greatest C and the least Q of the sweep. A size between the table's rows is interpolated as the sizer does. With `-drawn` the figure carries that drawn table's ratios, as the sizer takes it. |
+| `bin/incphase drawn ?-sizes FILE? ?-extracted DIR? ?-table FILE? ?-limits FILE? ?-out FILE? ?-jobs N?` | Drawn-array table: the extracted C1 and C2 arrays of the sizes at the locked corners against the table (section 6) |
+| `bin/incphase check-drawn ?-built FILE? ?-drawn FILE? ?-sizes FILE? ?-table FILE?` | Drawn C of the built arrays at 0 V and vdd against the sizer's look-up with the committed ratios, within 5 % |
 | `bin/incphase report hybrid ?-spec FILE? ?-limits FILE?` | Hybrid forms at every corner, and the form chosen (`doc/models.rst`) |
-| `bin/incphase size ?SPEC? ?-table FILE? ?-spirals FILE? ?-limits FILE? ?-out DIR? ?-jobs N?` | Sizer: writes `DIR/sizes.tcl`, the netlists, decks and layout scripts, and `DIR/report/sizing.rst`, with the screen in N worker processes |
+| `bin/incphase size ?SPEC? ?-table FILE? ?-drawn FILE\|none? ?-spirals FILE? ?-limits FILE? ?-out DIR? ?-jobs N?` | Sizer: writes `DIR/sizes.tcl`, the netlists and decks, and `DIR/report/sizing.rst`, with the screen in N worker processes |
 | `bin/incphase prelayout ?-sizes FILE? ?-out DIR? ?-jobs N?` | Pre-layout S-parameter check at tt, ss and ff beside the locked limits (`DIR/report/prelayout.txt`), N ngspice runs at once |
 
 The options have the following defaults.
@@ -50,10 +52,13 @@ The options have the following defaults.
 | `SPEC`, `-spec` | `spec/rtps60.tcl` |
 | `-limits` | `signoff/rtps.limits.toml` |
 | `-table`  | `characterise/varactor_table.csv` |
+| `-drawn`  | `characterise/drawn_arrays.csv` for `size` and `check-drawn`, `none` for `varactor` |
+| `-extracted` | `build/extracted`, where `signoff extract` writes |
+| `-built`  | `build/characterise/drawn_arrays.csv` |
 | `-spirals` | `characterise/spiral_table.csv` |
 | `-model`  | `build/models/spiral.lib` |
 | `-sizes`  | `build/sizes.tcl` |
-| `-out`    | `build/characterise/varactor_table.csv` for `characterise`, `build/characterise/spiral_table.csv` for `spirals`, `build` for `size` and `prelayout` |
+| `-out`    | `build/characterise/varactor_table.csv` for `characterise`, `build/characterise/spiral_table.csv` for `spirals`, `build/characterise/drawn_arrays.csv` for `drawn`, `build` for `size` and `prelayout` |
 | `-jobs`   | the number of processors, 3 for `prelayout` |
 
 A limits file must be for the kit `ihp-sg13g2`. `varactor` prints tuning voltages to the mV and figures to five significant digits, as the table holds them. A row of the pre-layout check without its figure, such as settling from a sizes file without `settle_ns`, counts as a miss. A failed `prelayout` leaves no report.
@@ -74,20 +79,26 @@ The table has 13,176 rows from 6 ngspice runs (three corners, two connections). 
 
 The table holds 228 geometries (one and two turns, w 4 to 24 um, s 2.1 um, d in 10 um steps) at tt, ss and ff, at 60 GHz. `make benchmark-spirals` builds it with 8 and with 2 jobs. In its run of 2026-12-23 on the 8-core machine the solves took 329 s with 8 jobs (one test file ran beside it for part of that time) and 691 s with 2, and both tables were the same as the committed one. CI builds the table once, so on a machine of 2 cores it adds about 12 minutes.
 
-## 6. Models
+## 6. Drawn arrays
+
+signoff simulates the extracted varactor arrays with `pre_layout=0`, with Magic's wiring capacitance and with the junction of a whole array on one device, which the varactor table does not hold (design review R11). `make drawn` extracts C1 and C2 at the sizes (`signoff extract signoff/rtps.toml rtps_c1 rtps_c2`) and runs `incphase drawn`, which simulates exactly those netlists, every device with `rfmode=1 pre_layout=0`, with the table's decks at tt, ss and ff, and writes the drawn figures and their ratios to the table in `build/characterise/drawn_arrays.csv`. The sizer multiplies the table's rows of the same corner, connection and L by the committed ratios of `characterise/drawn_arrays.csv`; the method and the comparison with the table are in `doc/models.rst`, section 6.
+
+make has no loop. The sizer reads only the committed drawn table, the arrays are drawn from its sizes and measured, and the table built from them is only compared: signoff's rebuilt check wants it equal to the committed one, and `make drawn-check` (`incphase check-drawn`, part of `make test`) holds every drawn C at 0 V and vdd within 5 % of the C that the sizer took. After a change of the sizes or the arrays, `make drawn-table` commits the new measurement and the sizer runs again, by hand, until the sizes hold. The record of the run drawn-2026-12-23 is `doc/runs/drawn-2026-12-23/rounds.rst`; on it the sizes did not settle, because the sizer found no design within its budgets on the drawn arrays. A measurement takes about 22 s with 2 jobs.
+
+## 7. Models
 
 The specification of the phase shifter is `spec/rtps60.tcl`. The load, network and hybrid models, their checks against ngspice, scikit-rf and hand values, and the hybrid table are described in `doc/models.rst`. In the `make benchmark` run of 2026-12-22 on the 8-core machine, the closed-form load evaluated 662 candidates per second in all 61 states, 21 times faster than one ngspice run of the same candidate, and the full lossy network 86 per second, 2.7 times faster.
 
 The sizer's report, its fault analysis, the pre-layout check and the record of the sizing attempts of the run of 2026-12-23 are kept in `doc/runs/size-2026-12-23/`. On that run the chosen design meets every binding row in the pre-layout deck at tt, ss and ff within the sizer's budgets (the locked limits less 5 deg, 0.5 dB, 0.3 dB and 1 dB), with its thinnest margins on the phase range at ss (159.0 deg against 150) and the spread at ff (2.88 dB against 4). On the sizer's model every row also holds with every spiral's L 3 % high or low and its R 20 % high, the spread most thinly (0.18 dB). `make size` takes about 90 s on 8 cores, most of it the screen of 1,166,400 candidates and the refine of the 100 widest.
 
-## 7. Layout
+## 8. Layout
 
-Each cell has one Magic Tcl file under `layout/`, which calls a generator (`layout/varactor_array.tcl` or `layout/spiral.tcl`) and writes `build/gds/CELL.gds`. The varactor schematics in `cells/` are written by hand. A spiral cell takes its geometry from `build/sizes.tcl`; its schematic is written from the same file by `extract/spiral_schematic.tcl`, and its extracted netlist by the project's spiral device rule `extract/spiral_rule.py` (KLayout Python, run with `$PYTHON_EXE`), which signoff takes as the cell's `extracted` view.
+Each cell has one Magic Tcl file under `layout/`, which calls a generator (`layout/varactor_array.tcl` or `layout/spiral.tcl`) and writes `build/gds/CELL.gds`. Both take their sizes from `build/sizes.tcl`, and a missing file or key is an error. The varactor generator folds an array into the fewest rows within the block length that the cell gives (24 um for C1, 20 um for C2), in pairs mirrored about one gate strap, with the substrate ring shared where the pairs abut. Gate stacks from Metal1 to TopMetal1 are spread along every strap under a TopMetal2 pad over the block; the IMOS drain and source are joined on Metal3 teeth to a 2 um Metal3 strap along the lower long side, and every D=S=B stripe runs on to its ring. The array schematics are `build/cells/rtps_c1.spice` and `rtps_c2.spice`, one `sg13_lv_nmos ... rfmode=1` per finger. A spiral cell takes its geometry from `build/sizes.tcl`; its schematic is written from the same file by `extract/spiral_schematic.tcl`, and its extracted netlist by the project's spiral device rule `extract/spiral_rule.py` (KLayout Python, run with `$PYTHON_EXE`), which signoff takes as the cell's `extracted` view.
 
 | Cell            | Device                   | Size                         | Ports      |
 |-----------------|--------------------------|------------------------------|------------|
-| rtps_var_imos   | series varactor C1, IMOS | 8 fingers, W 1 um, L 0.5 um  | G DS SUB   |
-| rtps_var_dsb    | shunt varactor C2, D=S=B | 8 fingers, W 1 um, L 0.25 um | G B        |
+| rtps_c1         | series varactor C1, IMOS | sizer's C1                   | G (TopMetal2), DS (Metal3), SUB (Metal1) |
+| rtps_c2         | shunt varactor C2, D=S=B | sizer's C2                   | G (TopMetal2), B (Metal1) |
 | rtps_spiral_l1  | load spiral L1           | sizer's L1, one turn         | LA LB      |
 | rtps_spiral_l2  | load spiral L2           | sizer's L2, one turn         | LA LB      |
 | rtps_spiral_hs  | hybrid through-arm spiral | sizer's value, one turn     | LA LB      |
@@ -95,6 +106,6 @@ Each cell has one Magic Tcl file under `layout/`, which calls a generator (`layo
 
 The spiral model for ngspice is `models/spiral.lib`, given to signoff as `spice.include`. It holds the spiral's L and R with its leads. The device rule measures each spiral's w, s, d, turns and lead from the drawn metal and writes the substrate branch at each pin and the capacitance between the pins beside the device, with the wiring beyond the pins. The datasheet, with the spirals' L, R and Q at every corner, is `doc/datasheet.rst`.
 
-## 8. Design review
+## 9. Design review
 
 The findings of the design review and the tests that cover them are kept in `doc/design_review.rst`.
