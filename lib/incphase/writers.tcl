@@ -1,5 +1,5 @@
 # ==========================================================================
-# writers.tcl   Sizes reader, netlist and layout script writers
+# writers.tcl   Sizes reader and netlist writers
 # ==========================================================================
 
 namespace eval incphase::writers {
@@ -389,20 +389,6 @@ proc incphase::writers::write_file {path lines} {
     close $channel
 }
 
-# Path of target relative to the folder base
-proc incphase::writers::relative {target base} {
-    set to [file split [file normalize $target]]
-    set from [file split [file normalize $base]]
-    set common 0
-    while {$common < [llength $to] && $common < [llength $from]
-            && [lindex $to $common] eq [lindex $from $common]} {
-        incr common
-    }
-    set parts [lrepeat [expr {[llength $from] - $common}] ..]
-    set result [file join {*}$parts {*}[lrange $to $common end]]
-    expr {$result eq "" ? "." : $result}
-}
-
 # --------------------------------------------------------------------------
 # Reflective load
 # --------------------------------------------------------------------------
@@ -707,61 +693,17 @@ proc incphase::writers::spiral_lines {sizes} {
 }
 
 # --------------------------------------------------------------------------
-# Varactor layout scripts
-# --------------------------------------------------------------------------
-
-proc incphase::writers::layout_lines {sizes element folder} {
-    variable root
-    variable kind_names
-    set array [relative [file join $root layout varactor_array.tcl] $folder]
-    set cell [dict get $element cell]
-    set prefix [dict get $element key]
-    set connection [dict get $element kind]
-    set description "[dict get $kind_names $connection] [dict get $element name] of the load"
-    set pins [dict get {
-        imos {G metal1 gate 1 DS metal2 drain_source 2 SUB metal1 substrate 3}
-        dsb  {G metal1 gate 1 B metal1 substrate 2}
-    } $connection]
-    if {[lmap {name layer box order} $pins {set name}] ne [dict get $incphase::load::kinds $connection pins]} {
-        error "layout pins of $cell are not the pins of its kind $connection"
-    }
-    set lines [header # $cell.tcl $description $sizes]
-    # The generator divides its sizes with expr, so they are written with a
-    # decimal point to keep a whole-number size out of integer division.
-    lappend lines "" \
-        "source \[file join \[file dirname \[info script\]\] [list $array]\]" \
-        "" \
-        "varactor::cell $cell \{" \
-        [format "    set boxes \[varactor::array -fingers %d -width %.3f -length %.3f -connection %s\]" \
-            [dict get $sizes ${prefix}_fingers] [dict get $sizes ${prefix}_w_um] \
-            [dict get $sizes ${prefix}_l_um] $connection] \
-        "" \
-        "    # Ports"
-    foreach {name layer box order} $pins {
-        lappend lines [format "    varactor::pin %-3s %s \[dict get \$boxes %s\] %d" $name $layer $box $order]
-    }
-    lappend lines "\}"
-    return $lines
-}
-
-# --------------------------------------------------------------------------
 # All files
 # --------------------------------------------------------------------------
 
 proc incphase::writers::write_all {sizes outdir} {
     set netlists [file join $outdir netlists]
-    set layout [file join $outdir layout]
     set cells [file join $outdir cells]
     set written [list [file join $netlists rtps_load.spice] [file join $netlists rtps.spice] \
         [file join $netlists prelayout_spirals.spice]]
     write_file [lindex $written 0] [load_lines $sizes]
     write_file [lindex $written 1] [rtps_lines $sizes]
     write_file [lindex $written 2] [spiral_lines $sizes]
-    foreach element [arrays] {
-        set cell [dict get $element cell]
-        lappend written [file join $layout $cell.tcl]
-        write_file [lindex $written end] [layout_lines $sizes $element $layout]
-    }
     lappend written [file join $cells rtps_load.spice]
     write_file [lindex $written end] [load_cell_lines $sizes]
     foreach element [arrays] {
