@@ -55,6 +55,45 @@ proc judged {name range loss misses} {
     dict create candidate $name range $range loss $loss misses $misses
 }
 
+# A judged design from its figures at one corner: range, loss, spread,
+# match and reversals
+proc short_entry {name range loss spread match {reversals 0}} {
+    dict create candidate $name range $range loss $loss misses [list "$name misses"] results [list \
+        [dict create phase_range_deg $range il_worst_db $loss il_spread_db $spread \
+            s11_worst_db $match s22_worst_db $match reversals $reversals]]
+}
+
+# Budgets 155 deg, 11.5 dB, 3.7 dB and -11 dB keep 5 deg, 0.5 dB, 0.3 dB
+# and 1 dB from the locked limits
+test shortfall-rows {each row's miss is taken over its own margin, the greatest wins} -body {
+    lmap entry [list [short_entry a 152.5 10 3 -12] [short_entry b 160 11.75 3 -12] \
+            [short_entry c 160 10 3.94 -12] [short_entry d 160 10 3 -10.5] [short_entry e 160 10 3 -12]] {
+        format %.3f [incphase::sizer::shortfall $entry $spec $limits]
+    }
+} -result {0.500 0.500 0.800 0.500 0.000}
+
+test shortfall-reversal {a design that reverses has no shortfall to rank} -body {
+    incphase::sizer::shortfall [short_entry a 160 10 3 -12 1] $spec $limits
+} -result Inf
+
+test nearest-orders {the least shortfall is chosen in both orders} -body {
+    set near [short_entry near 151 10 3 -12]
+    set far [short_entry far 160 10 3.94 -12]
+    list [dict get [incphase::sizer::nearest [list $near $far] $spec $limits] candidate] \
+        [dict get [incphase::sizer::nearest [list $far $near] $spec $limits] candidate]
+} -result {near near}
+
+test nearest-tie-range {a tie in shortfall goes to the wider range in both orders} -body {
+    set narrow [short_entry narrow 152.5 10 3 -12]
+    set wide [short_entry wide 160 11.75 3 -12]
+    list [dict get [incphase::sizer::nearest [list $narrow $wide] $spec $limits] candidate] \
+        [dict get [incphase::sizer::nearest [list $wide $narrow] $spec $limits] candidate]
+} -result {wide wide}
+
+test nearest-none {with every design reversing none is chosen} -body {
+    incphase::sizer::nearest [list [short_entry a 160 10 3 -12 2]] $spec $limits
+} -result {}
+
 test choose-widest-orders {the widest range within the budgets wins in both orders} -body {
     set narrow [judged narrow 110.0 8.0 {}]
     set wide [judged wide 120.0 8.5 {}]

@@ -144,6 +144,10 @@ proc incphase::report::sizing {result path command} {
     append text [table {Candidate {Range at worst corner (deg)} Corner {Worst loss (dB)} {Budgets and spiral variants missed}} $rows] "\n"
 
     # Figures
+    set short [expr {[dict exists $search short] ? [dict get $search short] : {}}]
+    if {$short ne ""} {
+        append text "No candidate met every budget at every corner, so the design with the least shortfall was chosen: each row's miss over the margin that its budget keeps from its locked limit (5 deg of range, 0.5 dB of worst-state loss, 0.3 dB of spread, 1 dB of match), the greatest over rows and corners, and then the widest phase range. Its shortfall is [format %.2f [dict get $short shortfall]] of a margin, where 1 is a row at its locked limit. It misses: [join [dict get $short misses] {; }].\n\n"
+    }
     append text [title "6. Figures on the sizer's model" =] "\n"
     append text "The chosen design on the full lossy network against the locked limits, at every corner. A miss is a figure outside its locked limit.\n\n"
     set rows {}

@@ -520,11 +520,20 @@ proc incphase::sizer::search {spec limits table {log {}} {paths {}} {jobs 1}} {
         lappend judged [judge $candidate $spec $limits $table $cache(index)]
     }
     set chosen [choose $judged]
+    set short {}
     if {$chosen eq ""} {
-        set lines [lmap entry $judged {format "  %s: %s" [describe [dict get $entry candidate]] [join [dict get $entry misses] {; }]}]
-        error "no design of the grid meets the budgets at every corner:\n[join $lines \n]"
+        set chosen [nearest $judged $spec $limits]
+        if {$chosen eq ""} {
+            set lines [lmap entry $judged {format "  %s: %s" [describe [dict get $entry candidate]] [join [dict get $entry misses] {; }]}]
+            error "no design of the grid meets the budgets at every corner, and each has a reversal:\n[join $lines \n]"
+        }
+        set short [dict create misses [dict get $chosen misses] shortfall [shortfall $chosen $spec $limits]]
+        if {$log ne ""} {
+            {*}$log [format "no design meets every budget; chosen for the least shortfall, %.2f of a layout margin: %s" \
+                [dict get $short shortfall] [join [dict get $chosen misses] {; }]]
+        }
     }
-    dict create chosen $chosen judged $judged screened $count kept [llength $kept] \
+    dict create chosen $chosen judged $judged screened $count kept [llength $kept] short $short \
         hybrid $hybrid hybrid_study $choice load_bound $bound pass_loss $pass
 }
 
@@ -652,6 +661,54 @@ proc incphase::sizer::judge {candidate spec limits table index {coupled {}}} {
 # Of the candidates within the budgets, the widest range at the worst
 # corner, then the lower loss. Where every one misses a locked limit with
 # some spiral variant, the least excess over the limits goes first.
+# Shortfall of a judged design against the budgets: each row's miss over
+# the margin that its budget keeps from its locked limit, the greatest over
+# the rows and corners. 1 is a row at its locked limit, and a reversal has
+# no margin.
+proc incphase::sizer::shortfall {entry spec limits} {
+    set worst 0.0
+    foreach figures [dict get $entry results] {
+        if {[dict get $figures reversals] > 0} {
+            return Inf
+        }
+        foreach {row name budget} {
+                phase_range phase_range_deg budget_phase_range_deg
+                il_worst    il_worst_db     budget_il_worst_db
+                il_spread   il_spread_db    budget_il_spread_db
+                s11_band    s11_worst_db    budget_match_db
+                s22_band    s22_worst_db    budget_match_db} {
+            set locked [incphase::limits::spec $limits $row]
+            set target [dict get $spec $budget]
+            set figure [dict get $figures $name]
+            if {[dict exists $locked min]} {
+                set miss [expr {($target - $figure) / ($target - [dict get $locked min])}]
+            } else {
+                set miss [expr {($figure - $target) / ([dict get $locked max] - $target)}]
+            }
+            set worst [expr {max($worst, $miss)}]
+        }
+    }
+    return $worst
+}
+
+# Where no design meets every budget, the one with the least shortfall,
+# then the widest phase range; none where every design reverses
+proc incphase::sizer::nearest {judged spec limits} {
+    set chosen {}
+    foreach entry $judged {
+        set short [shortfall $entry $spec $limits]
+        if {$short == Inf} {
+            continue
+        }
+        if {$chosen eq "" || $short < $best
+                || ($short == $best && [dict get $entry range] > [dict get $chosen range])} {
+            set chosen $entry
+            set best $short
+        }
+    }
+    return $chosen
+}
+
 proc incphase::sizer::choose {judged} {
     set chosen {}
     foreach entry $judged {
