@@ -4,12 +4,13 @@
 
 source [file join [file dirname [info script]] varactor_array.tcl]
 
-# The load places the block between two spiral pins, so it is folded to
-# at most 20 um along the rows.
+# The load places the block in the gap beside L1's B pin, which leaves it
+# about 6 um across but room along the gap, so it is folded to at most
+# 26 um along the rows.
 varactor::cell rtps_c2 {
     set size [varactor::sizes c2]
     puts "varactor: rtps_c2 from build/sizes.tcl: $size"
-    set boxes [varactor::array {*}$size -connection dsb -length_max 20]
+    set boxes [varactor::array {*}$size -connection dsb -length_max 26]
 
     # Ports
     varactor::pin G metal7 [dict get $boxes gate]      1

@@ -277,7 +277,8 @@ proc load::draw {sizes} {
     set width  [dict get $sizes cbyp_w_um]
     set length [dict get $sizes cbyp_l_um]
     set gap [snap [expr {max($c1_across + $rule(tm2_space) - $lead,
-        $spiral::rule(pin) + $rule(mim_pin) + $width + $rule(mim_m5) - 2 * $lead)}]]
+        $spiral::rule(pin) + $rule(mim_pin) + $width + $rule(mim_m5) - 2 * $lead,
+        $c2_across - 2 * $lead)}]]
     set gap [expr {max($gap, $rule(tm2_width))}]
     set left  [expr {-$lead}]
     set right [expr {$gap + $lead}]
@@ -313,14 +314,19 @@ proc load::draw {sizes} {
     lassign [turn [label_box rtps_c1 G] [lindex $c1 0] [lindex $c1 1] [lindex $c1 2]] gx1 gy1 gx2 gy2
     paint_box m7 0 [expr {max($gy1, $gap2)}] [expr {$gx1 + $rule(tm2_width)}] [expr {min($gy2, $edge2)}]
 
-    # B: C2's pad against L1's B pin, above C1's pad
-    set c2_y [expr {max($cy2 + $rule(tm2_space), $b_low)}]
-    set c2 [place_block rtps_c2 [expr {$gap - $c2_across}] $c2_y]
+    # B: C2's pad against L1's B pin, above C1's pad, and held off L2's A
+    # pin where it reaches past the gap's first 2 um
+    set c2_x [expr {min($gap, $right - $c2_across)}]
+    set c2_y [expr {max($cy2, $b_low) + $rule(tm2_space)}]
+    if {$c2_x < $rule(tm2_space)} {
+        set c2_y [expr {max($c2_y, $edge2 + $rule(tm2_space))}]
+    }
+    set c2 [place_block rtps_c2 $c2_x $c2_y]
     lassign [lindex $c2 3] dx1 dy1 dx2 dy2
-    if {$dy2 > $b_high || $dx1 < $rule(tm2_space)} {
+    if {$dx1 < $left || $dy1 > $b_high - $rule(tm2_width)} {
         error "load: C2's block does not fit beside L1's B pin"
     }
-    set b_tab [paint_box m7 [expr {$gap - $rule(tm2_width)}] $dy1 $gap $dy2]
+    set b_tab [paint_box m7 [expr {$gap - $rule(tm2_width)}] $dy1 $gap [expr {min($dy2, $b_high)}]]
     name_box B m7 $b_tab
 
     # P on C1's drain-source strap, just past the block's end, so that the
