@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 JOBS    ?= $(shell nproc)
 export PDK_ROOT
 
-.PHONY: all characterise spirals table size prelayout layout drawn drawn-table drawn-check test unit signoff benchmark benchmark-spirals clean
+.PHONY: all characterise spirals table size prelayout drawing layout drawn drawn-table drawn-check test unit signoff benchmark benchmark-spirals clean
 
 all: characterise spirals size layout drawn prelayout
 

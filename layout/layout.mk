@@ -6,7 +6,11 @@ MAGIC_RC       := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 VARACTOR_CELLS := rtps_c1 rtps_c2
 VARACTOR_GDS   := $(VARACTOR_CELLS:%=build/gds/%.gds)
 
-layout: $(VARACTOR_GDS)
+# drawing builds every cell's GDS and schematic and the spirals' device
+# netlists; layout adds the load's own extraction and its wiring check.
+layout: drawing
+
+drawing: $(VARACTOR_GDS)
 
 # Each array takes its size from build/sizes.tcl. Magic exits 0 after a
 # script error and waits on its console, so stdin is closed and the rule
@@ -31,7 +35,7 @@ SPIRAL_SCHEMATICS := $(SPIRAL_CELLS:%=build/cells/%.spice)
 SPIRAL_NETLISTS   := $(SPIRAL_CELLS:%=build/spiral/%.spice)
 SPIRAL_SIZES      := build/sizes.tcl
 
-layout: $(SPIRAL_GDS) $(SPIRAL_SCHEMATICS) $(SPIRAL_NETLISTS)
+drawing: $(SPIRAL_GDS) $(SPIRAL_SCHEMATICS) $(SPIRAL_NETLISTS)
 
 $(SPIRAL_GDS): build/gds/%.gds: layout/%.tcl layout/spiral.tcl $(SPIRAL_SIZES)
 	@mkdir -p $(@D)
@@ -55,7 +59,9 @@ $(SPIRAL_NETLISTS): build/spiral/%.spice: build/gds/%.gds extract/spiral_rule.py
 
 LOAD_CELLS := rtps_spiral_l1 rtps_spiral_l2 rtps_c1 rtps_c2
 
-layout: build/gds/rtps_load.gds build/load/rtps_load.spice
+drawing: build/gds/rtps_load.gds
+
+layout: build/load/rtps_load.spice
 
 build/gds/rtps_load.gds: layout/rtps_load.tcl layout/spiral.tcl $(LOAD_CELLS:%=build/gds/%.gds) $(SPIRAL_SIZES)
 	@mkdir -p $(@D)

@@ -22,6 +22,7 @@ namespace eval load {
         mim_m5          0.6
         mim_pin         0.2
         t_columns       2
+        pblock_space    0.25
         mim_tm1         0.2
         m5_space        0.21
         rppd_block      0.18
@@ -278,7 +279,7 @@ proc load::draw {sizes} {
     set length [dict get $sizes cbyp_l_um]
     set gap [snap [expr {max($c1_across + $rule(tm2_space) - $lead,
         $spiral::rule(pin) + $rule(mim_pin) + $width + $rule(mim_m5) - 2 * $lead,
-        $c2_across - 2 * $lead)}]]
+        $c2_across + 2 * $rule(pblock_space) - 2 * $lead)}]]
     set gap [expr {max($gap, $rule(tm2_width))}]
     set left  [expr {-$lead}]
     set right [expr {$gap + $lead}]
@@ -315,15 +316,16 @@ proc load::draw {sizes} {
     paint_box m7 0 [expr {max($gy1, $gap2)}] [expr {$gx1 + $rule(tm2_width)}] [expr {min($gy2, $edge2)}]
 
     # B: C2's pad against L1's B pin, above C1's pad, and held off L2's A
-    # pin where it reaches past the gap's first 2 um
-    set c2_x [expr {min($gap, $right - $c2_across)}]
+    # pin where it reaches past the gap's first 2 um. Its substrate ring
+    # keeps PWB.f's distance from the spirals' well block.
+    set c2_x [expr {min($gap, $right - $rule(pblock_space) - $c2_across)}]
     set c2_y [expr {max($cy2, $b_low) + $rule(tm2_space)}]
     if {$c2_x < $rule(tm2_space)} {
         set c2_y [expr {max($c2_y, $edge2 + $rule(tm2_space))}]
     }
     set c2 [place_block rtps_c2 $c2_x $c2_y]
     lassign [lindex $c2 3] dx1 dy1 dx2 dy2
-    if {$dx1 < $left || $dy1 > $b_high - $rule(tm2_width)} {
+    if {$dx1 < $left + $rule(pblock_space) || $dy1 > $b_high - $rule(tm2_width)} {
         error "load: C2's block does not fit beside L1's B pin"
     }
     set b_tab [paint_box m7 [expr {$gap - $rule(tm2_width)}] $dy1 $gap [expr {min($dy2, $b_high)}]]
