@@ -1,16 +1,16 @@
 =====================================
-RTPS datasheet (pre-layout)
+RTPS datasheet
 =====================================
 
 1. Design
 =========
 
-The phase shifter is a lumped two-section low-pass quadrature hybrid whose through and coupled ports end in two instances of one reflective load. Each load holds an IMOS varactor C1 in series with the inductive branch L2 to the tuning node, in parallel with L1 and a D=S=B varactor C2 to ground. Both varactors are sg13_lv_nmos arrays tuned by one voltage from 0 V to vdd through Rfeed and the bypass capacitor Cbyp. The sizes below are those of the run size-2026-12-23 (``incphase size`` and ``incphase prelayout`` of 2026-12-23 on the spiral table, ``doc/runs/size-2026-12-23/``). The phase shifter has no layout yet, so every figure of section 4 is pre-layout.
+The phase shifter is a lumped two-section low-pass quadrature hybrid whose through and coupled ports end in two instances of one reflective load. Each load holds an IMOS varactor C1 in series with the inductive branch L2 to the tuning node, in parallel with L1 and a D=S=B varactor C2 to ground. Both varactors are sg13_lv_nmos arrays tuned by one voltage from 0 V to vdd through Rfeed and the bypass capacitor Cbyp. The sizes below are the settled sizes of the run drawn-2026-12-23 (``incphase size`` on the drawn-array table, ``doc/runs/drawn-2026-12-23/``): C1 of 32 fingers of 0.5/1 um, C2 of 48 fingers of 2/1 um, L1 260 pH, L2 160 pH, Cbyp 1 pF, Rfeed 2 kohm and the hybrid of form lp2 at 1.025 f0. The reflective load is drawn and signed off (section 5). The hybrid and the phase shifter have no layout yet, so the phase shifter's figures of section 4 are those of the sizer's model and of the pre-layout deck.
 
 2. Cells signed off
 ===================
 
-The cells below pass signoff's drc, lvs and pex (``signoff run signoff/rtps.toml`` of 2026-12-22). Their areas are signoff's figures.
+The cells below pass signoff's drc, lvs and pex in ``signoff run signoff/rtps.toml`` of 2026-12-23. Their areas are signoff's figures.
 
 .. list-table::
    :header-rows: 1
@@ -20,24 +20,28 @@ The cells below pass signoff's drc, lvs and pex (``signoff run signoff/rtps.toml
      - Size
      - Area (um2)
    * - rtps_c1
-     - IMOS sg13_lv_nmos array C1, folded
-     - 32 fingers, W 0.5 um, L 1 um
+     - IMOS sg13_lv_nmos array of C1
+     - 32 fingers, W 0.5 um, L 1 um, in two rows
      - 92.9
    * - rtps_c2
-     - D=S=B sg13_lv_nmos array C2, folded
-     - 64 fingers, W 1 um, L 1 um
-     - 189.7
+     - D=S=B sg13_lv_nmos array of C2
+     - 48 fingers, W 2 um, L 1 um, in three rows
+     - 219.1
+   * - rtps_load
+     - reflective load (C1, C2, L1, L2, Cbyp, Rfeed)
+     - section 5
+     - 109,770
    * - rtps_spiral_l1, rtps_spiral_l2, rtps_spiral_hs, rtps_spiral_hp
      - TopMetal2 spirals (inductor2)
      - section 3
-     - 
+     - 56,572, 41,619, 13,961, 21,912
 
-The varactor arrays are drawn at the last sizes of the run drawn-2026-12-23 (round B1 of ``doc/runs/drawn-2026-12-23/rounds.rst``) and passed drc, lvs and pex in ``signoff run signoff/rtps.toml --only drc,lvs,pex`` of 2026-12-23. On the drawn arrays the sizer found no design within its budgets, so these sizes are not those of sections 1, 3 and 4, which remain the run size-2026-12-23.
+The arrays are folded into rows that share their substrate rings, with the gate brought up to a TopMetal2 pad over the block. The spirals take nearly all of the load's area.
 
 3. Spirals
 ==========
 
-Every spiral of the design is a one-turn octagonal TopMetal2 inductor of the kit's inductor2 geometry with two 32 um leads, chosen from the spiral table for the greatest Q between its pins at tt. The table comes from a filament solve of the drawn cell at 60 GHz at each corner's resistivity. At each pin a substrate branch (Cox in series with Rsi parallel Csi) and between the pins the spiral's own capacitance Cab complete the model. The table gives the run size-2026-12-23. Q is w L / R, and Qport the Q of the one-port between the pins with the branches and Cab.
+Every spiral of the design is a one-turn octagonal TopMetal2 inductor of the kit's inductor2 geometry with two 32 um leads, chosen from the spiral table for the greatest Q between its pins at tt. The table comes from a filament solve of the drawn cell at 60 GHz at each corner's resistivity. At each pin a substrate branch (Cox in series with Rsi parallel Csi) and between the pins the spiral's own capacitance Cab complete the model. The table gives the run drawn-2026-12-23. Q is w L / R, and Qport the Q of the one-port between the pins with the branches and Cab.
 
 .. list-table::
    :header-rows: 1
@@ -57,12 +61,12 @@ Every spiral of the design is a one-turn octagonal TopMetal2 inductor of the kit
      - 2.587 ohm / 38.2 / 25.5
      - 1.389 ohm / 70.1 / 41.9
    * - rtps_spiral_l2 (L2)
-     - 190.0
-     - 24 / 2.1 / 109.45, 1
-     - 35.3 fF / 6.63 kohm / 7.7 fF, 3.19 fF
-     - 1.550 ohm / 46.2 / 32.8
-     - 2.078 ohm / 34.7 / 25.5
-     - 1.123 ohm / 63.4 / 42.8
+     - 160.0
+     - 24 / 2.1 / 95.01, 1
+     - 31.9 fF / 6.67 kohm / 7.7 fF, 3.19 fF
+     - 1.437 ohm / 42.0 / 32.0
+     - 1.925 ohm / 31.6 / 24.7
+     - 1.041 ohm / 57.6 / 42.3
    * - rtps_spiral_hs (hybrid through arm)
      - 64.7
      - 10 / 2.1 / 37.16, 1
@@ -80,89 +84,121 @@ Every spiral of the design is a one-turn octagonal TopMetal2 inductor of the kit
 
 The solve was compared with a 3D finite-element solve (Palace) of three drawn cells. For the one-turn load cell of the last run (w 9, d 50.95 um) its L between the pins at 60 GHz is 7.2 % low (98.6 against 106.3 pH), because the capacitance between the pins that the model holds is short of the field solve's, and for the hybrid spiral of that run within 5 % (test ``peec-palace-*`` in ``spiral_peec.test``). That is more than the 3 % L variant of section 4, so the spread margins of the L variants are the figures to watch after extraction.
 
-4. Pre-layout figures
-=====================
+4. Phase shifter before layout
+==============================
 
-The pre-layout deck simulates the phase shifter with the kit's devices (one-finger sg13_lv_nmos instances with the RF model, cap_cmim, rppd) and the spiral model of ``models/spiral.lib`` with its substrate branches and Cab, in 20 mV steps from 0 V to the corner's vdd, at 58-62 GHz. The table gives the run size-2026-12-23 against the locked limits.
+The sizer judges the phase shifter on its full lossy network, with the drawn arrays' figures (section 5) and the spiral table, in 20 mV steps from 0 V to the corner's vdd, at 58-62 GHz. No design of its grid meets every budget on the drawn arrays, so it chose the design with the least shortfall (sizing report of the run drawn-2026-12-23, section 5). The table gives that model against the locked limits, and beside it the pre-layout deck of ``incphase prelayout``, which simulates the table's devices (one-finger sg13_lv_nmos instances with the RF model, without the arrays' wiring), cap_cmim, rppd and the spiral model.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - tt
-     - ss
-     - ff
-   * - phase_range
-     - min 150 deg
-     - 170.8
-     - 159.0
-     - 175.8
-   * - il_worst
-     - max 12 dB
-     - 8.45
-     - 10.01
-     - 8.19
-   * - il_spread
-     - max 4 dB
-     - 1.40
-     - 2.51
-     - 2.88
-   * - s11_band
-     - max -10 dB
-     - -19.66
-     - -14.92
-     - -15.23
-   * - s22_band
-     - max -10 dB
-     - -19.48
-     - -15.03
-     - -15.34
-   * - monotonic
-     - max 0 steps
+     - Budget
+     - Sizer, tt / ss / ff
+     - Pre-layout deck, tt / ss / ff
+   * - phase_range (deg)
+     - min 150
+     - 155
+     - 157.2 / 157.6 / 152.4
+     - 148.9 / 142.6 / 149.2
+   * - il_worst (dB)
+     - max 12
+     - 11.5
+     - 8.68 / 10.69 / 7.79
+     - 7.17 / 8.47 / 6.45
+   * - il_spread (dB)
+     - max 4
+     - 3.7
+     - 1.86 / 3.75 / 2.75
+     - 1.78 / 2.88 / 2.24
+   * - s11_band (dB)
+     - max -10
+     - -11
+     - -18.83 / -15.19 / -14.40
+     - -18.05 / -14.79 / -14.13
+   * - s22_band (dB)
+     - max -10
+     - -11
+     - -18.68 / -15.18 / -14.46
+     - -17.88 / -14.77 / -14.05
+   * - monotonic (steps)
+     - max 0
      - 0
-     - 0
-     - 0
-   * - settling
-     - max 50 ns
-     - 29.8 (estimate at ss)
+     - 0 / 0 / 0
+     - 0 / 0 / 0
+   * - settling (ns)
+     - max 50
      - 
+     - 24.2 (estimate at ss)
      - 
 
-The sizer's own network gives the same rows within 0.7 deg and 0.13 dB. It also judges every row with every spiral's L 3 % high, 3 % low and its R 20 % high (design review R14). The table gives the least margin to the locked limit of each row over the three corners, nominal and in each variant (sizing report of the run, section 6).
+On the sizer's model every locked row is met at every corner, and two budgets are missed by less than their margins: the spread at ss (3.75 dB against 3.7) and the phase range at ff (152.4 deg against 155). With every spiral's L 3 % high the spread at ss reaches 4.84 dB and misses its limit (sizing report, section 6), so the spread is the row to watch once the phase shifter is extracted. The pre-layout deck misses the phase range at every corner. It lacks the 11.6 fF that the drawn C1's wiring puts from its gate to the substrate, and the extracted arrays, which signoff simulates, carry it; the load bench of section 5 on the extracted load agrees with the sizer's model of the same load. The settling figure is the sizer's estimate t = R C ln(S vdd / 2) at ss, not a simulation. The extracted phase shifter, its benches, corners and mismatch come with the hybrid and top cells.
+
+5. Reflective load
+==================
+
+The load cell ``rtps_load`` is drawn by ``layout/rtps_load.tcl`` from ``build/sizes.tcl``. L2 and L1 face each other with their pins across a gap of 5.8 um. Their A pins are joined across the gap on TopMetal2 over C1's gate pad, C2's pad lies against L1's B pin above it, and Cbyp, a cap_cmim strip of 8 by 82.73 um, lies under L2's T pin below, with Rfeed (rppd, 0.5 by 3.665 um) at its far end. Its ports are P (C1's drain-source strap, Metal3), VT (Metal1) and VSS (Metal1). Its area is 109,770 um2, of which the spirals take 98,191 um2.
+
+signoff simulates the project's own extracted netlist of the load: Magic's extraction of the cell without its spirals, every varactor with ``rfmode=1 pre_layout=0``, and each spiral from its device rule with its substrate branch and Cab. The interconnect check gives 1.13 pH of wiring on L1's branch and 0.67 pH on L2's, 0.44 % and 0.42 % of their inductance against a limit of 0.5 % (main job of 2026-12-23, ``build/report/wiring_rtps_load.txt``).
+
+The load bench ``benches/load.sp`` drives P from 50 ohm at 60 GHz and steps VT from 0 V to vdd in 20 mV. The table gives its figures on the extracted load (``signoff run signoff/rtps.toml`` of 2026-12-23) beside the sizer's model of the same load (sizing report of the run drawn-2026-12-23, section 9), with the rows' limits. The limits are the bounds that the sizer's search holds the load to.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - Nominal
-     - L +3 %
-     - L -3 %
-     - R +20 %
-   * - phase_range (deg)
-     - 9.61 (ss)
-     - 8.98 (ss)
-     - 11.56 (ss)
-     - 6.45 (ss)
-   * - il_worst (dB)
-     - 1.86 (ss)
-     - 1.12 (ss)
-     - 2.43 (ss)
-     - 1.65 (ss)
-   * - il_spread (dB)
-     - 1.08 (ff)
-     - 0.18 (ss)
-     - 0.18 (ff)
-     - 0.95 (ff)
-   * - s11_band (dB)
-     - 4.93 (ss)
-     - 4.01 (ss)
-     - 3.69 (ff)
-     - 4.67 (ss)
-   * - s22_band (dB)
-     - 5.04 (ss)
-     - 4.08 (ss)
-     - 3.78 (ff)
-     - 4.77 (ss)
+     - Limit
+     - Extracted, tt / ss / ff
+     - Sizer's model, tt / ss / ff
+   * - load_phase_range (deg)
+     - min 155
+     - 167.79 / 165.30 / 166.68
+     - 167.64 / 164.97 / 166.64
+   * - load_rl_worst (dB)
+     - max 9.0866
+     - 8.622 / 8.802 / 8.271
+     - 8.511 / 8.712 / 8.159
+   * - load_rl_spread (dB)
+     - max 3.7
+     - 3.599 / 3.333 / 3.553
+     - 3.676 / 3.440 / 3.625
+   * - load_monotonic (steps)
+     - max 0
+     - 0 / 0 / 0
+     - 0 / 0 / 0
 
-Every binding row is met before layout with the margins of the budgets (5 deg of range, 0.5 dB of worst-state loss, 0.3 dB of spread, 1 dB of match) and in every spiral variant. The spread is the row met most thinly in the variants, 0.18 dB. The settling figure is the sizer's estimate t = R C ln(S vdd / 2) at ss, not a simulation. The extracted phase shifter, its benches, corners and mismatch come with the load, hybrid and top cells.
+Every row is met at every corner. The extracted load and the sizer's model agree within 0.33 deg and 0.12 dB, well inside 5 deg and 0.5 dB, because the sizer takes the drawn arrays' figures. The phase-range row is necessary but not sufficient: the lossy hybrid takes 7 to 14 deg of the load's range (sizing report, section 9).
+
+The drawn arrays, extracted as signoff simulates them, against the varactor table for the same sizes at tt (``characterise/drawn_arrays.csv``, run drawn-2026-12-23), with C in fF and Q:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Drawn, 0 V
+     - Table, 0 V
+     - Drawn, 1.2 V
+     - Table, 1.2 V
+   * - C1 series
+     - 29.81 / 10.57
+     - 30.82 / 16.13
+     - 131.1 / 1.30
+     - 132.0 / 1.28
+   * - C1 gate-side shunt
+     - 11.59 / 1.38
+     - 0.53 / 0.058
+     - 13.05 / 2.34
+     - 2.10 / 0.34
+   * - C1 drain-source shunt
+     - 7.73 / 1.92
+     - 2.71 / 1.11
+     - 6.67 / 1.01
+     - 1.60 / 0.31
+   * - C2
+     - 129.1 / 2.15
+     - 128.4 / 2.11
+     - 525.9 / 1.01
+     - 516.3 / 0.96
+
+The C of C1's series element and of C2 is within 5 % of the table, but the drawn C1 carries 11.6 fF from its gate to the substrate and 7.7 fF from its drain and source, mostly the wiring of its gate straps, stacks and pad. The sizer takes the drawn figures of every element, and ``incphase check-drawn`` holds the drawn C at 0 V and vdd within 5 % of what the sizer used (0.01 % at these sizes). The method and the rounds that settled the sizes are in the load, network and hybrid models, section 7, and the run record.

@@ -69,13 +69,13 @@ The review of the plan found nine failing cases, R1 to R9, and its second readin
    * - R11
      - signoff simulates the extracted varactors with ``pre_layout=0``, Magic's wiring capacitance and the junction of a whole array on one device, so it would judge another load than the one sized on the table.
      - high
-     - C1 and C2 are drawn as folded arrays from the sizes, and ``incphase drawn`` measures their extracted netlists as signoff simulates them. The sizer takes the table with the drawn-to-table ratios of every element of the same corner, connection and L. On the drawn arrays of the run drawn-2026-12-23 it found no design within its budgets, and the sizes did not settle.
-     - ``drawn-committed`` and ``drawn-check-*`` in ``drawn.test`` (the committed drawn C at 0 V and vdd against the sizer's look-up within 5 %, cases at 4.9 % and 5.1 % on either side, missing and garbled tables), ``make drawn-check`` (the built arrays against the committed ratios) and signoff's rebuilt check of ``characterise/drawn_arrays.csv``. The sizing on the drawn arrays stays open.
+     - C1 and C2 are drawn as folded arrays from the sizes, and ``incphase drawn`` measures their extracted netlists as signoff simulates them. The sizer takes the table with the drawn-to-table ratios of every element of the same corner, connection and L. On the drawn arrays no design meets every budget, because the arrays' wiring puts 11.6 fF on C1's gate side where the table has 0.5 fF, so the sizer chooses the design with the least shortfall against the budgets. The sizes settled in two rounds of the run drawn-2026-12-23 (C1 32 x 0.5/1 um, C2 48 x 2/1 um, L1 260 pH, L2 160 pH), which meet every locked limit on the sizer's model and miss the spread budget at ss (3.75 dB) and the phase-range budget at ff (152.4 deg). The own extracted load carries every varactor with ``rfmode=1 pre_layout=0``.
+     - ``drawn-committed`` and ``drawn-check-*`` in ``drawn.test`` (the committed drawn C at 0 V and vdd against the sizer's look-up within 5 %, cases at 4.9 % and 5.1 % on either side, missing and garbled tables), ``make drawn-check`` (the built arrays against the committed ratios) and signoff's rebuilt check of ``characterise/drawn_arrays.csv``; ``load-extract-rfmode`` in ``load_extract.test`` (every varactor device of the load's own netlist with the RF model). The load bench of ``signoff run signoff/rtps.toml`` of 2026-12-23 on the extracted load gives the sizer's model of the same load within 0.4 deg of phase range and 0.12 dB of return loss at tt, ss and ff (datasheet, section 5).
    * - R12
      - Wiring inductance that no signed-off simulation sees is worth about 0.4 dB of ss loss per 1 % of spiral L.
      - high
-     - The spiral's leads (32 um from the pin end to the outer turn) are part of the device: the filament solve includes them, the table and the ngspice model carry L, R and Cox terms per um of lead, and the device rule measures the drawn lead and writes ``lead=``. The remaining wiring and the own re-simulation come with steps 4 to 6.
-     - ``spiral-rule-lead`` and ``spiral-rule-lead-turns`` in ``spiral_rule.test`` (the rule's lead against the generator's within 0.1 um, one and two turns), ``spiral-model-lead`` in ``spiral_model.test`` (the model with a 40 um lead against the table within 1 %), ``spiral-element-lead`` in ``spiral.test`` (the lead terms by hand). The interconnect check and the own re-simulation stay open (pending rows ``incphase:part:*``).
+     - The spiral's leads (32 um from the pin end to the outer turn) are part of the device: the filament solve includes them, the table and the ngspice model carry L, R and Cox terms per um of lead, and the device rule measures the drawn lead and writes ``lead=``. In the reflective load every other RF join is a pad over the device it lands on: the spirals' pins face each other across a gap of 5.8 um over C1, C2's pad lies against L1's B pin and Cbyp's TopVia2 sit by L2's T pin. The interconnect check ``extract/wiring_check.py`` computes the wiring between spiral and device pins with the spiral solve's partial inductances, the strips' mutual with the leads included, and fails a branch over 0.5 % of its inductance; in the main job it gives 1.13 pH (0.44 %) on L1's branch and 0.67 pH (0.42 %) on L2's. The hybrid's wiring, the coupling between spirals and the own re-simulation come with steps 5 to 6a.
+     - ``spiral-rule-lead`` and ``spiral-rule-lead-turns`` in ``spiral_rule.test`` (the rule's lead against the generator's within 0.1 um, one and two turns), ``spiral-model-lead`` in ``spiral_model.test`` (the model with a 40 um lead against the table within 1 %), ``spiral-element-lead`` in ``spiral.test`` (the lead terms by hand); ``wiring-grover-bar`` and ``wiring-grover-pair`` in ``wiring.test`` (the check's solve against Ruehli's bar and Grover's pair within 2 %), ``wiring-limit-over`` and ``wiring-limit-under`` (1 % either side of the limit), ``wiring-lead-solve`` (against the spiral solve with longer leads within 15 %) and ``wiring-rtps-load`` (the drawn load within the limit). The hybrid's wiring, the mutual inductances and the own re-simulation stay open (pending rows ``incphase:part:*``).
    * - R13
      - TopMetal2 is skin-limited at 60 GHz, so R grows as the square root of the resistivity, and a hand check written with the linear law would judge the model wrongly.
      - medium

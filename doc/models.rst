@@ -223,7 +223,7 @@ The varactor table (section 1) holds the kit's devices as the characteriser stat
 
 The sizer multiplies every row of the table of the same corner, connection and L by the ratios at its tuning voltage, whatever its fingers and W. The interpolation acts on the admittance per finger, so a ratio measured at one finger count scales every other finger count and every point between the table's rows alike. It is exact at the measured size only. The wiring grows with the finger count about as the device does, but not with W, so a ratio taken to another W is wrong by the share of wiring that W changes. A connection and L that were not measured keep the table's figures. The arrays are then drawn again at the new sizes and measured, and the check (``incphase check-drawn``) holds every drawn C at 0 V and vdd within 5 % of the figure the sizer took.
 
-The following table compares the drawn arrays of the run drawn-2026-12-23 (round B1 of its record, C1 of 32 fingers of 0.5/1 um, C2 of 64 fingers of 1/1 um) with the table at tt. The IMOS series element is C1s, its gate-side shunt C1a and its drain-source shunt C1p.
+The following table compares the drawn arrays of the settled sizes of the run drawn-2026-12-23 (round C4 of its record, C1 of 32 fingers of 0.5/1 um, C2 of 48 fingers of 2/1 um) with the table at tt. The IMOS series element is C1s, its gate-side shunt C1a and its drain-source shunt C1p.
 
 .. list-table::
    :header-rows: 1
@@ -249,12 +249,12 @@ The following table compares the drawn arrays of the run drawn-2026-12-23 (round
      - 6.67 / 1.01
      - 1.60 / 0.31
    * - C2
-     - 103.1 / 2.46
-     - 99.09 / 2.37
-     - 438.0 / 1.15
-     - 431.7 / 1.10
+     - 129.1 / 2.15
+     - 128.4 / 2.11
+     - 525.9 / 1.01
+     - 516.3 / 0.96
 
-The C of C1s and C2 comes within 5 % of the table at these sizes only because two effects cancel. The following table takes them apart at 0 V, tt, on copies of the same extracted netlists edited by hand (a study of the run, not part of the flow).
+The C of C1s and C2 comes within 5 % of the table at these sizes only because two effects cancel. The following table takes them apart at 0 V, tt, on copies of the extracted netlists of round B1 (the same C1, and C2 of 64 fingers of 1/1 um) edited by hand (a study of the run, not part of the flow).
 
 .. list-table::
    :header-rows: 1
@@ -275,4 +275,4 @@ The C of C1s and C2 comes within 5 % of the table at these sizes only because tw
      - 29.81 / 10.57
      - 103.1 / 2.46
 
-``pre_layout=0`` takes about 30 % off C at 0 V, and the extracted wiring (8.7 fF from G to DS on C1, 32 fF from G to B on C2) puts it back. The junction of the whole array on one device halves the Q of C1s at 0 V. C1a and C1p, which the table holds at under 3 fF, take the wiring from G and DS to the substrate (11.1 fF and 5.2 fF). With the drawn figures the sizer finds no design within its budgets (run record, round B2); with the table's C1a and C1p in their place it does.
+``pre_layout=0`` takes about 30 % off C at 0 V, and the extracted wiring (8.7 fF from G to DS on C1, 32 fF from G to B on C2) puts it back. The junction of the whole array on one device halves the Q of C1s at 0 V. C1a and C1p, which the table holds at under 3 fF, take the wiring from G and DS to the substrate (11.1 fF and 5.2 fF). With the drawn figures no design of the sizer's grid meets every budget (run record, rounds A2 and B2); with the table's C1a and C1p in their place one does. The sizer therefore chooses the design with the least shortfall against the budgets, and the sizes settled in two rounds at a design that meets every locked limit on the sizer's model and misses the spread budget at ss and the phase-range budget at ff by less than their margins (run record, sections 5 and 6).

@@ -213,6 +213,40 @@ proc incphase::characterise::error_line {line} {
         || [string match -nocase "*aborted*" $line]}
 }
 
+# The result lines of one ngspice log that begin with tag, each with
+# count words of which all but the tag are finite numbers, as
+# {line-number words}. The log must be readable and hold no ngspice error.
+proc incphase::characterise::result_lines {path tag count} {
+    if {![file readable $path]} {
+        error "ngspice log '$path' is missing"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set result {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[error_line $line]} {
+            error "$path:$number: ngspice reported '[string trim $line]'"
+        }
+        if {![regexp "^$tag\\y" $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != $count} {
+            error "$path:$number: garbled result line '$line'"
+        }
+        foreach value [lrange $words 1 end] {
+            if {![incphase::limits::finite $value]} {
+                error "$path:$number: garbled number '$value' in '$line'"
+            }
+        }
+        lappend result [list $number $words]
+    }
+    return $result
+}
+
 # Reads the ROW lines of one run. Every ROW line must parse, every size
 # and voltage must appear exactly once, and the log must hold no ngspice
 # error. Index 0 is the reference RC. Returns a dict of "index voltage" to

@@ -73,32 +73,9 @@ proc incphase::prelayout::write_deck {template path sizes corner netlists voltag
 # voltage and, for each frequency, {S11 S21 S22} as complex numbers.
 
 proc incphase::prelayout::parse_log {path voltages frequencies} {
-    if {![file readable $path]} {
-        error "ngspice log '$path' is missing"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-
     set found [dict create]
-    set number 0
-    foreach line $lines {
-        incr number
-        if {[incphase::characterise::error_line $line]} {
-            error "$path:$number: ngspice reported '[string trim $line]'"
-        }
-        if {![regexp {^SP\y} $line]} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 9} {
-            error "$path:$number: garbled result line '$line'"
-        }
-        foreach value [lrange $words 1 end] {
-            if {![string is double -strict $value]} {
-                error "$path:$number: garbled number '$value' in '$line'"
-            }
-        }
+    foreach entry [incphase::characterise::result_lines $path SP 9] {
+        lassign $entry number words
         lassign $words - voltage freq s11r s11i s21r s21i s22r s22i
         set voltage [format %.3f $voltage]
         if {$voltage ni $voltages} {

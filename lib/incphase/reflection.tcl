@@ -75,32 +75,9 @@ proc incphase::reflection::lines {figures} {
 # voltages.
 
 proc incphase::reflection::parse_log {path voltages} {
-    if {![file readable $path]} {
-        error "ngspice log '$path' is missing"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-
     set found [dict create]
-    set number 0
-    foreach line $lines {
-        incr number
-        if {[incphase::characterise::error_line $line]} {
-            error "$path:$number: ngspice reported '[string trim $line]'"
-        }
-        if {![regexp {^GAMMA\y} $line]} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 4} {
-            error "$path:$number: garbled result line '$line'"
-        }
-        foreach value [lrange $words 1 end] {
-            if {![incphase::limits::finite $value]} {
-                error "$path:$number: garbled number '$value' in '$line'"
-            }
-        }
+    foreach entry [incphase::characterise::result_lines $path GAMMA 4] {
+        lassign $entry number words
         lassign $words - voltage real imag
         set state ""
         foreach expected $voltages {

@@ -117,3 +117,44 @@ Both cells passed signoff's drc, lvs and pex (``signoff run signoff/rtps.toml --
      - 19.50 x 9.73 (64 fingers in five rows)
 
 C2 of round B1 exceeds the 8 um across that the load leaves it, because its gate area is eight times that of round B0.
+
+5. Rounds to the settled sizes
+==============================
+
+Rounds B2 and A2 stopped because the sizer stopped where no design met every budget. It now chooses, in that case, the design with the least shortfall: each row's miss over the margin that its budget keeps from its locked limit (5 deg, 0.5 dB, 0.3 dB, 1 dB), the greatest over rows and corners, then the widest range (sizing report, section 5). The rounds below were run on the 8-core machine with ``make size JOBS=8``, ``make drawn JOBS=8`` and ``make drawn-table``, starting from the drawn table of round B1. In round C4 C2 was folded to 26 um along its rows instead of 20, so that it fits the load's gap (section 6), and measured again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 20 30
+
+   * - Round
+     - Sizes
+     - Shortfall
+     - Budgets missed on the sizer's model
+   * - C1
+     - C1 32 x 0.5/1 um, C2 32 x 2/1 um, L1 300 pH, L2 160 pH, Rfeed 3000 ohm
+     - 0.52
+     - il_spread 3.857 dB at ss, phase_range 153.3 deg at ff
+   * - C2
+     - C1 32 x 0.5/1 um, C2 48 x 2/1 um, L1 260 pH, L2 160 pH, Rfeed 2000 ohm
+     - 0.53
+     - il_spread 3.748 dB at ss, phase_range 152.4 deg at ff
+   * - C3
+     - the sizes of round C2
+     - 0.47
+     - il_spread 3.748 dB at ss, phase_range 152.7 deg at ff
+   * - C4
+     - the sizes of round C2, C2 folded to 26 um
+     - 0.51
+     - il_spread 3.748 dB at ss, phase_range 152.4 deg at ff
+
+The sizes of round C2 came back in rounds C3 and C4, so they are the settled sizes, and the committed drawn table is their measurement in the folding of round C4, which ``make drawn`` rebuilds unchanged. At these sizes every drawn C at 0 V and vdd is the sizer's within 0.01 % (``incphase check-drawn``). The sizing report and the pre-layout check of the settled sizes are ``sizing.rst`` and ``prelayout.txt`` beside this record.
+
+6. The settled sizes
+====================
+
+On the sizer's model, with the drawn arrays, the settled design meets every locked limit at every corner, but two budgets by less than their margins: the spread at ss (3.75 dB against 3.7) and the phase range at ff (152.4 deg against 155). With every spiral's L 3 % high it misses the spread at ss (4.84 dB against 4), so the spread is the row to watch once the phase shifter is extracted (sizing report, section 6).
+
+The pre-layout deck of ``incphase prelayout`` simulates the table's devices, which lack the arrays' wiring, and gives 148.9, 142.6 and 149.2 deg of phase range at tt, ss and ff (``prelayout.txt``), short of the locked 150 deg at every corner, with every other row met. It now differs from the sizer's model by the arrays' shunts, which is the difference that this run put into the sizer; the drawn arrays' figures are the ones that signoff simulates.
+
+The arrays of the settled sizes are 23.64 x 3.93 um (C1, 32 fingers in two rows) and 23.64 x 9.27 um (C2, 48 fingers of W 2 um in three rows), and both pass drc, lvs and pex in ``signoff run signoff/rtps.toml`` of 2026-12-23.

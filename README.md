@@ -84,17 +84,17 @@ The table holds 228 geometries (one and two turns, w 4 to 24 um, s 2.1 um, d in 
 
 signoff simulates the extracted varactor arrays with `pre_layout=0`, with Magic's wiring capacitance and with the junction of a whole array on one device, which the varactor table does not hold (design review R11). `make drawn` extracts C1 and C2 at the sizes (`signoff extract signoff/rtps.toml rtps_c1 rtps_c2`) and runs `incphase drawn`, which simulates exactly those netlists, every device with `rfmode=1 pre_layout=0`, with the table's decks at tt, ss and ff, and writes the drawn figures and their ratios to the table in `build/characterise/drawn_arrays.csv`. The sizer multiplies the table's rows of the same corner, connection and L by the committed ratios of `characterise/drawn_arrays.csv`; the method and the comparison with the table are in `doc/models.rst`, section 7.
 
-make has no loop. The sizer reads only the committed drawn table, the arrays are drawn from its sizes and measured, and the table built from them is only compared: signoff's rebuilt check wants it equal to the committed one, and `make drawn-check` (`incphase check-drawn`, part of `make test`) holds every drawn C at 0 V and vdd within 5 % of the C that the sizer took. After a change of the sizes or the arrays, `make drawn-table` commits the new measurement and the sizer runs again, by hand, until the sizes hold. The record of the run drawn-2026-12-23 is `doc/runs/drawn-2026-12-23/rounds.rst`; on it the sizes did not settle, because the sizer found no design within its budgets on the drawn arrays. A measurement takes about 22 s with 2 jobs.
+make has no loop. The sizer reads only the committed drawn table, the arrays are drawn from its sizes and measured, and the table built from them is only compared: signoff's rebuilt check wants it equal to the committed one, and `make drawn-check` (`incphase check-drawn`, part of `make test`) holds every drawn C at 0 V and vdd within 5 % of the C that the sizer took. After a change of the sizes or the arrays, `make drawn-table` commits the new measurement and the sizer runs again, by hand, until the sizes hold. The record of the run drawn-2026-12-23 is `doc/runs/drawn-2026-12-23/rounds.rst`. On the drawn arrays no design of the sizer's grid meets every budget, so the sizer chooses the one with the least shortfall, and the sizes settled in two rounds. A measurement takes about 22 s with 2 jobs.
 
 ## 7. Models
 
 The specification of the phase shifter is `spec/rtps60.tcl`. The load, network and hybrid models, their checks against ngspice, scikit-rf and hand values, and the hybrid table are described in `doc/models.rst`. In the `make benchmark` run of 2026-12-23 on the 8-core machine, beside other jobs, the closed-form load evaluated 823 candidates per second in all 61 states, 39 times faster than one ngspice run of the same candidate, and the full lossy network 264 per second, 12.4 times faster.
 
-The sizer's report, its fault analysis, the pre-layout check and the record of the sizing attempts of the run of 2026-12-23 are kept in `doc/runs/size-2026-12-23/`. On that run the chosen design meets every binding row in the pre-layout deck at tt, ss and ff within the sizer's budgets (the locked limits less 5 deg, 0.5 dB, 0.3 dB and 1 dB), with its thinnest margins on the phase range at ss (159.0 deg against 150) and the spread at ff (2.88 dB against 4). On the sizer's model every row also holds with every spiral's L 3 % high or low and its R 20 % high, the spread most thinly (0.18 dB). `make size` takes about 90 s on 8 cores, most of it the screen of 1,166,400 candidates and the refine of the 100 widest.
+The sizer's report, its fault analysis and the pre-layout check of the settled sizes are kept in `doc/runs/drawn-2026-12-23/`, and those of the run on the table alone in `doc/runs/size-2026-12-23/`. On the drawn arrays the chosen design meets every locked row on the sizer's model at tt, ss and ff, and misses two budgets (the locked limits less 5 deg, 0.5 dB, 0.3 dB and 1 dB) by less than their margins: the spread at ss (3.75 dB) and the phase range at ff (152.4 deg). With every spiral's L 3 % high the spread at ss misses its limit. The pre-layout deck, whose devices lack the arrays' wiring, gives 142.6 deg at ss. `make size` takes about 80 s on 8 cores, most of it the screen of 1,166,400 candidates and the refine of the 100 widest.
 
 ## 8. Layout
 
-Each cell has one Magic Tcl file under `layout/`, which calls a generator (`layout/varactor_array.tcl` or `layout/spiral.tcl`) and writes `build/gds/CELL.gds`. Both take their sizes from `build/sizes.tcl`, and a missing file or key is an error. The varactor generator folds an array into the fewest rows within the block length that the cell gives (24 um for C1, 20 um for C2), in pairs mirrored about one gate strap, with the substrate ring shared where the pairs abut. Gate stacks from Metal1 to TopMetal1 are spread along every strap under a TopMetal2 pad over the block; the IMOS drain and source are joined on Metal3 teeth to a 2 um Metal3 strap along the lower long side, and every D=S=B stripe runs on to its ring. The array schematics are `build/cells/rtps_c1.spice` and `rtps_c2.spice`, one `sg13_lv_nmos ... rfmode=1` per finger. A spiral cell takes its geometry from `build/sizes.tcl`; its schematic is written from the same file by `extract/spiral_schematic.tcl`, and its extracted netlist by the project's spiral device rule `extract/spiral_rule.py` (KLayout Python, run with `$PYTHON_EXE`), which signoff takes as the cell's `extracted` view.
+Each cell has one Magic Tcl file under `layout/`, which calls a generator (`layout/varactor_array.tcl` or `layout/spiral.tcl`) and writes `build/gds/CELL.gds`. Both take their sizes from `build/sizes.tcl`, and a missing file or key is an error. The varactor generator folds an array into the fewest rows within the block length that the cell gives (24 um for C1, 26 um for C2), in pairs mirrored about one gate strap, with the substrate ring shared where the pairs abut. Gate stacks from Metal1 to TopMetal1 are spread along every strap under a TopMetal2 pad over the block; the IMOS drain and source are joined on Metal3 teeth to a 2 um Metal3 strap along the lower long side, and every D=S=B stripe runs on to its ring. The array schematics are `build/cells/rtps_c1.spice` and `rtps_c2.spice`, one `sg13_lv_nmos ... rfmode=1` per finger. A spiral cell takes its geometry from `build/sizes.tcl`; its schematic is written from the same file by `extract/spiral_schematic.tcl`, and its extracted netlist by the project's spiral device rule `extract/spiral_rule.py` (KLayout Python, run with `$PYTHON_EXE`), which signoff takes as the cell's `extracted` view.
 
 | Cell            | Device                   | Size                         | Ports      |
 |-----------------|--------------------------|------------------------------|------------|
@@ -104,8 +104,11 @@ Each cell has one Magic Tcl file under `layout/`, which calls a generator (`layo
 | rtps_spiral_l2  | load spiral L2           | sizer's L2, one turn         | LA LB      |
 | rtps_spiral_hs  | hybrid through-arm spiral | sizer's value, one turn     | LA LB      |
 | rtps_spiral_hp  | hybrid cross-arm spiral  | sizer's value, one turn      | LA LB      |
+| rtps_load       | reflective load          | sizer's load                 | P (Metal3), VT (Metal1), VSS (Metal1) |
 
 The reflective load cell `rtps_load` and its varactor arrays `rtps_c1` and `rtps_c2` get their schematics from `incphase size` in `build/cells/`, written from the load's description (`doc/models.rst`, section 2) with one sg13_lv_nmos per finger and `rfmode=1`. The load cell calls the arrays, writes each spiral as the kit's inductor2 on VSS (the form in which the kit's LVS finds it in the load), and holds Cbyp and Rfeed. Both are drawn at the sizes that `build/sizes.tcl` gives in `cbyp_w_um`, `cbyp_l_um`, `rfeed_w_um` and `rfeed_l_um`: Cbyp as a cap_cmim strip 8 um wide, so that it fits under L2's T pin in the gap between the spirals, and Rfeed as a straight rppd 0.5 um wide. The netlists and schematics take the same keys, and the writers stop where a drawn value is more than 1 % off `cbyp_f` or `rfeed_ohm`. Magic's cap_cmim generator limits w and l to 30 um, so the strip (82.73 um long for 1 pF) is drawn as plain layers; the kit's DRC allows one MIM of up to 5625 um2 (MIM.g).
+
+`layout/rtps_load.tcl` draws the load from `build/sizes.tcl` around its spirals and arrays as built. L2 and L1 face each other with their pins across a gap over C1, C2's pad lies against L1's B pin and Cbyp under L2's T pin, so every RF join is a pad over the device it lands on. Its own extracted netlist, which signoff simulates, is written by `extract/load_extract.py`: Magic's extraction of the cell without its spirals, as signoff extracts a cell with parasitics "c", every sg13_lv_nmos with `rfmode=1 pre_layout=0`, and each spiral from its device rule with its nets found from the drawn metal. A node that only capacitors reach, the body of rppd in Magic's netlist, is joined to the net it couples to most. The interconnect check `extract/wiring_check.py` then holds the wiring of each spiral's branch under 0.5 % of its inductance (`build/report/wiring_rtps_load.txt`, `doc/models.rst`, section 6). `make drawing` builds every cell's GDS and schematic and the spirals' netlists, and `make layout` adds the load's own extraction and its wiring check.
 
 The spiral model for ngspice is `models/spiral.lib`, given to signoff as `spice.include`. It holds the spiral's L and R with its leads. The device rule measures each spiral's w, s, d, turns and lead from the drawn metal and writes the substrate branch at each pin and the capacitance between the pins beside the device, with the wiring beyond the pins. The datasheet, with the spirals' L, R and Q at every corner, is `doc/datasheet.rst`.
 
