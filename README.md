@@ -10,7 +10,7 @@ Two commands do all the work from a clone.
 
 | Command     | What it does |
 |-------------|--------------|
-| `make`      | Main job: characterises the varactors and solves the spiral table at tt, ss and ff, runs the sizer on `spec/rtps60.tcl`, builds the varactor arrays and spiral cells, measures the drawn arrays and runs the pre-layout check (`build/`) |
+| `make`      | Main job: characterises the varactors and solves the spiral table at tt, ss and ff, runs the sizer on `spec/rtps60.tcl` with the drawn-array table, builds the varactor arrays, the spirals and the reflective load, the load's own extracted netlist and its wiring check, measures the drawn arrays and runs the pre-layout check (`build/`) |
 | `make test` | Runs the main job, every unit test (`tests/all.tcl`), the drawn-array check and `signoff run signoff/rtps.toml` whole |
 
 `make table` copies the varactor and spiral tables and the spiral model just built over the committed ones, and `make drawn-table` the drawn-array table (section 6). `make benchmark` times the load models against ngspice, and `make benchmark-spirals` the spiral table. CI (`.ci/run`) installs the Debian packages it uses, runs `make test` with an empty HOME and prints `signoff/pending`.
