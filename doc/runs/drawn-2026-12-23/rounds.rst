@@ -158,3 +158,32 @@ On the sizer's model, with the drawn arrays, the settled design meets every lock
 The pre-layout deck of ``incphase prelayout`` simulates the table's devices, which lack the arrays' wiring, and gives 148.9, 142.6 and 149.2 deg of phase range at tt, ss and ff (``prelayout.txt``), short of the locked 150 deg at every corner, with every other row met. It now differs from the sizer's model by the arrays' shunts, which is the difference that this run put into the sizer; the drawn arrays' figures are the ones that signoff simulates.
 
 The arrays of the settled sizes are 23.64 x 3.93 um (C1, 32 fingers in two rows) and 23.64 x 9.27 um (C2, 48 fingers of W 2 um in three rows), and both pass drc, lvs and pex in ``signoff run signoff/rtps.toml`` of 2026-12-23.
+
+7. C1's wiring to the substrate
+===============================
+
+A study on the settled C1 (not part of the flow, not committed) split the 11.05 fF that signoff's extraction of ``rtps_c1`` gives from G to SUB. Each feature was added to an edited copy of the flat layout and extracted with signoff's own Magic script, so that the steps add up to signoff's figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Feature added
+     - G to SUB (fF)
+     - Step (fF)
+   * - gate poly over the field (16 lines, 1 um wide, 0.8 um each)
+     - 5.70
+     - 5.70
+   * - Metal1 gate strap and poly contacts
+     - 6.75
+     - 1.04
+   * - nine via stacks, Metal1 to TopVia1
+     - 7.84
+     - 1.10
+   * - TopMetal1 plate
+     - 9.44
+     - 1.60
+   * - TopVia2 and the TopMetal2 pad
+     - 11.05
+     - 1.61
+
+The top plates cost mostly their edge fringe, and either one alone costs about what both do. A pad of 3 um over the middle of the block with a Metal4 strap joining the stacks, clean in drc, lvs and pex, took C1's gate-side shunt from 11.59 to 9.36 fF at 0 V, but inside the load only from 10.99 to 10.04 fF, because the load's TopMetal2 bar over C1 puts most of the pad's edge back, and by a hand estimate it raised the gate feed from about 4.3 to 6.7 ohm. It was not taken. The largest share, the gate poly over the field, is set by L, W and the fold; whether the kit model with ``pre_layout=0`` already counts part of it was not settled.
