@@ -26,7 +26,7 @@ build/characterise/varactor_table.csv: bin/incphase lib/incphase/*.tcl character
 
 spirals: build/characterise/spiral_table.csv
 
-build/characterise/spiral_table.csv: bin/incphase lib/incphase/*.tcl layout/spiral.tcl characterise/spiral_peec.py extract/spiral_rule.py spec/rtps60.tcl signoff/rtps.limits.toml
+build/characterise/spiral_table.csv: bin/incphase lib/incphase/*.tcl layout/spiral.tcl layout/sizes.tcl characterise/spiral_peec.py extract/spiral_rule.py spec/rtps60.tcl signoff/rtps.limits.toml
 	tclsh bin/incphase spirals -jobs $(JOBS) -out $@ -model build/models/spiral.lib
 
 # Commits the tables and model just built as the small views that signoff

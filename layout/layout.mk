@@ -15,7 +15,7 @@ drawing: $(VARACTOR_GDS)
 # Each array takes its size from build/sizes.tcl. Magic exits 0 after a
 # script error and waits on its console, so stdin is closed and the rule
 # checks that a fresh GDS was written.
-$(VARACTOR_GDS): build/gds/%.gds: layout/%.tcl layout/varactor_array.tcl build/sizes.tcl
+$(VARACTOR_GDS): build/gds/%.gds: layout/%.tcl layout/varactor_array.tcl layout/sizes.tcl build/sizes.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null >build/gds/$*.log 2>&1 \
@@ -37,14 +37,14 @@ SPIRAL_SIZES      := build/sizes.tcl
 
 drawing: $(SPIRAL_GDS) $(SPIRAL_SCHEMATICS) $(SPIRAL_NETLISTS)
 
-$(SPIRAL_GDS): build/gds/%.gds: layout/%.tcl layout/spiral.tcl $(SPIRAL_SIZES)
+$(SPIRAL_GDS): build/gds/%.gds: layout/%.tcl layout/spiral.tcl layout/sizes.tcl $(SPIRAL_SIZES)
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null >build/gds/$*.log 2>&1 \
 		|| { cat build/gds/$*.log; exit 1; }
 	@test -s $@ || { cat build/gds/$*.log; echo "layout: $@ was not written" >&2; exit 1; }
 
-$(SPIRAL_SCHEMATICS): build/cells/%.spice: layout/%.tcl layout/spiral.tcl extract/spiral_schematic.tcl $(SPIRAL_SIZES)
+$(SPIRAL_SCHEMATICS): build/cells/%.spice: layout/%.tcl layout/spiral.tcl layout/sizes.tcl extract/spiral_schematic.tcl $(SPIRAL_SIZES)
 	tclsh extract/spiral_schematic.tcl $< $@
 
 $(SPIRAL_NETLISTS): build/spiral/%.spice: build/gds/%.gds extract/spiral_rule.py
@@ -63,7 +63,7 @@ drawing: build/gds/rtps_load.gds
 
 layout: build/load/rtps_load.spice
 
-build/gds/rtps_load.gds: layout/rtps_load.tcl layout/spiral.tcl $(LOAD_CELLS:%=build/gds/%.gds) $(SPIRAL_SIZES)
+build/gds/rtps_load.gds: layout/rtps_load.tcl layout/spiral.tcl layout/sizes.tcl $(LOAD_CELLS:%=build/gds/%.gds) $(SPIRAL_SIZES)
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null >build/gds/rtps_load.log 2>&1 \

@@ -92,28 +92,10 @@ proc load::place {cell orientation x y} {
     return $placed
 }
 
-# Every key of the sizes file, read in a safe interpreter
+# The sizes that the load draws with
 proc load::sizes {path} {
-    if {![file exists $path]} {
-        error "load: sizes file '$path' is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set child [interp create -safe]
-    if {[catch {$child eval $text} message]} {
-        interp delete $child
-        error "load: $path cannot be read: $message"
-    }
-    set found [$child eval {array get sizes}]
-    interp delete $child
-    set needed {spiral_l1_w_um spiral_l1_s_um spiral_l2_w_um spiral_l2_s_um
+    sizes::read load $path {spiral_l1_w_um spiral_l1_s_um spiral_l2_w_um spiral_l2_s_um
         cbyp_w_um cbyp_l_um rfeed_w_um rfeed_l_um}
-    set missing [lmap key $needed {expr {[dict exists $found $key] ? [continue] : $key}}]
-    if {[llength $missing]} {
-        error "load: $path lacks [join $missing {, }]"
-    }
-    return $found
 }
 
 # Pin span of a spiral across its feet: gap, edge

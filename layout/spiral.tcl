@@ -2,6 +2,8 @@
 # spiral.tcl   Octagonal TopMetal2 spiral inductor for Magic
 # ==========================================================================
 
+source [file join [file dirname [info script]] sizes.tcl]
+
 namespace eval spiral {
 
     # ----------------------------------------------------------------------
@@ -350,29 +352,12 @@ proc spiral::draw {name folder args} {
 
 proc spiral::sizes {key {path build/sizes.tcl}} {
     set names {width w_um space s_um diameter d_um turns turns}
-    if {![file exists $path]} {
-        error "spiral: sizes file '$path' is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set child [interp create -safe]
-    if {[catch {$child eval $text} message]} {
-        interp delete $child
-        error "spiral: $path cannot be read: $message"
-    }
-    set found {}
+    set found [sizes::read spiral $path [lmap {option suffix} $names {string cat ${key}_ $suffix}]]
+    set chosen [list source $path]
     foreach {option suffix} $names {
-        if {[$child eval [list info exists sizes(${key}_$suffix)]]} {
-            dict set found $option [$child eval [list set sizes(${key}_$suffix)]]
-        }
+        dict set chosen $option [dict get $found ${key}_$suffix]
     }
-    interp delete $child
-    if {[dict size $found] < 4} {
-        set missing [lmap {option suffix} $names {expr {[dict exists $found $option] ? [continue] : "${key}_$suffix"}}]
-        error "spiral: $path lacks [join $missing {, }]"
-    }
-    return [dict merge [list source $path] $found]
+    return $chosen
 }
 
 # --------------------------------------------------------------------------

@@ -2,6 +2,8 @@
 # varactor_array.tcl   Folded sg13_lv_nmos varactor array for Magic
 # ==========================================================================
 
+source [file join [file dirname [info script]] sizes.tcl]
+
 namespace eval varactor {
 
     # ----------------------------------------------------------------------
@@ -412,29 +414,12 @@ proc varactor::array {args} {
 
 proc varactor::sizes {key {path build/sizes.tcl}} {
     set names {-fingers fingers -width w_um -length l_um}
-    if {![file exists $path]} {
-        error "varactor: sizes file '$path' is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set child [interp create -safe]
-    if {[catch {$child eval $text} message]} {
-        interp delete $child
-        error "varactor: $path cannot be read: $message"
-    }
-    set found {}
+    set found [sizes::read varactor $path [lmap {option suffix} $names {string cat ${key}_ $suffix}]]
+    set chosen {}
     foreach {option suffix} $names {
-        if {[$child eval [list info exists sizes(${key}_$suffix)]]} {
-            dict set found $option [$child eval [list set sizes(${key}_$suffix)]]
-        }
+        dict set chosen $option [dict get $found ${key}_$suffix]
     }
-    interp delete $child
-    if {[dict size $found] < 3} {
-        set missing [lmap {option suffix} $names {expr {[dict exists $found $option] ? [continue] : "${key}_$suffix"}}]
-        error "varactor: $path lacks [join $missing {, }]"
-    }
-    return $found
+    return $chosen
 }
 
 # --------------------------------------------------------------------------
