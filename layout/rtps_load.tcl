@@ -15,7 +15,6 @@ namespace eval load {
         grid            0.005
         tm2_space       2.1
         tm2_width       2.0
-        tm1_space       1.64
         topvia2         0.9
         topvia2_space   1.06
         topvia2_inside  0.5
@@ -74,22 +73,6 @@ proc load::name_box {name type place {order {}}} {
 # Bounding box of a placed instance, from the box that getcell leaves
 proc load::placed_box {} {
     lmap value [box values] {snap $value}
-}
-
-# Places cell with the given orientation so that the lower left corner of
-# its bounding box lands on x y. Returns the placed bounding box.
-proc load::place {cell orientation x y} {
-    box values 0 0 0 0
-    getcell $cell $orientation child 0 0 parent 0 0
-    lassign [placed_box] x1 y1
-    delete
-    set px [snap [expr {$x - $x1}]]
-    set py [snap [expr {$y - $y1}]]
-    box values 0 0 0 0
-    getcell $cell $orientation child 0 0 parent ${px}um ${py}um
-    set placed [placed_box]
-    select clear
-    return $placed
 }
 
 # The sizes that the load draws with

@@ -658,9 +658,6 @@ proc incphase::sizer::judge {candidate spec limits table index {coupled {}}} {
         range $range range_corner $range_corner loss $loss
 }
 
-# Of the candidates within the budgets, the widest range at the worst
-# corner, then the lower loss. Where every one misses a locked limit with
-# some spiral variant, the least excess over the limits goes first.
 # Shortfall of a judged design against the budgets: each row's miss over
 # the margin that its budget keeps from its locked limit, the greatest over
 # the rows and corners. 1 is a row at its locked limit, and a reversal has
@@ -709,6 +706,9 @@ proc incphase::sizer::nearest {judged spec limits} {
     return $chosen
 }
 
+# Of the candidates within the budgets, the widest range at the worst
+# corner, then the lower loss. Where every one misses a locked limit with
+# some spiral variant, the least excess over the limits goes first.
 proc incphase::sizer::choose {judged} {
     set chosen {}
     foreach entry $judged {
