@@ -86,8 +86,8 @@ def texts(layout, cell, layer, recursive):
 
 
 def spiral_nets(layout, top, instances):
-    """{instance cell name: {LA: net, LB: net}} from the top cell's TopMetal2
-    labels on the metal that touches each spiral pin."""
+    """[(cell name, {LA: net, LB: net})] of each spiral instance, from the top
+    cell's TopMetal2 labels on the metal that touches each spiral pin."""
     metal = layout.find_layer(*TOP_METAL2)
     marker = layout.find_layer(*MARKER)
     if metal is None:
@@ -106,7 +106,7 @@ def spiral_nets(layout, top, instances):
     if not labels:
         raise ExtractError(f"{top.name} has no net label on TopMetal2")
 
-    nets = {}
+    nets = []
     for instance in instances:
         cell = instance.cell
         pins = texts(layout, cell, TM2_LABEL, True) + texts(layout, cell, TM2_PIN, True)
@@ -129,9 +129,10 @@ def spiral_nets(layout, top, instances):
             raise ExtractError(f"spiral cell {cell.name} has pins {', '.join(sorted(found)) or 'none'}; it needs LA and LB")
         if found["LA"] == found["LB"]:
             raise ExtractError(f"both pins of {cell.name} are on net {found['LA']}")
-        if cell.name in nets:
-            raise ExtractError(f"spiral cell {cell.name} is placed twice")
-        nets[cell.name] = found
+        pair = (found["LA"], found["LB"])
+        if any(sorted(pair) == sorted((other["LA"], other["LB"])) for _, other in nets):
+            raise ExtractError(f"two spirals join nets {' and '.join(pair)}")
+        nets.append((cell.name, found))
     return nets
 
 
@@ -346,8 +347,7 @@ def varactor_lines(text):
 def extract(gds, cell, ports, spiral_folder, out, work, ground, pdk_root):
     layout, top = read_layout(gds, cell)
     instances = spiral_instances(layout, top)
-    nets = spiral_nets(layout, top, instances)
-    names = [instance.cell.name for instance in instances]
+    nets = sorted(spiral_nets(layout, top, instances), key=lambda item: (item[0], item[1]["LA"], item[1]["LB"]))
 
     work.mkdir(parents=True, exist_ok=True)
     flat = work / f"{cell}.flat.gds"
@@ -361,8 +361,8 @@ def extract(gds, cell, ports, spiral_folder, out, work, ground, pdk_root):
 
     body, joins = capacitor_islands(body, ports, ground)
 
-    spirals = [(name, spiral_lines(Path(spiral_folder) / f"{name}.spice", name, nets[name], index, ground))
-               for index, name in enumerate(sorted(names), 1)]
+    spirals = [(name, spiral_lines(Path(spiral_folder) / f"{name}.spice", name, found, index, ground))
+               for index, (name, found) in enumerate(nets, 1)]
     text, devices = assemble(cell, ports, body, spirals, gds)
     _, missing = varactor_lines(text)
     if missing:
@@ -371,7 +371,7 @@ def extract(gds, cell, ports, spiral_folder, out, work, ground, pdk_root):
     Path(out).write_text(text)
     report = [f"load_extract: {cell}: {devices} {VARACTOR} devices with {RF_PARAMETERS}"]
     report += [f"load_extract: {cell}: {line}" for line in joins]
-    report += [f"load_extract: {cell}: {name} LA on {nets[name]['LA']}, LB on {nets[name]['LB']}" for name in sorted(names)]
+    report += [f"load_extract: {cell}: {name} LA on {found['LA']}, LB on {found['LB']}" for name, found in nets]
     return report
 
 

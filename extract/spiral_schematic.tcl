@@ -52,7 +52,7 @@ proc write_schematic {cell_file out {sizes build/sizes.tcl}} {
 
     # Same checks as the drawing, so a bad size fails here too
     spiral::geometry -turns [dict get $chosen turns] -width [dict get $chosen width] \
-        -space [dict get $chosen space] -diameter [dict get $chosen diameter]
+        -space [dict get $chosen space] -diameter [dict get $chosen diameter] -lead [dict get $chosen lead]
 
     set rule [string repeat = 74]
     set lines [list \

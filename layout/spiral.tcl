@@ -76,15 +76,24 @@ proc spiral::mirror {points} {
 # Returns the shapes in um as a dict, with the marker's lower edge on y = 0
 # and the spiral centred on x = 0: polygons as flat point lists, boxes as
 # x1 y1 x2 y2, and the leads with LA first. Nothing here needs Magic, so
-# the tests and the schematic writer call it under tclsh.
+# the tests and the schematic writer call it under tclsh. -lead is the
+# length of each lead from the outer turn to the pin end, the margin and
+# the foot when empty.
 
 proc spiral::geometry {args} {
     variable rule
-    set options [dict merge {-turns 1 -width 6.0 -space 2.1 -diameter 40.0} $args]
+    set options [dict merge {-turns 1 -width 6.0 -space 2.1 -diameter 40.0 -lead {}} $args]
     set turns    [dict get $options -turns]
     set width    [dict get $options -width]
     set space    [dict get $options -space]
     set diameter [dict get $options -diameter]
+    set lead     [dict get $options -lead]
+    if {$lead eq ""} {
+        set lead [expr {$rule(margin) + $rule(lead)}]
+    }
+    if {![string is double -strict $lead] || $lead < $rule(margin) + $rule(lead) - 1e-9} {
+        error "spiral: lead must be at least [expr {$rule(margin) + $rule(lead)}] um, not '$lead'"
+    }
 
     # Checks
     if {![string is integer -strict $turns] || $turns < 1 || $turns > $rule(max_turns)} {
@@ -175,7 +184,7 @@ proc spiral::geometry {args} {
     }
 
     # Leads from the first turn to the port shapes below the marker
-    set foot [expr {-$rule(lead)}]
+    set foot [snap [expr {$rule(margin) - $lead}]]
     set m6 {}
     set via6 $cuts
     if {$turns == 1} {
@@ -351,7 +360,7 @@ proc spiral::draw {name folder args} {
 # error, so a cell is never drawn at any other size.
 
 proc spiral::sizes {key {path build/sizes.tcl}} {
-    set names {width w_um space s_um diameter d_um turns turns}
+    set names {width w_um space s_um diameter d_um turns turns lead lead_um}
     set found [sizes::read spiral $path [lmap {option suffix} $names {string cat ${key}_ $suffix}]]
     set chosen [list source $path]
     foreach {option suffix} $names {
@@ -404,5 +413,6 @@ proc spiral::cell {name key} {
     }
     write $name [file join build gds] [list \
         -turns [dict get $chosen turns] -width [dict get $chosen width] \
-        -space [dict get $chosen space] -diameter [dict get $chosen diameter]]
+        -space [dict get $chosen space] -diameter [dict get $chosen diameter] \
+        -lead [dict get $chosen lead]]
 }

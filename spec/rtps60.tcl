@@ -26,6 +26,10 @@ set spec(budget_settle_share)  0.7
 # wiring capacitance of one hybrid node, bypass capacitor of the tuning node
 set spec(mim_r_ohm)        0.055
 set spec(wiring_ff)        8
+
+# Hybrid hub: space between the markers of neighbouring spirals, for a
+# 6 um TopMetal2 join of each port with 2.1 um either side
+set spec(hybrid_marker_space_um) 10.2
 set spec(cbyp_f)           1e-12
 
 # rppd of the tuning feed: sheet resistance at each resistor corner and

@@ -285,12 +285,12 @@ test spiral-sizes-partial {a sizes file with some of a spiral's keys is refused}
     close $channel
 } -body {
     spiral::sizes spiral_x $path
-} -returnCodes error -result {spiral: */sizes.tcl lacks spiral_x_turns} -match glob
+} -returnCodes error -result {spiral: */sizes.tcl lacks spiral_x_turns, spiral_x_lead_um} -match glob
 
 test spiral-sizes-none {a sizes file without the spiral's keys is refused} -body {
     spiral::sizes spiral_x [file join $cases spiral_cell_sizes.tcl]
 } -returnCodes error -match glob \
-    -result {spiral: *spiral_cell_sizes.tcl lacks spiral_x_w_um, spiral_x_s_um, spiral_x_d_um, spiral_x_turns}
+    -result {spiral: *spiral_cell_sizes.tcl lacks spiral_x_w_um, spiral_x_s_um, spiral_x_d_um, spiral_x_turns, spiral_x_lead_um}
 
 test spiral-sizes-missing {a missing sizes file is refused} -body {
     spiral::sizes spiral_case [file join $cases no_such_sizes.tcl]

@@ -12,6 +12,12 @@
 namespace eval incphase::hybrid {
     variable pi 3.14159265358979
     variable forms {lp1 lp2 hp1 hp2}
+
+    # Forms that layout/rtps_hybrid.tcl draws. Its four spirals meet in one
+    # hub, each node where two leads cross, so no wire lies between them.
+    # The eight spirals of a two-section form cannot all reach one hub.
+    variable drawn_forms {lp1}
+    variable hub_cache
     variable arms {
         through 1 2 5
         through 4 3 6
@@ -286,15 +292,95 @@ proc incphase::hybrid::worst {evaluations name} {
 # its cap corner and spiral Q. Its design frequency is searched over k f0
 # for k from 0.94 to 1.06 in steps of 0.005, and the k with the least
 # worst match (the greatest of S11, S22 and S41 over the match band at any
-# corner) is kept. The form with the least worst match is chosen; a tie
-# goes to the lower worst loss, then to the earlier form.
+# corner) is kept. Of the forms that the layout draws, the one with the
+# least worst match is chosen; a tie goes to the lower worst loss, then
+# to the earlier form. The others are studied for the report.
+
+# --------------------------------------------------------------------------
+# Hub
+# --------------------------------------------------------------------------
+# The drawn form's four spirals point at one hub from its four sides,
+# through arms above and below, cross arms left and right. Each lead runs
+# on over the lead of its neighbour to the middle of it, where the current
+# turns, and the square where two leads cross is the node. The markers of
+# two neighbours keep space between their corners for the port's join:
+# with markers of reach R (the outer turn grown by the generator's
+# margin), whose flats are c = R tan(22.5 deg) either side of the axis,
+# they stand m off the hub's centre lines with
+#   2 m = c_t + c_c + sqrt(2) space
+# and a lead runs margin + m - (s/2 + w/2) of the neighbour. d is chosen
+# for the L with that lead, so the search lengthens the leads until they
+# are long enough; a longer lead than needed only widens the space.
+# Returns {through {L lead} cross {L lead}}.
+
+proc incphase::hybrid::hub_leads {values spec} {
+    variable hub_cache
+    set inductances [list through [dict get $values series_through] cross [dict get $values series_cross]]
+    set space [dict get $spec hybrid_marker_space_um]
+    set key [list {*}[lmap {arm value} $inductances {format %.6g $value}] $space]
+    if {[info exists hub_cache($key)]} {
+        return $hub_cache($key)
+    }
+    set nominal [dict create name tt temp 27.0 params {rmetal 1.0}]
+    set margin $::spiral::rule(margin)
+    set leads [dict create through [expr {$margin + 2.0}] cross [expr {$margin + 2.0}]]
+    for {set round 0} {$round < 12} {incr round} {
+        set flats 0.0
+        foreach {arm inductance} $inductances {
+            set geometry [lindex [incphase::rtps::spiral_element $spec $nominal $inductance [dict get $leads $arm]] 3]
+            set shapes [::spiral::geometry -turns 1 -width [dict get $geometry w] \
+                -space [dict get $geometry s] -diameter [dict get $geometry d] -lead [dict get $leads $arm]]
+            set reach [expr {[dict get $shapes centre] - [lindex [dict get $shapes marker] 1]}]
+            set flats [expr {$flats + [::spiral::flat $reach]}]
+            set middle($arm) [expr {([dict get $geometry s] + [dict get $geometry w]) / 2.0}]
+        }
+        set offset [expr {($flats + sqrt(2.0) * $space) / 2.0}]
+        set short 0.0
+        foreach {arm other} {through cross cross through} {
+            set wanted [expr {ceil(($margin + $offset - $middle($other)) * 100 - 1e-6) / 100.0}]
+            set short [expr {max($short, $wanted - [dict get $leads $arm])}]
+            dict set leads $arm [expr {max([dict get $leads $arm], $wanted)}]
+        }
+        if {$short < 0.005} {
+            break
+        }
+    }
+    if {$short >= 0.005} {
+        error "the hub's leads do not settle (last [format %.2f $short] um short)"
+    }
+    set hub_cache($key) [dict create through [list [dict get $inductances through] [dict get $leads through]] \
+        cross [list [dict get $inductances cross] [dict get $leads cross]]]
+}
+
+# Spiral command of the drawn hybrid at a corner: an L of the hub gets
+# the hub's lead, any other the table's own
+proc incphase::hybrid::hub_spiral {spec corner leads inductance} {
+    set lead {}
+    dict for {arm pair} $leads {
+        lassign $pair value length
+        if {abs($inductance - $value) <= 1e-6 * $value} {
+            set lead $length
+        }
+    }
+    incphase::rtps::spiral_element $spec $corner $inductance $lead
+}
+
+proc incphase::hybrid::spiral_command {form values spec corner} {
+    variable drawn_forms
+    set leads {}
+    if {$form in $drawn_forms} {
+        set leads [hub_leads $values $spec]
+    }
+    list incphase::hybrid::hub_spiral $spec $corner $leads
+}
 
 # Drawn values of a form at a design frequency, with the wiring and the
 # spirals' capacitance taken out; the capacitance is the same at every
-# corner, so the corner given only serves the spiral look-up
+# corner, so the corner given only serves the spiral look-up. A drawn
+# form's spirals have the hub's leads.
 proc incphase::hybrid::drawn_values {form freq spec corner} {
     set values [values $form $freq [dict get $spec z0_ohm]]
-    set spiral [list incphase::rtps::spiral_element $spec $corner]
+    set spiral [spiral_command $form $values $spec $corner]
     drawn $values [expr {[dict get $spec wiring_ff] * 1e-15}] [spiral_loading $values $spiral $freq]
 }
 
@@ -304,7 +390,8 @@ proc incphase::hybrid::corner_netlist {form freq spec corner} {
     if {[string match lp* $form]} {
         dict set drawn bleed [bleed_at $spec $corner]
     }
-    netlist $drawn [list incphase::rtps::spiral_element $spec $corner] \
+    set values [values $form $freq [dict get $spec z0_ohm]]
+    netlist $drawn [spiral_command $form $values $spec $corner] \
         [dict get $spec mim_r_ohm] [incphase::spec::cap_factor $corner]
 }
 
@@ -325,6 +412,7 @@ proc incphase::hybrid::assess {form scale spec corners} {
 
 proc incphase::hybrid::choose {spec limits} {
     variable forms
+    variable drawn_forms
     set corners [lmap name [dict get $spec corners] {incphase::limits::corner $limits $name}]
     set study {}
     foreach form $forms {
@@ -340,8 +428,12 @@ proc incphase::hybrid::choose {spec limits} {
         }
         lappend study $best
     }
-    set chosen [lindex $study 0]
-    foreach candidate [lrange $study 1 end] {
+    set drawable [lmap candidate $study {expr {[dict get $candidate form] in $drawn_forms ? $candidate : [continue]}}]
+    if {[llength $drawable] == 0} {
+        error "no hybrid form that the layout draws ([join $drawn_forms {, }]) is among [join $forms {, }]"
+    }
+    set chosen [lindex $drawable 0]
+    foreach candidate [lrange $drawable 1 end] {
         set better [expr {[dict get $candidate match_db] < [dict get $chosen match_db]}]
         set tie [expr {[dict get $candidate match_db] == [dict get $chosen match_db]
             && [dict get $candidate loss_worst_db] < [dict get $chosen loss_worst_db]}]

@@ -24,20 +24,21 @@ namespace eval incphase::rtps {
 # Geometries are cached by L, and elements also by corner, because the
 # search asks for the same values some million times. table_path names
 # the spiral table, the committed one when empty; spiral_scale scales the
-# L and R of every element.
+# L and R of every element. A spiral with a lead given has one turn and
+# leads of that length (the hybrid's hub, hybrid::hub_leads).
 
 proc incphase::rtps::spiral_table {} {
     variable table_path
     incphase::spiral::table $table_path
 }
 
-proc incphase::rtps::spiral_element {spec corner inductance} {
+proc incphase::rtps::spiral_element {spec corner inductance {lead {}}} {
     variable spirals
     variable elements
     variable table_path
     variable spiral_scale
     set name [dict get $corner name]
-    set key [list $table_path [format %.4g $inductance]]
+    set key [list $table_path [format %.4g $inductance] $lead]
     set element_key [concat $key $name $spiral_scale]
     if {[info exists elements($element_key)]} {
         return $elements($element_key)
@@ -58,11 +59,15 @@ proc incphase::rtps::spiral_element {spec corner inductance} {
         error "spiral table '[dict get $table path]' has corner $name at $temp degC and rmetal $table_rmetal, not at [dict get $corner temp] degC and rmetal $rmetal"
     }
     if {![info exists spirals($key)]} {
-        set spirals($key) [incphase::spiral::design $table $inductance]
+        if {$lead eq ""} {
+            set spirals($key) [incphase::spiral::design $table $inductance]
+        } else {
+            set spirals($key) [incphase::spiral::design $table $inductance -turns 1 -lead $lead]
+        }
     }
     set geometry $spirals($key)
     dict with geometry {}
-    set figures [incphase::spiral::element $table $name $turns $w $s $d]
+    set figures [incphase::spiral::element $table $name $turns $w $s $d $lead]
     dict set geometry lead [dict get $figures lead_um]
     set elements($element_key) [list [expr {[dict get $figures l_h] * [dict get $spiral_scale l]}] \
         [expr {[dict get $figures r_ohm] * [dict get $spiral_scale r]}] \

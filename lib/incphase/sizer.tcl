@@ -925,12 +925,18 @@ proc incphase::sizer::spirals {result} {
             lappend wanted hmt [dict get $drawn shunt_middle_through] hmc [dict get $drawn shunt_middle_cross]
         }
     }
+    set values [incphase::hybrid::values $form [expr {[dict get $hybrid scale] * [dict get $spec f0_hz]}] \
+        [dict get $spec z0_ohm]]
     set list {}
     foreach {name inductance} $wanted {
         set corners [dict create]
         foreach corner_name [dict get $spec corners] {
             set corner [incphase::limits::corner $limits $corner_name]
-            lassign [incphase::rtps::spiral_element $spec $corner $inductance] value resistance branch geometry
+            set command [list incphase::rtps::spiral_element $spec $corner]
+            if {$name ni {l1 l2}} {
+                set command [incphase::hybrid::spiral_command $form $values $spec $corner]
+            }
+            lassign [{*}$command $inductance] value resistance branch geometry
             lassign $branch cox rsi csi cab
             set figures [dict create l_h $value r_ohm $resistance cox_f $cox rsi_ohm $rsi csi_f $csi cab_f $cab]
             set omega [expr {2 * 3.14159265358979 * [dict get $spec f0_hz]}]
@@ -977,6 +983,9 @@ proc incphase::sizer::write_sizes {path result} {
         set unit [expr {[string match lp* [dict get $hybrid form]] == [string match series_* $name] ? "h" : "f"}]
         set value [expr {[dict exists $drawn $name] ? [format %.5g [dict get $drawn $name]] : 0}]
         lappend entries hybrid_${name}_$unit $value
+    }
+    if {[dict get $hybrid form] eq "lp1"} {
+        lappend entries {*}[incphase::writers::hybrid_drawn_keys $drawn]
     }
     lappend entries wiring_f [format %.4g [expr {[dict get $spec wiring_ff] * 1e-15}]]
     lappend entries mim_r_ohm [dict get $spec mim_r_ohm]

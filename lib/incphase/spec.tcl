@@ -13,6 +13,7 @@ namespace eval incphase::spec {
         corners         corners
         mim_r_ohm       nonnegative
         wiring_ff       nonnegative
+        hybrid_marker_space_um nonnegative
         cbyp_f          positive
         budget_phase_range_deg positive
         budget_il_worst_db   positive

@@ -483,12 +483,14 @@ proc incphase::spiral::pin_admittance {branch omega} {
 # turn count and width, d from L(d) inverted between the table's rows and
 # put on the 0.01 um grid. Returns {turns w s d L Q Qport}, Q being w L / R,
 # or an error if no geometry of the table reaches the L within the
-# tolerance.
+# tolerance. With -lead the leads are that long, and the L of the table's
+# rows is taken less what the longer leads add.
 
 proc incphase::spiral::design {table target args} {
-    set options [dict merge [dict create -corner tt -turns {} -widths {} -tolerance 0.005] $args]
+    set options [dict merge [dict create -corner tt -turns {} -widths {} -tolerance 0.005 -lead {}] $args]
     set corner [dict get $options -corner]
     set tolerance [dict get $options -tolerance]
+    set lead [dict get $options -lead]
     set best {}
     dict for {key rows} [dict get $table series] {
         lassign $key name turns w s
@@ -500,6 +502,10 @@ proc incphase::spiral::design {table target args} {
             continue
         }
         set target_ph [expr {$target * 1e12}]
+        if {$lead ne ""} {
+            set middle [lindex $rows [expr {[llength $rows] / 2}]]
+            set target_ph [expr {$target_ph - [dict get $middle dl_ph_um] * ($lead - [dict get $middle lead_um])}]
+        }
         set found {}
         for {set index 0} {$index < [llength $rows] - 1} {incr index} {
             set low [lindex $rows $index]
@@ -523,7 +529,7 @@ proc incphase::spiral::design {table target args} {
         set least [dict get [lindex $rows 0] d_um]
         set largest [dict get [lindex $rows end] d_um]
         set d [expr {min(max(round($found * 100) / 100.0, $least), $largest)}]
-        set figures [element $table $corner $turns $w $s $d]
+        set figures [element $table $corner $turns $w $s $d $lead]
         if {abs([dict get $figures l_h] / $target - 1) > $tolerance} {
             continue
         }

@@ -31,6 +31,12 @@ namespace eval incphase::writers {
     }
     variable optional {
         settle_ns                     positive
+        hybrid_cport_w_um             positive
+        hybrid_cport_l_um             positive
+        hybrid_cthrough_w_um          positive
+        hybrid_cthrough_l_um          positive
+        hybrid_bleed_w_um             positive
+        hybrid_bleed_l_um             positive
     }
 
     # Drawing limits of the kit's cells (um) and the layout grid. The
@@ -371,6 +377,21 @@ proc incphase::writers::hybrid_values {sizes} {
     return $values
 }
 
+# Drawn node capacitors and bleed of a one-section low-pass hybrid: each
+# port's cap_cmim as a square, THROUGH's less the bleed's capacitance, and
+# the bleed's rppd
+proc incphase::writers::hybrid_drawn_keys {values} {
+    set bleed $incphase::hybrid::bleed
+    set cmim [cmim_terms]
+    set port [dict get $values shunt_port]
+    lassign [cmim_size $cmim $port] port_w port_l
+    lassign [cmim_size $cmim [expr {$port - [dict get $bleed c_f]}]] through_w through_l
+    lassign [rppd_size [rppd_terms] [dict get $bleed ohm]] bleed_w bleed_l
+    list hybrid_cport_w_um [format %.3f $port_w] hybrid_cport_l_um [format %.3f $port_l] \
+        hybrid_cthrough_w_um [format %.3f $through_w] hybrid_cthrough_l_um [format %.3f $through_l] \
+        hybrid_bleed_w_um [format %.3f $bleed_w] hybrid_bleed_l_um [format %.3f $bleed_l]
+}
+
 # --------------------------------------------------------------------------
 # Files
 # --------------------------------------------------------------------------
@@ -507,6 +528,53 @@ proc incphase::writers::load_cell_lines {sizes} {
         lappend lines {*}[element_lines $sizes $element cell]
     }
     lappend lines ".ends rtps_load"
+    return $lines
+}
+
+# Schematic of the hybrid cell of a one-section low-pass form, as
+# layout/rtps_hybrid.tcl draws it: the spirals in the kit's LVS form, a
+# cap_cmim from each port to VSS and the bleed on THROUGH
+proc incphase::writers::hybrid_cell_lines {sizes} {
+    set form [dict get $sizes hybrid_form]
+    if {$form ne "lp1"} {
+        error "the hybrid cell is drawn for form lp1, not $form"
+    }
+    foreach key {hybrid_cport_w_um hybrid_cthrough_w_um hybrid_bleed_w_um} {
+        if {![dict exists $sizes $key]} {
+            error "the sizes lack $key, which the hybrid cell is drawn with"
+        }
+    }
+    set cmim [cmim_terms]
+    set rppd [rppd_terms]
+    set spiral [list apply {{sizes key} {
+        format "inductor2 w=%gu s=%gu d=%gu nr_r=%d" [dict get $sizes spiral_${key}_w_um] \
+            [dict get $sizes spiral_${key}_s_um] [dict get $sizes spiral_${key}_d_um] [dict get $sizes spiral_${key}_turns]
+    }} $sizes]
+    set port [list [dict get $sizes hybrid_cport_w_um] [dict get $sizes hybrid_cport_l_um]]
+    set through [list [dict get $sizes hybrid_cthrough_w_um] [dict get $sizes hybrid_cthrough_l_um]]
+    set bleed [list [dict get $sizes hybrid_bleed_w_um] [dict get $sizes hybrid_bleed_l_um]]
+    set lines [header * rtps_hybrid.spice "Lumped quadrature hybrid cell" $sizes]
+    lappend lines \
+        "*" \
+        "* Four spirals in the kit's LVS form, as in the load, each from the" \
+        "* spiral cell of its arm. VSS is the RF ground and the p substrate." \
+        "*" \
+        [format "* CN     cap_cmim w = l = %.3f um, C = %.2f fF; CN2 %.3f um, %.2f fF (cap_typ)" \
+            [lindex $port 0] [expr {[cmim_value $cmim {*}$port] * 1e15}] \
+            [lindex $through 0] [expr {[cmim_value $cmim {*}$through] * 1e15}]] \
+        [format "* Rbleed rppd w = %.3f um, l = %.3f um, R = %.1f ohm (res_typ)" {*}$bleed [rppd_value $rppd {*}$bleed]] \
+        "" \
+        ".subckt rtps_hybrid IN THROUGH COUPLED OUT VSS" \
+        "L1 IN THROUGH VSS [{*}$spiral hs]" \
+        "L2 THROUGH COUPLED VSS [{*}$spiral hp]" \
+        "L3 COUPLED OUT VSS [{*}$spiral hs]" \
+        "L4 OUT IN VSS [{*}$spiral hp]" \
+        [format "XCN1 IN VSS cap_cmim w=%.3fu l=%.3fu" {*}$port] \
+        [format "XCN2 THROUGH VSS cap_cmim w=%.3fu l=%.3fu" {*}$through] \
+        [format "XCN3 COUPLED VSS cap_cmim w=%.3fu l=%.3fu" {*}$port] \
+        [format "XCN4 OUT VSS cap_cmim w=%.3fu l=%.3fu" {*}$port] \
+        [format "XRBLEED THROUGH VSS VSS rppd w=%.3fu l=%.3fu" {*}$bleed] \
+        ".ends rtps_hybrid"
     return $lines
 }
 
@@ -709,6 +777,10 @@ proc incphase::writers::write_all {sizes outdir} {
     foreach element [arrays] {
         lappend written [file join $cells [dict get $element cell].spice]
         write_file [lindex $written end] [array_lines $sizes $element]
+    }
+    if {[dict get $sizes hybrid_form] eq "lp1" && [dict exists $sizes hybrid_cport_w_um]} {
+        lappend written [file join $cells rtps_hybrid.spice]
+        write_file [lindex $written end] [hybrid_cell_lines $sizes]
     }
     return $written
 }

@@ -1,0 +1,332 @@
+# ==========================================================================
+# rtps_hybrid.tcl   Lumped quadrature hybrid of the phase shifter
+# ==========================================================================
+
+source [file join [file dirname [info script]] spiral.tcl]
+
+namespace eval hybrid {
+
+    # ----------------------------------------------------------------------
+    # Drawing rules (um)
+    # ----------------------------------------------------------------------
+
+    variable rule
+    array set rule {
+        grid           0.005
+        tm2_space      2.1
+        mim_m5         0.6
+        mim_tm1        0.2
+        topvia2_inside 0.5
+        m5_width       2.0
+        m5_space       0.21
+        ring           0.36
+        ring_cont      0.10
+        tap            3.0
+        rppd_block     0.18
+        rppd_head      0.43
+        rppd_pad       0.15
+        via_spot       {0.6 0.6 0.6 0.6 1.3 2.0}
+        via_step       0.3
+        port           1.0
+    }
+
+    # GDS layers that Magic cannot write
+    variable layer
+    array set layer {
+        extblock {111 0}
+    }
+
+    # Spiral cells and where each points from: through arms above and below,
+    # cross arms right and left. Orientation in Magic's sense (90 turns
+    # clockwise, x y to y -x), and the nets on LA and LB.
+    variable arms {
+        north rtps_spiral_hs 0   IN      THROUGH
+        east  rtps_spiral_hp 90  THROUGH COUPLED
+        south rtps_spiral_hs 180 COUPLED OUT
+        west  rtps_spiral_hp 270 OUT     IN
+    }
+}
+
+# --------------------------------------------------------------------------
+# Helpers
+# --------------------------------------------------------------------------
+
+proc hybrid::snap {value} {
+    variable rule
+    return [format %.3f [expr {round($value / $rule(grid)) * $rule(grid)}]]
+}
+
+proc hybrid::paint_box {type x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $type
+    return [list [snap $x1] [snap $y1] [snap $x2] [snap $y2]]
+}
+
+proc hybrid::name_box {name type place {order {}}} {
+    lassign $place x1 y1 x2 y2
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $type
+    if {$order ne ""} {
+        port make $order
+    }
+}
+
+proc hybrid::sizes {path} {
+    set keys {hybrid_form hybrid_cport_w_um hybrid_cport_l_um hybrid_cthrough_w_um hybrid_cthrough_l_um
+        hybrid_bleed_w_um hybrid_bleed_l_um}
+    foreach key {hs hp} {
+        foreach suffix {w_um s_um d_um turns lead_um} {
+            lappend keys spiral_${key}_$suffix
+        }
+    }
+    set found [sizes::read hybrid $path $keys]
+    if {[dict get $found hybrid_form] ne "lp1"} {
+        error "hybrid: the generator draws form lp1, not [dict get $found hybrid_form]"
+    }
+    return $found
+}
+
+# Half sizes of a spiral of the sizes: gap and edge of its leads across its
+# axis, the marker's reach and its flat either side of the axis, and how
+# far the lead's end lies from the marker
+proc hybrid::measure {sizes key} {
+    set shapes [spiral::geometry -turns [dict get $sizes spiral_${key}_turns] \
+        -width [dict get $sizes spiral_${key}_w_um] -space [dict get $sizes spiral_${key}_s_um] \
+        -diameter [dict get $sizes spiral_${key}_d_um] -lead [dict get $sizes spiral_${key}_lead_um]]
+    if {[dict get $shapes lead_layer] ne "m7"} {
+        error "hybrid: spiral $key has its leads on [dict get $shapes lead_layer]; the hub joins TopMetal2 leads"
+    }
+    set reach [expr {[dict get $shapes centre] - [lindex [dict get $shapes marker] 1]}]
+    lassign [lindex [dict get $shapes leads] 1] gap foot edge
+    dict create gap $gap edge $edge reach $reach flat [spiral::flat $reach] foot $foot
+}
+
+# cap_cmim of w by l centred on x y, its top plate on TopMetal1 and joined
+# to TopMetal2 over it. Returns the Metal5 plate.
+proc hybrid::cmim {x y width length} {
+    variable rule
+    set x1 [expr {$x - $width / 2.0}]
+    set y1 [expr {$y - $length / 2.0}]
+    set x2 [expr {$x1 + $width}]
+    set y2 [expr {$y1 + $length}]
+    set bottom [paint_box m5 [expr {$x1 - $rule(mim_m5)}] [expr {$y1 - $rule(mim_m5)}] \
+        [expr {$x2 + $rule(mim_m5)}] [expr {$y2 + $rule(mim_m5)}]]
+    paint_box mimcap $x1 $y1 $x2 $y2
+    set inset $rule(mim_tm1)
+    set top [paint_box mimcc [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]]
+    paint_box m6 {*}$top
+    set inside $rule(topvia2_inside)
+    lassign $top tx1 ty1 tx2 ty2
+    paint_box via6 [expr {$tx1 + $inside}] [expr {$ty1 + $inside}] [expr {$tx2 - $inside}] [expr {$ty2 - $inside}]
+    return $bottom
+}
+
+# Via stair from metal top down to metal bottom, each via on its own spot
+# along x from x y, as in the load: Magic keeps one contact per plane at
+# a point. Returns the box of each metal.
+proc hybrid::stair {x y top bottom} {
+    variable rule
+    set metals {m1 m2 m3 m4 m5 m6 m7}
+    set vias   {via1 via2 via3 via4 via5 via6}
+    set high [lsearch $metals $top]
+    set low  [lsearch $metals $bottom]
+    set spots {}
+    set along $x
+    for {set level $high} {$level > $low} {incr level -1} {
+        set size [lindex $rule(via_spot) [expr {$level - 1}]]
+        set half [expr {$size / 2.0}]
+        lappend spots [list $along [expr {$y - $half}] [expr {$along + $size}] [expr {$y + $half}]]
+        set along [expr {$along + $size + $rule(via_step)}]
+    }
+    set boxes {}
+    for {set level $high} {$level >= $low} {incr level -1} {
+        set joined [lmap index [list [expr {$high - $level - 1}] [expr {$high - $level}]] {
+            expr {$index >= 0 && $index < [llength $spots] ? [lindex $spots $index] : [continue]}}]
+        set x1 [tcl::mathfunc::min {*}[lmap box $joined {lindex $box 0}]]
+        set y1 [tcl::mathfunc::min {*}[lmap box $joined {lindex $box 1}]]
+        set x2 [tcl::mathfunc::max {*}[lmap box $joined {lindex $box 2}]]
+        set y2 [tcl::mathfunc::max {*}[lmap box $joined {lindex $box 3}]]
+        dict set boxes [lindex $metals $level] [paint_box [lindex $metals $level] $x1 $y1 $x2 $y2]
+    }
+    foreach spot $spots level [lreverse [lrange $vias $low [expr {$high - 1}]]] {
+        paint_box $level {*}$spot
+    }
+    return $boxes
+}
+
+# --------------------------------------------------------------------------
+# Hybrid
+# --------------------------------------------------------------------------
+# The four spirals point at the hub from its sides. Each lead runs on over
+# the lead of its neighbour to the middle of it, and the square where two
+# leads cross is the node, with its cap_cmim under it. The hub's centre is
+# the origin, and the two slots between each spiral's leads cross there.
+
+proc hybrid::draw {sizes} {
+    variable rule
+    variable layer
+    variable arms
+
+    gds readonly true
+    foreach cell {rtps_spiral_hs rtps_spiral_hp} {
+        set path [file join build gds $cell.gds]
+        if {![file exists $path]} {
+            error "hybrid: $path is missing; build the cell first"
+        }
+        gds read $path
+    }
+    load rtps_hybrid -silent
+
+    # Spirals: the marker stands where the lead ends at the middle of the
+    # neighbour's lead
+    set through [measure $sizes hs]
+    set cross [measure $sizes hp]
+    set middle_through [expr {([dict get $through gap] + [dict get $through edge]) / 2.0}]
+    set middle_cross [expr {([dict get $cross gap] + [dict get $cross edge]) / 2.0}]
+    set stand_through [snap [expr {$middle_cross - [dict get $through foot]}]]
+    set stand_cross [snap [expr {$middle_through - [dict get $cross foot]}]]
+    set space [expr {($stand_through + $stand_cross - [dict get $through flat] - [dict get $cross flat]) / sqrt(2.0)}]
+    if {$space < $rule(tm2_space) - 1e-6} {
+        error [format "hybrid: the markers of neighbouring spirals are %.2f um apart at their corners" $space]
+    }
+    puts [format "hybrid: markers %.3f and %.3f um off the centre lines, %.2f um apart at their corners" \
+        $stand_through $stand_cross $space]
+    set places [dict create \
+        north [list 0 $stand_through] east [list $stand_cross 0] \
+        south [list 0 [expr {-$stand_through}]] west [list [expr {-$stand_cross}] 0]]
+    foreach {side cell orientation - -} $arms {
+        lassign [dict get $places $side] x y
+        box values 0 0 0 0
+        getcell $cell $orientation child 0 0 parent ${x}um ${y}um
+        select clear
+    }
+
+    # Nodes: the squares where the leads cross, each a pad with its port
+    # label and its capacitor under it
+    set gap_x [dict get $through gap]
+    set edge_x [dict get $through edge]
+    set gap_y [dict get $cross gap]
+    set edge_y [dict get $cross edge]
+    set nodes [dict create \
+        IN      [list -1 1  1] \
+        THROUGH [list  1 1  2] \
+        COUPLED [list  1 -1 3] \
+        OUT     [list -1 -1 4]]
+    set plates {}
+    dict for {name place} $nodes {
+        lassign $place sx sy order
+        set xs [lsort -real [list [expr {$sx * $gap_x}] [expr {$sx * $edge_x}]]]
+        set ys [lsort -real [list [expr {$sy * $gap_y}] [expr {$sy * $edge_y}]]]
+        set pad [paint_box m7 [lindex $xs 0] [lindex $ys 0] [lindex $xs 1] [lindex $ys 1]]
+        name_box $name m7 $pad $order
+        set key [expr {$name eq "THROUGH" ? "cthrough" : "cport"}]
+        set centre_x [expr {$sx * ($gap_x + $edge_x) / 2.0}]
+        set centre_y [expr {$sy * ($gap_y + $edge_y) / 2.0}]
+        dict set plates $name [cmim $centre_x $centre_y \
+            [dict get $sizes hybrid_${key}_w_um] [dict get $sizes hybrid_${key}_l_um]]
+    }
+
+    # VSS: the plates joined along the cross slot's centre lines on Metal5
+    set half [expr {$rule(m5_width) / 2.0}]
+    dict for {name plate} $plates {
+        lassign $plate x1 y1 x2 y2
+        set y [expr {($y1 + $y2) / 2.0}]
+        if {$x1 > 0} {
+            paint_box m5 -$half [expr {$y - $half}] $x1 [expr {$y + $half}]
+        } else {
+            paint_box m5 $x2 [expr {$y - $half}] $half [expr {$y + $half}]
+        }
+    }
+    set reach_y [tcl::mathfunc::max {*}[lmap {name plate} $plates {expr {max(abs([lindex $plate 1]), abs([lindex $plate 3]))}}]]
+    paint_box m5 -$half -$reach_y $half $reach_y
+
+    # Substrate tap under the hub's centre, down from Metal5
+    set tap $rule(tap)
+    set vss [stair [expr {-$tap / 2.0}] 0 m5 m1]
+    lassign [dict get $vss m1] vx1 vy1 vx2 vy2
+    set ring_x1 [expr {$vx1 - $rule(ring)}]
+    set ring_x2 [expr {$vx2 + $rule(ring)}]
+    set ring_y1 [expr {$vy1 - $rule(ring)}]
+    set ring_y2 [expr {$vy2 + $rule(ring)}]
+    paint_box psd $ring_x1 $ring_y1 $ring_x2 $ring_y2
+    set inset $rule(ring_cont)
+    paint_box psc [expr {$ring_x1 + $inset}] [expr {$ring_y1 + $inset}] [expr {$ring_x2 - $inset}] [expr {$ring_y2 - $inset}]
+    paint_box m1 $ring_x1 $ring_y1 $ring_x2 $ring_y2
+    name_box VSS m1 [list $ring_x1 $ring_y1 $ring_x2 $ring_y2] 5
+
+    bleed $sizes $plates [list $ring_x1 $ring_y1 $ring_x2 $ring_y2]
+}
+
+# --------------------------------------------------------------------------
+# Bleed
+# --------------------------------------------------------------------------
+# rppd standing beside THROUGH's and COUPLED's capacitors under the east
+# spiral's leads: its upper end joins THROUGH's top plate on TopMetal1,
+# its lower end the tap on Metal1. Its poly lies under TopMetal2 of the
+# east spiral only, never under a marker.
+
+proc hybrid::bleed {sizes plates tap} {
+    variable rule
+    variable layer
+    set width [dict get $sizes hybrid_bleed_w_um]
+    set length [dict get $sizes hybrid_bleed_l_um]
+    set half [expr {$length / 2.0 + $rule(rppd_head)}]
+
+    # Beside the east plates, with room for the stair's Metal5
+    lassign [dict get $plates THROUGH] px1 py1 px2 py2
+    set spot [lindex $rule(via_spot) end]
+    set x [snap [expr {$px2 + $rule(m5_space) + 2 * $spot + $rule(via_step) + $width / 2.0}]]
+    box values [snap [expr {$x - $width / 2.0}]]um [snap [expr {-$half}]]um [snap [expr {$x - $width / 2.0}]]um [snap [expr {-$half}]]um
+    magic::gencell sg13g2::rppd bleed w $width l $length bar 0 guard 0 vias 0
+    select clear
+    set upper [expr {$half - $rule(rppd_pad)}]
+    set lower [expr {-$half + $rule(rppd_pad)}]
+
+    # Upper end: a stair from TopMetal1 down to the contact, and TopMetal1
+    # over to the plate
+    set stair [stair [expr {$x - 2 * $spot - $rule(via_step) - 0.3}] [expr {$upper + 2.0}] m6 m1]
+    lassign [dict get $stair m1] mx1 my1 mx2 my2
+    paint_box m1 [expr {$x - 0.3}] $upper [expr {$x + 0.3}] $my2
+    paint_box m1 [expr {min($mx1, $x - 0.3)}] $my1 [expr {max($mx2, $x + 0.3)}] $my2
+    lassign [dict get $stair m6] tx1 ty1 tx2 ty2
+    set top [expr {$py2 - $rule(mim_m5) - $rule(mim_tm1)}]
+    paint_box m6 [expr {$px2 - $rule(mim_m5) - $rule(mim_tm1) - 2.0}] [expr {$top - 2.0}] $tx2 $top
+    paint_box m6 $tx1 [expr {$top - 2.0}] $tx2 $ty2
+
+    # Lower end: Metal1 across to the tap
+    lassign $tap vx1 vy1 vx2 vy2
+    paint_box m1 [expr {$x - 0.3}] [expr {$lower - 1.0}] [expr {$x + 0.3}] $lower
+    paint_box m1 [expr {($vx1 + $vx2) / 2.0 - 0.5}] [expr {$lower - 1.0}] [expr {$x + 0.3}] [expr {$lower - 0.4}]
+    paint_box m1 [expr {($vx1 + $vx2) / 2.0 - 0.5}] [expr {$lower - 1.0}] [expr {($vx1 + $vx2) / 2.0 + 0.5}] $vy1
+
+    # rppd needs EXTBlock over its poly, which Magic does not write
+    set block [list [expr {$x - $width / 2.0 - $rule(rppd_block)}] [expr {-$half}] \
+        [expr {$x + $width / 2.0 + $rule(rppd_block)}] $half]
+    set marks rtps_hybrid_marks
+    set path [file join build gds $marks.gds]
+    spiral::write_marks $path $marks [list $layer(extblock) [lmap value $block {snap $value}]] {}
+    gds read $path
+    load rtps_hybrid -silent
+    box values 0 0 0 0
+    getcell $marks child 0 0 parent 0 0
+    select clear
+}
+
+# --------------------------------------------------------------------------
+# Cell
+# --------------------------------------------------------------------------
+# Exits Magic with status 1 on any error, because Magic otherwise reports
+# a script error and exits 0.
+
+if {[catch {
+    set sizes [hybrid::sizes build/sizes.tcl]
+    file mkdir [file join build gds]
+    hybrid::draw $sizes
+    load rtps_hybrid -silent
+    select top cell
+    gds write [file join build gds rtps_hybrid.gds]
+} message]} {
+    puts stderr "hybrid: rtps_hybrid: [regsub {^hybrid: } $message {}]"
+    exit 1
+}
+quit -noprompt
