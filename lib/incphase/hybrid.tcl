@@ -221,6 +221,93 @@ proc incphase::hybrid::netlist {drawn spiral mim_r cap_factor} {
     return $elements
 }
 
+# Magnetic coupling of the spirals. A mutual {{a b} {c d} M} names each
+# spiral by its nodes in the direction of its current, and a spiral named
+# against the direction of its L element takes -M. The coupled spirals
+# become one LK group, in netlist order, placed where the first of them was.
+proc incphase::hybrid::couple {elements mutuals} {
+    if {[llength $mutuals] == 0} {
+        return $elements
+    }
+    set spirals [lsearch -all -index 0 -exact $elements L]
+    set coupled {}
+    set couplings {}
+    foreach mutual $mutuals {
+        if {[llength $mutual] != 3 || ![string is double -strict [lindex $mutual 2]]} {
+            error "mutual '$mutual' is not {{node node} {node node} henry}"
+        }
+        set ends {}
+        foreach name [lrange $mutual 0 1] {
+            lassign $name from to
+            if {[llength $name] != 2 || ![string is integer -strict $from] || ![string is integer -strict $to]} {
+                error "spiral '$name' is not a pair of nodes"
+            }
+            set matches {}
+            foreach index $spirals {
+                lassign [lindex $elements $index] - first second
+                if {$first == $from && $second == $to} {
+                    lappend matches [list $index 1]
+                } elseif {$first == $to && $second == $from} {
+                    lappend matches [list $index -1]
+                }
+            }
+            if {[llength $matches] == 0} {
+                error "no spiral between nodes $from and $to"
+            }
+            if {[llength $matches] > 1} {
+                error "more than one spiral between nodes $from and $to"
+            }
+            lappend ends {*}[lindex $matches 0]
+        }
+        lassign $ends first first_sign second second_sign
+        if {$first == $second} {
+            error "mutual '$mutual' couples a spiral to itself"
+        }
+        foreach earlier $couplings {
+            if {[lsort -integer [lrange $earlier 0 1]] eq [lsort -integer [list $first $second]]} {
+                error "mutual '$mutual' couples a pair of spirals already coupled"
+            }
+        }
+        lappend couplings [list $first $second [expr {$first_sign * $second_sign * [lindex $mutual 2]}]]
+        foreach index [list $first $second] {
+            if {$index ni $coupled} {
+                lappend coupled $index
+            }
+        }
+    }
+
+    set coupled [lsort -integer $coupled]
+    set branches {}
+    set inductances {}
+    set resistances {}
+    foreach index $coupled {
+        lassign [lindex $elements $index] - first second inductance resistance
+        lappend branches [list $first $second]
+        lappend inductances $inductance
+        lappend resistances [expr {$resistance eq "" ? 0.0 : $resistance}]
+    }
+    set pairs [lmap coupling $couplings {
+        lassign $coupling first second value
+        list [expr {[lsearch -exact $coupled $first] + 1}] [expr {[lsearch -exact $coupled $second] + 1}] $value
+    }]
+    set group [list LK $branches $inductances $resistances $pairs]
+    if {[catch {incphase::network::group $group} message]} {
+        error "coupled spirals [join [lmap branch $branches {join $branch -}] {, }]: $message"
+    }
+
+    set result {}
+    set index 0
+    foreach element $elements {
+        if {$index == [lindex $coupled 0]} {
+            lappend result $group
+        } elseif {$index ni $coupled} {
+            lappend result $element
+        }
+        incr index
+    }
+    return $result
+}
+
 # The bleed at a corner, its resistance scaled as the kit's rppd
 proc incphase::hybrid::bleed_at {spec corner} {
     variable bleed
