@@ -126,8 +126,8 @@ test coupled-branch-zero {a mutual naming branch 0 fails, the branches counting 
     incphase::network::sparams {{LK {{1 2} {2 0}} {100e-12 150e-12} {0 0} {{0 2 1e-12}}}} {1} 50 60e9
 } -returnCodes error -result {mutual '0 2 1e-12' names branch 0, not in a group of 2}
 
-foreach sign {1 -1} {
-    test coupled-mutual-limit-$sign "a mutual of [expr {$sign > 0 ? {+} : {-}}]sqrt(L1 L2) fails" -body {
+foreach {label sign} {positive 1 negative -1} {
+    test coupled-mutual-limit-$label "a $label mutual of magnitude sqrt(L1 L2) fails" -body {
         set limit [expr {$sign * sqrt(100e-12 * 150e-12)}]
         incphase::network::sparams [list [list LK {{1 2} {2 0}} {100e-12 150e-12} {0 0} [list [list 2 1 $limit]]]] {1} 50 60e9
     } -returnCodes error -match glob -result {mutual between branches 2 and 1 is * H, not below sqrt(L2 L1) = 1.225e-10 H}
