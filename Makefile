@@ -73,7 +73,7 @@ $(DRAWN_NETLISTS) &: $(VARACTOR_GDS) $(VARACTOR_CELLS:%=build/cells/%.spice) sig
 	signoff extract signoff/rtps.toml $(VARACTOR_CELLS)
 
 build/characterise/drawn_arrays.csv: $(DRAWN_NETLISTS) build/sizes.tcl bin/incphase lib/incphase/*.tcl characterise/varactor_table.csv characterise/varactor_*.sp characterise/grid.tcl
-	tclsh bin/incphase drawn -jobs $(JOBS) -out $@
+	tclsh bin/incphase drawn -jobs $(JOBS) -keep characterise/drawn_arrays.csv -out $@
 
 drawn-table: build/characterise/drawn_arrays.csv
 	cp build/characterise/drawn_arrays.csv characterise/drawn_arrays.csv

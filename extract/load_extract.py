@@ -314,7 +314,7 @@ def capacitor_islands(body, ports, ground):
     return joined, report
 
 
-def assemble(cell, ports, body, spirals, source):
+def assemble(cell, ports, body, spirals, source, varactors=True):
     devices = 0
     lines = []
     for line in body:
@@ -324,8 +324,10 @@ def assemble(cell, ports, body, spirals, source):
             devices += 1
         else:
             lines.append(line)
-    if devices == 0:
+    if varactors and devices == 0:
         raise ExtractError(f"Magic's netlist of {cell} holds no {VARACTOR} device")
+    if not varactors and devices:
+        raise ExtractError(f"Magic's netlist of {cell} holds {devices} {VARACTOR} devices where none are drawn")
     text = [f"* {cell}, extracted by extract/load_extract.py from {source}",
             "* Magic's devices and wiring capacitance without the spirals, every",
             f"* {VARACTOR} with {RF_PARAMETERS}, and each spiral from its device rule.",
@@ -344,7 +346,7 @@ def varactor_lines(text):
     return lines, missing
 
 
-def extract(gds, cell, ports, spiral_folder, out, work, ground, pdk_root):
+def extract(gds, cell, ports, spiral_folder, out, work, ground, pdk_root, varactors=True):
     layout, top = read_layout(gds, cell)
     instances = spiral_instances(layout, top)
     nets = sorted(spiral_nets(layout, top, instances), key=lambda item: (item[0], item[1]["LA"], item[1]["LB"]))
@@ -363,7 +365,7 @@ def extract(gds, cell, ports, spiral_folder, out, work, ground, pdk_root):
 
     spirals = [(name, spiral_lines(Path(spiral_folder) / f"{name}.spice", name, found, index, ground))
                for index, (name, found) in enumerate(nets, 1)]
-    text, devices = assemble(cell, ports, body, spirals, gds)
+    text, devices = assemble(cell, ports, body, spirals, gds, varactors)
     _, missing = varactor_lines(text)
     if missing:
         raise ExtractError(f"{len(missing)} {VARACTOR} devices lack rfmode=1")
@@ -385,11 +387,13 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="netlist to write")
     parser.add_argument("--work", help="folder for Magic's files (default: beside the netlist)")
     parser.add_argument("--ground", default="VSS", help="port that the spirals' substrate node joins (default VSS)")
+    parser.add_argument("--no-varactors", action="store_true", help="the cell holds no varactor, and Magic must find none")
     args = parser.parse_args(argv)
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     work = Path(args.work) if args.work else Path(args.out).parent / f"{args.cell}.work"
     try:
-        report = extract(args.gds, args.cell, args.ports.split(), args.spirals, args.out, work, args.ground, pdk_root)
+        report = extract(args.gds, args.cell, args.ports.split(), args.spirals, args.out, work, args.ground, pdk_root,
+                         not args.no_varactors)
     except ExtractError as error:
         print(f"load_extract: error: {error}", file=sys.stderr)
         return 1

@@ -83,3 +83,26 @@ build/report/wiring_rtps_load.txt: build/gds/rtps_load.gds build/sizes.tcl extra
 	$(PYTHON_EXE) extract/wiring_check.py $< --cell rtps_load --sizes build/sizes.tcl \
 		--branch L1 rtps_spiral_l1 A,B l1_h --branch L2 rtps_spiral_l2 A,T l2_h --report-net P --out $@ \
 		|| { status=$$?; [ ! -f $@ ] || mv -f $@ $@.fail; exit $$status; }
+
+# --------------------------------------------------------------------------
+# Lumped hybrid
+# --------------------------------------------------------------------------
+# The four spirals meet in one hub. Its own netlist is made as the load's,
+# and the coupling between its placed spirals is computed from the drawing.
+
+HYBRID_CELLS := rtps_spiral_hs rtps_spiral_hp
+
+drawing: build/gds/rtps_hybrid.gds
+
+layout: build/hybrid/rtps_hybrid.spice
+
+build/gds/rtps_hybrid.gds: layout/rtps_hybrid.tcl layout/spiral.tcl layout/sizes.tcl $(HYBRID_CELLS:%=build/gds/%.gds) $(SPIRAL_SIZES)
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null >build/gds/rtps_hybrid.log 2>&1 \
+		|| { cat build/gds/rtps_hybrid.log; exit 1; }
+	@test -s $@ || { cat build/gds/rtps_hybrid.log; echo "layout: $@ was not written" >&2; exit 1; }
+
+build/hybrid/rtps_hybrid.spice: build/gds/rtps_hybrid.gds extract/load_extract.py $(SPIRAL_NETLISTS)
+	@rm -f $@
+	$(PYTHON_EXE) extract/load_extract.py $< --cell rtps_hybrid --ports "IN THROUGH COUPLED OUT VSS" --spirals build/spiral --no-varactors --out $@

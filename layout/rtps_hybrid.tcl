@@ -14,6 +14,7 @@ namespace eval hybrid {
     array set rule {
         grid           0.005
         tm2_space      2.1
+        tm1_width      2.0
         mim_m5         0.6
         mim_tm1        0.2
         topvia2_inside 0.5
@@ -288,7 +289,12 @@ proc hybrid::bleed {sizes plates tap} {
     lassign [dict get $stair m1] mx1 my1 mx2 my2
     paint_box m1 [expr {$x - 0.3}] $upper [expr {$x + 0.3}] $my2
     paint_box m1 [expr {min($mx1, $x - 0.3)}] $my1 [expr {max($mx2, $x + 0.3)}] $my2
+    # TopMetal1 of at least its 1.64 um width around the stair's via
     lassign [dict get $stair m6] tx1 ty1 tx2 ty2
+    set grow [expr {max(0.0, ($rule(tm1_width) - ($tx2 - $tx1)) / 2.0)}]
+    set tx1 [expr {$tx1 - $grow}]
+    set tx2 [expr {$tx2 + $grow}]
+    set ty2 [expr {$ty2 + $grow}]
     set top [expr {$py2 - $rule(mim_m5) - $rule(mim_tm1)}]
     paint_box m6 [expr {$px2 - $rule(mim_m5) - $rule(mim_tm1) - 2.0}] [expr {$top - 2.0}] $tx2 $top
     paint_box m6 $tx1 [expr {$top - 2.0}] $tx2 $ty2

@@ -24,9 +24,9 @@ proc met_flags {rows} {
 
 test drawn-committed {every committed drawn C at 0 V and vdd lies within 5 % of the sizer's look-up} -body {
     set rows [incphase::drawn::check $committed $table $committed]
-    list [llength $rows] [lsort -unique [met_flags $rows]] \
+    list [expr {[llength $rows] == 2 * [dict size [dict get $committed sizes]]}] [lsort -unique [met_flags $rows]] \
         [lsort -unique [lmap row $rows {lrange $row 0 1}]]
-} -result {12 1 {{ff dsb} {ff imos} {ss dsb} {ss imos} {tt dsb} {tt imos}}}
+} -result {1 1 {{ff dsb} {ff imos} {ss dsb} {ss imos} {tt dsb} {tt imos}}}
 
 # At the sizes of the committed table the drawn C of both arrays happens to
 # lie within 5 % of the table's (design review R11: the fringe that
@@ -35,7 +35,7 @@ test drawn-committed {every committed drawn C at 0 V and vdd lies within 5 % of 
 test drawn-committed-shunts {the table alone puts the drawn IMOS gate-side shunt far off} -body {
     set plain [incphase::varactor::index $table]
     set drawn [incphase::varactor::index [incphase::drawn::apply $table $committed]]
-    set size [dict get $committed sizes {tt imos}]
+    set size [lindex [dict values [dict filter [dict get $committed sizes] key {tt imos *}]] 0]
     set result {}
     foreach voltage {0.0 1.2} {
         set ratio [expr {[dict get [incphase::varactor::model $drawn tt imos {*}$size $voltage] ca_ff]
@@ -94,11 +94,11 @@ test drawn-check-no-array {a drawn table without the D=S=B array fails} -body {
 
 test drawn-check-no-vdd {a drawn table without its rows at vdd fails} -body {
     incphase::drawn::check [drawn_case drawn_no_vdd.csv] $small [drawn_case drawn_no_vdd.csv]
-} -returnCodes error -result {drawn table has no imos row at 0.040 V, corner tt}
+} -returnCodes error -result {drawn table has no imos row of L 0.5 um at 0.040 V, corner tt}
 
 test drawn-check-no-corner {a drawn table without a corner of the varactor table fails} -body {
     incphase::drawn::check [drawn_case drawn_small.csv] $table [drawn_case drawn_small.csv]
-} -returnCodes error -result {drawn table has no dsb rows at corner ff}
+} -returnCodes error -result {drawn table has no dsb rows of L 0.5 um at corner ff}
 
 # --------------------------------------------------------------------------
 # Reader
@@ -118,7 +118,7 @@ test drawn-read-header {a table without the ratio columns fails} -body {
 
 test drawn-read-twice {a row given twice fails} -body {
     drawn_case drawn_twice.csv
-} -returnCodes error -match glob -result {*drawn_twice.csv:4: row 'tt dsb 0.000' given twice}
+} -returnCodes error -match glob -result {*drawn_twice.csv:4: row 'tt dsb 0.5 0.000' given twice}
 
 test drawn-read-two-sizes {two sizes of one array at one corner fail} -body {
     drawn_case drawn_two_sizes.csv
@@ -166,11 +166,11 @@ test drawn-apply-other-length {a row of another L keeps the table's figures} -bo
 
 test drawn-apply-no-voltage {a drawn table without a tuning voltage of the table fails} -body {
     incphase::drawn::apply $small [drawn_case drawn_no_vdd.csv]
-} -returnCodes error -result {drawn table has no imos row at 0.040 V, corner tt}
+} -returnCodes error -result {drawn table has no imos row of L 0.5 um at 0.040 V, corner tt}
 
 test drawn-apply-no-corner {a drawn table without a corner of the table fails} -body {
     incphase::drawn::apply $table [drawn_case drawn_small.csv]
-} -returnCodes error -result {drawn table has no dsb rows at corner ff}
+} -returnCodes error -result {drawn table has no dsb rows of L 0.5 um at corner ff}
 
 test drawn-varactor-command {incphase varactor prints the figure with the drawn ratios} -body {
     set plain [incphase_run varactor -corner tt -conn dsb -fingers 8 -w 1 -l 0.5 -vt 0 \

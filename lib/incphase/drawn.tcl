@@ -280,9 +280,10 @@ proc incphase::drawn::size_text {size} {
     return "$fingers x $width/$length um"
 }
 
-# Returns a dict: rows, keyed by "corner conn vt", each a dict of the
-# figures and ratios; sizes, keyed by "corner conn", each {fingers w l}.
-# Every line must parse, and each corner and connection has one size.
+# Returns a dict: rows, keyed by "corner conn L vt", each a dict of the
+# figures and ratios; sizes, keyed by "corner conn L", each {fingers w l};
+# records, the rows as write_table takes them, in the file's order. Every
+# line must parse, and each corner, connection and L has one size.
 proc incphase::drawn::read_table {path} {
     variable columns
     if {![file readable $path]} {
@@ -294,6 +295,7 @@ proc incphase::drawn::read_table {path} {
 
     set rows [dict create]
     set sizes [dict create]
+    set records {}
     set header 0
     set number 0
     foreach line $lines {
@@ -344,17 +346,22 @@ proc incphase::drawn::read_table {path} {
             }
             dict set figures $name $value
         }
-        set key [list $corner $conn [format %.3f $voltage]]
+        set key [list $corner $conn [format %g $length] [format %.3f $voltage]]
         if {[dict exists $rows $key]} {
             error "$where: row '$key' given twice"
         }
         dict set rows $key $figures
         set size [list $fingers [format %g $width] [format %g $length]]
-        if {[dict exists $sizes [list $corner $conn]] && [dict get $sizes [list $corner $conn]] ne $size} {
-            error "$where: $conn at $corner was measured at [size_text [dict get $sizes [list $corner $conn]]]\
+        set place [list $corner $conn [format %g $length]]
+        if {[dict exists $sizes $place] && [dict get $sizes $place] ne $size} {
+            error "$where: $conn at $corner was measured at [size_text [dict get $sizes $place]]\
                 and at [size_text $size]"
         }
-        dict set sizes [list $corner $conn] $size
+        dict set sizes $place $size
+        set names [expr {$conn eq "dsb" ? {c_ff q} : {c_ff q ca_ff qa cp_ff qp}}]
+        lappend records [list $corner $conn $fingers $width $length $voltage \
+            [lmap name $names {dict get $figures $name}] \
+            [lmap name $names {dict get $figures [regsub {_ff$} $name {}]_ratio}]]
     }
     if {!$header} {
         error "drawn table '$path' has no header"
@@ -362,7 +369,16 @@ proc incphase::drawn::read_table {path} {
     if {[dict size $rows] == 0} {
         error "drawn table '$path' has no rows"
     }
-    dict create rows $rows sizes $sizes
+    dict create rows $rows sizes $sizes records $records
+}
+
+# Records of a drawn table less those of the connections and L just
+# measured, so that a new measurement replaces its own L and keeps others
+proc incphase::drawn::kept {table measured} {
+    set done [lsort -unique [lmap row $measured {list [lindex $row 1] [format %g [lindex $row 4]]}]]
+    lmap record [dict get $table records] {
+        expr {[list [lindex $record 1] [format %g [lindex $record 4]]] in $done ? [continue] : $record}
+    }
 }
 
 # --------------------------------------------------------------------------
@@ -373,18 +389,19 @@ proc incphase::drawn::read_table {path} {
 # fingers and W. The table's interpolation then carries the ratios to any
 # size between its rows: B = C/n and G = C/(n Q) of every corner point
 # scale alike, so C and Q of the interpolated point scale by the ratios
-# too. A connection that was measured must be measured at every corner
-# and tuning voltage of the table.
+# too. A connection and L that was measured must be measured at every
+# corner and tuning voltage of the table.
 
 proc incphase::drawn::apply {table drawn} {
     variable scaled
     set sizes [dict get $drawn sizes]
     set rows [dict get $drawn rows]
-    set conns [lsort -unique [lmap key [dict keys $sizes] {lindex $key 1}]]
-    foreach conn $conns {
+    set measured [lsort -unique [lmap key [dict keys $sizes] {lrange $key 1 2}]]
+    foreach pair $measured {
+        lassign $pair conn length
         foreach corner [incphase::varactor::corners $table] {
-            if {![dict exists $sizes [list $corner $conn]]} {
-                error "drawn table has no $conn rows at corner $corner"
+            if {![dict exists $sizes [list $corner $conn $length]]} {
+                error "drawn table has no $conn rows of L $length um at corner $corner"
             }
         }
     }
@@ -392,11 +409,10 @@ proc incphase::drawn::apply {table drawn} {
     set result [dict create]
     dict for {key figures} $table {
         lassign $key corner conn fingers width length voltage
-        if {[dict exists $sizes [list $corner $conn]]
-                && abs([lindex [dict get $sizes [list $corner $conn]] 2] - $length) < 1e-9} {
-            set place [list $corner $conn $voltage]
+        if {[dict exists $sizes [list $corner $conn [format %g $length]]]} {
+            set place [list $corner $conn [format %g $length] $voltage]
             if {![dict exists $rows $place]} {
-                error "drawn table has no $conn row at $voltage V, corner $corner"
+                error "drawn table has no $conn row of L [format %g $length] um at $voltage V, corner $corner"
             }
             set ratios [dict get $rows $place]
             foreach {figure ratio} $scaled {
@@ -417,8 +433,9 @@ proc incphase::drawn::apply {table drawn} {
 # voltage of the corner) against the C that the sizer takes for the same
 # size from the table with the ratios of used applied. Both arrays must
 # be measured at every corner of the table, and at the sizes given, if
-# any. Returns a row {corner conn vt drawn_ff used_ff deviation met} for
-# each corner, array and voltage.
+# any; without sizes every measured L of an array is checked. Returns a
+# row {corner conn vt drawn_ff used_ff deviation met} for each corner,
+# array, measured size and voltage.
 
 proc incphase::drawn::check {measured table used {sizes {}} {tolerance {}}} {
     variable arrays
@@ -443,29 +460,36 @@ proc incphase::drawn::check {measured table used {sizes {}} {tolerance {}}} {
     set result {}
     foreach corner $order {
         dict for {conn array} $arrays {
-            set place [list $corner $conn]
-            if {![dict exists $measured sizes $place]} {
+            set found [dict filter [dict get $measured sizes] key [list $corner $conn *]]
+            if {[dict size $found] == 0} {
                 error "drawn table has no $conn array at corner $corner"
             }
-            set size [dict get $measured sizes $place]
             if {$sizes ne ""} {
                 set key [dict get $array key]
                 set wanted [list [dict get $sizes ${key}_fingers] [format %g [dict get $sizes ${key}_w_um]] \
                     [format %g [dict get $sizes ${key}_l_um]]]
-                if {$wanted ne $size} {
-                    error "drawn [dict get $array cell] was measured at [size_text $size], the sizes give [size_text $wanted]"
+                set place [list $corner $conn [lindex $wanted 2]]
+                if {![dict exists $found $place] || [dict get $found $place] ne $wanted} {
+                    set other [join [lmap size [dict values $found] {size_text $size}] " and "]
+                    error "drawn [dict get $array cell] was measured at $other, the sizes give [size_text $wanted]"
                 }
+                set places [list $place]
+            } else {
+                set places [dict keys $found]
             }
-            set vdd [lindex [dict get $index grids $place voltage] end]
-            foreach voltage [list 0.000 [format %.3f $vdd]] {
-                if {![dict exists $measured rows [list $corner $conn $voltage]]} {
-                    error "drawn table has no $conn row at $voltage V, corner $corner"
+            set vdd [lindex [dict get $index grids [list $corner $conn] voltage] end]
+            foreach place $places {
+                set size [dict get $found $place]
+                foreach voltage [list 0.000 [format %.3f $vdd]] {
+                    if {![dict exists $measured rows [list {*}$place $voltage]]} {
+                        error "drawn table has no $conn row at $voltage V, corner $corner"
+                    }
+                    set drawn [dict get $measured rows [list {*}$place $voltage] c_ff]
+                    set figure [dict get [incphase::varactor::model $index $corner $conn {*}$size $voltage] c_ff]
+                    set deviation [expr {$figure / $drawn - 1}]
+                    lappend result [list $corner $conn $voltage $drawn $figure $deviation \
+                        [expr {abs($deviation) <= $tolerance}]]
                 }
-                set drawn [dict get $measured rows [list $corner $conn $voltage] c_ff]
-                set figure [dict get [incphase::varactor::model $index $corner $conn {*}$size $voltage] c_ff]
-                set deviation [expr {$figure / $drawn - 1}]
-                lappend result [list $corner $conn $voltage $drawn $figure $deviation \
-                    [expr {abs($deviation) <= $tolerance}]]
             }
         }
     }
