@@ -6,13 +6,12 @@
 * pass, -10 log10(|S21|^2 + |S31|^2), at 60 GHz. max(a, b) is written
 * (a + b + |a - b|) / 2, which ngspice's vectors allow.
 
-.param z0 = 50
 
 Xhybrid  in thr cpl out 0  rtps_hybrid
-V1  in  0  dc 0  ac 1  portnum 1  z0 {z0}
-V2  thr 0  dc 0  ac 1  portnum 2  z0 {z0}
-V3  cpl 0  dc 0  ac 1  portnum 3  z0 {z0}
-V4  out 0  dc 0  ac 1  portnum 4  z0 {z0}
+V1  in  0  dc 0  ac 1  portnum 1  z0 50
+V2  thr 0  dc 0  ac 1  portnum 2  z0 50
+V3  cpl 0  dc 0  ac 1  portnum 3  z0 50
+V4  out 0  dc 0  ac 1  portnum 4  z0 50
 
 .control
 sp lin 9 58e9 62e9

@@ -269,8 +269,11 @@ def spice_number(text):
 def capacitor_islands(body, ports, ground):
     """Magic gives a resistor's body a node of its own that only capacitors
     reach, which leaves the DC solution singular. Each such node is joined
-    to the net, other than ground, that it couples to most. Returns the
-    body and one line of report per join."""
+    to the net that it couples to most, ground included: the kit's rppd
+    model (postsim=0) already carries the body's capacitance to the
+    substrate, so a body that couples most to ground goes with it and
+    leaves only its coupling to other nets. Returns the body and one line
+    of report per join."""
     devices, couplings = set(), {}
     for line in body:
         words = line.split()
@@ -288,9 +291,9 @@ def capacitor_islands(body, ports, ground):
     for node in sorted(couplings):
         if node in devices or node in ports or node == ground:
             continue
-        choices = {other: farads for other, farads in couplings[node].items() if other not in (ground, node)}
+        choices = {other: farads for other, farads in couplings[node].items() if other != node}
         if not choices:
-            raise ExtractError(f"node {node} of Magic's netlist is reached only by capacitors to {ground}")
+            raise ExtractError(f"node {node} of Magic's netlist is reached only by capacitors to itself")
         target = max(sorted(choices), key=lambda other: choices[other])
         joins[node] = target
         total = sum(couplings[node].values())

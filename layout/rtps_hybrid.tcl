@@ -14,7 +14,6 @@ namespace eval hybrid {
     array set rule {
         grid           0.005
         tm2_space      2.1
-        tm1_width      2.0
         mim_m5         0.6
         mim_tm1        0.2
         topvia2_inside 0.5
@@ -214,12 +213,14 @@ proc hybrid::draw {sizes} {
         COUPLED [list  1 -1 3] \
         OUT     [list -1 -1 4]]
     set plates {}
+    set pads {}
     dict for {name place} $nodes {
         lassign $place sx sy order
         set xs [lsort -real [list [expr {$sx * $gap_x}] [expr {$sx * $edge_x}]]]
         set ys [lsort -real [list [expr {$sy * $gap_y}] [expr {$sy * $edge_y}]]]
         set pad [paint_box m7 [lindex $xs 0] [lindex $ys 0] [lindex $xs 1] [lindex $ys 1]]
         name_box $name m7 $pad $order
+        dict set pads $name $pad
         set key [expr {$name eq "THROUGH" ? "cthrough" : "cport"}]
         set centre_x [expr {$sx * ($gap_x + $edge_x) / 2.0}]
         set centre_y [expr {$sy * ($gap_y + $edge_y) / 2.0}]
@@ -255,49 +256,46 @@ proc hybrid::draw {sizes} {
     paint_box m1 $ring_x1 $ring_y1 $ring_x2 $ring_y2
     name_box VSS m1 [list $ring_x1 $ring_y1 $ring_x2 $ring_y2] 5
 
-    bleed $sizes $plates [list $ring_x1 $ring_y1 $ring_x2 $ring_y2]
+    bleed $sizes $plates [dict get $pads THROUGH] [list $ring_x1 $ring_y1 $ring_x2 $ring_y2]
 }
 
 # --------------------------------------------------------------------------
 # Bleed
 # --------------------------------------------------------------------------
 # rppd standing beside THROUGH's and COUPLED's capacitors under the east
-# spiral's leads: its upper end joins THROUGH's top plate on TopMetal1,
-# its lower end the tap on Metal1. Its poly lies under TopMetal2 of the
-# east spiral only, never under a marker.
+# spiral's leads: its upper end joins THROUGH's pad on a stair down from
+# TopMetal2, its lower end the tap on Metal1. Its poly lies under
+# TopMetal2 of the east spiral only, never under a marker. The stair
+# starts on the pad, not on the spiral's lead, and keeps its TopMetal1
+# clear of the capacitor.
 
-proc hybrid::bleed {sizes plates tap} {
+proc hybrid::bleed {sizes plates pad tap} {
     variable rule
     variable layer
     set width [dict get $sizes hybrid_bleed_w_um]
     set length [dict get $sizes hybrid_bleed_l_um]
     set half [expr {$length / 2.0 + $rule(rppd_head)}]
 
-    # Beside the east plates, with room for the stair's Metal5
+    # Beside the east plates
     lassign [dict get $plates THROUGH] px1 py1 px2 py2
+    lassign $pad ax1 ay1 ax2 ay2
     set spot [lindex $rule(via_spot) end]
-    set x [snap [expr {$px2 + $rule(m5_space) + 2 * $spot + $rule(via_step) + $width / 2.0}]]
+    set x [snap [expr {max($px2 + $rule(m5_space), $ax2) + 1.0 + $width / 2.0}]]
     box values [snap [expr {$x - $width / 2.0}]]um [snap [expr {-$half}]]um [snap [expr {$x - $width / 2.0}]]um [snap [expr {-$half}]]um
     magic::gencell sg13g2::rppd bleed w $width l $length bar 0 guard 0 vias 0
     select clear
     set upper [expr {$half - $rule(rppd_pad)}]
     set lower [expr {-$half + $rule(rppd_pad)}]
 
-    # Upper end: a stair from TopMetal1 down to the contact, and TopMetal1
-    # over to the plate
-    set stair [stair [expr {$x - 2 * $spot - $rule(via_step) - 0.3}] [expr {$upper + 2.0}] m6 m1]
+    # Upper end: the stair from the pad's upper right corner
+    set stair_y [expr {$ay2 - $spot / 2.0 - $rule(topvia2_inside)}]
+    if {$stair_y - $spot / 2.0 - $rule(mim_m5) < $py2 + $rule(m5_space)} {
+        error "hybrid: THROUGH's pad leaves no room for the bleed's stair above its capacitor"
+    }
+    set stair [stair [expr {$ax2 - $spot - $rule(topvia2_inside)}] $stair_y m7 m1]
     lassign [dict get $stair m1] mx1 my1 mx2 my2
-    paint_box m1 [expr {$x - 0.3}] $upper [expr {$x + 0.3}] $my2
     paint_box m1 [expr {min($mx1, $x - 0.3)}] $my1 [expr {max($mx2, $x + 0.3)}] $my2
-    # TopMetal1 of at least its 1.64 um width around the stair's via
-    lassign [dict get $stair m6] tx1 ty1 tx2 ty2
-    set grow [expr {max(0.0, ($rule(tm1_width) - ($tx2 - $tx1)) / 2.0)}]
-    set tx1 [expr {$tx1 - $grow}]
-    set tx2 [expr {$tx2 + $grow}]
-    set ty2 [expr {$ty2 + $grow}]
-    set top [expr {$py2 - $rule(mim_m5) - $rule(mim_tm1)}]
-    paint_box m6 [expr {$px2 - $rule(mim_m5) - $rule(mim_tm1) - 2.0}] [expr {$top - 2.0}] $tx2 $top
-    paint_box m6 $tx1 [expr {$top - 2.0}] $tx2 $ty2
+    paint_box m1 [expr {$x - 0.3}] [expr {min($upper, $my1)}] [expr {$x + 0.3}] [expr {max($upper, $my2)}]
 
     # Lower end: Metal1 across to the tap
     lassign $tap vx1 vy1 vx2 vy2

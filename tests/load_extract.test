@@ -108,17 +108,17 @@ test load-extract-spiral-nets {a spiral's lines take the load's nets, VSS for it
 } -result {['L1_s1 A B VSS inductor2 w=20u s=2.1u d=136.85u nr_r=1 lead=32u', 'C1oxa_s1 A s1_silicon1_la 3.7e-14', 'R1sia_s1 s1_silicon1_la VSS 7730']}
 
 test load-extract-island-greater {a node that only capacitors reach joins the net it couples to most, in either order} -body {
-    set first {['C1 T R9 0.03f', 'C2 VT R9 0.02f', 'C3 R9 VSS 0.75f', 'X1 T VT VSS rppd l=5u w=0.5u']}
-    set second {['C1 T R9 0.02f', 'C2 VT R9 0.03f', 'C3 R9 VSS 0.75f', 'X1 T VT VSS rppd l=5u w=0.5u']}
+    set first {['C1 T R9 0.03f', 'C2 VT R9 0.02f', 'C3 R9 VSS 0.01f', 'X1 T VT VSS rppd l=5u w=0.5u']}
+    set second {['C1 T R9 0.02f', 'C2 VT R9 0.03f', 'C3 R9 VSS 0.01f', 'X1 T VT VSS rppd l=5u w=0.5u']}
     list [load_extract_test::call capacitor_islands $first {['VT', 'VSS']} 'VSS'] \
         [load_extract_test::call capacitor_islands $second {['VT', 'VSS']} 'VSS']
-} -result {{(['C2 VT T 0.02f', 'C3 T VSS 0.75f', 'X1 T VT VSS rppd l=5u w=0.5u'], ['node R9, reached only by capacitors (0.8 fF), joined to T'])} {(['C1 T VT 0.02f', 'C3 VT VSS 0.75f', 'X1 T VT VSS rppd l=5u w=0.5u'], ['node R9, reached only by capacitors (0.8 fF), joined to VT'])}}
+} -result {{(['C2 VT T 0.02f', 'C3 T VSS 0.01f', 'X1 T VT VSS rppd l=5u w=0.5u'], ['node R9, reached only by capacitors (0.06 fF), joined to T'])} {(['C1 T VT 0.02f', 'C3 VT VSS 0.01f', 'X1 T VT VSS rppd l=5u w=0.5u'], ['node R9, reached only by capacitors (0.06 fF), joined to VT'])}}
 
-test load-extract-island-ground {a node that only capacitors to ground reach is refused} -body {
-    catch {load_extract_test::call capacitor_islands {['C1 R9 VSS 0.75f', 'X1 T VT VSS rppd l=5u w=0.5u']} {['VT', 'VSS']} 'VSS'} message
-    regexp -line {ExtractError: .*$} $message found
-    set found
-} -result {ExtractError: node R9 of Magic's netlist is reached only by capacitors to VSS}
+# The kit's rppd model holds its body's capacitance to the substrate, so
+# a body that couples most to ground goes there, keeping its coupling to T
+test load-extract-island-ground {a node that couples most to ground joins ground, its other couplings going to ground} -body {
+    load_extract_test::call capacitor_islands {['C1 T R9 0.03f', 'C3 R9 VSS 0.75f', 'X1 T VT VSS rppd l=5u w=0.5u']} {['VT', 'VSS']} 'VSS'
+} -result {(['C1 T VSS 0.03f', 'X1 T VT VSS rppd l=5u w=0.5u'], ['node R9, reached only by capacitors (0.78 fF), joined to VSS'])}
 
 test load-extract-garbled-capacitor {a capacitor without a value is refused} -body {
     catch {load_extract_test::call capacitor_islands {['C1 R9 VSS ten', 'X1 T VT VSS rppd l=5u w=0.5u']} {['VT', 'VSS']} 'VSS'} message
