@@ -2,7 +2,7 @@
 # rtps_hybrid.tcl   Lumped quadrature hybrid of the phase shifter
 # ==========================================================================
 
-source [file join [file dirname [info script]] spiral.tcl]
+source [file join [file dirname [info script]] hub.tcl]
 
 namespace eval hybrid {
 
@@ -86,21 +86,6 @@ proc hybrid::sizes {path} {
     return $found
 }
 
-# Half sizes of a spiral of the sizes: gap and edge of its leads across its
-# axis, the marker's reach and its flat either side of the axis, and how
-# far the lead's end lies from the marker
-proc hybrid::measure {sizes key} {
-    set shapes [spiral::geometry -turns [dict get $sizes spiral_${key}_turns] \
-        -width [dict get $sizes spiral_${key}_w_um] -space [dict get $sizes spiral_${key}_s_um] \
-        -diameter [dict get $sizes spiral_${key}_d_um] -lead [dict get $sizes spiral_${key}_lead_um]]
-    if {[dict get $shapes lead_layer] ne "m7"} {
-        error "hybrid: spiral $key has its leads on [dict get $shapes lead_layer]; the hub joins TopMetal2 leads"
-    }
-    set reach [expr {[dict get $shapes centre] - [lindex [dict get $shapes marker] 1]}]
-    lassign [lindex [dict get $shapes leads] 1] gap foot edge
-    dict create gap $gap edge $edge reach $reach flat [spiral::flat $reach] foot $foot
-}
-
 # cap_cmim of w by l centred on x y, its top plate on TopMetal1 and joined
 # to TopMetal2 over it. Returns the Metal5 plate.
 proc hybrid::cmim {x y width length} {
@@ -177,20 +162,22 @@ proc hybrid::draw {sizes} {
     }
     load rtps_hybrid -silent
 
-    # Spirals: the marker stands where the lead ends at the middle of the
-    # neighbour's lead
-    set through [measure $sizes hs]
-    set cross [measure $sizes hp]
-    set middle_through [expr {([dict get $through gap] + [dict get $through edge]) / 2.0}]
-    set middle_cross [expr {([dict get $cross gap] + [dict get $cross edge]) / 2.0}]
-    set stand_through [snap [expr {$middle_cross - [dict get $through foot]}]]
-    set stand_cross [snap [expr {$middle_through - [dict get $cross foot]}]]
-    set space [expr {($stand_through + $stand_cross - [dict get $through flat] - [dict get $cross flat]) / sqrt(2.0)}]
-    if {$space < $rule(tm2_space) - 1e-6} {
-        error [format "hybrid: the markers of neighbouring spirals are %.2f um apart at their corners" $space]
+    # Spirals, each marker where its leads end at the middle of the
+    # neighbour's leads
+    foreach {arm key} {through hs cross hp} {
+        if {[dict get $sizes spiral_${key}_turns] != 1} {
+            error "hybrid: spiral $key has [dict get $sizes spiral_${key}_turns] turns; the hub joins one-turn spirals' TopMetal2 leads"
+        }
+        set $arm [dict create width [dict get $sizes spiral_${key}_w_um] space [dict get $sizes spiral_${key}_s_um] \
+            diameter [dict get $sizes spiral_${key}_d_um] lead [dict get $sizes spiral_${key}_lead_um]]
     }
+    set hub [hub::stands $through $cross $rule(tm2_space)]
+    set stand_through [dict get $hub through]
+    set stand_cross [dict get $hub cross]
     puts [format "hybrid: markers %.3f and %.3f um off the centre lines, %.2f um apart at their corners" \
-        $stand_through $stand_cross $space]
+        $stand_through $stand_cross [dict get $hub space]]
+    set through [dict get $hub half_through]
+    set cross [dict get $hub half_cross]
     set places [dict create \
         north [list 0 $stand_through] east [list $stand_cross 0] \
         south [list 0 [expr {-$stand_through}]] west [list [expr {-$stand_cross}] 0]]

@@ -259,4 +259,33 @@ test drawn-measure-rows {a measurement holds every tuning voltage of each array 
     list [llength $rows] [lsort -unique [lmap row $rows {lrange $row 0 4}]]
 } -result {122 {{tt dsb 8 1 0.5} {tt imos 8 1 0.5}}}
 
+# --------------------------------------------------------------------------
+# Several L of one connection
+# --------------------------------------------------------------------------
+
+test drawn-two-l-apply {each measured L scales its own rows: 8 x 1/0.25 um by 2, 8 x 1/0.5 um by 1.2} -body {
+    set index [incphase::varactor::index [incphase::drawn::apply $small [drawn_case drawn_two_l.csv]]]
+    lmap length {0.25 0.5} {format %.4g [dict get [incphase::varactor::model $index tt imos 8 1 $length 0.0] c_ff]}
+} -result {12 12}
+
+test drawn-two-l-sizes {a table with two L of one connection holds both sizes} -body {
+    lsort [dict keys [dict get [drawn_case drawn_two_l.csv] sizes]]
+} -result {{tt dsb 0.5} {tt imos 0.25} {tt imos 0.5}}
+
+test drawn-kept-same-l {a new measurement of IMOS at L 0.5 um replaces that L and keeps 0.25 um and D=S=B} -body {
+    set measured [list [list tt imos 16 1 0.5 0.0 {1 1 1 1 1 1} {1 1 1 1 1 1}]]
+    lsort -unique [lmap record [incphase::drawn::kept [drawn_case drawn_two_l.csv] $measured] {lrange $record 1 4}]
+} -result {{dsb 32 1 0.5} {imos 8 1 0.25}}
+
+test drawn-kept-other-l {a new measurement at another L keeps every row} -body {
+    set measured [list [list tt imos 16 1 0.13 0.0 {1 1 1 1 1 1} {1 1 1 1 1 1}]]
+    llength [incphase::drawn::kept [drawn_case drawn_two_l.csv] $measured]
+} -result 9
+
+test drawn-check-sizes-pick {with sizes the check takes the measured size at the sizes' L only} -body {
+    set sizes [dict create c1_fingers 8 c1_w_um 1 c1_l_um 0.25 c2_fingers 32 c2_w_um 1 c2_l_um 0.5]
+    set rows [incphase::drawn::check [drawn_case drawn_two_l.csv] $small [drawn_case drawn_two_l.csv] $sizes]
+    lmap row $rows {list {*}[lrange $row 0 2] [format %g [lindex $row 3]]}
+} -result {{tt imos 0.000 12} {tt imos 0.040 16} {tt dsb 0.000 96} {tt dsb 0.040 134.4}}
+
 cleanupTests

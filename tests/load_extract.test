@@ -159,4 +159,23 @@ test load-extract-no-cell {a cell that the layout lacks fails} -body {
         --spirals $load_extract_test::spirals --out [file join $folder out.spice]
 } -match glob -result {1 {load_extract: error: layout * has no cell rtps_nothing}}
 
+test load-extract-no-varactors {a cell drawn without varactors that Magic finds one in is refused} -body {
+    catch {load_extract_test::call assemble 'rtps_hybrid' {['IN', 'VSS']} {['X1 IN G VSS VSS sg13_lv_nmos w=1u l=1u']} {[]} 'h.gds' False} message
+    regexp -line {ExtractError: .*$} $message found
+    set found
+} -result {ExtractError: Magic's netlist of rtps_hybrid holds 1 sg13_lv_nmos devices where none are drawn}
+
+test load-extract-varactors-none {a cell drawn with varactors that Magic finds none in is refused} -body {
+    catch {load_extract_test::call assemble 'rtps_load' {['P', 'VSS']} {['C1 P VSS 1f']} {[]} 'l.gds' True} message
+    regexp -line {ExtractError: .*$} $message found
+    set found
+} -result {ExtractError: Magic's netlist of rtps_load holds no sg13_lv_nmos device}
+
+test load-extract-hybrid {the hybrid's own netlist holds its four spirals, on the four ports in a ring, and no varactor} -body {
+    set text [load_extract_test::read_file [file join $::root build hybrid rtps_hybrid.spice]]
+    set spirals [lmap line [split $text \n] {
+        expr {[regexp {^L\S+ (\S+) (\S+) VSS inductor2 } $line -> first second] ? [list $first $second] : [continue]}}]
+    list [lsort $spirals] [llength [load_extract_test::varactors $text]]
+} -result {{{COUPLED OUT} {IN THROUGH} {OUT IN} {THROUGH COUPLED}} 0}
+
 cleanupTests

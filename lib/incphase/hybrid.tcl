@@ -386,18 +386,11 @@ proc incphase::hybrid::worst {evaluations name} {
 # --------------------------------------------------------------------------
 # Hub
 # --------------------------------------------------------------------------
-# The drawn form's four spirals point at one hub from its four sides,
-# through arms above and below, cross arms left and right. Each lead runs
-# on over the lead of its neighbour to the middle of it, where the current
-# turns, and the square where two leads cross is the node. The markers of
-# two neighbours keep space between their corners for the port's join:
-# with markers of reach R (the outer turn grown by the generator's
-# margin), whose flats are c = R tan(22.5 deg) either side of the axis,
-# they stand m off the hub's centre lines with
-#   2 m = c_t + c_c + sqrt(2) space
-# and a lead runs margin + m - (s/2 + w/2) of the neighbour. d is chosen
-# for the L with that lead, so the search lengthens the leads until they
-# are long enough; a longer lead than needed only widens the space.
+# The drawn form's four spirals point at one hub from its four sides
+# (layout/hub.tcl, which the generator places them by). d is chosen for
+# the L with the hub's lead, and the lead that the hub needs follows from
+# d, so the search lengthens the leads until they are long enough; a
+# longer lead than needed only widens the space between the markers.
 # Returns {through {L lead} cross {L lead}}.
 
 proc incphase::hybrid::hub_leads {values spec} {
@@ -412,21 +405,15 @@ proc incphase::hybrid::hub_leads {values spec} {
     set margin $::spiral::rule(margin)
     set leads [dict create through [expr {$margin + 2.0}] cross [expr {$margin + 2.0}]]
     for {set round 0} {$round < 12} {incr round} {
-        set flats 0.0
         foreach {arm inductance} $inductances {
             set geometry [lindex [incphase::rtps::spiral_element $spec $nominal $inductance [dict get $leads $arm]] 3]
-            set shapes [::spiral::geometry -turns 1 -width [dict get $geometry w] \
-                -space [dict get $geometry s] -diameter [dict get $geometry d] -lead [dict get $leads $arm]]
-            set reach [expr {[dict get $shapes centre] - [lindex [dict get $shapes marker] 1]}]
-            set flats [expr {$flats + [::spiral::flat $reach]}]
-            set middle($arm) [expr {([dict get $geometry s] + [dict get $geometry w]) / 2.0}]
+            set $arm [dict create width [dict get $geometry w] space [dict get $geometry s] diameter [dict get $geometry d]]
         }
-        set offset [expr {($flats + sqrt(2.0) * $space) / 2.0}]
+        set wanted [::hub::leads $through $cross $space]
         set short 0.0
-        foreach {arm other} {through cross cross through} {
-            set wanted [expr {ceil(($margin + $offset - $middle($other)) * 100 - 1e-6) / 100.0}]
-            set short [expr {max($short, $wanted - [dict get $leads $arm])}]
-            dict set leads $arm [expr {max([dict get $leads $arm], $wanted)}]
+        foreach arm {through cross} {
+            set short [expr {max($short, [dict get $wanted $arm] - [dict get $leads $arm])}]
+            dict set leads $arm [expr {max([dict get $leads $arm], [dict get $wanted $arm])}]
         }
         if {$short < 0.005} {
             break

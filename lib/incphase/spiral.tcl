@@ -36,6 +36,7 @@ namespace eval incphase::spiral {
 }
 
 source [file join $incphase::spiral::root layout spiral.tcl]
+source [file join $incphase::spiral::root layout hub.tcl]
 
 # --------------------------------------------------------------------------
 # Shapes

@@ -1,0 +1,127 @@
+# ==========================================================================
+# hub.test   Placement of the hybrid's spirals around the hub
+# ==========================================================================
+
+source [file join [file dirname [info script]] common.tcl]
+
+namespace eval hub_test {
+    # The hub of the run hub-2026-12-23: through w 14, d 47.68, cross
+    # w 20, d 70.17, both one turn at s 2.1 um
+    variable through [dict create width 14 space 2.1 diameter 47.68 lead 58.61]
+    variable cross   [dict create width 20 space 2.1 diameter 70.17 lead 62.61]
+}
+
+# By hand: reach = d/2 + w + 30, flat = reach tan(22.5 deg) on the 5 nm
+# grid: 67.84 and 28.1 um, 85.085 and 35.245 um. Each marker stands the
+# middle of the other's lead, s/2 + w/2 (8.05 and 11.05 um), plus the lead
+# less 30 um off the centre line: 11.05 + 28.61 = 39.66 and 8.05 + 32.61
+# = 40.66 um. Space (39.66 + 40.66 - 28.1 - 35.245) / sqrt(2) = 12.003 um.
+test hub-stands-hand {markers stand 39.66 and 40.66 um off the centre lines, 12.003 um apart} -body {
+    set hub [hub::stands $hub_test::through $hub_test::cross]
+    list [dict get $hub through] [dict get $hub cross] [format %.3f [dict get $hub space]]
+} -result {39.660 40.660 12.003}
+
+# A through lead of 44.60 um leaves (25.65 + 40.66 - 63.345) / sqrt(2) =
+# 2.097 um, 44.61 um leaves 2.104 um, against TopMetal2's 2.1 um
+test hub-stands-under {markers 2.097 um apart fail a least space of 2.1 um} -body {
+    hub::stands [dict replace $hub_test::through lead 44.60] $hub_test::cross 2.1
+} -returnCodes error -result {hub: the markers of neighbouring spirals are 2.097 um apart at their corners, under 2.1 um}
+
+test hub-stands-over {markers 2.104 um apart meet a least space of 2.1 um} -body {
+    format %.3f [dict get [hub::stands [dict replace $hub_test::through lead 44.61] $hub_test::cross 2.1] space]
+} -result 2.104
+
+test hub-leads-space {the leads for a space give at least that space, and less than 0.02 um more} -body {
+    set result {}
+    foreach space {2.1 10.2 20} {
+        set leads [hub::leads $hub_test::through $hub_test::cross $space]
+        set hub [hub::stands [dict replace $hub_test::through lead [dict get $leads through]] \
+            [dict replace $hub_test::cross lead [dict get $leads cross]]]
+        set over [expr {[dict get $hub space] - $space}]
+        lappend result [expr {$over >= -1e-6 && $over < 0.02}]
+    }
+    set result
+} -result {1 1 1}
+
+test hub-sized {the sized hub keeps the specification's space between its markers} -body {
+    set sizes [incphase::writers::read_sizes [file join $root build sizes.tcl]]
+    set limits [incphase::limits::read_file [file join $root signoff rtps.limits.toml]]
+    set spec [incphase::spec::read_file [file join $root spec rtps60.tcl] $limits]
+    foreach {arm key} {through hs cross hp} {
+        set $arm [dict create width [dict get $sizes spiral_${key}_w_um] space [dict get $sizes spiral_${key}_s_um] \
+            diameter [dict get $sizes spiral_${key}_d_um] lead [dict get $sizes spiral_${key}_lead_um]]
+    }
+    expr {[dict get [hub::stands $through $cross] space] >= [dict get $spec hybrid_marker_space_um] - 1e-6}
+} -result 1
+
+test hub-lead-short {a lead shorter than the margin and the foot is refused} -body {
+    spiral::geometry -turns 1 -width 14 -space 2.1 -diameter 47.68 -lead 31.99
+} -returnCodes error -result {spiral: lead must be at least 32.0 um, not '31.99'}
+
+test hub-lead-foot {a lead of 50 um ends 20 um below the marker} -body {
+    lindex [dict get [spiral::geometry -turns 1 -width 14 -space 2.1 -diameter 47.68 -lead 50] leads] 0 1
+} -result -20.000
+
+# --------------------------------------------------------------------------
+# Design with the hub's lead
+# --------------------------------------------------------------------------
+
+test hub-design-lead {a spiral designed with 60 um leads has its L at that lead within 0.5 %, on a smaller d} -body {
+    set spirals [incphase::spiral::read_table [file join $root characterise spiral_table.csv]]
+    set long [incphase::spiral::design $spirals 90e-12 -turns 1 -lead 60]
+    set short [incphase::spiral::design $spirals 90e-12 -turns 1]
+    set figures [incphase::spiral::element $spirals tt 1 [dict get $long w] [dict get $long s] [dict get $long d] 60]
+    list [expr {abs([dict get $figures l_h] / 90e-12 - 1) <= 0.005}] \
+        [expr {[dict get $long d] < [dict get $short d] || [dict get $long w] != [dict get $short w]}]
+} -result {1 1}
+
+# --------------------------------------------------------------------------
+# Form
+# --------------------------------------------------------------------------
+
+test hub-form-drawn {the form chosen is one the layout draws, although lp2 matches better} -body {
+    set limits [incphase::limits::read_file [file join $root signoff rtps.limits.toml]]
+    set spec [incphase::spec::read_file [file join $root spec rtps60.tcl] $limits]
+    set choice [incphase::hybrid::choose $spec $limits]
+    set match [dict create]
+    foreach entry [dict get $choice study] {
+        dict set match [dict get $entry form] [dict get $entry match_db]
+    }
+    list [dict get $choice chosen] [expr {[dict get $match lp2] < [dict get $match lp1]}]
+} -result {lp1 1}
+
+test hub-form-none {no drawn form among the forms studied fails} -setup {
+    set saved $incphase::hybrid::drawn_forms
+    set incphase::hybrid::drawn_forms {lp3}
+} -body {
+    set limits [incphase::limits::read_file [file join $root signoff rtps.limits.toml]]
+    set spec [incphase::spec::read_file [file join $root spec rtps60.tcl] $limits]
+    incphase::hybrid::choose $spec $limits
+} -cleanup {
+    set incphase::hybrid::drawn_forms $saved
+} -returnCodes error -result {no hybrid form that the layout draws (lp3) is among lp1, lp2, hp1, hp2}
+
+# --------------------------------------------------------------------------
+# Schematic of the hybrid cell
+# --------------------------------------------------------------------------
+
+test hub-schematic {the hybrid cell has four spirals on VSS, four port capacitors, THROUGH's smaller, and the bleed} -body {
+    set sizes [incphase::writers::read_sizes [file join $root build sizes.tcl]]
+    set lines [incphase::writers::hybrid_cell_lines $sizes]
+    set body [lrange $lines [lsearch $lines {.subckt *}] end]
+    list [lindex $body 0] [llength [lsearch -all $body {L* * * VSS inductor2 *}]] \
+        [llength [lsearch -all $body {XCN? * VSS cap_cmim *}]] \
+        [expr {[string match "*w=[format %.3f [dict get $sizes hybrid_cthrough_w_um]]u*" [lsearch -inline $body {XCN2 *}]]
+            && [dict get $sizes hybrid_cthrough_w_um] < [dict get $sizes hybrid_cport_w_um]}] \
+        [lsearch -inline $body {XRBLEED *}]
+} -result {{.subckt rtps_hybrid IN THROUGH COUPLED OUT VSS} 4 4 1 {XRBLEED THROUGH VSS VSS rppd w=0.500u l=39.110u}}
+
+test hub-schematic-form {a hybrid cell of another form than lp1 is refused} -body {
+    incphase::writers::hybrid_cell_lines [dict create hybrid_form lp2]
+} -returnCodes error -result {the hybrid cell is drawn for form lp1, not lp2}
+
+test hub-schematic-keys {sizes without the hub's capacitors are refused} -body {
+    incphase::writers::hybrid_cell_lines [dict create hybrid_form lp1]
+} -returnCodes error -result {the sizes lack hybrid_cport_w_um, which the hybrid cell is drawn with}
+
+cleanupTests
