@@ -5,7 +5,9 @@ RTPS datasheet
 1. Design
 =========
 
-The phase shifter is a lumped two-section low-pass quadrature hybrid whose through and coupled ports end in two instances of one reflective load. Each load holds an IMOS varactor C1 in series with the inductive branch L2 to the tuning node, in parallel with L1 and a D=S=B varactor C2 to ground. Both varactors are sg13_lv_nmos arrays tuned by one voltage from 0 V to vdd through Rfeed and the bypass capacitor Cbyp. The sizes below are the settled sizes of the run drawn-2026-12-23 (``incphase size`` on the drawn-array table, ``doc/runs/drawn-2026-12-23/``): C1 of 32 fingers of 0.5/1 um, C2 of 48 fingers of 2/1 um, L1 260 pH, L2 160 pH, Cbyp 1 pF, Rfeed 2 kohm and the hybrid of form lp2 at 1.025 f0. The reflective load is drawn and signed off (section 5). The hybrid and the phase shifter have no layout yet, so the phase shifter's figures of section 4 are those of the sizer's model and of the pre-layout deck.
+The phase shifter is a lumped one-section low-pass quadrature hybrid whose through and coupled ports end in two instances of one reflective load. The hybrid's four spirals point at one hub from its four sides, and each of its nodes is where two leads cross, with the node's cap_cmim under it. Each load holds an IMOS varactor C1 in series with the inductive branch L2 to the tuning node, in parallel with L1 and a D=S=B varactor C2 to ground. Both varactors are sg13_lv_nmos arrays tuned by one voltage from 0 V to vdd through Rfeed and the bypass capacitor Cbyp. The sizes below are the settled sizes of the run hub-2026-12-23 (``incphase size`` with the drawn hub and the drawn-array table, ``doc/runs/hub-2026-12-23/``): C1 of 32 fingers of 0.5/1 um, C2 of 48 fingers of 2/1 um, L1 250 pH, L2 160 pH, Cbyp 1 pF, Rfeed 2 kohm and the hybrid of form lp1 at 1.045 f0. The load (section 5) and the hybrid (section 6) are drawn and signed off. The phase shifter has no top cell yet, so its figures in section 4 are those of the sizer's model and of the pre-layout deck.
+
+The two-section hybrid (lp2) of the earlier runs matches better on the sizer's model, but its eight spirals cannot be drawn with their pins joined: at least two of its joins would be wires of over 100 um, some 50 pH each, which no signed-off simulation sees (design review, section 3).
 
 2. Cells signed off
 ===================
@@ -30,64 +32,68 @@ The cells below pass signoff's drc, lvs and pex in ``signoff run signoff/rtps.to
    * - rtps_load
      - reflective load (C1, C2, L1, L2, Cbyp, Rfeed)
      - section 5
-     - 109,770
+     - 107,760
+   * - rtps_hybrid
+     - lumped hybrid (four spirals, four cap_cmim, bleed)
+     - section 6
+     - 147,870
    * - rtps_spiral_l1, rtps_spiral_l2, rtps_spiral_hs, rtps_spiral_hp
      - TopMetal2 spirals (inductor2)
      - section 3
-     - 56,572, 41,619, 13,961, 21,912
+     - 54,540, 41,619, 22,291, 34,507
 
-The arrays are folded into rows that share their substrate rings, with the gate brought up to a TopMetal2 pad over the block. The spirals take nearly all of the load's area.
+The arrays are folded into rows that share their substrate rings, with the gate brought up to a TopMetal2 pad over the block. The spirals take nearly all of the load's and the hybrid's area.
 
 3. Spirals
 ==========
 
-Every spiral of the design is a one-turn octagonal TopMetal2 inductor of the kit's inductor2 geometry with two 32 um leads, chosen from the spiral table for the greatest Q between its pins at tt. The table comes from a filament solve of the drawn cell at 60 GHz at each corner's resistivity. At each pin a substrate branch (Cox in series with Rsi parallel Csi) and between the pins the spiral's own capacitance Cab complete the model. The table gives the run drawn-2026-12-23. Q is w L / R, and Qport the Q of the one-port between the pins with the branches and Cab.
+Every spiral of the design is a one-turn octagonal TopMetal2 inductor of the kit's inductor2 geometry, chosen from the spiral table for the greatest Q between its pins at tt. The load's spirals have 32 um leads; the hybrid's have the leads that its hub needs, and their d is chosen for their L with those leads. The table comes from a filament solve of the drawn cell at 60 GHz at each corner's resistivity. At each pin a substrate branch (Cox in series with Rsi parallel Csi) and between the pins the spiral's own capacitance Cab complete the model. The table gives the run hub-2026-12-23 (sizing report, section 4). Q is w L / R, and Qport the Q of the one-port between the pins with the branches and Cab.
 
 .. list-table::
    :header-rows: 1
 
    * - Spiral
      - L at tt (pH)
-     - w / s / d (um), turns
+     - w / s / d (um), lead (um)
      - Cox / Rsi / Csi per pin, Cab
      - R / Q / Qport at tt (27 degC)
      - R / Q / Qport at ss (125 degC)
      - R / Q / Qport at ff (-40 degC)
    * - rtps_spiral_l1 (L1)
-     - 260.0
-     - 20 / 2.1 / 136.85, 1
-     - 36.9 fF / 7.73 kohm / 6.6 fF, 2.96 fF
-     - 1.924 ohm / 51.0 / 32.5
-     - 2.587 ohm / 38.2 / 25.5
-     - 1.389 ohm / 70.1 / 41.9
+     - 250.0
+     - 20 / 2.1 / 132.54, 32
+     - 36.0 fF / 7.73 kohm / 6.6 fF, 2.96 fF
+     - 1.885 ohm / 50.0 / 32.7
+     - 2.535 ohm / 37.4 / 25.5
+     - 1.362 ohm / 68.8 / 42.2
    * - rtps_spiral_l2 (L2)
      - 160.0
-     - 24 / 2.1 / 95.01, 1
+     - 24 / 2.1 / 95.01, 32
      - 31.9 fF / 6.67 kohm / 7.7 fF, 3.19 fF
      - 1.437 ohm / 42.0 / 32.0
      - 1.925 ohm / 31.6 / 24.7
      - 1.041 ohm / 57.6 / 42.3
    * - rtps_spiral_hs (hybrid through arm)
-     - 64.7
-     - 10 / 2.1 / 37.16, 1
-     - 10.3 fF / 13.8 kohm / 3.6 fF, 2.39 fF
-     - 1.274 ohm / 19.1 / 18.3
-     - 1.719 ohm / 14.4 / 13.8
-     - 0.916 ohm / 26.2 / 25.0
+     - 89.7
+     - 14 / 2.1 / 47.68, 58.61
+     - 17.2 fF / 8.79 kohm / 5.7 fF, 4.13 fF
+     - 1.650 ohm / 20.5 / 18.5
+     - 2.205 ohm / 15.6 / 14.1
+     - 1.193 ohm / 28.0 / 25.0
    * - rtps_spiral_hp (hybrid cross arm)
-     - 91.5
-     - 16 / 2.1 / 55.03, 1
-     - 17.0 fF / 9.46 kohm / 5.3 fF, 2.73 fF
-     - 1.275 ohm / 27.1 / 24.7
-     - 1.711 ohm / 20.4 / 18.7
-     - 0.920 ohm / 37.1 / 33.5
+     - 126.9
+     - 20 / 2.1 / 70.17, 62.61
+     - 26.8 fF / 6.71 kohm / 7.6 fF, 4.70 fF
+     - 1.740 ohm / 27.5 / 22.4
+     - 2.319 ohm / 20.9 / 17.2
+     - 1.263 ohm / 37.5 / 29.9
 
-The solve was compared with a 3D finite-element solve (Palace) of three drawn cells. For the one-turn load cell of the last run (w 9, d 50.95 um) its L between the pins at 60 GHz is 7.2 % low (98.6 against 106.3 pH), because the capacitance between the pins that the model holds is short of the field solve's, and for the hybrid spiral of that run within 5 % (test ``peec-palace-*`` in ``spiral_peec.test``). That is more than the 3 % L variant of section 4, so the spread margins of the L variants are the figures to watch after extraction.
+The solve was compared with a 3D finite-element solve (Palace) of three drawn cells. For the one-turn load cell of an earlier run (w 9, d 50.95 um) its L between the pins at 60 GHz is 7.2 % low (98.6 against 106.3 pH), because the capacitance between the pins that the model holds is short of the field solve's, and for the hybrid spiral of that run within 5 % (test ``peec-palace-*`` in ``spiral_peec.test``). That is more than the 3 % L variant of section 4, so the spread margins of the L variants are the figures to watch after extraction. The hub's leads, about 27 and 31 um longer than the load's, carry about 0.39 pH and 0.016 ohm per um of both leads (Q about 9), so the hybrid's spirals have a lower Q than a spiral of the same L with 32 um leads.
 
 4. Phase shifter before layout
 ==============================
 
-The sizer judges the phase shifter on its full lossy network, with the drawn arrays' figures (section 5) and the spiral table, in 20 mV steps from 0 V to the corner's vdd, at 58-62 GHz. No design of its grid meets every budget on the drawn arrays, so it chose the design with the least shortfall (sizing report of the run drawn-2026-12-23, section 5). The table gives that model against the locked limits, and beside it the pre-layout deck of ``incphase prelayout``, which simulates the table's devices (one-finger sg13_lv_nmos instances with the RF model, without the arrays' wiring), cap_cmim, rppd and the spiral model.
+The sizer judges the phase shifter on its full lossy network, with the drawn arrays' figures (section 5), the spiral table and the hub's spirals, in 20 mV steps from 0 V to the corner's vdd, at 58-62 GHz. No design of its grid meets every budget, so it chose the design with the least shortfall (sizing report of the run hub-2026-12-23, section 5). The table gives that model against the locked limits, and beside it the pre-layout deck of ``incphase prelayout`` of the same sizes (``doc/runs/hub-2026-12-23/prelayout.txt``), which simulates the table's devices (one-finger sg13_lv_nmos instances with the RF model, without the arrays' wiring), cap_cmim, rppd and the spiral model.
 
 .. list-table::
    :header-rows: 1
@@ -100,28 +106,28 @@ The sizer judges the phase shifter on its full lossy network, with the drawn arr
    * - phase_range (deg)
      - min 150
      - 155
-     - 157.2 / 157.6 / 152.4
-     - 148.9 / 142.6 / 149.2
+     - 158.2 / 151.6 / 159.9
+     - 150.6 / 136.7 / 158.1
    * - il_worst (dB)
      - max 12
      - 11.5
-     - 8.68 / 10.69 / 7.79
-     - 7.17 / 8.47 / 6.45
+     - 8.66 / 10.85 / 8.52
+     - 7.27 / 8.58 / 7.18
    * - il_spread (dB)
      - max 4
      - 3.7
-     - 1.86 / 3.75 / 2.75
-     - 1.78 / 2.88 / 2.24
+     - 1.86 / 3.85 / 3.70
+     - 1.57 / 2.72 / 3.07
    * - s11_band (dB)
      - max -10
      - -11
-     - -18.83 / -15.19 / -14.40
-     - -18.05 / -14.79 / -14.13
+     - -16.29 / -12.80 / -11.94
+     - -15.42 / -12.19 / -11.52
    * - s22_band (dB)
      - max -10
      - -11
-     - -18.68 / -15.18 / -14.46
-     - -17.88 / -14.77 / -14.05
+     - -16.18 / -12.83 / -11.89
+     - -15.29 / -12.18 / -11.46
    * - monotonic (steps)
      - max 0
      - 0
@@ -130,19 +136,19 @@ The sizer judges the phase shifter on its full lossy network, with the drawn arr
    * - settling (ns)
      - max 50
      - 
-     - 24.2 (estimate at ss)
+     - 24.7 (estimate at ss)
      - 
 
-On the sizer's model every locked row is met at every corner, and two budgets are missed by less than their margins: the spread at ss (3.75 dB against 3.7) and the phase range at ff (152.4 deg against 155). With every spiral's L 3 % high the spread at ss reaches 4.84 dB and misses its limit (sizing report, section 6), so the spread is the row to watch once the phase shifter is extracted. The pre-layout deck misses the phase range at every corner. It lacks the 11.6 fF that the drawn C1's wiring puts from its gate to the substrate, and the extracted arrays, which signoff simulates, carry it; the load bench of section 5 on the extracted load agrees with the sizer's model of the same load. The settling figure is the sizer's estimate t = R C ln(S vdd / 2) at ss, not a simulation. The extracted phase shifter, its benches, corners and mismatch come with the hybrid and top cells.
+On the sizer's model every locked row is met at every corner, and three budgets are missed by less than their margins: the phase range at ss (151.6 deg against 155) and the spread at ss and ff (3.85 and 3.70 dB against 3.7). Three rows are met only with the nominal spiral model (sizing report, section 6): with every spiral's L 3 % high the spread at ss reaches 5.24 dB, with L 3 % low the spread at ff reaches 4.27 dB, and with R 20 % high the phase range at ss falls to 148.1 deg. The spread and the phase range at ss are the rows to watch once the phase shifter is extracted. The pre-layout deck misses the phase range at ss. It lacks the 11.6 fF that the drawn C1's wiring puts from its gate to the substrate, which the extracted arrays carry; the load bench of section 5 on the extracted load agrees with the sizer's model of the same load. The settling figure is the sizer's estimate t = R C ln(S vdd / 2) at ss, not a simulation.
 
 5. Reflective load
 ==================
 
-The load cell ``rtps_load`` is drawn by ``layout/rtps_load.tcl`` from ``build/sizes.tcl``. L2 and L1 face each other with their pins across a gap of 5.8 um. Their A pins are joined across the gap on TopMetal2 over C1's gate pad, C2's pad lies against L1's B pin above it, and Cbyp, a cap_cmim strip of 8 by 82.73 um, lies under L2's T pin below, with Rfeed (rppd, 0.5 by 3.665 um) at its far end. Its ports are P (C1's drain-source strap, Metal3), VT (Metal1) and VSS (Metal1). Its area is 109,770 um2, of which the spirals take 98,191 um2.
+The load cell ``rtps_load`` is drawn by ``layout/rtps_load.tcl`` from ``build/sizes.tcl``. L2 and L1 face each other with their pins across a gap of 5.8 um. Their A pins are joined across the gap on TopMetal2 over C1's gate pad, C2's pad lies against L1's B pin above it, and Cbyp, a cap_cmim strip of 8 by 82.73 um, lies under L2's T pin below, with Rfeed (rppd, 0.5 by 3.665 um) at its far end. Its ports are P (C1's drain-source strap, Metal3), VT (Metal1) and VSS (Metal1). Its area is 107,760 um2, of which the spirals take 96,159 um2.
 
-signoff simulates the project's own extracted netlist of the load: Magic's extraction of the cell without its spirals, every varactor with ``rfmode=1 pre_layout=0``, and each spiral from its device rule with its substrate branch and Cab. The interconnect check gives 1.13 pH of wiring on L1's branch and 0.67 pH on L2's, 0.44 % and 0.42 % of their inductance against a limit of 0.5 % (main job of 2026-12-23, ``build/report/wiring_rtps_load.txt``).
+signoff simulates the project's own extracted netlist of the load: Magic's extraction of the cell without its spirals, every varactor with ``rfmode=1 pre_layout=0``, and each spiral from its device rule with its substrate branch and Cab. The interconnect check gives 1.13 pH of wiring on L1's branch and 0.67 pH on L2's, 0.45 % and 0.42 % of their inductance against a limit of 0.5 % (main job of 2026-12-23, ``build/report/wiring_rtps_load.txt``).
 
-The load bench ``benches/load.sp`` drives P from 50 ohm at 60 GHz and steps VT from 0 V to vdd in 20 mV. The table gives its figures on the extracted load (``signoff run signoff/rtps.toml`` of 2026-12-23) beside the sizer's model of the same load (sizing report of the run drawn-2026-12-23, section 9), with the rows' limits. The limits are the bounds that the sizer's search holds the load to.
+The load bench ``benches/load.sp`` drives P from 50 ohm at 60 GHz and steps VT from 0 V to vdd in 20 mV. The table gives its figures on the extracted load (``signoff run signoff/rtps.toml`` of 2026-12-23) beside the sizer's model of the same load (sizing report of the run hub-2026-12-23, section 9), with the rows' limits. The limits are the bounds that the sizer's search holds the load to; the worst-state bound is the 11.5 dB budget less two passes of the hub hybrid at ss (1.4189 dB each).
 
 .. list-table::
    :header-rows: 1
@@ -153,22 +159,22 @@ The load bench ``benches/load.sp`` drives P from 50 ohm at 60 GHz and steps VT f
      - Sizer's model, tt / ss / ff
    * - load_phase_range (deg)
      - min 155
-     - 167.79 / 165.30 / 166.68
-     - 167.64 / 164.97 / 166.64
+     - 167.09 / 164.18 / 166.26
+     - 166.92 / 163.83 / 166.18
    * - load_rl_worst (dB)
-     - max 9.0866
-     - 8.622 / 8.802 / 8.271
-     - 8.511 / 8.712 / 8.159
+     - max 8.6621
+     - 8.457 / 8.638 / 8.119
+     - 8.370 / 8.568 / 8.010
    * - load_rl_spread (dB)
      - max 3.7
-     - 3.599 / 3.333 / 3.553
-     - 3.676 / 3.440 / 3.625
+     - 3.671 / 3.418 / 3.631
+     - 3.752 / 3.523 / 3.686
    * - load_monotonic (steps)
      - max 0
      - 0 / 0 / 0
      - 0 / 0 / 0
 
-Every row is met at every corner. The extracted load and the sizer's model agree within 0.33 deg and 0.12 dB, well inside 5 deg and 0.5 dB, because the sizer takes the drawn arrays' figures. The phase-range row is necessary but not sufficient: the lossy hybrid takes 7 to 14 deg of the load's range (sizing report, section 9).
+Every row is met at every corner on the extracted load, the worst-state loss at ss by 0.024 dB. The sizer's model of the same load misses the spread bound at tt (3.752 dB, sizing report, section 9), where the extracted load meets it. The extracted load and the sizer's model agree within 0.35 deg and 0.11 dB, well inside 5 deg and 0.5 dB, because the sizer takes the drawn arrays' figures. The phase-range row is necessary but not sufficient: the lossy hybrid takes 6 to 12 deg of the load's range (sizing report, section 9).
 
 The drawn arrays, extracted as signoff simulates them, against the varactor table for the same sizes at tt (``characterise/drawn_arrays.csv``, run drawn-2026-12-23), with C in fF and Q:
 

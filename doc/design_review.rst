@@ -30,7 +30,7 @@ The review of the plan found nine failing cases, R1 to R9, and its second readin
      - The one-section low-pass hybrid meets S11 over 58-62 GHz with typical MIM but not with cap_cmim 10 % high, because the corner moves its centre by about 5 %.
      - high
      - The hybrid is sized at the typical, wcs and bcs cap corners with the wiring capacitance, and its form is chosen for the worst corner.
-     - ``bin/incphase report hybrid`` (every form at every cap corner, ``doc/models.rst``), ``hybrid-corner-spread`` in ``network.test`` and ``cap-factors-kit`` in ``spec.test``. s11_band and s22_band at ss and ff come with step 6.
+     - ``bin/incphase report hybrid`` (every form at every cap corner, ``doc/models.rst``), ``hybrid-corner-spread`` in ``network.test`` and ``cap-factors-kit`` in ``spec.test``. The drawn hybrid (form lp1, section 3 below) on its own extracted netlist in the hybrid bench of ``signoff run signoff/rtps.toml``: worst S11 to S44 over 58-62 GHz of -18.9, -14.3 and -13.7 dB at tt, ss and ff against the row hybrid_match (max -11 dB), beside -19.8, -13.9 and -14.5 dB on the sizer's model (datasheet, section 6). s11_band and s22_band of the phase shifter come with step 6.
    * - R4
      - The settling budget used typical values of Rfeed and Cbyp and left out the varactors.
      - medium
@@ -90,7 +90,7 @@ The review of the plan found nine failing cases, R1 to R9, and its second readin
      - The phase shifter netlist holds its DC bleed, a 20 kohm rppd, on the through port only. The 1.9 fF of the rppd unbalances the hybrid, so a second simulation found S11 0.75 dB worse than S22, and the sizer, which had no bleed, did not see it.
      - low
      - The bleed stays on the through port, and its capacitance is taken out of that port's drawn capacitor XCN2. The sizer's hybrid network carries the bleed at every corner as the kit's rppd gives it at 60 GHz (1.9 fF behind 70 ohm, beside 20 kohm scaled by the resistor corner and temperature), with the same smaller capacitor.
-     - ``run-match-symmetric`` in ``prelayout.test`` (S11 and S22 of the deck within 0.01 of each other in every state, at every frequency and corner, where the capacitance left on the port parted them by 0.023 to 0.029), ``bleed-match-agrees`` and ``bleed-capacitance-left`` in ``network.test`` (the same bound on the sizer's network, and over 0.03 with the capacitance left on the port), ``bleed-kit`` in ``writers.test`` (ngspice gives the written bleed's R within 1 % and its admittance at 60 GHz within 2 % of the model) and ``netlist-bleed-port`` in ``writers.test``. S11 against S22 of the hybrid bench comes with the hybrid cell (pending row ``incphase:part:hybrid``).
+     - ``run-match-symmetric`` in ``prelayout.test`` (S11 and S22 of the deck within 0.01 of each other in every state, at every frequency and corner, where the capacitance left on the port parted them by 0.023 to 0.029), ``bleed-match-agrees`` and ``bleed-capacitance-left`` in ``network.test`` (the same bound on the sizer's network, and over 0.03 with the capacitance left on the port), ``bleed-kit`` in ``writers.test`` (ngspice gives the written bleed's R within 1 % and its admittance at 60 GHz within 2 % of the model) and ``netlist-bleed-port`` in ``writers.test``. The hybrid bench on the extracted hybrid cell gives S11 and S22 within 1.0 dB of each other at every corner (-18.9 and -19.9 dB at tt, -15.1 and -14.3 dB at ss, -13.7 and -14.4 dB at ff). The first extraction put the drawn rppd's body, 5.25 fF to the substrate, on THROUGH and gave S22 3.5 dB worse than S11 at ss; the kit's rppd model already holds that capacitance, so the own extraction now joins such a body to ground (``load-extract-island-ground`` in ``load_extract.test``).
 
 2. Cases of the second review
 =============================
@@ -119,5 +119,52 @@ A second reading of the plan raised four cases. The ones that held are kept here
      - Pending row ``incphase:study:crossings``.
    * - S4
      - Magnetic coupling between neighbouring spirals is neither simulated nor limited.
-     - Not built yet. The spiral cells are single devices and no placement exists yet. The mutual inductances of the placed spirals, from a segment summation like the one of ``incphase::spiral::greenhouse``, go into the sparam simulation of the hybrid and the phase shifter, with a spacing that keeps S11 within its limit.
+     - The hybrid is placed (section 3). The network solver takes coupled inductors (element LK, ``incphase::hybrid::couple``), checked against scikit-rf with mutuals of 1 to 4 % (``hybrid-skrf-coupled-*`` in ``network.test``, within 3e-9 dB and 2e-8 deg). The coupling check of the placed spirals and the sizer's model with its mutuals are not built yet.
      - Pending rows ``incphase:part:hybrid`` and ``incphase:part:rtps``.
+
+3. Review of the drawn hybrid
+=============================
+
+The sizer chose the two-section low-pass hybrid (lp2), whose eight spirals cannot be drawn with their pins joined: a spiral's two pins lie 2.1 um apart, so the ring of spirals needs all its nodes within a few lead widths, and two spirals that point the same way stand one marker apart (117 um for the lp2 through spiral). At least two joins of lp2 would be wires of over 100 um, about 50 pH each against a limit of 0.32 pH (0.5 % of a 64.7 pH arm). The plan was changed for the one-section form (lp1): its four spirals point at one hub from its four sides and every node is where two leads cross. The sizer chooses among the forms the layout draws, and gives the hub spirals the leads that the hub needs. One reviewer read the changed plan with the locked limits only and worked the cases below with numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - With markers 2 um apart the ports have no way out of the hub: each exit between two markers is a slot 2 um wide and 47 um long, and a join that leaves the hub would be about 43 pH, which alone takes S11 to -15.9 dB.
+     - high
+     - The markers keep 10.2 um apart at their corners, room for a 6 um TopMetal2 join of each port with 2.1 um either side (``hybrid_marker_space_um``); the hub's leads grow by 3.6 um for it. The joins themselves are the top cell's (step 6).
+     - The drawn hub: markers 12.0 um apart at their corners (run hub-2026-12-23). The joins' inductance stays open with ``incphase:part:rtps``.
+   * - H2
+     - The run given as evidence reached 151.0 deg of phase range at ss against the 155 deg budget and 3.70 dB of spread at ss on the budget.
+     - high
+     - Stated as it is. The settled design (run hub-2026-12-23, round 8) misses the phase-range budget at ss (151.6 deg) and the spread budget at ss and ff (3.85 and 3.70 dB), and meets every locked row on the sizer's model.
+     - Sizing report of run hub-2026-12-23, section 5; pending row ``rtps:spec:phase_range``.
+   * - H3
+     - The leads of opposite spirals lie on one line 2.1 um apart across the slot, which puts k at 0.5 to 0.65 %, or 1.1 to 1.5 % if the leads run to the slot.
+     - medium
+     - Each lead ends at the middle of its neighbour's lead, so opposite leads end 22 um (through) and 16 um (cross) apart.
+     - The coupling check of the placed spirals is not built yet (pending row ``incphase:part:hybrid``).
+   * - H4
+     - Both leads of a crossing ran through the whole square, so each spiral's model carried about 1.95 pH (2.2 %) too much.
+     - medium
+     - Each lead ends at the middle of the square, where the current turns, and the square's rest is the node's pad in the hybrid cell.
+     - The drawn hub (``layout/rtps_hybrid.tcl``); the leads measured by the device rule, 58.61 and 62.61 um (``build/spiral/rtps_spiral_hs.spice``, ``rtps_spiral_hp.spice``).
+   * - H5
+     - The plan joined the capacitors' top plates through TopVia1, which joins TopMetal1 to Metal5, the hub's VSS.
+     - low
+     - The top plate is joined by Vmim to TopMetal1 and by TopVia2 to the node's pad.
+     - drc and lvs of rtps_hybrid in ``signoff run signoff/rtps.toml``.
+   * - H6
+     - The plan's figures did not come from one hub (61 um leads with spiral centres 158 um apart).
+     - low
+     - The figures of the datasheet and the run record are those of the drawn hub of run hub-2026-12-23.
+     - Datasheet, section 6.
+
+The reviewer also found that the formulas for Ls, Lp and Cn, the marker rule, the lead length, the ring order, the pass losses and the load bound of the plan held, and could not confirm the match of -13.9 dB on its own model of lp1 (-12.3 dB), which is within the -11 dB budget.

@@ -60,7 +60,7 @@ proc incphase::report::sizing {result path command} {
     # Hybrid
     append text [title "2. Hybrid" =] "\n"
     set form [dict get $hybrid form]
-    append text "The hybrid is the lumped pi equivalent of the branch-line coupler (incphase architecture, section 1.1). A pi section of a line of impedance Zc and length theta has the series reactance Zc sin(theta) and the end susceptance tan(theta/2) / Zc, with Zc = Z0/sqrt(2) on the through arms and Z0 on the cross arms, and theta = 90 deg / sections. Every form was evaluated at every corner, with its design frequency searched over 0.94 to 1.06 f0 for the least worst match (design review R3). Form $form at [dict get $hybrid scale] f0 has the least worst match and is chosen.\n\n"
+    append text "The hybrid is the lumped pi equivalent of the branch-line coupler (incphase architecture, section 1.1). A pi section of a line of impedance Zc and length theta has the series reactance Zc sin(theta) and the end susceptance tan(theta/2) / Zc, with Zc = Z0/sqrt(2) on the through arms and Z0 on the cross arms, and theta = 90 deg / sections. Every form was evaluated at every corner, with its design frequency searched over 0.94 to 1.06 f0 for the least worst match (design review R3). The layout draws [join $incphase::hybrid::drawn_forms {, }] only, whose four spirals meet in one hub with no wire between their pins; a drawn form's spirals have the leads that the hub needs, [dict get $spec hybrid_marker_space_um] um between their markers' corners for the ports' joins. Of the drawn forms, $form at [dict get $hybrid scale] f0 has the least worst match and is chosen; the other forms are given for comparison.\n\n"
     set rows {}
     foreach entry [dict get $result hybrid_study study] {
         foreach row [dict get $entry rows] {
@@ -111,12 +111,12 @@ proc incphase::report::sizing {result path command} {
 
     # Spirals
     append text [title "4. Spirals" =] "\n"
-    append text "Each spiral is the kit's octagonal TopMetal2 inductor geometry (inductor2) as the project's generator draws it, with its two 32 um leads. Its L and R between the pins come from the spiral table (incphase spirals), a filament solve of the drawn metal at f0 at each corner's resistivity (partial inductances of Grover and Ruehli, skin and proximity effects by the filaments), interpolated linearly in d. At each pin a substrate branch, Cox in series with Rsi parallel Csi (Yue and Wong, \"Physical Modeling of Spiral Inductors on Silicon\", 2000), holds the oxide capacitance of the drawn metal from the kit's extraction coefficients and the silicon of the SG13G2 Process Specification. Cab between the pins is the spiral's own coupling as the device rule counts it: the facing leads in full, facing turns and TopMetal1 under TopMetal2 at a quarter. Of the table's geometries of each L, the one with the greatest Q at tt between its pins, branches included (Qport), is chosen.\n\n"
+    append text "Each spiral is the kit's octagonal TopMetal2 inductor geometry (inductor2) as the project's generator draws it, with its two leads: 32 um on the load's spirals, and on the hybrid's as long as the hub needs (section 2). Its L and R between the pins come from the spiral table (incphase spirals), a filament solve of the drawn metal at f0 at each corner's resistivity (partial inductances of Grover and Ruehli, skin and proximity effects by the filaments), interpolated linearly in d. At each pin a substrate branch, Cox in series with Rsi parallel Csi (Yue and Wong, \"Physical Modeling of Spiral Inductors on Silicon\", 2000), holds the oxide capacitance of the drawn metal from the kit's extraction coefficients and the silicon of the SG13G2 Process Specification. Cab between the pins is the spiral's own coupling as the device rule counts it: the facing leads in full, facing turns and TopMetal1 under TopMetal2 at a quarter. Of the table's geometries of each L, the one with the greatest Q at tt between its pins, branches included (Qport), is chosen.\n\n"
     set rows {}
     foreach {name spiral} [incphase::sizer::spirals $result] {
         set nominal [dict get $spiral corners [lindex [dict get $spec corners] 0]]
         set row [list rtps_spiral_$name [format %.1f [expr {[dict get $spiral L] * 1e12}]] \
-            "[dict get $spiral w] / [dict get $spiral s] / [format %.2f [dict get $spiral d]] / [dict get $spiral turns]" \
+            "[dict get $spiral w] / [dict get $spiral s] / [format %.2f [dict get $spiral d]] / [dict get $spiral turns] / [format %.2f [dict get $spiral lead]]" \
             "[format %.1f [expr {[dict get $nominal Cox] * 1e15}]] / [format %.3g [expr {[dict get $nominal Rsi] / 1e3}]] / [format %.1f [expr {[dict get $nominal Csi] * 1e15}]]" \
             [format %.2f [expr {[dict get $nominal Cab] * 1e15}]]]
         dict for {corner figures} [dict get $spiral corners] {
@@ -124,7 +124,7 @@ proc incphase::report::sizing {result path command} {
         }
         lappend rows $row
     }
-    set header [list Spiral {L at tt (pH)} {w / s / d (um) / turns} {Cox (fF) / Rsi (kohm) / Csi (fF) per pin} {Cab (fF)}]
+    set header [list Spiral {L at tt (pH)} {w / s / d (um) / turns / lead (um)} {Cox (fF) / Rsi (kohm) / Csi (fF) per pin} {Cab (fF)}]
     foreach corner [dict get $spec corners] {
         lappend header "R (ohm) / Q / Qport at $corner"
     }
