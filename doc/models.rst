@@ -276,3 +276,80 @@ The C of C1s and C2 comes within 5 % of the table at these sizes only because tw
      - 103.1 / 2.46
 
 ``pre_layout=0`` takes about 30 % off C at 0 V, and the extracted wiring (8.7 fF from G to DS on C1, 32 fF from G to B on C2) puts it back. The junction of the whole array on one device halves the Q of C1s at 0 V. C1a and C1p, which the table holds at under 3 fF, take the wiring from G and DS to the substrate (11.1 fF and 5.2 fF). With the drawn figures no design of the sizer's grid meets every budget (run record, rounds A2 and B2); with the table's C1a and C1p in their place one does. The sizer therefore chooses the design with the least shortfall against the budgets, and the sizes settled in two rounds at a design that meets every locked limit on the sizer's model and misses the spread budget at ss and the phase-range budget at ff by less than their margins (run record, sections 5 and 6).
+
+8. Coupling between spirals
+===========================
+
+Extraction and the netlist hold no mutual inductance, so the coupling between the spirals of a drawn cell is computed by the project's check ``extract/coupling_check.py``. It fails a pair whose coupling factor k = M / sqrt(La Lb) exceeds 1 % in magnitude (plan, section 1.4).
+
+Every spiral cell placed in the cell, at any depth, is measured as the device rule measures it (turns, w, s, d and each lead from its pin end to the outer edge of the turns) from the cell's own shapes, which is what the rule reads when it writes the device. The spiral is named by the nets on its two pins. A pin's net is the one text on TopMetal2 or TopMetal1 in the top cell that lies on the wiring joined to the pin's foot over TopVia2, with the spiral cells' metal left out. A pin with no such text or with two is an error, and so are two spirals that join the same two nets.
+
+The current path from LA to LB is the spiral solve's path (section 3): the generator draws the measured geometry again (``spiral::geometry`` through ``incphase::spiral::shapes``, as for the spiral table), each lead is made as long as measured, and the shapes are placed as the cell is placed, mirror included. The drawn TopMetal2 and TopMetal1 inside the marker must match the regenerated metal within 0.1 % of its area, so a spiral that the generator did not draw stops the check. Each pair is split into filaments and solved as a two-port at f0 with the spiral solve's partial inductances and metal data. M is Im(Z12) / w with the current entering each spiral at LA, and La and Lb are the solves of each spiral alone, which are the spiral table's figures.
+
+The check writes one line per spiral (nets, cell, place, geometry, leads and L), one line per pair with M, k and PASS or FAIL, the worst pair and the verdict, and with ``--mutuals`` a CSV of ``la_a,lb_a,la_b,lb_b,m_h,k`` with M in H and k as a fraction. It exits 1 when a pair fails and 2 when it cannot check: a missing or unreadable layout or cell, a cell without spirals, a pin without a single net, spirals whose metal overlaps, metal the generator does not draw, or a missing ``tclsh``.
+
+The solve was compared with closed forms at 1 MHz, where the current is uniform, by the tests named below on 2026-12-23. The polygon loops have 64 sides and 1 um wide pieces.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Check
+     - Closed form
+     - Test
+   * - concentric TopMetal2 loops, radii 50 and 100 um (Maxwell)
+     - 54.80 pH
+     - 54.86 pH
+     - ``coupling-maxwell-coplanar``
+   * - TopMetal2 over TopMetal1 loops, radius 100 um, 5.30 um apart (Maxwell)
+     - 381.0 pH
+     - 379.4 pH
+     - ``coupling-maxwell-stacked``
+   * - parallel bars of 50 by 2 um, 20 um apart (Grover)
+     - 9.697 pH
+     - 9.702 pH
+     - ``coupling-grover-pair``
+
+On the drawn load, ``coupling_check.py build/gds/rtps_load.gds --cell rtps_load`` run on 2026-12-23 gives M = 1.41 pH and k = 0.69 % between L1 and L2, which passes.
+
+``coupling_check.py --study KEY ...`` gives k of spirals of the sizes file against the gap between their markers, for the second spiral turned by a multiple of 90 deg about its own centre and placed at a bearing from the first (0 deg beside it, 270 deg below its pins). The following table was made on 2026-12-23 by ``coupling_check.py --study spiral_hs spiral_hp`` with ``--turns 0,90,180``, then ``--bearing 270 --turns 180`` and ``--bearing 225 --turns 90``, from the hybrid spirals of ``build/sizes.tcl`` at 60 GHz (spiral_hs of w 10 um and d 37.16 um, 64.6 pH, and spiral_hp of w 16 um and d 55.03 um, 91.4 pH, each of one turn with 32 um leads). Beside means bearing 0 deg, facing means the second spiral below the first with its pins up (bearing 270 deg, turned 180 deg, feet touching at a 4 um gap), and adjacent is the diagonal neighbour around a hub (bearing 225 deg, turned 90 deg).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair and placement
+     - k at 0 um
+     - k at 20 um
+     - k at 40 um
+     - k at 60 um
+   * - hs, hs beside, turned 0 / 90 / 180 deg
+     - -0.11 / -0.70 / -1.00 %
+     - 0.04 / -0.48 / -0.74 %
+     - 0.11 / -0.34 / -0.57 %
+     - 0.14 / -0.26 / -0.47 %
+   * - hs, hp beside, turned 0 / 90 / 180 deg
+     - -0.21 / -0.84 / -1.22 %
+     - -0.02 / -0.58 / -0.92 %
+     - 0.07 / -0.43 / -0.72 %
+     - 0.13 / -0.33 / -0.59 %
+   * - hp, hp beside, turned 0 / 90 / 180 deg
+     - -0.36 / -1.15 / -1.54 %
+     - -0.12 / -0.83 / -1.17 %
+     - 0.02 / -0.62 / -0.93 %
+     - 0.09 / -0.49 / -0.77 %
+   * - hs, hs / hs, hp / hp, hp facing (k at 4 um in the first column)
+     - 1.59 / 1.59 / 1.75 %
+     - 0.36 / 0.48 / 0.64 %
+     - 0.10 / 0.18 / 0.27 %
+     - 0.00 / 0.05 / 0.12 %
+   * - hs, hs / hs, hp / hp, hp adjacent
+     - 0.24 / 0.25 / 0.24 %
+     - 0.24 / 0.27 / 0.29 %
+     - 0.21 / 0.25 / 0.28 %
+     - 0.18 / 0.23 / 0.26 %
+
+The figures are partial inductances of open paths. Each spiral's pins lie 12 to 18 um apart, and that offset couples to the other spiral with a term that falls only as 1/D, which is why k changes sign with distance beside and falls slowly with the gap. In the circuit the wiring that joins the pins carries the same currents and changes these terms, and it is not in the check. The model also leaves out:
+
+- the wiring beyond the spirals' pins and its coupling to the spirals, which the wiring check (section 6) measures branch by branch without the spirals' turns;
+- the return current, the substrate and the metal of other devices, so every figure is for the spirals alone;
+- the corners, because the solve is at 27 degC and typical resistivity.
