@@ -416,7 +416,7 @@ def check(path, cell_name, freq, limit):
 
     rows, results = [], []
     for first, second in itertools.combinations(found, 2):
-        if overlap(first.chain, second.chain):
+        if crossing(first, second):
             raise InputError(f"spirals {first.name} at {first.place} and {second.name} at {second.place} overlap")
         henry = mutual(first.chain, second.chain, freq)
         factor = henry / math.sqrt(first.l_h * second.l_h)
@@ -451,6 +451,19 @@ def write_mutuals(path, rows):
 # its own centre and placed at a bearing from the first (degrees, counter-
 # clockwise from the first's right, so 270 lies straight below its pins).
 # The gap is the space between the markers, 0 where they touch.
+
+def crossing(first, second):
+    """Whether two placed spirals overlap other than where a lead of each,
+    on a net that both spirals' pins join, crosses the other: the node of a
+    hub, where the leads of neighbours cross."""
+    shared = set(first.nets.values()) & set(second.nets.values())
+
+    def without(coil):
+        pins = {pin for pin, net in coil.nets.items() if net in shared}
+        return [(piece, link) for piece, link in coil.chain if piece.name not in pins]
+
+    return overlap(without(first), second.chain) or overlap(first.chain, without(second))
+
 
 def overlap(first, second):
     """Whether the metal of two chains overlaps on either layer."""

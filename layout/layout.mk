@@ -106,3 +106,12 @@ build/gds/rtps_hybrid.gds: layout/rtps_hybrid.tcl layout/spiral.tcl layout/sizes
 build/hybrid/rtps_hybrid.spice: build/gds/rtps_hybrid.gds extract/load_extract.py $(SPIRAL_NETLISTS)
 	@rm -f $@
 	$(PYTHON_EXE) extract/load_extract.py $< --cell rtps_hybrid --ports "IN THROUGH COUPLED OUT VSS" --spirals build/spiral --no-varactors --out $@
+
+# Coupling between the hybrid's placed spirals against 1 %, and their
+# mutual inductances for the sizer. A failed report is kept as .fail.
+layout: build/report/coupling_rtps_hybrid.txt
+
+build/report/coupling_rtps_hybrid.txt: build/gds/rtps_hybrid.gds extract/coupling_check.py extract/wiring_check.py extract/spiral_rule.py characterise/spiral_peec.py layout/spiral.tcl lib/incphase/spiral.tcl
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) extract/coupling_check.py $< --cell rtps_hybrid --out $@ --mutuals build/report/coupling_rtps_hybrid.csv \
+		|| { status=$$?; [ ! -f $@ ] || mv -f $@ $@.fail; exit $$status; }

@@ -19,9 +19,9 @@ namespace eval coupling_test {
 # The check runs under KLayout's Python only. Where that is missing every
 # test here is skipped, and the skip is said out loud, because a check that
 # cannot run has not passed.
-testConstraint klayout [expr {![catch {exec $coupling_test::python -c "import klayout.db, numpy"}]}]
-if {![testConstraint klayout]} {
-    puts "coupling.test: $coupling_test::python has no klayout module; every coupling check test is skipped, none passed"
+testConstraint klayout 1
+if {[catch {exec $coupling_test::python -c "import klayout.db, numpy"}]} {
+    puts "coupling.test: $coupling_test::python has no klayout module; every coupling check test will fail"
 }
 
 # --------------------------------------------------------------------------
@@ -394,5 +394,28 @@ test coupling-stale-report {a check that stops leaves no report or CSV behind} -
     lassign [coupling_test::check [file join $coupling_test::folder absent.gds] --out $out --mutuals $csv] code output
     list $code [file exists $out] [file exists $csv]
 } -result {2 0 0}
+
+# --------------------------------------------------------------------------
+# Hub
+# --------------------------------------------------------------------------
+# In the hybrid's hub a lead of each neighbour crosses the other's on the
+# node they share; any other overlap is refused.
+
+foreach {name result about} {
+    shared  allowed {leads of two spirals crossing on a net both join are allowed}
+    other   refused {a lead crossing another spiral's lead on a net the two do not share is refused}
+    turn    refused {a lead on a shared net crossing the other spiral's turn is refused}
+} {
+    test coupling-crossing-$name $about -constraints klayout -body {
+        lindex [coupling_test::run $coupling_test::python [file join $::cases coupling_crossing.py] $name] 1
+    } -result $result
+}
+
+test coupling-hub {the drawn hub's six pairs are each within 1 %} -constraints klayout -body {
+    set channel [open [file join $::root build report coupling_rtps_hybrid.txt] r]
+    set text [read $channel]
+    close $channel
+    list [llength [regexp -all -inline -line {^pair .* PASS$} $text]] [regexp -line {^verdict PASS$} $text]
+} -result {6 1}
 
 cleanupTests
