@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 JOBS    ?= $(shell nproc)
 export PDK_ROOT
 
-.PHONY: all characterise spirals table size prelayout drawing layout drawn drawn-table drawn-check test unit signoff benchmark benchmark-spirals clean
+.PHONY: all characterise spirals table size prelayout drawing layout drawn drawn-table drawn-check coupling-table test unit signoff benchmark benchmark-spirals clean
 
 all: characterise spirals size layout drawn prelayout
 
@@ -42,7 +42,7 @@ table: build/characterise/varactor_table.csv build/characterise/spiral_table.csv
 
 size: build/sizes.tcl
 
-build/sizes.tcl: bin/incphase lib/incphase/*.tcl spec/rtps60.tcl characterise/varactor_table.csv characterise/drawn_arrays.csv characterise/spiral_table.csv signoff/rtps.limits.toml
+build/sizes.tcl: bin/incphase lib/incphase/*.tcl layout/hub.tcl layout/spiral.tcl spec/rtps60.tcl characterise/varactor_table.csv characterise/drawn_arrays.csv characterise/spiral_table.csv characterise/hybrid_mutuals.csv signoff/rtps.limits.toml
 	tclsh bin/incphase size spec/rtps60.tcl -jobs $(JOBS)
 
 prelayout: build/report/prelayout.txt
@@ -77,6 +77,11 @@ build/characterise/drawn_arrays.csv: $(DRAWN_NETLISTS) build/sizes.tcl bin/incph
 
 drawn-table: build/characterise/drawn_arrays.csv
 	cp build/characterise/drawn_arrays.csv characterise/drawn_arrays.csv
+
+# The sizer reads the committed mutuals of the drawn hub; make
+# coupling-table commits the ones just computed
+coupling-table: build/report/coupling_rtps_hybrid.txt
+	cp build/report/coupling_rtps_hybrid.csv characterise/hybrid_mutuals.csv
 
 drawn-check: build/characterise/drawn_arrays.csv
 	tclsh bin/incphase check-drawn

@@ -436,8 +436,11 @@ def check(path, cell_name, freq, limit):
     return lines, rows, not failed
 
 
-def write_mutuals(path, rows):
-    text = ["la_a,lb_a,la_b,lb_b,m_h,k"]
+def write_mutuals(path, rows, source=""):
+    text = [f"# {Path(path).name}   Mutual inductances of placed spirals at the design frequency",
+            f"# Written by extract/coupling_check.py{' from ' + str(source) if source else ''}. Do not edit.",
+            "# Nets on LA and LB of each spiral, M in H with the current entering at LA, k = M / sqrt(La Lb).",
+            "la_a,lb_a,la_b,lb_b,m_h,k"]
     text += [f"{la_a},{lb_a},{la_b},{lb_b},{henry:.6e},{factor:.6e}" for la_a, lb_a, la_b, lb_b, henry, factor in rows]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(text) + "\n")
@@ -589,7 +592,7 @@ def main(argv=None):
         Path(args.out).parent.mkdir(parents=True, exist_ok=True)
         Path(args.out).write_text(text)
     if args.mutuals and rows is not None:
-        write_mutuals(args.mutuals, rows)
+        write_mutuals(args.mutuals, rows, args.gds)
     print(text, end="")
     if not passed:
         print(f"coupling_check: {lines[-1]}: |k| over {args.limit_percent:g} %", file=sys.stderr)

@@ -313,7 +313,7 @@ test coupling-mutuals {the CSV holds one row a pair, M in H with the current ent
     set csv [file join $coupling_test::folder mutuals.csv]
     lassign [coupling_test::check [coupling_test::place csv coil=0,0,0,0,A,B coil=90,0,180,0,C,D] --mutuals $csv] code output
     set channel [open $csv r]
-    set rows [split [string trim [read $channel]] \n]
+    set rows [lsearch -all -inline -not [split [string trim [read $channel]] \n] {#*}]
     close $channel
     lassign [dict get [coupling_test::pairs $output] "A/B C/D"] henry factor
     lassign [split [lindex $rows 1] ,] la_a lb_a la_b lb_b m_h k

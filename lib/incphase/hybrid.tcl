@@ -18,6 +18,13 @@ namespace eval incphase::hybrid {
     # The eight spirals of a two-section form cannot all reach one hub.
     variable drawn_forms {lp1}
     variable hub_cache
+
+    # Mutual inductances of the drawn hybrid's spirals, as couple takes
+    # them, from the coupling check of the drawn hub (read_mutuals); the
+    # network model of a drawn form carries them
+    variable mutuals {}
+    variable mutuals_source {}
+    variable ports {IN 1 THROUGH 2 COUPLED 3 OUT 4}
     variable arms {
         through 1 2 5
         through 4 3 6
@@ -458,15 +465,68 @@ proc incphase::hybrid::drawn_values {form freq spec corner} {
     drawn $values [expr {[dict get $spec wiring_ff] * 1e-15}] [spiral_loading $values $spiral $freq]
 }
 
-# A low-pass form carries the bleed at the corner
+# A low-pass form carries the bleed at the corner, and a drawn form the
+# mutual inductances of its spirals
 proc incphase::hybrid::corner_netlist {form freq spec corner} {
+    variable drawn_forms
+    variable mutuals
     set drawn [drawn_values $form $freq $spec $corner]
     if {[string match lp* $form]} {
         dict set drawn bleed [bleed_at $spec $corner]
     }
     set values [values $form $freq [dict get $spec z0_ohm]]
-    netlist $drawn [spiral_command $form $values $spec $corner] \
-        [dict get $spec mim_r_ohm] [incphase::spec::cap_factor $corner]
+    set elements [netlist $drawn [spiral_command $form $values $spec $corner] \
+        [dict get $spec mim_r_ohm] [incphase::spec::cap_factor $corner]]
+    if {$form in $drawn_forms} {
+        set elements [couple $elements $mutuals]
+    }
+    return $elements
+}
+
+# Mutuals of the coupling check's CSV (extract/coupling_check.py
+# --mutuals) as couple takes them: each spiral by the nodes of the nets on
+# its LA and LB, the current from LA. A line that does not parse, a net
+# that is not a port of the hybrid or a file without pairs is an error.
+proc incphase::hybrid::read_mutuals {path} {
+    variable ports
+    if {![file readable $path]} {
+        error "mutuals file '$path' is missing"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set result {}
+    set header 0
+    set number 0
+    foreach line $lines {
+        incr number
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {!$header} {
+            if {$line ne "la_a,lb_a,la_b,lb_b,m_h,k"} {
+                error "$path:$number: header is not 'la_a,lb_a,la_b,lb_b,m_h,k'"
+            }
+            set header 1
+            continue
+        }
+        set fields [split $line ,]
+        if {[llength $fields] != 6 || ![incphase::limits::finite [lindex $fields 4]]} {
+            error "$path:$number: garbled row '$line'"
+        }
+        set nodes {}
+        foreach net [lrange $fields 0 3] {
+            if {![dict exists $ports $net]} {
+                error "$path:$number: net '$net' is not a port of the hybrid ([join [dict keys $ports] {, }])"
+            }
+            lappend nodes [dict get $ports $net]
+        }
+        lappend result [list [lrange $nodes 0 1] [lrange $nodes 2 3] [expr {double([lindex $fields 4])}]]
+    }
+    if {!$header || [llength $result] == 0} {
+        error "mutuals file '$path' holds no pair"
+    }
+    return $result
 }
 
 proc incphase::hybrid::assess {form scale spec corners} {

@@ -91,6 +91,27 @@ proc incphase::report::sizing {result path command} {
     append text "Drawn values at w = 2 pi [dict get $hybrid scale] f0, with the estimated wiring capacitance Cw = [dict get $spec wiring_ff] fF per node taken out:\n\n"
     append text [table {Element Value Equation} $rows] "\n"
 
+    # Mutuals of the drawn hub
+    set mutuals $incphase::hybrid::mutuals
+    if {[llength $mutuals] && $form in $incphase::hybrid::drawn_forms} {
+        set corners [lmap name [dict get $spec corners] {incphase::limits::corner $limits $name}]
+        set with [incphase::hybrid::assess $form [dict get $hybrid scale] $spec $corners]
+        set incphase::hybrid::mutuals {}
+        set without [incphase::hybrid::assess $form [dict get $hybrid scale] $spec $corners]
+        set incphase::hybrid::mutuals $mutuals
+        set largest [tcl::mathfunc::max {*}[lmap mutual $mutuals {expr {abs([lindex $mutual 2]) * 1e12}}]]
+        append text "The network model of the drawn form carries the mutual inductances of its placed spirals, [llength $mutuals] pairs of up to [format %.3f $largest] pH from the coupling check of the drawn hub ($incphase::hybrid::mutuals_source). The chosen form at each corner without and with them, worst over the match band and the loss of one pass at f0:\n\n"
+        set rows {}
+        foreach plain $without coupled $with {
+            lappend rows [list [dict get $plain corner] \
+                "[format %.2f [dict get $plain s11_db]] / [format %.2f [dict get $coupled s11_db]]" \
+                "[format %.2f [dict get $plain s22_db]] / [format %.2f [dict get $coupled s22_db]]" \
+                "[format %.2f [dict get $plain isolation_db]] / [format %.2f [dict get $coupled isolation_db]]" \
+                "[format %.3f [dict get $plain loss_db]] / [format %.3f [dict get $coupled loss_db]]"]
+        }
+        append text [table {Corner {S11 without / with (dB)} {S22 without / with (dB)} {S41 without / with (dB)} {Loss per pass without / with (dB)}} $rows] "\n"
+    }
+
     # Varactors and load
     append text [title "3. Load" =] "\n"
     lassign [dict get $candidate c1] c1f c1w c1l
