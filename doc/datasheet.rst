@@ -5,7 +5,7 @@ RTPS datasheet
 1. Design
 =========
 
-The phase shifter is a lumped one-section low-pass quadrature hybrid whose through and coupled ports end in two instances of one reflective load. The hybrid's four spirals point at one hub from its four sides, and each of its nodes is where two leads cross, with the node's cap_cmim under it. Each load holds an IMOS varactor C1 in series with the inductive branch L2 to the tuning node, in parallel with L1 and a D=S=B varactor C2 to ground. Both varactors are sg13_lv_nmos arrays tuned by one voltage from 0 V to vdd through Rfeed and the bypass capacitor Cbyp. The sizes below are the settled sizes of the run hub-2026-12-23 (``incphase size`` with the drawn hub and the drawn-array table, ``doc/runs/hub-2026-12-23/``): C1 of 32 fingers of 0.5/1 um, C2 of 48 fingers of 2/1 um, L1 250 pH, L2 160 pH, Cbyp 1 pF, Rfeed 2 kohm and the hybrid of form lp1 at 1.045 f0. The load (section 5) and the hybrid (section 6) are drawn and signed off. The phase shifter has no top cell yet, so its figures in section 4 are those of the sizer's model and of the pre-layout deck.
+The phase shifter is a lumped one-section low-pass quadrature hybrid whose through and coupled ports end in two instances of one reflective load. The hybrid's four spirals point at one hub from its four sides, and each of its nodes is where two leads cross, with the node's cap_cmim under it. Each load holds an IMOS varactor C1 in series with the inductive branch L2 to the tuning node, in parallel with L1 and a D=S=B varactor C2 to ground. Both varactors are sg13_lv_nmos arrays tuned by one voltage from 0 V to vdd through Rfeed and the bypass capacitor Cbyp. The sizes below are the settled sizes of the run hub-2026-12-23 (``incphase size`` with the drawn hub and the drawn-array table, ``doc/runs/hub-2026-12-23/``): C1 of 32 fingers of 0.5/1 um, C2 of 64 fingers of 1/0.13 um, L1 310 pH, L2 160 pH, Cbyp 1 pF, Rfeed 3 kohm and the hybrid of form lp1 at 1.045 f0, whose network model carries the mutual inductances of its drawn spirals. The load (section 5) and the hybrid (section 6) are drawn and signed off. The phase shifter has no top cell yet, so its figures in section 4 are those of the sizer's model and of the pre-layout deck.
 
 The two-section hybrid (lp2) of the earlier runs matches better on the sizer's model, but its eight spirals cannot be drawn with their pins joined: at least two of its joins would be wires of over 100 um, some 50 pH each, which no signed-off simulation sees (design review, section 3).
 
@@ -27,12 +27,12 @@ The cells below pass signoff's drc, lvs and pex in ``signoff run signoff/rtps.to
      - 92.9
    * - rtps_c2
      - D=S=B sg13_lv_nmos array of C2
-     - 48 fingers, W 2 um, L 1 um, in three rows
-     - 219.1
+     - 64 fingers, W 1 um, L 0.13 um
+     - 69.4
    * - rtps_load
      - reflective load (C1, C2, L1, L2, Cbyp, Rfeed)
      - section 5
-     - 107,760
+     - 112,190
    * - rtps_hybrid
      - lumped hybrid (four spirals, four cap_cmim, bleed)
      - section 6
@@ -40,7 +40,7 @@ The cells below pass signoff's drc, lvs and pex in ``signoff run signoff/rtps.to
    * - rtps_spiral_l1, rtps_spiral_l2, rtps_spiral_hs, rtps_spiral_hp
      - TopMetal2 spirals (inductor2)
      - section 3
-     - 54,540, 41,619, 22,291, 34,507
+     - 60,024, 41,619, 22,291, 34,507
 
 The arrays are folded into rows that share their substrate rings, with the gate brought up to a TopMetal2 pad over the block. The spirals take nearly all of the load's and the hybrid's area.
 
@@ -60,12 +60,12 @@ Every spiral of the design is a one-turn octagonal TopMetal2 inductor of the kit
      - R / Q / Qport at ss (125 degC)
      - R / Q / Qport at ff (-40 degC)
    * - rtps_spiral_l1 (L1)
-     - 250.0
-     - 20 / 2.1 / 132.54, 32
-     - 36.0 fF / 7.73 kohm / 6.6 fF, 2.96 fF
-     - 1.885 ohm / 50.0 / 32.7
-     - 2.535 ohm / 37.4 / 25.5
-     - 1.362 ohm / 68.8 / 42.2
+     - 310.0
+     - 16 / 2.1 / 152.00, 32
+     - 35.3 fF / 9.45 kohm / 5.4 fF, 2.73 fF
+     - 2.315 ohm / 50.5 / 31.7
+     - 3.124 ohm / 37.7 / 24.8
+     - 1.667 ohm / 69.7 / 41.0
    * - rtps_spiral_l2 (L2)
      - 160.0
      - 24 / 2.1 / 95.01, 32
@@ -106,28 +106,28 @@ The sizer judges the phase shifter on its full lossy network, with the drawn arr
    * - phase_range (deg)
      - min 150
      - 155
-     - 158.2 / 151.6 / 159.9
-     - 150.6 / 136.7 / 158.1
+     - 156.5 / 152.8 / 155.9
+     - 149.6 / 138.2 / 154.9
    * - il_worst (dB)
      - max 12
      - 11.5
-     - 8.66 / 10.85 / 8.52
-     - 7.27 / 8.58 / 7.18
+     - 8.41 / 10.90 / 8.41
+     - 7.26 / 8.78 / 7.14
    * - il_spread (dB)
      - max 4
      - 3.7
-     - 1.86 / 3.85 / 3.70
-     - 1.57 / 2.72 / 3.07
+     - 1.63 / 3.85 / 3.57
+     - 1.51 / 2.88 / 3.00
    * - s11_band (dB)
      - max -10
      - -11
-     - -16.29 / -12.80 / -11.94
-     - -15.42 / -12.19 / -11.52
+     - -16.24 / -13.01 / -11.80
+     - -15.48 / -12.22 / -11.47
    * - s22_band (dB)
      - max -10
      - -11
-     - -16.18 / -12.83 / -11.89
-     - -15.29 / -12.18 / -11.46
+     - -16.13 / -13.04 / -11.76
+     - -15.36 / -12.22 / -11.41
    * - monotonic (steps)
      - max 0
      - 0
@@ -136,19 +136,19 @@ The sizer judges the phase shifter on its full lossy network, with the drawn arr
    * - settling (ns)
      - max 50
      - 
-     - 24.7 (estimate at ss)
+     - 30.1 (estimate at ss)
      - 
 
-On the sizer's model every locked row is met at every corner, and three budgets are missed by less than their margins: the phase range at ss (151.6 deg against 155) and the spread at ss and ff (3.85 and 3.70 dB against 3.7). Three rows are met only with the nominal spiral model (sizing report, section 6): with every spiral's L 3 % high the spread at ss reaches 5.24 dB, with L 3 % low the spread at ff reaches 4.27 dB, and with R 20 % high the phase range at ss falls to 148.1 deg. The spread and the phase range at ss are the rows to watch once the phase shifter is extracted. The pre-layout deck misses the phase range at ss. It lacks the 11.6 fF that the drawn C1's wiring puts from its gate to the substrate, which the extracted arrays carry; the load bench of section 5 on the extracted load agrees with the sizer's model of the same load. The settling figure is the sizer's estimate t = R C ln(S vdd / 2) at ss, not a simulation.
+On the sizer's model every locked row is met at every corner, and two budgets are missed by less than their margins: the phase range at ss (152.8 deg against 155) and the spread at ss (3.85 dB against 3.7). Four rows are met only with the nominal spiral model (sizing report, section 6): with every spiral's L 3 % high the worst-state loss at ss reaches 12.14 dB and the spread at ss 5.26 dB, with L 3 % low the spread at ff reaches 4.09 dB, and with R 20 % high the phase range at ss falls to 149.3 deg. The spread and the phase range at ss are the rows to watch once the phase shifter is extracted. The pre-layout deck misses the phase range at tt and ss. It lacks the 11.6 fF that the drawn C1's wiring puts from its gate to the substrate, which the extracted arrays carry; the load bench of section 5 on the extracted load agrees with the sizer's model of the same load. The settling figure is the sizer's estimate t = R C ln(S vdd / 2) at ss, not a simulation.
 
 5. Reflective load
 ==================
 
-The load cell ``rtps_load`` is drawn by ``layout/rtps_load.tcl`` from ``build/sizes.tcl``. L2 and L1 face each other with their pins across a gap of 5.8 um. Their A pins are joined across the gap on TopMetal2 over C1's gate pad, C2's pad lies against L1's B pin above it, and Cbyp, a cap_cmim strip of 8 by 82.73 um, lies under L2's T pin below, with Rfeed (rppd, 0.5 by 3.665 um) at its far end. Its ports are P (C1's drain-source strap, Metal3), VT (Metal1) and VSS (Metal1). Its area is 107,760 um2, of which the spirals take 96,159 um2.
+The load cell ``rtps_load`` is drawn by ``layout/rtps_load.tcl`` from ``build/sizes.tcl``. L2 and L1 face each other with their pins across a gap of 5.8 um. Their A pins are joined across the gap on TopMetal2 over C1's gate pad, C2's pad lies against L1's B pin above it, and Cbyp, a cap_cmim strip of 8 by 82.73 um, lies under L2's T pin below, with Rfeed (rppd, 0.5 by 5.63 um) at its far end. Its ports are P (C1's drain-source strap, Metal3), VT (Metal1) and VSS (Metal1). Its area is 112,190 um2, of which the spirals take 101,643 um2.
 
-signoff simulates the project's own extracted netlist of the load: Magic's extraction of the cell without its spirals, every varactor with ``rfmode=1 pre_layout=0``, and each spiral from its device rule with its substrate branch and Cab. The interconnect check gives 1.13 pH of wiring on L1's branch and 0.67 pH on L2's, 0.45 % and 0.42 % of their inductance against a limit of 0.5 % (main job of 2026-12-23, ``build/report/wiring_rtps_load.txt``).
+signoff simulates the project's own extracted netlist of the load: Magic's extraction of the cell without its spirals, every varactor with ``rfmode=1 pre_layout=0``, and each spiral from its device rule with its substrate branch and Cab. The interconnect check gives 0.78 pH of wiring on L1's branch and 0.64 pH on L2's, 0.25 % and 0.40 % of their inductance against a limit of 0.5 % (main job of 2026-12-23, ``build/report/wiring_rtps_load.txt``).
 
-The load bench ``benches/load.sp`` drives P from 50 ohm at 60 GHz and steps VT from 0 V to vdd in 20 mV. The table gives its figures on the extracted load (``signoff run signoff/rtps.toml`` of 2026-12-23) beside the sizer's model of the same load (sizing report of the run hub-2026-12-23, section 9), with the rows' limits. The limits are the bounds that the sizer's search holds the load to; the worst-state bound is the 11.5 dB budget less two passes of the hub hybrid at ss (1.4189 dB each).
+The load bench ``benches/load.sp`` drives P from 50 ohm at 60 GHz and steps VT from 0 V to vdd in 20 mV. The table gives its figures on the extracted load (``signoff run signoff/rtps.toml`` of 2026-12-23) beside the sizer's model of the same load (sizing report of the run hub-2026-12-23, section 9), with the rows' limits. The limits are the bounds that the sizer's search holds the load to; the worst-state bound is the 11.5 dB budget less two passes of the hub hybrid at ss, 1.4189 dB each without the spirals' mutuals; with them the final run gives 8.6625 dB, and the row keeps the tighter 8.6621 dB.
 
 .. list-table::
    :header-rows: 1
@@ -159,24 +159,24 @@ The load bench ``benches/load.sp`` drives P from 50 ohm at 60 GHz and steps VT f
      - Sizer's model, tt / ss / ff
    * - load_phase_range (deg)
      - min 155
-     - 167.09 / 164.18 / 166.26
-     - 166.92 / 163.83 / 166.18
+     - 166.43 / 164.21 / 165.20
+     - 166.54 / 164.25 / 165.35
    * - load_rl_worst (dB)
      - max 8.6621
-     - 8.457 / 8.638 / 8.119
-     - 8.370 / 8.568 / 8.010
+     - 8.202 / 8.431 / 7.871
+     - 8.160 / 8.421 / 7.809
    * - load_rl_spread (dB)
      - max 3.7
-     - 3.671 / 3.418 / 3.631
-     - 3.752 / 3.523 / 3.686
+     - 3.353 / 3.164 / 3.300
+     - 3.436 / 3.282 / 3.362
    * - load_monotonic (steps)
      - max 0
      - 0 / 0 / 0
      - 0 / 0 / 0
 
-Every row is met at every corner on the extracted load, the worst-state loss at ss by 0.024 dB. The sizer's model of the same load misses the spread bound at tt (3.752 dB, sizing report, section 9), where the extracted load meets it. The extracted load and the sizer's model agree within 0.35 deg and 0.11 dB, well inside 5 deg and 0.5 dB, because the sizer takes the drawn arrays' figures. The phase-range row is necessary but not sufficient: the lossy hybrid takes 6 to 12 deg of the load's range (sizing report, section 9).
+Every row is met at every corner on the extracted load, the worst-state loss at ss by 0.23 dB. The extracted load and the sizer's model agree within 0.15 deg and 0.12 dB, well inside 5 deg and 0.5 dB, because the sizer takes the drawn arrays' figures. The phase-range row is necessary but not sufficient: the lossy hybrid takes 6 to 12 deg of the load's range (sizing report, section 9).
 
-The drawn arrays, extracted as signoff simulates them, against the varactor table for the same sizes at tt (``characterise/drawn_arrays.csv``, run drawn-2026-12-23), with C in fF and Q:
+The drawn arrays, extracted as signoff simulates them, against the varactor table for the same sizes at tt (``characterise/drawn_arrays.csv``, C1 of the run drawn-2026-12-23 and C2 of the run hub-2026-12-23), with C in fF and Q:
 
 .. list-table::
    :header-rows: 1
@@ -202,9 +202,75 @@ The drawn arrays, extracted as signoff simulates them, against the varactor tabl
      - 6.67 / 1.01
      - 1.60 / 0.31
    * - C2
-     - 129.1 / 2.15
-     - 128.4 / 2.11
-     - 525.9 / 1.01
-     - 516.3 / 0.96
+     - 75.67 / 14.78
+     - 95.28 / 8.62
+     - 142.4 / 8.93
+     - 182.4 / 5.76
 
-The C of C1's series element and of C2 is within 5 % of the table, but the drawn C1 carries 11.6 fF from its gate to the substrate and 7.7 fF from its drain and source, mostly the wiring of its gate straps, stacks and pad. The sizer takes the drawn figures of every element, and ``incphase check-drawn`` holds the drawn C at 0 V and vdd within 5 % of what the sizer used (0.01 % at these sizes). The method and the rounds that settled the sizes are in the load, network and hybrid models, section 7, and the run record.
+The C of C1's series element is within 5 % of the table. The drawn C2 of 0.13 um fingers has 21 % less C than the table at 0 V and 22 % less at 1.2 V, with a higher Q, and the drawn C1 carries 11.6 fF from its gate to the substrate and 7.7 fF from its drain and source, mostly the wiring of its gate straps, stacks and pad. The sizer takes the drawn figures of every element, and ``incphase check-drawn`` holds the drawn C at 0 V and vdd within 5 % of what the sizer used (under 0.01 % at these sizes). The method and the rounds that settled the sizes are in the load, network and hybrid models, section 7, and the run record.
+
+6. Lumped hybrid
+================
+
+The hybrid cell ``rtps_hybrid`` is drawn by ``layout/rtps_hybrid.tcl`` from ``build/sizes.tcl``, placed by the rule of ``layout/hub.tcl`` that the sizer also uses. The through spirals (``rtps_spiral_hs``, 89.7 pH) point at the hub from above and below, the cross spirals (``rtps_spiral_hp``, 126.9 pH) from the sides, and each lead runs on over its neighbour's lead to the middle of it. The four squares where the leads cross are the ports, each with a TopMetal2 pad and a cap_cmim under it (8.29 um square, 103.8 fF; THROUGH's 8.215 um, less the bleed's capacitance), joined by Vmim and TopVia2. The capacitors' Metal5 plates run to a substrate tap at the hub's centre, and a 20 kohm rppd (0.5 by 39.11 um) under the east spiral's leads bleeds THROUGH to VSS. The markers stand 39.66 and 40.66 um off the hub's centre lines, 12.0 um apart at their corners, room for a 6 um join of each port. The ports are IN, THROUGH, COUPLED and OUT (TopMetal2) and VSS (Metal1); THROUGH and COUPLED lie on the hub's right, where the loads are to sit. The cell's area is 147,870 um2.
+
+signoff simulates the hybrid's own extracted netlist, made as the load's without varactors. Magic gives the bleed's body a node of 5.37 fF to the substrate, which the kit's rppd model already carries, so it is joined to ground.
+
+The coupling check (``extract/coupling_check.py``, ``doc/runs/hub-2026-12-23/coupling.txt``) gives the mutual inductance of every pair of placed spirals from the drawn layout with the spiral solve's filaments at 60 GHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - M (pH)
+     - k (%)
+   * - cross spirals, across the hub
+     - 0.599
+     - 0.474
+   * - through spirals, across the hub
+     - 0.176
+     - 0.197
+   * - each through spiral with each cross spiral
+     - 0.182
+     - 0.171
+
+Every pair is under the 1 % limit. The sizer's network model carries these mutuals (sizing report, section 2), and signoff's extracted netlist cannot.
+
+The hybrid bench ``benches/hybrid.sp`` runs ``.sp`` over 58-62 GHz in 0.5 GHz steps with 50 ohm ports. The table gives its figures on the extracted hybrid (``signoff run signoff/rtps.toml`` of 2026-12-23) beside the sizer's model of the same form with the mutuals (sizing report of the run hub-2026-12-23, section 2), with the rows' limits. Match and isolation are held to the -11 dB match budget. The imbalance and the quadrature error are each the one that alone would take the phase shifter's S11 to that budget with a full reflection at both loads; the loss of one pass is held to the pass that the load bound took at ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Extracted, tt / ss / ff
+     - Sizer's model, tt / ss / ff
+   * - hybrid_match, worst S11 to S44 (dB)
+     - max -11
+     - -18.92 / -14.32 / -13.65
+     - -19.58 / -14.09 / -14.30
+   * - S11 / S22 (dB)
+     - 
+     - -18.92 / -19.93, -15.09 / -14.32, -13.65 / -14.43
+     - -19.72 / -19.58, -14.09 / -14.19, -14.30 / -14.37
+   * - hybrid_isolation, worst S41 and S32 (dB)
+     - max -11
+     - -17.49 / -17.79 / -13.53
+     - -18.43 / -17.69 / -14.06
+   * - hybrid_imbalance (dB)
+     - max 2.5
+     - 0.72 / 0.65 / 0.59
+     - 
+   * - hybrid_quadrature, from 90 deg (deg)
+     - max 22.5
+     - 2.14 / 4.86 / 3.08
+     - 
+   * - hybrid_loss, one pass at 60 GHz (dB)
+     - max 1.4189
+     - 1.024 / 1.399 / 0.908
+     - 1.019 / 1.419 / 0.879
+
+Every row is met at every corner, the loss at ss by 0.02 dB. The extracted hybrid and the sizer's model agree within 0.7 dB of match, 1.0 dB of isolation and 0.03 dB of loss; the model's match is the worse of its S11 and S22. The extraction's wiring capacitance of a port node is about 3.8 fF to ground and 2 fF to its neighbours, against the 8 fF per node that the sizer takes out of each capacitor, and signoff's netlist holds no mutual inductance, which the model has. S11 and S22 lie within 1.0 dB of each other at every corner (design review R15). The sizer's model gives no imbalance or quadrature figure.
+
+A field-solver run of the whole drawn hybrid (Palace) is in the run record if it finished; see ``doc/runs/hub-2026-12-23/``.
+

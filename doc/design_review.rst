@@ -119,8 +119,8 @@ A second reading of the plan raised four cases. The ones that held are kept here
      - Pending row ``incphase:study:crossings``.
    * - S4
      - Magnetic coupling between neighbouring spirals is neither simulated nor limited.
-     - The hybrid is placed (section 3). The network solver takes coupled inductors (element LK, ``incphase::hybrid::couple``), checked against scikit-rf with mutuals of 1 to 4 % (``hybrid-skrf-coupled-*`` in ``network.test``, within 3e-9 dB and 2e-8 deg). The coupling check of the placed spirals and the sizer's model with its mutuals are not built yet.
-     - Pending rows ``incphase:part:hybrid`` and ``incphase:part:rtps``.
+     - The hybrid is placed (section 3). ``extract/coupling_check.py`` computes the mutual inductance of every pair of placed spirals from the drawn layout with the spiral solve's filaments and fails a pair over 1 %; on the drawn hub the largest is 0.47 % (the cross spirals across the hub, run hub-2026-12-23). The sizer's network model takes the mutuals (``characterise/hybrid_mutuals.csv``, element LK, ``incphase::hybrid::couple``), and the sizing report gives the hybrid without and with them: they move S11, S22 and S41 by at most 0.29 dB and the loss per pass by 0.013 dB. The spacing of the hub comes from the ports' joins, and the check's study (``doc/models.rst``, section 8) shows every pair of the hub under 1 % at it.
+     - ``coupling-maxwell-*`` (Maxwell's coaxial loops within 3 %), ``coupling-limit-over`` and ``coupling-limit-under`` (a pair at 1.015 % fails, the same pair 1 um further apart at 0.984 % passes), ``coupling-crossing-*`` and ``coupling-hub`` in ``coupling.test``; ``hybrid-skrf-coupled-*`` in ``network.test`` (the coupled hybrid against scikit-rf within 3e-9 dB and 2e-8 deg). The phase shifter's coupling stays open with ``incphase:part:rtps``.
 
 3. Review of the drawn hybrid
 =============================
@@ -144,13 +144,13 @@ The sizer chose the two-section low-pass hybrid (lp2), whose eight spirals canno
    * - H2
      - The run given as evidence reached 151.0 deg of phase range at ss against the 155 deg budget and 3.70 dB of spread at ss on the budget.
      - high
-     - Stated as it is. The settled design (run hub-2026-12-23, round 8) misses the phase-range budget at ss (151.6 deg) and the spread budget at ss and ff (3.85 and 3.70 dB), and meets every locked row on the sizer's model.
+     - Stated as it is. The settled design (run hub-2026-12-23, round 9) misses the phase-range budget at ss (152.8 deg) and the spread budget at ss (3.85 dB), and meets every locked row on the sizer's model.
      - Sizing report of run hub-2026-12-23, section 5; pending row ``rtps:spec:phase_range``.
    * - H3
      - The leads of opposite spirals lie on one line 2.1 um apart across the slot, which puts k at 0.5 to 0.65 %, or 1.1 to 1.5 % if the leads run to the slot.
      - medium
      - Each lead ends at the middle of its neighbour's lead, so opposite leads end 22 um (through) and 16 um (cross) apart.
-     - The coupling check of the placed spirals is not built yet (pending row ``incphase:part:hybrid``).
+     - The coupling check on the drawn hub: 0.20 % for the through spirals and 0.47 % for the cross spirals across the hub, 0.17 % for neighbours (``doc/runs/hub-2026-12-23/coupling.txt``).
    * - H4
      - Both leads of a crossing ran through the whole square, so each spiral's model carried about 1.95 pH (2.2 %) too much.
      - medium

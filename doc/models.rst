@@ -129,14 +129,14 @@ The hybrid is the pi equivalent of the branch-line coupler, with arms of Z0/sqrt
 
 Every form is evaluated at the three locked corners, each with its cap corner (cap_cmim 1.0, 1.1 and 0.9 times typical), the spiral table's R at the corner and 8 fF of estimated wiring capacitance per node. The wiring capacitance and the capacitance of the spirals' substrate branches at f0 are taken out of the drawn values: a low-pass node gets a smaller MIM, and a high-pass node a smaller shunt inductor. The design frequency of each form is searched from 0.94 f0 to 1.06 f0 in steps of 0.005 f0 for the least worst match, which is the greatest of S11, S22 and S41 over 58-62 GHz at any corner (design review R3).
 
-The table below was printed by ``bin/incphase report hybrid`` on 2026-12-23 from ``spec/rtps60.tcl``, with the spirals of the spiral table. S11, S22 and S41 are the worst over 58-62 GHz. The pass loss is -10 log10(\|S21\|^2 + \|S31\|^2) at 60 GHz, and the worst column is its largest value over the match band.
+The table below was printed by ``bin/incphase report hybrid`` on 2026-12-23 (run hub-2026-12-23) from ``spec/rtps60.tcl``, with the spirals of the spiral table and, for lp1, the hub's leads. S11, S22 and S41 are the worst over 58-62 GHz. The pass loss is -10 log10(\|S21\|^2 + \|S31\|^2) at 60 GHz, and the worst column is its largest value over the match band.
 
 .. code-block:: text
 
    form  design corner  cap    S11 dB   S22 dB   S41 dB   pass dB  worst dB
-   lp1   1.035  tt      typ     -19.9    -19.7    -18.8      0.79      0.88
-   lp1   1.035  ss      wcs     -14.5    -14.6    -17.7      1.11      1.28
-   lp1   1.035  ff      bcs     -14.2    -14.3    -14.2      0.72      0.92
+   lp1   1.045  tt      typ     -19.9    -19.8    -18.7      1.01      1.09
+   lp1   1.045  ss      wcs     -13.9    -14.0    -17.6      1.42      1.58
+   lp1   1.045  ff      bcs     -14.5    -14.6    -14.2      0.87      1.07
    lp2   1.025  tt      typ     -22.0    -21.9    -19.8      0.89      0.94
    lp2   1.025  ss      wcs     -15.8    -15.9    -19.7      1.21      1.31
    lp2   1.025  ff      bcs     -16.6    -16.8    -15.8      0.74      0.87
@@ -147,7 +147,7 @@ The table below was printed by ``bin/incphase report hybrid`` on 2026-12-23 from
    hp2   0.990  ss      wcs     -13.5    -13.5    -16.4      1.11      1.23
    hp2   0.990  ff      bcs     -14.3    -14.3    -14.4      0.78      1.06
 
-The two-section low-pass form (lp2) is chosen. Its worst match over the three corners is -15.8 dB, the least of the four forms. Its drawn values at 1.025 f0 are 64.7 pH (through arms) and 91.5 pH (cross arms) per section, 47.35 fF and 26.8 fF at the middle nodes and 37.07 fF at each port node, each after the 8 fF of wiring and the spirals' substrate branches. These figures are for the hybrid alone with matched ports; the phase shifter's S11 and S22 with its loads are in the sizing report.
+The layout draws the one-section low-pass form (lp1) only, so the choice is made among the drawn forms and the others are given for comparison. Its four spirals point at one hub from its four sides and each node is where two leads cross, with no wire between the spirals' pins; the eight spirals of a two-section form cannot all reach one hub (design review, section 3). The hub rule is ``layout/hub.tcl``, which the sizer and the generator both use: each lead ends at the middle of its neighbour's lead, and the markers of neighbours keep ``hybrid_marker_space_um`` (10.2 um) between their corners for the ports' joins, 2 m = c_t + c_c + sqrt(2) space with m the marker's distance from the hub's centre line and c its flat either side of the axis. Each hub spiral's d is chosen for its L with the lead that follows (``incphase::hybrid::hub_leads``), and the lead is lengthened until it is long enough. The hub's leads, 58.61 and 62.61 um against 32 um, cost about 0.3 dB per pass at ss (1.42 against 1.11 dB for lp1). The table above is at those leads, without the mutual inductances of the drawn spirals, which the sizer's network model adds (section 8); lp1 is chosen at 1.045 f0 with 89.7 pH (through arms), 126.9 pH (cross arms) and 104.4 fF at each port node, after the 8 fF of wiring and the spirals' substrate branches. These figures are for the hybrid alone with matched ports; the phase shifter's S11 and S22 with its loads are in the sizing report.
 
 5. Speed
 ========
@@ -175,7 +175,7 @@ The two-section low-pass form (lp2) is chosen. Its worst match over the three co
      - 1
 
 6. Wiring inductance
-=============
+====================
 .. list-table::
    :header-rows: 1
 
@@ -215,13 +215,13 @@ Each net is traced from its text in the top cell over TopMetal2 and TopMetal1, j
 From each spiral pin a strip of the net's metal runs to the device pin, straight where the centroid lies in front of the pin and L-shaped otherwise. Each leg is as wide as the net's metal inside a band of the pin's width along it, on TopMetal2 where that runs along the leg and on TopMetal1 elsewhere. The legs are split into filaments across width and thickness (TopMetal2 3 um, TopMetal1 2 um) and solved at f0 with the partial inductances of the spiral solve (section 3), so the skin and proximity effects at f0 are in the figures. The branch's wiring is the sum of the self partial inductances of its strips plus their mutual inductance with each other and with the spiral's two leads, where that mutual adds. The mutual is what the strips add to a series solve of the leads, less their self inductance. It cannot be left out, because a strip runs straight on from its lead: on the 2 um wires below it is more than twice the strips' self inductance.
 
 The comparison below was run on 2026-12-23 on a one-turn spiral of w 20 um, s 2.1 um and d 80 um, with a straight TopMetal2 wire of the pin's width on each lead ending at a pad. The check ran on the layout written by ``tests/reference/wiring_cases.py lead``, and the spiral solve (``characterise/spiral_peec.py``) ran on the generator's shapes with both leads made as much longer. Test ``wiring-lead-solve`` repeats the 5 um row within 15 %.
-=======
+
 7. Drawn varactor arrays
 ========================
 
 The varactor table (section 1) holds the kit's devices as the characteriser states them, one finger per instance with its share of the diffusion and the model's default ``pre_layout=1``. signoff simulates other devices. It gives every extracted sg13_lv_nmos ``pre_layout=0``, with which the kit model leaves out the gate fringe capacitance that it expects the extraction to add, and ``rfmode=1`` where the schematic marks the device so. Magic adds wiring capacitance only, and puts the junction area and perimeter of a whole array on one of its devices (design review R11). ``incphase drawn`` therefore measures C1 and C2 as drawn: it reads the netlists that ``signoff extract`` writes, gives every device ``rfmode=1 pre_layout=0`` as signoff does, and runs the table's decks and admittance formulas at tt, ss and ff from 0 V to vdd in 20 mV steps. The committed ``characterise/drawn_arrays.csv`` holds the drawn figures and their ratios to the table's figures of the same size.
 
-The sizer multiplies every row of the table of the same corner, connection and L by the ratios at its tuning voltage, whatever its fingers and W. The interpolation acts on the admittance per finger, so a ratio measured at one finger count scales every other finger count and every point between the table's rows alike. It is exact at the measured size only. The wiring grows with the finger count about as the device does, but not with W, so a ratio taken to another W is wrong by the share of wiring that W changes. A connection and L that were not measured keep the table's figures. The arrays are then drawn again at the new sizes and measured, and the check (``incphase check-drawn``) holds every drawn C at 0 V and vdd within 5 % of the figure the sizer took.
+The sizer multiplies every row of the table of the same corner, connection and L by the ratios at its tuning voltage, whatever its fingers and W. The interpolation acts on the admittance per finger, so a ratio measured at one finger count scales every other finger count and every point between the table's rows alike. It is exact at the measured size only. The wiring grows with the finger count about as the device does, but not with W, so a ratio taken to another W is wrong by the share of wiring that W changes. A connection and L that were not measured keep the table's figures, so the table holds every L measured so far: ``make drawn`` measures the arrays of the sizes and keeps the rows of the committed table at every other connection and L (``incphase drawn -keep``). With one L a connection the choice moved between an L measured and one not measured in every round (run hub-2026-12-23, rounds 1 to 7). The arrays are then drawn again at the new sizes and measured, and the check (``incphase check-drawn``) holds every drawn C at 0 V and vdd within 5 % of the figure the sizer took.
 
 The following table compares the drawn arrays of the settled sizes of the run drawn-2026-12-23 (round C4 of its record, C1 of 32 fingers of 0.5/1 um, C2 of 48 fingers of 2/1 um) with the table at tt. The IMOS series element is C1s, its gate-side shunt C1a and its drain-source shunt C1p.
 

@@ -40,8 +40,11 @@ Rounds 1 to 5 ran with the first hub rule: each lead ran to the hub's centre slo
    * - 8
      - C1 32 x 0.5/1 um, C2 48 x 2/1 um, L1 250 pH, L2 160 pH, Rfeed 2 kohm
      - 0.68: ss phase range 151.6 deg, ss spread 3.847 dB, ff spread 3.702 dB
+   * - 9
+     - C1 32 x 0.5/1 um, C2 64 x 1/0.13 um, L1 310 pH, L2 160 pH, Rfeed 3 kohm
+     - 0.52: ss phase range 152.8 deg, ss spread 3.855 dB
 
-Round 8 took the table with C2 measured at 64 x 1/0.13 um (round 6) and at 48 x 2/1 um (the run drawn-2026-12-23), and chose the measured size at L 1 um, so the rounds end there. Its sizing report is ``sizing.rst`` beside this file. On the sizer's model it meets every locked row at every corner (phase range 158.2 / 151.6 / 159.9 deg, worst-state loss 8.66 / 10.85 / 8.52 dB, spread 1.86 / 3.85 / 3.70 dB, S11 -16.3 / -12.8 / -11.9 dB at tt / ss / ff) and misses the phase-range budget at ss and the spread budget at ss and ff.
+Round 8 took the table with C2 measured at 64 x 1/0.13 um (round 6) and at 48 x 2/1 um (the run drawn-2026-12-23), and chose the measured size at L 1 um. Its hybrid was drawn, and the coupling check of its hub gave the mutual inductances of its spirals (``coupling.txt`` beside this file, committed as ``characterise/hybrid_mutuals.csv``). Round 9 is the sizer with those mutuals in its network model. They move the hybrid's S11, S22 and S41 by at most 0.29 dB and its loss per pass by at most 0.013 dB (sizing report, section 2), and the load bound by 0.0004 dB to 8.6625 dB; the sizer's choice moved to C2 at 64 x 1/0.13 um, the size measured in round 6, so the rounds end there. The hub's spirals are the same as in round 8, so its drawing and mutuals stand. Round 9's sizing report is ``sizing.rst`` beside this file and its pre-layout check ``prelayout.txt``. On the sizer's model it meets every locked row at every corner (phase range 156.5 / 152.8 / 155.9 deg, worst-state loss 8.41 / 10.90 / 8.41 dB, spread 1.63 / 3.85 / 3.57 dB, S11 -16.2 / -13.0 / -11.8 dB at tt / ss / ff) and misses the phase-range and spread budgets at ss.
 
 2. Hub
 ======

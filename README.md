@@ -10,10 +10,10 @@ Two commands do all the work from a clone.
 
 | Command     | What it does |
 |-------------|--------------|
-| `make`      | Main job: characterises the varactors and solves the spiral table at tt, ss and ff, runs the sizer on `spec/rtps60.tcl` with the drawn-array table, builds the varactor arrays, the spirals and the reflective load, the load's own extracted netlist and its wiring check, measures the drawn arrays and runs the pre-layout check (`build/`) |
+| `make`      | Main job: characterises the varactors and solves the spiral table at tt, ss and ff, runs the sizer on `spec/rtps60.tcl` with the drawn-array table, builds the varactor arrays, the spirals, the reflective load and the lumped hybrid, their own extracted netlists, the load's wiring check and the hybrid's coupling check, measures the drawn arrays and runs the pre-layout check (`build/`) |
 | `make test` | Runs the main job, every unit test (`tests/all.tcl`), the drawn-array check and `signoff run signoff/rtps.toml` whole |
 
-`make table` copies the varactor and spiral tables and the spiral model just built over the committed ones, and `make drawn-table` the drawn-array table (section 6). `make benchmark` times the load models against ngspice, and `make benchmark-spirals` the spiral table. CI (`.ci/run`) installs the Debian packages it uses, runs `make test` with an empty HOME and prints `signoff/pending`.
+`make table` copies the varactor and spiral tables and the spiral model just built over the committed ones, `make drawn-table` the drawn-array table (section 6) and `make coupling-table` the mutual inductances of the hybrid's spirals (section 8). `make benchmark` times the load models against ngspice, and `make benchmark-spirals` the spiral table. CI (`.ci/run`) installs the Debian packages it uses, runs `make test` with an empty HOME and prints `signoff/pending`.
 
 ## 2. Tools
 
@@ -39,10 +39,10 @@ Every command runs from the project's root.
 | `bin/incphase characterise ?-jobs N? ?-out FILE? ?-limits FILE?` | Varactor table at the locked corners, ngspice runs in N parallel workers |
 | `bin/incphase spirals ?-jobs N? ?-out FILE? ?-model FILE? ?-spec FILE? ?-limits FILE?` | Spiral table from the filament solve at the locked corners in N parallel workers, and the ngspice spiral model written from it |
 | `bin/incphase varactor -corner C -conn dsb\|imos -fingers N -w UM -l UM ?-vt V? ?-table FILE? ?-drawn FILE\|none?` | One row of the table, or without `-vt` the least and greatest C and the least Q of the sweep. A size between the table's rows is interpolated as the sizer does. With `-drawn` the figure carries that drawn table's ratios, as the sizer takes it. |
-| `bin/incphase drawn ?-sizes FILE? ?-extracted DIR? ?-table FILE? ?-limits FILE? ?-out FILE? ?-jobs N?` | Drawn-array table: the extracted C1 and C2 arrays of the sizes at the locked corners against the table (section 6) |
+| `bin/incphase drawn ?-sizes FILE? ?-extracted DIR? ?-table FILE? ?-limits FILE? ?-out FILE? ?-keep FILE\|none? ?-jobs N?` | Drawn-array table: the extracted C1 and C2 arrays of the sizes at the locked corners against the table (section 6); with `-keep` the rows of that table at every other connection and L are kept |
 | `bin/incphase check-drawn ?-built FILE? ?-drawn FILE? ?-sizes FILE? ?-table FILE?` | Drawn C of the built arrays at 0 V and vdd against the sizer's look-up with the committed ratios, within 5 % |
 | `bin/incphase report hybrid ?-spec FILE? ?-limits FILE?` | Hybrid forms at every corner, and the form chosen (`doc/models.rst`) |
-| `bin/incphase size ?SPEC? ?-table FILE? ?-drawn FILE\|none? ?-spirals FILE? ?-limits FILE? ?-out DIR? ?-jobs N?` | Sizer: writes `DIR/sizes.tcl`, the netlists and decks, the schematics of the load cell and its varactor arrays (`DIR/cells/rtps_load.spice`, `rtps_c1.spice`, `rtps_c2.spice`), and `DIR/report/sizing.rst`, with the screen in N worker processes |
+| `bin/incphase size ?SPEC? ?-table FILE? ?-drawn FILE\|none? ?-spirals FILE? ?-mutuals FILE\|none? ?-limits FILE? ?-out DIR? ?-jobs N?` | Sizer: writes `DIR/sizes.tcl`, the netlists and decks, the schematics of the load cell, its varactor arrays and the hybrid cell (`DIR/cells/rtps_load.spice`, `rtps_c1.spice`, `rtps_c2.spice`, `rtps_hybrid.spice`), and `DIR/report/sizing.rst`, with the screen in N worker processes. The hybrid's network model carries the mutual inductances of `-mutuals`. |
 | `bin/incphase prelayout ?-sizes FILE? ?-out DIR? ?-jobs N?` | Pre-layout S-parameter check at tt, ss and ff beside the locked limits (`DIR/report/prelayout.txt`), N ngspice runs at once |
 | `bin/incphase loadbench ?-sizes FILE? ?-out DIR? ?-jobs N?` | The load bench `benches/load.sp` on the pre-layout load at tt, ss and ff beside the sizer's model of the same load (`DIR/report/loadbench.txt`), N ngspice runs at once |
 
@@ -57,6 +57,8 @@ The options have the following defaults.
 | `-extracted` | `build/extracted`, where `signoff extract` writes |
 | `-built`  | `build/characterise/drawn_arrays.csv` |
 | `-spirals` | `characterise/spiral_table.csv` |
+| `-mutuals` | `characterise/hybrid_mutuals.csv` |
+| `-keep`   | `none` (`make drawn` gives `characterise/drawn_arrays.csv`) |
 | `-model`  | `build/models/spiral.lib` |
 | `-sizes`  | `build/sizes.tcl` |
 | `-out`    | `build/characterise/varactor_table.csv` for `characterise`, `build/characterise/spiral_table.csv` for `spirals`, `build/characterise/drawn_arrays.csv` for `drawn`, `build` for `size`, `prelayout` and `loadbench` |
@@ -84,7 +86,7 @@ The table holds 228 geometries (one and two turns, w 4 to 24 um, s 2.1 um, d in 
 
 signoff simulates the extracted varactor arrays with `pre_layout=0`, with Magic's wiring capacitance and with the junction of a whole array on one device, which the varactor table does not hold (design review R11). `make drawn` extracts C1 and C2 at the sizes (`signoff extract signoff/rtps.toml rtps_c1 rtps_c2`) and runs `incphase drawn`, which simulates exactly those netlists, every device with `rfmode=1 pre_layout=0`, with the table's decks at tt, ss and ff, and writes the drawn figures and their ratios to the table in `build/characterise/drawn_arrays.csv`. The sizer multiplies the table's rows of the same corner, connection and L by the committed ratios of `characterise/drawn_arrays.csv`; the method and the comparison with the table are in `doc/models.rst`, section 7.
 
-make has no loop. The sizer reads only the committed drawn table, the arrays are drawn from its sizes and measured, and the table built from them is only compared: signoff's rebuilt check wants it equal to the committed one, and `make drawn-check` (`incphase check-drawn`, part of `make test`) holds every drawn C at 0 V and vdd within 5 % of the C that the sizer took. After a change of the sizes or the arrays, `make drawn-table` commits the new measurement and the sizer runs again, by hand, until the sizes hold. The record of the run drawn-2026-12-23 is `doc/runs/drawn-2026-12-23/rounds.rst`. On the drawn arrays no design of the sizer's grid meets every budget, so the sizer chooses the one with the least shortfall, and the sizes settled in two rounds. A measurement takes about 22 s with 2 jobs.
+make has no loop. The sizer reads only the committed drawn table, the arrays are drawn from its sizes and measured, and the table built from them is only compared: signoff's rebuilt check wants it equal to the committed one, and `make drawn-check` (`incphase check-drawn`, part of `make test`) holds every drawn C at 0 V and vdd within 5 % of the C that the sizer took. After a change of the sizes or the arrays, `make drawn-table` commits the new measurement and the sizer runs again, by hand, until the sizes hold. The table holds every connection and L measured so far, since `make drawn` keeps the committed rows of the other L. The records of the runs are `doc/runs/drawn-2026-12-23/rounds.rst` and `doc/runs/hub-2026-12-23/rounds.rst`. On the drawn arrays no design of the sizer's grid meets every budget, so the sizer chooses the one with the least shortfall; with the hub hybrid the sizes settled in nine rounds. The mutuals of the hybrid close a second loop of the same kind: after a change of the hub, `make coupling-table` commits the new mutuals and the sizer runs again. A measurement takes about 22 s with 2 jobs.
 
 ## 7. Models
 
@@ -105,10 +107,11 @@ Each cell has one Magic Tcl file under `layout/`, which calls a generator (`layo
 | rtps_spiral_hs  | hybrid through-arm spiral | sizer's value, one turn     | LA LB      |
 | rtps_spiral_hp  | hybrid cross-arm spiral  | sizer's value, one turn      | LA LB      |
 | rtps_load       | reflective load          | sizer's load                 | P (Metal3), VT (Metal1), VSS (Metal1) |
+| rtps_hybrid     | lumped quadrature hybrid, form lp1 | sizer's hybrid     | IN, THROUGH, COUPLED, OUT (TopMetal2), VSS (Metal1) |
 
 The reflective load cell `rtps_load` and its varactor arrays `rtps_c1` and `rtps_c2` get their schematics from `incphase size` in `build/cells/`, written from the load's description (`doc/models.rst`, section 2) with one sg13_lv_nmos per finger and `rfmode=1`. The load cell calls the arrays, writes each spiral as the kit's inductor2 on VSS (the form in which the kit's LVS finds it in the load), and holds Cbyp and Rfeed. Both are drawn at the sizes that `build/sizes.tcl` gives in `cbyp_w_um`, `cbyp_l_um`, `rfeed_w_um` and `rfeed_l_um`: Cbyp as a cap_cmim strip 8 um wide, so that it fits under L2's T pin in the gap between the spirals, and Rfeed as a straight rppd 0.5 um wide. The netlists and schematics take the same keys, and the writers stop where a drawn value is more than 1 % off `cbyp_f` or `rfeed_ohm`. Magic's cap_cmim generator limits w and l to 30 um, so the strip (82.73 um long for 1 pF) is drawn as plain layers; the kit's DRC allows one MIM of up to 5625 um2 (MIM.g).
 
-`layout/rtps_load.tcl` draws the load from `build/sizes.tcl` around its spirals and arrays as built. L2 and L1 face each other with their pins across a gap over C1, C2's pad lies against L1's B pin and Cbyp under L2's T pin, so every RF join is a pad over the device it lands on. Its own extracted netlist, which signoff simulates, is written by `extract/load_extract.py`: Magic's extraction of the cell without its spirals, as signoff extracts a cell with parasitics "c", every sg13_lv_nmos with `rfmode=1 pre_layout=0`, and each spiral from its device rule with its nets found from the drawn metal. A node that only capacitors reach, the body of rppd in Magic's netlist, is joined to the net it couples to most. The interconnect check `extract/wiring_check.py` then holds the wiring of each spiral's branch under 0.5 % of its inductance (`build/report/wiring_rtps_load.txt`, `doc/models.rst`, section 6). `make drawing` builds every cell's GDS and schematic and the spirals' netlists, and `make layout` adds the load's own extraction and its wiring check.
+`layout/rtps_load.tcl` draws the load from `build/sizes.tcl` around its spirals and arrays as built. L2 and L1 face each other with their pins across a gap over C1, C2's pad lies against L1's B pin and Cbyp under L2's T pin, so every RF join is a pad over the device it lands on. Its own extracted netlist, which signoff simulates, is written by `extract/load_extract.py`: Magic's extraction of the cell without its spirals, as signoff extracts a cell with parasitics "c", every sg13_lv_nmos with `rfmode=1 pre_layout=0`, and each spiral from its device rule with its nets found from the drawn metal. A node that only capacitors reach, the body of rppd in Magic's netlist, is joined to the net it couples to most, ground included, because the kit's rppd model already holds the body's capacitance to the substrate. The interconnect check `extract/wiring_check.py` then holds the wiring of each spiral's branch under 0.5 % of its inductance (`build/report/wiring_rtps_load.txt`, `doc/models.rst`, section 6). `layout/rtps_hybrid.tcl` draws the hybrid: its four spirals point at one hub from its four sides, each lead runs to the middle of its neighbour's lead, and the square where two leads cross is a port, with its cap_cmim under it. The placement rule is `layout/hub.tcl`, which the sizer also uses to give the hub's spirals their leads. The hybrid's own netlist is written by `extract/load_extract.py` as the load's, without varactors, and `extract/coupling_check.py` computes the mutual inductance of every pair of its placed spirals and fails a pair over 1 % (`build/report/coupling_rtps_hybrid.txt`, `doc/models.rst`, section 8). Its CSV of mutuals is committed as `characterise/hybrid_mutuals.csv` by `make coupling-table`; the sizer reads the committed one, and signoff's rebuilt check compares it with the one built. `make drawing` builds every cell's GDS and schematic and the spirals' netlists, and `make layout` adds the load's and the hybrid's own extractions, the wiring check and the coupling check. The hybrid bench `benches/hybrid.sp` gives its match, isolation, imbalance, quadrature error and loss per pass over 58-62 GHz on the extracted cell.
 
 The spiral model for ngspice is `models/spiral.lib`, given to signoff as `spice.include`. It holds the spiral's L and R with its leads. The device rule measures each spiral's w, s, d, turns and lead from the drawn metal and writes the substrate branch at each pin and the capacitance between the pins beside the device, with the wiring beyond the pins. The datasheet, with the spirals' L, R and Q at every corner, is `doc/datasheet.rst`.
 
