@@ -3,8 +3,10 @@
 # ==========================================================================
 
 source [file join [file dirname [info script]] hub.tcl]
+source [file join [file dirname [info script]] draw.tcl]
 
 namespace eval hybrid {
+    namespace import ::draw::*
 
     # ----------------------------------------------------------------------
     # Drawing rules (um)
@@ -12,10 +14,8 @@ namespace eval hybrid {
 
     variable rule
     array set rule {
-        grid           0.005
         tm2_space      2.1
         mim_m5         0.6
-        mim_tm1        0.2
         topvia2_inside 0.5
         m5_width       2.0
         m5_space       0.21
@@ -51,26 +51,6 @@ namespace eval hybrid {
 # Helpers
 # --------------------------------------------------------------------------
 
-proc hybrid::snap {value} {
-    variable rule
-    return [format %.3f [expr {round($value / $rule(grid)) * $rule(grid)}]]
-}
-
-proc hybrid::paint_box {type x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $type
-    return [list [snap $x1] [snap $y1] [snap $x2] [snap $y2]]
-}
-
-proc hybrid::name_box {name type place {order {}}} {
-    lassign $place x1 y1 x2 y2
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $type
-    if {$order ne ""} {
-        port make $order
-    }
-}
-
 proc hybrid::sizes {path} {
     set keys {hybrid_form hybrid_cport_w_um hybrid_cport_l_um hybrid_cthrough_w_um hybrid_cthrough_l_um
         hybrid_bleed_w_um hybrid_bleed_l_um}
@@ -86,57 +66,15 @@ proc hybrid::sizes {path} {
     return $found
 }
 
-# cap_cmim of w by l centred on x y, its top plate on TopMetal1 and joined
-# to TopMetal2 over it. Returns the Metal5 plate.
-proc hybrid::cmim {x y width length} {
+# cap_cmim of w by l centred on x y, its top plate joined to TopMetal2
+# over it through TopVia2. Returns the Metal5 plate.
+proc hybrid::capacitor {x y width length} {
     variable rule
-    set x1 [expr {$x - $width / 2.0}]
-    set y1 [expr {$y - $length / 2.0}]
-    set x2 [expr {$x1 + $width}]
-    set y2 [expr {$y1 + $length}]
-    set bottom [paint_box m5 [expr {$x1 - $rule(mim_m5)}] [expr {$y1 - $rule(mim_m5)}] \
-        [expr {$x2 + $rule(mim_m5)}] [expr {$y2 + $rule(mim_m5)}]]
-    paint_box mimcap $x1 $y1 $x2 $y2
-    set inset $rule(mim_tm1)
-    set top [paint_box mimcc [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]]
-    paint_box m6 {*}$top
+    set plates [cmim [expr {$x - $width / 2.0}] [expr {$y - $length / 2.0}] $width $length]
     set inside $rule(topvia2_inside)
-    lassign $top tx1 ty1 tx2 ty2
+    lassign [dict get $plates top] tx1 ty1 tx2 ty2
     paint_box via6 [expr {$tx1 + $inside}] [expr {$ty1 + $inside}] [expr {$tx2 - $inside}] [expr {$ty2 - $inside}]
-    return $bottom
-}
-
-# Via stair from metal top down to metal bottom, each via on its own spot
-# along x from x y, as in the load: Magic keeps one contact per plane at
-# a point. Returns the box of each metal.
-proc hybrid::stair {x y top bottom} {
-    variable rule
-    set metals {m1 m2 m3 m4 m5 m6 m7}
-    set vias   {via1 via2 via3 via4 via5 via6}
-    set high [lsearch $metals $top]
-    set low  [lsearch $metals $bottom]
-    set spots {}
-    set along $x
-    for {set level $high} {$level > $low} {incr level -1} {
-        set size [lindex $rule(via_spot) [expr {$level - 1}]]
-        set half [expr {$size / 2.0}]
-        lappend spots [list $along [expr {$y - $half}] [expr {$along + $size}] [expr {$y + $half}]]
-        set along [expr {$along + $size + $rule(via_step)}]
-    }
-    set boxes {}
-    for {set level $high} {$level >= $low} {incr level -1} {
-        set joined [lmap index [list [expr {$high - $level - 1}] [expr {$high - $level}]] {
-            expr {$index >= 0 && $index < [llength $spots] ? [lindex $spots $index] : [continue]}}]
-        set x1 [tcl::mathfunc::min {*}[lmap box $joined {lindex $box 0}]]
-        set y1 [tcl::mathfunc::min {*}[lmap box $joined {lindex $box 1}]]
-        set x2 [tcl::mathfunc::max {*}[lmap box $joined {lindex $box 2}]]
-        set y2 [tcl::mathfunc::max {*}[lmap box $joined {lindex $box 3}]]
-        dict set boxes [lindex $metals $level] [paint_box [lindex $metals $level] $x1 $y1 $x2 $y2]
-    }
-    foreach spot $spots level [lreverse [lrange $vias $low [expr {$high - 1}]]] {
-        paint_box $level {*}$spot
-    }
-    return $boxes
+    dict get $plates bottom
 }
 
 # --------------------------------------------------------------------------
@@ -211,7 +149,7 @@ proc hybrid::draw {sizes} {
         set key [expr {$name eq "THROUGH" ? "cthrough" : "cport"}]
         set centre_x [expr {$sx * ($gap_x + $edge_x) / 2.0}]
         set centre_y [expr {$sy * ($gap_y + $edge_y) / 2.0}]
-        dict set plates $name [cmim $centre_x $centre_y \
+        dict set plates $name [capacitor $centre_x $centre_y \
             [dict get $sizes hybrid_${key}_w_um] [dict get $sizes hybrid_${key}_l_um]]
     }
 
