@@ -124,4 +124,40 @@ test hub-schematic-keys {sizes without the hub's capacitors are refused} -body {
     incphase::writers::hybrid_cell_lines [dict create hybrid_form lp1]
 } -returnCodes error -result {the sizes lack hybrid_cport_w_um, which the hybrid cell is drawn with}
 
+# --------------------------------------------------------------------------
+# Mutuals of the drawn hub
+# --------------------------------------------------------------------------
+
+test hub-mutuals-read {the committed mutuals name each spiral by the nodes of its LA and LB nets} -body {
+    set mutuals [incphase::hybrid::read_mutuals [file join $root characterise hybrid_mutuals.csv]]
+    list [llength $mutuals] [lrange [lindex $mutuals end] 0 1] [expr {[lindex $mutuals end 2] > 0}]
+} -result {6 {{4 1} {2 3}} 1}
+
+test hub-mutuals-netlist {with mutuals the drawn form's four spirals become one coupled group, the cross pair's M with its sign} -setup {
+    set saved $incphase::hybrid::mutuals
+    set incphase::hybrid::mutuals [incphase::hybrid::read_mutuals [file join $root characterise hybrid_mutuals.csv]]
+} -body {
+    set limits [incphase::limits::read_file [file join $root signoff rtps.limits.toml]]
+    set spec [incphase::spec::read_file [file join $root spec rtps60.tcl] $limits]
+    set elements [incphase::hybrid::corner_netlist lp1 62.7e9 $spec [incphase::limits::corner $limits tt]]
+    set group [lsearch -inline -index 0 $elements LK]
+    lassign $group - branches inductances resistances pairs
+    # OUT to IN is node 4 to 1, drawn as the L from 1 to 4, so its M turns
+    list [llength [lsearch -all -index 0 $elements L]] $branches \
+        [expr {[lindex [lsearch -inline -index 0 -exact $pairs 3] 2] < 0}]
+} -cleanup {
+    set incphase::hybrid::mutuals $saved
+} -result {0 {{1 2} {4 3} {1 4} {2 3}} 1}
+
+foreach {name message} {
+    unknown_net {*mutuals_unknown_net.csv:3: net 'A' is not a port of the hybrid (IN, THROUGH, COUPLED, OUT)}
+    garbled     {*mutuals_garbled.csv:3: garbled row 'IN,THROUGH,OUT,IN,,0.001'}
+    empty       {mutuals file '*mutuals_empty.csv' holds no pair}
+    missing     {mutuals file '*mutuals_missing.csv' is missing}
+} {
+    test hub-mutuals-$name "a mutuals file with a fault of kind $name is refused" -body {
+        incphase::hybrid::read_mutuals [file join $cases mutuals_$name.csv]
+    } -returnCodes error -match glob -result $message
+}
+
 cleanupTests

@@ -380,17 +380,6 @@ proc incphase::hybrid::worst {evaluations name} {
 }
 
 # --------------------------------------------------------------------------
-# Choice of form
-# --------------------------------------------------------------------------
-# Each form is evaluated at every corner of the specification, each with
-# its cap corner and spiral Q. Its design frequency is searched over k f0
-# for k from 0.94 to 1.06 in steps of 0.005, and the k with the least
-# worst match (the greatest of S11, S22 and S41 over the match band at any
-# corner) is kept. Of the forms that the layout draws, the one with the
-# least worst match is chosen; a tie goes to the lower worst loss, then
-# to the earlier form. The others are studied for the report.
-
-# --------------------------------------------------------------------------
 # Hub
 # --------------------------------------------------------------------------
 # The drawn form's four spirals point at one hub from its four sides
@@ -454,6 +443,10 @@ proc incphase::hybrid::spiral_command {form values spec corner} {
     }
     list incphase::hybrid::hub_spiral $spec $corner $leads
 }
+
+# --------------------------------------------------------------------------
+# Drawn network
+# --------------------------------------------------------------------------
 
 # Drawn values of a form at a design frequency, with the wiring and the
 # spirals' capacitance taken out; the capacitance is the same at every
@@ -528,6 +521,17 @@ proc incphase::hybrid::read_mutuals {path} {
     }
     return $result
 }
+
+# --------------------------------------------------------------------------
+# Choice of form
+# --------------------------------------------------------------------------
+# Each form is evaluated at every corner of the specification, each with
+# its cap corner and spiral Q. Its design frequency is searched over k f0
+# for k from 0.94 to 1.06 in steps of 0.005, and the k with the least
+# worst match (the greatest of S11, S22 and S41 over the match band at any
+# corner) is kept. Of the forms that the layout draws, the one with the
+# least worst match is chosen; a tie goes to the lower worst loss, then
+# to the earlier form. The others are studied for the report.
 
 proc incphase::hybrid::assess {form scale spec corners} {
     set f0 [dict get $spec f0_hz]
