@@ -286,7 +286,7 @@ Every spiral cell placed in the cell, at any depth, is measured as the device ru
 
 The current path from LA to LB is the spiral solve's path (section 3): the generator draws the measured geometry again (``spiral::geometry`` through ``incphase::spiral::shapes``, as for the spiral table), each lead is made as long as measured, and the shapes are placed as the cell is placed, mirror included. The drawn TopMetal2 and TopMetal1 inside the marker must match the regenerated metal within 0.1 % of its area, so a spiral that the generator did not draw stops the check. Each pair is split into filaments and solved as a two-port at f0 with the spiral solve's partial inductances and metal data. M is Im(Z12) / w with the current entering each spiral at LA, and La and Lb are the solves of each spiral alone, which are the spiral table's figures.
 
-The check writes one line per spiral (nets, cell, place, geometry, leads and L), one line per pair with M, k and PASS or FAIL, the worst pair and the verdict, and with ``--mutuals`` a CSV of ``la_a,lb_a,la_b,lb_b,m_h,k`` with M in H and k as a fraction. It exits 1 when a pair fails and 2 when it cannot check: a missing or unreadable layout or cell, a cell without spirals, a pin without a single net, spirals whose metal overlaps, metal the generator does not draw, or a missing ``tclsh``.
+The check writes one line per spiral (nets, cell, place, geometry, leads and L), one line per pair with M, k and PASS or FAIL, the worst pair and the verdict, and with ``--mutuals`` a CSV of ``la_a,lb_a,la_b,lb_b,m_h,k`` with M in H and k as a fraction. It exits 1 when a pair fails and 2 when it cannot check: a missing or unreadable layout or cell, a cell without spirals, a pin without a single net, spirals whose metal overlaps other than where a lead of each crosses the other's on a net that both join (a node of the hybrid's hub), metal the generator does not draw, or a missing ``tclsh``. The CSV begins with comment lines that name the layout it was computed from.
 
 The solve was compared with closed forms at 1 MHz, where the current is uniform, by the tests named below on 2026-12-23. The polygon loops have 64 sides and 1 um wide pieces.
 
@@ -310,7 +310,7 @@ The solve was compared with closed forms at 1 MHz, where the current is uniform,
      - 9.702 pH
      - ``coupling-grover-pair``
 
-On the drawn load, ``coupling_check.py build/gds/rtps_load.gds --cell rtps_load`` run on 2026-12-23 gives M = 1.41 pH and k = 0.69 % between L1 and L2, which passes.
+On the drawn load, ``coupling_check.py build/gds/rtps_load.gds --cell rtps_load`` run on 2026-12-23 gives M = 1.41 pH and k = 0.69 % between L1 and L2, which passes. On the drawn hybrid of the run hub-2026-12-23 (``doc/runs/hub-2026-12-23/coupling.txt``) the check gives 0.47 % for the cross spirals across the hub, 0.20 % for the through spirals across it and 0.17 % for each pair of neighbours; their leads are at right angles. ``make layout`` runs it on the hybrid, and the sizer's network model takes its CSV as committed (``characterise/hybrid_mutuals.csv``, section 4).
 
 ``coupling_check.py --study KEY ...`` gives k of spirals of the sizes file against the gap between their markers, for the second spiral turned by a multiple of 90 deg about its own centre and placed at a bearing from the first (0 deg beside it, 270 deg below its pins). The following table was made on 2026-12-23 by ``coupling_check.py --study spiral_hs spiral_hp`` with ``--turns 0,90,180``, then ``--bearing 270 --turns 180`` and ``--bearing 225 --turns 90``, from the hybrid spirals of ``build/sizes.tcl`` at 60 GHz (spiral_hs of w 10 um and d 37.16 um, 64.6 pH, and spiral_hp of w 16 um and d 55.03 um, 91.4 pH, each of one turn with 32 um leads). Beside means bearing 0 deg, facing means the second spiral below the first with its pins up (bearing 270 deg, turned 180 deg, feet touching at a 4 um gap), and adjacent is the diagonal neighbour around a hub (bearing 225 deg, turned 90 deg).
 
