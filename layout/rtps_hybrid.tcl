@@ -17,7 +17,6 @@ namespace eval hybrid {
         tm2_space      2.1
         mim_m5         0.6
         topvia2_inside 0.5
-        m5_width       2.0
         m5_space       0.21
         ring           0.36
         ring_cont      0.10
@@ -153,19 +152,14 @@ proc hybrid::draw {sizes} {
             [dict get $sizes hybrid_${key}_w_um] [dict get $sizes hybrid_${key}_l_um]]
     }
 
-    # VSS: the plates joined along the cross slot's centre lines on Metal5
-    set half [expr {$rule(m5_width) / 2.0}]
-    dict for {name plate} $plates {
-        lassign $plate x1 y1 x2 y2
-        set y [expr {($y1 + $y2) / 2.0}]
-        if {$x1 > 0} {
-            paint_box m5 -$half [expr {$y - $half}] $x1 [expr {$y + $half}]
-        } else {
-            paint_box m5 $x2 [expr {$y - $half}] $half [expr {$y + $half}]
-        }
-    }
-    set reach_y [tcl::mathfunc::max {*}[lmap {name plate} $plates {expr {max(abs([lindex $plate 1]), abs([lindex $plate 3]))}}]]
-    paint_box m5 -$half -$reach_y $half $reach_y
+    # VSS: one Metal5 plate under the hub over the four capacitors' plates,
+    # so that each capacitor returns to ground over a short, wide path.
+    # Narrow strips between them put inductance in series with each
+    # capacitor, common to the ports they joined (the field solve of the
+    # first drawing, doc/runs/hub-2026-12-23).
+    set xs [concat {*}[lmap {name plate} $plates {list [lindex $plate 0] [lindex $plate 2]}]]
+    set ys [concat {*}[lmap {name plate} $plates {list [lindex $plate 1] [lindex $plate 3]}]]
+    paint_box m5 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]
 
     # Substrate tap under the hub's centre, down from Metal5
     set tap $rule(tap)
