@@ -160,4 +160,96 @@ foreach {name message} {
     } -returnCodes error -match glob -result $message
 }
 
+# --------------------------------------------------------------------------
+# Field solve of the drawn hub
+# --------------------------------------------------------------------------
+# The sizer's network model of the drawn hybrid at tt, with its mutuals,
+# against Palace on the drawn cell (tests/cases/palace_rtps_hybrid.txt),
+# within the margins that the budgets keep for layout: 0.5 dB of loss for
+# |S21| and |S31|, 1 dB of match for S11 to S44 and S41, 5 deg of range
+# for the split between THROUGH and COUPLED.
+
+proc hub_test::palace {} {
+    set channel [open [file join $::cases palace_rtps_hybrid.txt] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set result [dict create]
+    foreach line $lines {
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[llength $line] != 10 || ![string is double -strict [lindex $line 0]]} {
+            error "palace case: garbled line '$line'"
+        }
+        lassign $line freq row
+        for {set column 1} {$column <= 4} {incr column} {
+            dict set result $freq $row $column [lrange $line [expr {2 * $column}] [expr {2 * $column + 1}]]
+        }
+    }
+    return $result
+}
+
+proc hub_test::model {freq} {
+    set limits [incphase::limits::read_file [file join $::root signoff rtps.limits.toml]]
+    set spec [incphase::spec::read_file [file join $::root spec rtps60.tcl] $limits]
+    set sizes [incphase::writers::read_sizes [file join $::root build sizes.tcl]]
+    set saved $incphase::hybrid::mutuals
+    set incphase::hybrid::mutuals [incphase::hybrid::read_mutuals [file join $::root characterise hybrid_mutuals.csv]]
+    set elements [incphase::hybrid::corner_netlist lp1 [expr {[dict get $sizes hybrid_scale] * 60e9}] $spec \
+        [incphase::limits::corner $limits tt]]
+    set incphase::hybrid::mutuals $saved
+    incphase::network::sparams $elements {1 2 3 4} 50 [expr {$freq * 1e9}]
+}
+
+proc hub_test::angle {value} {
+    expr {atan2([lindex $value 1], [lindex $value 0]) * 180 / 3.14159265358979}
+}
+
+# Largest difference over 58, 60 and 62 GHz of the figure named
+proc hub_test::against_palace {figure} {
+    set palace [palace]
+    set worst 0.0
+    foreach freq {58 60 62} {
+        set model [model $freq]
+        switch -- $figure {
+            transmission {
+                foreach {row column} {2 1 3 1} {
+                    set difference [expr {[incphase::cx::db [lindex $model $row-1 $column-1]]
+                        - [lindex [dict get $palace $freq $row $column] 0]}]
+                    set worst [expr {max($worst, abs($difference))}]
+                }
+            }
+            match {
+                foreach {row column} {1 1 2 2 3 3 4 4 4 1} {
+                    set difference [expr {[incphase::cx::db [lindex $model $row-1 $column-1]]
+                        - [lindex [dict get $palace $freq $row $column] 0]}]
+                    set worst [expr {max($worst, abs($difference))}]
+                }
+            }
+            split {
+                set split [expr {[angle [lindex $model 1 0]] - [angle [lindex $model 2 0]]}]
+                set reference [expr {[lindex [dict get $palace $freq 2 1] 1] - [lindex [dict get $palace $freq 3 1] 1]}]
+                set difference [expr {fmod($split - $reference + 540.0, 360.0) - 180.0}]
+                set worst [expr {max($worst, abs($difference))}]
+            }
+        }
+    }
+    return $worst
+}
+
+test hub-palace-transmission {|S21| and |S31| of the model lie within 0.5 dB of the field solve} -body {
+    set worst [hub_test::against_palace transmission]
+    expr {$worst <= 0.5 ? "within" : [format "%.2f dB apart" $worst]}
+} -result within
+
+test hub-palace-match {S11 to S44 and S41 of the model lie within 1 dB of the field solve} -body {
+    set worst [hub_test::against_palace match]
+    expr {$worst <= 1.0 ? "within" : [format "%.2f dB apart" $worst]}
+} -result within
+
+test hub-palace-split {the phase between THROUGH and COUPLED of the model lies within 5 deg of the field solve} -body {
+    set worst [hub_test::against_palace split]
+    expr {$worst <= 5.0 ? "within" : [format "%.2f deg apart" $worst]}
+} -result within
+
 cleanupTests

@@ -984,7 +984,7 @@ proc incphase::sizer::write_sizes {path result} {
         set value [expr {[dict exists $drawn $name] ? [format %.5g [dict get $drawn $name]] : 0}]
         lappend entries hybrid_${name}_$unit $value
     }
-    if {[dict get $hybrid form] eq "lp1"} {
+    if {[dict get $hybrid form] in $incphase::hybrid::drawn_forms} {
         lappend entries {*}[incphase::writers::hybrid_drawn_keys $drawn]
     }
     lappend entries wiring_f [format %.4g [expr {[dict get $spec wiring_ff] * 1e-15}]]
