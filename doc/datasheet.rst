@@ -212,7 +212,7 @@ The C of C1's series element is within 5 % of the table. The drawn C2 of 0.13 um
 6. Lumped hybrid
 ================
 
-The hybrid cell ``rtps_hybrid`` is drawn by ``layout/rtps_hybrid.tcl`` from ``build/sizes.tcl``, placed by the rule of ``layout/hub.tcl`` that the sizer also uses. The through spirals (``rtps_spiral_hs``, 89.7 pH) point at the hub from above and below, the cross spirals (``rtps_spiral_hp``, 126.9 pH) from the sides, and each lead runs on over its neighbour's lead to the middle of it. The four squares where the leads cross are the ports, each with a TopMetal2 pad and a cap_cmim under it (8.29 um square, 103.8 fF; THROUGH's 8.215 um, less the bleed's capacitance), joined by Vmim and TopVia2. The capacitors' Metal5 plates run to a substrate tap at the hub's centre, and a 20 kohm rppd (0.5 by 39.11 um) under the east spiral's leads bleeds THROUGH to VSS. The markers stand 39.66 and 40.66 um off the hub's centre lines, 12.0 um apart at their corners, room for a 6 um join of each port. The ports are IN, THROUGH, COUPLED and OUT (TopMetal2) and VSS (Metal1); THROUGH and COUPLED lie on the hub's right, where the loads are to sit. The cell's area is 147,870 um2.
+The hybrid cell ``rtps_hybrid`` is drawn by ``layout/rtps_hybrid.tcl`` from ``build/sizes.tcl``, placed by the rule of ``layout/hub.tcl`` that the sizer also uses. The through spirals (``rtps_spiral_hs``, 89.7 pH) point at the hub from above and below, the cross spirals (``rtps_spiral_hp``, 126.9 pH) from the sides, and each lead runs on over its neighbour's lead to the middle of it. The four squares where the leads cross are the ports, each with a TopMetal2 pad and a cap_cmim under it (8.29 um square, 103.8 fF; THROUGH's 8.215 um, less the bleed's capacitance), joined by Vmim and TopVia2. One Metal5 plate under the hub holds the four capacitors' bottom plates and a substrate tap at the hub's centre, and a 20 kohm rppd (0.5 by 39.11 um) under the east spiral's leads bleeds THROUGH to VSS. The markers stand 39.66 and 40.66 um off the hub's centre lines, 12.0 um apart at their corners, room for a 6 um join of each port. The ports are IN, THROUGH, COUPLED and OUT (TopMetal2) and VSS (Metal1); THROUGH and COUPLED lie on the hub's right, where the loads are to sit. The cell's area is 147,870 um2.
 
 signoff simulates the hybrid's own extracted netlist, made as the load's without varactors. Magic gives the bleed's body a node of 5.37 fF to the substrate, which the kit's rppd model already carries, so it is joined to ground.
 
@@ -247,30 +247,60 @@ The hybrid bench ``benches/hybrid.sp`` runs ``.sp`` over 58-62 GHz in 0.5 GHz st
      - Sizer's model, tt / ss / ff
    * - hybrid_match, worst S11 to S44 (dB)
      - max -11
-     - -18.92 / -14.32 / -13.65
+     - -19.11 / -14.17 / -13.78
      - -19.58 / -14.09 / -14.30
    * - S11 / S22 (dB)
      - 
-     - -18.92 / -19.93, -15.09 / -14.32, -13.65 / -14.43
+     - -19.11 / -20.13, -14.93 / -14.17, -13.78 / -14.58
      - -19.72 / -19.58, -14.09 / -14.19, -14.30 / -14.37
    * - hybrid_isolation, worst S41 and S32 (dB)
      - max -11
-     - -17.49 / -17.79 / -13.53
+     - -17.67 / -17.64 / -13.64
      - -18.43 / -17.69 / -14.06
    * - hybrid_imbalance (dB)
      - max 2.5
-     - 0.72 / 0.65 / 0.59
+     - 0.72 / 0.65 / 0.60
      - 
    * - hybrid_quadrature, from 90 deg (deg)
      - max 22.5
-     - 2.14 / 4.86 / 3.08
+     - 2.21 / 4.98 / 2.98
      - 
    * - hybrid_loss, one pass at 60 GHz (dB)
      - max 1.4189
-     - 1.024 / 1.399 / 0.908
+     - 1.023 / 1.405 / 0.901
      - 1.019 / 1.419 / 0.879
 
-Every row is met at every corner, the loss at ss by 0.02 dB. The extracted hybrid and the sizer's model agree within 0.7 dB of match, 1.0 dB of isolation and 0.03 dB of loss; the model's match is the worse of its S11 and S22. The extraction's wiring capacitance of a port node is about 3.8 fF to ground and 2 fF to its neighbours, against the 8 fF per node that the sizer takes out of each capacitor, and signoff's netlist holds no mutual inductance, which the model has. S11 and S22 lie within 1.0 dB of each other at every corner (design review R15). The sizer's model gives no imbalance or quadrature figure.
+Every row is met at every corner, the loss at ss by 0.014 dB. The extracted hybrid and the sizer's model agree within 0.6 dB of match, 0.8 dB of isolation and 0.03 dB of loss; the model's match is the worse of its S11 and S22. The extraction's wiring capacitance of a port node is about 4.2 fF to ground and 2 fF to its neighbours, against the 8 fF per node that the sizer takes out of each capacitor, and signoff's netlist holds no mutual inductance, which the model has. S11 and S22 lie within 1.1 dB of each other at every corner (design review R15). The sizer's model gives no imbalance or quadrature figure.
 
-A field-solver run of the whole drawn hybrid (Palace) is in the run record if it finished; see ``doc/runs/hub-2026-12-23/``.
+A 3D finite-element solve (Palace, with gds2palace and the SG13G2 stack, ``tests/reference/palace_hybrid.py``) of the whole drawn cell gives its four-port S-parameters with 50 ohm lumped ports from each node's pad down to the Metal5 plate beside its capacitor, the MIM as drawn and the bleed's poly left out (``tests/cases/palace_rtps_hybrid.txt``). It ran on 6 cores in 1206 s with 13.4 GB. The table sets it beside the sizer's model at tt with the mutuals, S in dB, the split the phase of S21 less that of S31 and the loss -10 log10(\|S21\|^2 + \|S31\|^2):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Palace, 58 / 60 / 62 GHz
+     - Sizer's model, 58 / 60 / 62 GHz
+   * - S11
+     - -15.89 / -12.91 / -10.81
+     - -19.72 / -24.27 / -20.93
+   * - S22
+     - -17.31 / -13.89 / -11.53
+     - -19.58 / -23.90 / -20.83
+   * - S41
+     - -19.11 / -15.23 / -12.81
+     - -18.43 / -23.74 / -24.24
+   * - S21
+     - -3.67 / -3.97 / -4.35
+     - -4.00 / -3.78 / -3.74
+   * - S31
+     - -5.24 / -5.47 / -5.78
+     - -4.23 / -4.30 / -4.38
+   * - split (deg)
+     - 94.6 / 97.8 / 102.4
+     - 90.0 / 90.7 / 91.5
+   * - loss of one pass (dB)
+     - 1.37 / 1.65 / 2.00
+     - 1.10 / 1.02 / 1.04
+
+The field solve does not agree with the model. Its match is best toward 58 GHz and reaches -10.8 dB at 62 GHz, past the -11 dB of the row hybrid_match, its coupled port gets 1.0 to 1.4 dB less, its split drifts from 94.6 to 102.4 deg, and it loses 0.3 to 1.0 dB more in one pass. The solved hybrid is tuned below the band. A likely cause, not checked on the hub's spirals, is the spiral model's L, which on the one-turn load spiral of an earlier run is 7.2 % short of Palace's (section 3). The signed-off figures above rest on that model, so the hybrid's rows are met on the model only; the three comparisons are listed misses (``hub-palace-*`` in ``hub.test``). The first drawing of the hub joined the capacitors to the tap by 2 um Metal5 strips; its field solve gave 2.4 dB between S21 and S31 at 60 GHz and a loss of 1.83 dB (``doc/runs/hub-2026-12-23/palace_strips.txt``), and the Metal5 plate of the cell as committed took that to 1.5 dB and 1.65 dB.
 

@@ -30,7 +30,7 @@ The review of the plan found nine failing cases, R1 to R9, and its second readin
      - The one-section low-pass hybrid meets S11 over 58-62 GHz with typical MIM but not with cap_cmim 10 % high, because the corner moves its centre by about 5 %.
      - high
      - The hybrid is sized at the typical, wcs and bcs cap corners with the wiring capacitance, and its form is chosen for the worst corner.
-     - ``bin/incphase report hybrid`` (every form at every cap corner, ``doc/models.rst``), ``hybrid-corner-spread`` in ``network.test`` and ``cap-factors-kit`` in ``spec.test``. The drawn hybrid (form lp1, section 3 below) on its own extracted netlist in the hybrid bench of ``signoff run signoff/rtps.toml``: worst S11 to S44 over 58-62 GHz of -18.9, -14.3 and -13.7 dB at tt, ss and ff against the row hybrid_match (max -11 dB), beside -19.8, -13.9 and -14.5 dB on the sizer's model (datasheet, section 6). s11_band and s22_band of the phase shifter come with step 6.
+     - ``bin/incphase report hybrid`` (every form at every cap corner, ``doc/models.rst``), ``hybrid-corner-spread`` in ``network.test`` and ``cap-factors-kit`` in ``spec.test``. The drawn hybrid (form lp1, section 3 below) on its own extracted netlist in the hybrid bench of ``signoff run signoff/rtps.toml``: worst S11 to S44 over 58-62 GHz of -19.1, -14.2 and -13.8 dB at tt, ss and ff against the row hybrid_match (max -11 dB), beside -19.6, -14.1 and -14.3 dB on the sizer's model (datasheet, section 6). The field solve of the drawn cell (Palace, typical materials) reaches -10.8 dB at 62 GHz, tuned below the band; that disagreement with the model is a listed miss (``hub-palace-*``), so R3 is covered on the spiral model only. s11_band and s22_band of the phase shifter come with step 6.
    * - R4
      - The settling budget used typical values of Rfeed and Cbyp and left out the varactors.
      - medium
@@ -90,7 +90,7 @@ The review of the plan found nine failing cases, R1 to R9, and its second readin
      - The phase shifter netlist holds its DC bleed, a 20 kohm rppd, on the through port only. The 1.9 fF of the rppd unbalances the hybrid, so a second simulation found S11 0.75 dB worse than S22, and the sizer, which had no bleed, did not see it.
      - low
      - The bleed stays on the through port, and its capacitance is taken out of that port's drawn capacitor XCN2. The sizer's hybrid network carries the bleed at every corner as the kit's rppd gives it at 60 GHz (1.9 fF behind 70 ohm, beside 20 kohm scaled by the resistor corner and temperature), with the same smaller capacitor.
-     - ``run-match-symmetric`` in ``prelayout.test`` (S11 and S22 of the deck within 0.01 of each other in every state, at every frequency and corner, where the capacitance left on the port parted them by 0.023 to 0.029), ``bleed-match-agrees`` and ``bleed-capacitance-left`` in ``network.test`` (the same bound on the sizer's network, and over 0.03 with the capacitance left on the port), ``bleed-kit`` in ``writers.test`` (ngspice gives the written bleed's R within 1 % and its admittance at 60 GHz within 2 % of the model) and ``netlist-bleed-port`` in ``writers.test``. The hybrid bench on the extracted hybrid cell gives S11 and S22 within 1.0 dB of each other at every corner (-18.9 and -19.9 dB at tt, -15.1 and -14.3 dB at ss, -13.7 and -14.4 dB at ff). The first extraction put the drawn rppd's body, 5.25 fF to the substrate, on THROUGH and gave S22 3.5 dB worse than S11 at ss; the kit's rppd model already holds that capacitance, so the own extraction now joins such a body to ground (``load-extract-island-ground`` in ``load_extract.test``).
+     - ``run-match-symmetric`` in ``prelayout.test`` (S11 and S22 of the deck within 0.01 of each other in every state, at every frequency and corner, where the capacitance left on the port parted them by 0.023 to 0.029), ``bleed-match-agrees`` and ``bleed-capacitance-left`` in ``network.test`` (the same bound on the sizer's network, and over 0.03 with the capacitance left on the port), ``bleed-kit`` in ``writers.test`` (ngspice gives the written bleed's R within 1 % and its admittance at 60 GHz within 2 % of the model) and ``netlist-bleed-port`` in ``writers.test``. The hybrid bench on the extracted hybrid cell gives S11 and S22 within 1.1 dB of each other at every corner (-19.1 and -20.1 dB at tt, -14.9 and -14.2 dB at ss, -13.8 and -14.6 dB at ff); the field solve of the drawn cell has them within 1.5 dB at 58 to 62 GHz. The first extraction put the drawn rppd's body, 5.25 fF to the substrate, on THROUGH and gave S22 3.5 dB worse than S11 at ss; the kit's rppd model already holds that capacitance, so the own extraction now joins such a body to ground (``load-extract-island-ground`` in ``load_extract.test``).
 
 2. Cases of the second review
 =============================

@@ -14,8 +14,9 @@
 #     -work /tmp/palace_hybrid -out tests/cases/palace_rtps_hybrid.txt
 #
 # -model builds the mesh and the Palace configuration and stops before the
-# solve. The run is stopped after -limit minutes (60), which the issue
-# sets, and then reports how far Palace got instead of writing the case.
+# solve. The run is stopped after -limit minutes (60), which
+# keeps to one hour, and then reports how far Palace got instead of
+# writing the case.
 
 import argparse
 import csv
@@ -84,10 +85,10 @@ def inside(point, box):
 # Port places
 # --------------------------------------------------------------------------
 # The nodes are the top cell's own pins, since the spirals' pins overlap
-# them. Each port is a vertical sheet from the top of the Metal5 strip that
+# them. Each port is a vertical sheet from the top of the Metal5 that
 # joins the node's capacitor to the hub up to the bottom of the node's
 # TopMetal2 pad. It stands midway between the pad's edge at the hub and the
-# MIM's edge on that side, across the whole strip, where nothing lies
+# MIM's edge on that side, across the whole of it, where nothing lies
 # between the two metals, so the port and the capacitor are in parallel at
 # the node. gds2palace stands the sheet on the left edge of the thin box
 # drawn for it.
@@ -454,7 +455,7 @@ def write_case(path, args, places, mims, stack, matrices, elements, figures, sec
         f"# Command: {command}",
         f"# Drawn: {args.gds} by layout/rtps_hybrid.tcl, with the spiral cells rtps_spiral_hs and rtps_spiral_hp",
         "# Ports: lumped, 50 ohm, each a vertical sheet from the top of Metal5 up to the bottom of the",
-        "# node's TopMetal2 pad, across the Metal5 strip that joins the node's capacitor to the hub,",
+        "# node's TopMetal2 pad, across the Metal5 that joins the node's capacitor to the hub,",
         "# midway between the pad's edge at the hub and the MIM; the same direction at every port",
     ]
     for number, name in enumerate(NODES, start=1):

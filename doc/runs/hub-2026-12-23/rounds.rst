@@ -50,3 +50,8 @@ Round 8 took the table with C2 measured at 64 x 1/0.13 um (round 6) and at 48 x 
 ======
 
 The hub of round 8 has through spirals of 89.3 pH (one turn, w 14 um, d 47.68 um, leads 58.61 um) and cross spirals of 126.3 pH (w 20 um, d 70.17 um, leads 62.61 um), at 1.045 f0. Their markers stand 39.66 and 40.66 um off the hub's centre lines and 12.0 um apart at their corners (``build/gds/rtps_hybrid.log``). Each port's capacitor is a cap_cmim of 8.29 um square (103.8 fF at cap_typ), THROUGH's 8.215 um, less the bleed's 1.9 fF.
+
+3. Field solve
+==============
+
+``tests/reference/palace_hybrid.py`` ran Palace on the drawn cell twice on 6 cores (one run each time, 1003 s and 1206 s, about 13.5 GB), with lumped 50 ohm ports from each node's pad down to the Metal5 beside its capacitor. The first drawing joined the four capacitors' Metal5 plates to the substrate tap by 2 um strips (``palace_strips.txt``); its S21 and S31 differed by 2.4 dB at 60 GHz. The cell as committed puts one Metal5 plate under the hub (``tests/cases/palace_rtps_hybrid.txt``), which took the difference to 1.5 dB and the loss of one pass from 1.83 to 1.65 dB at 60 GHz; its extracted rows moved by under 0.2 dB. Both solves are tuned below the band against the sizer's model (datasheet, section 6).
