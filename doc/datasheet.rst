@@ -234,7 +234,7 @@ The coupling check (``extract/coupling_check.py``, ``doc/runs/hub-2026-12-23/cou
      - 0.182
      - 0.171
 
-Every pair is under the 1 % limit. The sizer's network model carries these mutuals (sizing report, section 2), and signoff's extracted netlist cannot.
+Every pair is under the 1 % limit. The sizer's network model carries these mutuals (sizing report, section 2), and signoff's extracted netlist cannot. Each lead ends on the centroid of its node capacitor's TopVia2 cuts, so the wiring check measures no wiring between the spirals' pins and the capacitors on any of the four arms (``make layout`` of 2026-12-23).
 
 The hybrid bench ``benches/hybrid.sp`` runs ``.sp`` over 58-62 GHz in 0.5 GHz steps with 50 ohm ports. The table gives its figures on the extracted hybrid (``signoff run signoff/rtps.toml`` of 2026-12-23) beside the sizer's model of the same form with the mutuals (sizing report of the run hub-2026-12-23, section 2), with the rows' limits. Match and isolation are held to the -11 dB match budget. The imbalance and the quadrature error are each the one that alone would take the phase shifter's S11 to that budget with a full reflection at both loads; the loss of one pass is held to the pass that the load bound took at ss.
 

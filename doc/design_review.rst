@@ -74,8 +74,8 @@ The review of the plan found nine failing cases, R1 to R9, and its second readin
    * - R12
      - Wiring inductance that no signed-off simulation sees is worth about 0.4 dB of ss loss per 1 % of spiral L.
      - high
-     - The spiral's leads (32 um from the pin end to the outer turn) are part of the device: the filament solve includes them, the table and the ngspice model carry L, R and Cox terms per um of lead, and the device rule measures the drawn lead and writes ``lead=``. In the reflective load every other RF join is a pad over the device it lands on: the spirals' pins face each other across a gap of 5.8 um over C1, C2's pad lies against L1's B pin and Cbyp's TopVia2 sit by L2's T pin. The interconnect check ``extract/wiring_check.py`` computes the wiring between spiral and device pins with the spiral solve's partial inductances, the strips' mutual with the leads included, and fails a branch over 0.5 % of its inductance; in the main job it gives 1.13 pH (0.44 %) on L1's branch and 0.67 pH (0.42 %) on L2's. The hybrid's wiring, the coupling between spirals and the own re-simulation come with steps 5 to 6a.
-     - ``spiral-rule-lead`` and ``spiral-rule-lead-turns`` in ``spiral_rule.test`` (the rule's lead against the generator's within 0.1 um, one and two turns), ``spiral-model-lead`` in ``spiral_model.test`` (the model with a 40 um lead against the table within 1 %), ``spiral-element-lead`` in ``spiral.test`` (the lead terms by hand); ``wiring-grover-bar`` and ``wiring-grover-pair`` in ``wiring.test`` (the check's solve against Ruehli's bar and Grover's pair within 2 %), ``wiring-limit-over`` and ``wiring-limit-under`` (1 % either side of the limit), ``wiring-lead-solve`` (against the spiral solve with longer leads within 15 %) and ``wiring-rtps-load`` (the drawn load within the limit). The hybrid's wiring, the mutual inductances and the own re-simulation stay open (pending rows ``incphase:part:*``).
+     - The spiral's leads (32 um from the pin end to the outer turn) are part of the device: the filament solve includes them, the table and the ngspice model carry L, R and Cox terms per um of lead, and the device rule measures the drawn lead and writes ``lead=``. In the reflective load every other RF join is a pad over the device it lands on: the spirals' pins face each other across a gap of 5.8 um over C1, C2's pad lies against L1's B pin and Cbyp's TopVia2 sit by L2's T pin. The interconnect check ``extract/wiring_check.py`` computes the wiring between spiral and device pins with the spiral solve's partial inductances, the strips' mutual with the leads included, and fails a branch over 0.5 % of its inductance; in the main job it gives 1.13 pH (0.44 %) on L1's branch and 0.67 pH (0.42 %) on L2's. On the hybrid's hub each lead ends on the centroid of its node capacitor's cuts, so the same check measures no wiring on its four arms (``doc/models.rst``, section 6). The coupling between spirals is the coupling check's (S4), and the own re-simulation comes with step 6a.
+     - ``spiral-rule-lead`` and ``spiral-rule-lead-turns`` in ``spiral_rule.test`` (the rule's lead against the generator's within 0.1 um, one and two turns), ``spiral-model-lead`` in ``spiral_model.test`` (the model with a 40 um lead against the table within 1 %), ``spiral-element-lead`` in ``spiral.test`` (the lead terms by hand); ``wiring-grover-bar`` and ``wiring-grover-pair`` in ``wiring.test`` (the check's solve against Ruehli's bar and Grover's pair within 2 %), ``wiring-limit-over`` and ``wiring-limit-under`` (1 % either side of the limit), ``wiring-lead-solve`` (against the spiral solve with longer leads within 15 %) ``wiring-rtps-load`` and ``wiring-rtps-hybrid`` (the drawn load and hybrid within the limit), ``wiring-twice-*`` and ``wiring-on-edge`` (a spiral cell placed twice, in both orders and 1 % either side of the limit, and a device pin on the pin's edge). The own re-simulation stays open (pending row ``incphase:part:resimulation``).
    * - R13
      - TopMetal2 is skin-limited at 60 GHz, so R grows as the square root of the resistivity, and a hand check written with the linear law would judge the model wrongly.
      - medium

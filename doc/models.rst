@@ -176,6 +176,15 @@ The layout draws the one-section low-pass form (lp1) only, so the choice is made
 
 6. Wiring inductance
 ====================
+
+Extraction gives the wiring between device pins only R and C, so its inductance is computed by the project's own interconnect check, ``extract/wiring_check.py``, from the drawn layout of a cell. The check fails a branch whose wiring exceeds 0.5 % of the branch's inductance (design review R12). A branch is a spiral with the nets on its two pins, and its inductance is the spiral's L in the sizes file (``l1_h`` and ``l2_h`` for the reflective load).
+
+Each net is traced from its text in the top cell over TopMetal2 and TopMetal1, joined by TopVia2, with the metal of the spiral cells left out. A spiral pin is on the net where the net's metal touches the outer edge of the spiral's foot. A device pin is the centroid of the device's cuts under the net's metal: the TopVia2 cuts of a placed cell such as a varactor array's pad, or for a MIM capacitor drawn in the top cell the TopVia2 cuts over its MIM (its Vmim cuts where no TopVia2 lands on it). A net must touch at least one spiral pin and land on exactly one device pin.
+
+From each spiral pin a strip of the net's metal runs to the device pin, straight where the centroid lies in front of the pin and L-shaped otherwise. Each leg is as wide as the net's metal inside a band of the pin's width along it, on TopMetal2 where that runs along the leg and on TopMetal1 elsewhere. The legs are split into filaments across width and thickness (TopMetal2 3 um, TopMetal1 2 um) and solved at f0 with the partial inductances of the spiral solve (section 3), so the skin and proximity effects at f0 are in the figures. The branch's wiring is the sum of the self partial inductances of its strips plus their mutual inductance with each other and with the spiral's two leads, where that mutual adds. The mutual is what the strips add to a series solve of the leads, less their self inductance. It cannot be left out, because a strip runs straight on from its lead: on the 2 um wires below it is more than twice the strips' self inductance.
+
+The comparison below was run on 2026-12-23 on a one-turn spiral of w 20 um, s 2.1 um and d 80 um, with a straight TopMetal2 wire of the pin's width on each lead ending at a pad. The check ran on the layout written by ``tests/reference/wiring_cases.py lead``, and the spiral solve (``characterise/spiral_peec.py``) ran on the generator's shapes with both leads made as much longer. Test ``wiring-lead-solve`` repeats the 5 um row within 15 %.
+
 .. list-table::
    :header-rows: 1
 
@@ -207,14 +216,7 @@ The check stays 8 % to 13 % below the solve. The wires' mutual with the turns, w
 
 The check writes one line per wire (net, spiral pin, device, metal, length and width of each leg, and the self inductance), one line per branch with its wiring, its share of the branch's inductance and PASS or FAIL, a line with the branch's mutual, the worst branch and the verdict. It exits 1 when a branch fails and 2 when it cannot check: a missing layout, cell, net text or sizes entry, a garbled sizes file, or a net that touches no spiral pin or lands on no single device pin. A net can also be reported without a limit from its text to its device pin or to a stack of TopVia1 cuts below it (port P of the load), and is left out with its reason where that cannot be traced. Tests ``wiring-grover-bar`` and ``wiring-grover-pair`` hold the solve to Ruehli's bar and Grover's pair within 2 %.
 
-
-Extraction gives the wiring between device pins only R and C, so its inductance is computed by the project's own interconnect check, ``extract/wiring_check.py``, from the drawn layout of a cell. The check fails a branch whose wiring exceeds 0.5 % of the branch's inductance (design review R12). A branch is a spiral with the nets on its two pins, and its inductance is the spiral's L in the sizes file (``l1_h`` and ``l2_h`` for the reflective load).
-
-Each net is traced from its text in the top cell over TopMetal2 and TopMetal1, joined by TopVia2, with the metal of the spiral cells left out. A spiral pin is on the net where the net's metal touches the outer edge of the spiral's foot. A device pin is the centroid of the device's cuts under the net's metal: the TopVia2 cuts of a placed cell such as a varactor array's pad, or for a MIM capacitor drawn in the top cell the TopVia2 cuts over its MIM (its Vmim cuts where no TopVia2 lands on it). A net must touch at least one spiral pin and land on exactly one device pin.
-
-From each spiral pin a strip of the net's metal runs to the device pin, straight where the centroid lies in front of the pin and L-shaped otherwise. Each leg is as wide as the net's metal inside a band of the pin's width along it, on TopMetal2 where that runs along the leg and on TopMetal1 elsewhere. The legs are split into filaments across width and thickness (TopMetal2 3 um, TopMetal1 2 um) and solved at f0 with the partial inductances of the spiral solve (section 3), so the skin and proximity effects at f0 are in the figures. The branch's wiring is the sum of the self partial inductances of its strips plus their mutual inductance with each other and with the spiral's two leads, where that mutual adds. The mutual is what the strips add to a series solve of the leads, less their self inductance. It cannot be left out, because a strip runs straight on from its lead: on the 2 um wires below it is more than twice the strips' self inductance.
-
-The comparison below was run on 2026-12-23 on a one-turn spiral of w 20 um, s 2.1 um and d 80 um, with a straight TopMetal2 wire of the pin's width on each lead ending at a pad. The check ran on the layout written by ``tests/reference/wiring_cases.py lead``, and the spiral solve (``characterise/spiral_peec.py``) ran on the generator's shapes with both leads made as much longer. Test ``wiring-lead-solve`` repeats the 5 um row within 15 %.
+A cell can hold one spiral cell more than once, as the hybrid's hub holds each of its two. A branch is then the placement whose two pins its nets touch, and the report names each placement by its marker's centre. Where a device pin lies on a spiral pin's edge within the pin's width there is no strip, and the wire is reported with no wiring. That is the hub's case: each lead ends on the centroid of its node capacitor's TopVia2 cuts, and the device rule measures the lead up to that point into the spiral, so the four arms of ``rtps_hybrid`` show no wiring (``build/report/wiring_rtps_hybrid.txt``). What the hub does have, the spreading of each lead's current over the nine cuts of its capacitor, is among the terms left out above. As a bound, computed with the check's solve on 2026-12-23, 2.6 um of a 14 um lead run straight on to the farthest row of cuts would add 1.7 pH with its mutual to the lead (1.9 % of the through arm), but the cuts lie evenly either side of the lead's end, so the centroid stands for them. The field solve of the drawn cell (datasheet, section 6) holds the nodes as drawn. Tests ``wiring-twice-*`` and ``wiring-on-edge`` cover a cell placed twice and a device pin on the edge.
 
 7. Drawn varactor arrays
 ========================

@@ -23,16 +23,18 @@ thickness and solved at the design frequency with the partial inductances
 and metal data of the spiral solve (characterise/spiral_peec.py), so the
 figures hold the skin and proximity effects at that frequency.
 
-A branch is a spiral with the nets on its pins. Its wiring is the sum of
-the self partial inductances of its strips, plus their mutual inductance
-with each other and with the spiral's two leads where that adds. The
-mutual is what the strips add to a series solve of the leads, less their
-self inductance; a lead is the pin's width of the foot's metal from the
-pin's edge to the outer edge of the turns. A strip runs straight on from
-its lead, so for a short strip the mutual exceeds the self inductance. A
-mutual that subtracts is reported and not taken. The check fails where the
-wiring exceeds LIMIT_PERCENT of the branch's inductance from the sizes
-file.
+A branch is a spiral with the nets on its pins, and where the cell is
+placed more than once, the placement whose two pins those nets touch. A
+device pin on a spiral pin's edge leaves no strip and no wiring. The
+branch's wiring is the sum of the self partial inductances of its
+strips, plus their mutual inductance with each other and with the
+spiral's two leads where that adds. The mutual is what the strips add to
+a series solve of the leads, less their self inductance; a lead is the
+pin's width of the foot's metal from the pin's edge to the outer edge of
+the turns. A strip runs straight on from its lead, so for a short strip
+the mutual exceeds the self inductance. A mutual that subtracts is
+reported and not taken. The check fails where the wiring exceeds
+LIMIT_PERCENT of the branch's inductance from the sizes file.
 
 Left out of the model:
   - mutual inductance between a strip and the spiral's turns (the check
@@ -174,7 +176,10 @@ def series_inductance(chain, freq):
 
 
 def strip_inductance(legs, freq):
-    """Self partial inductance (H) of a strip of legs in series."""
+    """Self partial inductance (H) of a strip of legs in series; none where
+    the device pin lies on the spiral pin's edge."""
+    if not legs:
+        return 0.0
     return series_inductance([(bar(leg, f"leg{index}"), 1) for index, leg in enumerate(legs)], freq)
 
 
@@ -187,6 +192,8 @@ def added_inductance(leads, wires, freq):
     def chain(strips):
         return [(bar(leg, f"strip{index}.{number}"), sense)
                 for index, (legs, sense) in enumerate(strips) for number, leg in enumerate(legs)]
+    if not any(legs for legs, _ in wires):
+        return 0.0
     return series_inductance(chain(leads + wires), freq) - series_inductance(chain(leads), freq)
 
 
@@ -195,12 +202,21 @@ def added_inductance(leads, wires, freq):
 # --------------------------------------------------------------------------
 
 class Spiral:
-    """A placed spiral cell: its marker and its pins, in nm."""
+    """A placed spiral cell: its marker and its pins, in nm. The label is
+    the cell's name, with the marker's centre where the cell is placed
+    more than once."""
 
     def __init__(self, name, marker, pins):
         self.name = name
+        self.label = name
         self.marker = marker
         self.pins = pins
+
+    def relabel(self, label):
+        self.label = label
+        for pin in self.pins.values():
+            pin.spiral = label
+            pin.label = f"{label}.{pin.name}"
 
 
 class Pin:
@@ -317,6 +333,10 @@ class Board:
                 trans = self.scale * walk.trans() * walk.inst_trans()
                 spirals.append(self.spiral(cell, trans))
             walk.next()
+        for spiral in spirals:
+            if sum(other.name == spiral.name for other in spirals) > 1:
+                centre = spiral.marker.bbox().center()
+                spiral.relabel(f"{spiral.name}({um(centre.x):.6g},{um(centre.y):.6g})")
         return spirals
 
     def spiral(self, cell, trans):
@@ -601,8 +621,6 @@ def pin_strip(net, pin, device, target):
         corner = db.DPoint(pin.centre.x + normal[0] * along, pin.centre.y + normal[1] * along)
         sideways = tangent if across > 0 else (-tangent[0], -tangent[1])
         legs += leg_pieces(net, corner, sideways, abs(across), pin.width, what)
-    if not legs:
-        raise InputError(f"{what}: the device pin lies on the pin's edge, so there is no strip to measure")
     return legs
 
 
@@ -649,6 +667,8 @@ def point_strip(net, start, layer, device, target):
 
 
 def describe(legs):
+    if not legs:
+        return "none, the device pin lies on the pin's edge"
     lengths = "+".join(f"{math.hypot(end[0] - start[0], end[1] - start[1]):.3f}" for _, start, end, _ in legs)
     widths = "/".join(f"{width:.3f}" for _, _, _, width in legs)
     metals = "/".join("TopMetal2" if metal == "m7" else "TopMetal1" for metal, _, _, _ in legs)
@@ -669,11 +689,9 @@ def check(path, cell_name, sizes_path, branches, report_nets):
     board = Board(path, cell_name)
     name = board.top.name
 
-    # Spirals of the branches, each placed once
     for branch, spiral_cell, _, _ in branches:
-        count = sum(spiral.name == spiral_cell for spiral in board.spirals)
-        if count != 1:
-            raise InputError(f"branch {branch}: {name} holds {count} spirals of cell {spiral_cell}, not one")
+        if not any(spiral.name == spiral_cell for spiral in board.spirals):
+            raise InputError(f"branch {branch}: {name} holds no spiral of cell {spiral_cell}")
 
     # Nets, each touching a spiral pin and landing on one device
     nets = {}
@@ -702,25 +720,33 @@ def check(path, cell_name, sizes_path, branches, report_nets):
             strips[(net_name, pin.label)] = (pin, legs, henry)
             lines.append(f"wire {net_name} {pin.label} {device} {describe(legs)} {henry * 1e12:.4f} pH")
 
-    # Branches
+    # Branches. A cell placed more than once is the placement whose pins
+    # the branch's nets touch.
     results = []
     for branch, spiral_cell, branch_nets, key in branches:
+        placed = [spiral for spiral in board.spirals if spiral.name == spiral_cell]
+        if len(placed) > 1:
+            touched = {pin.label for net_name in branch_nets for pin in nets[net_name].pins}
+            placed = [spiral for spiral in placed if all(pin.label in touched for pin in spiral.pins.values())]
+            if len(placed) != 1:
+                raise InputError(f"branch {branch}: {len(placed)} of the placed spirals of cell {spiral_cell} lie on "
+                                 f"nets {' '.join(branch_nets)} with both pins, not one")
+        spiral = placed[0]
         own = []
         for net_name in branch_nets:
             found = [strip for (owner, _), strip in strips.items()
-                     if owner == net_name and strip[0].spiral == spiral_cell]
+                     if owner == net_name and strip[0].spiral == spiral.label]
             if not found:
-                raise InputError(f"branch {branch}: net {net_name} touches no pin of {spiral_cell}")
+                raise InputError(f"branch {branch}: net {net_name} touches no pin of {spiral.label}")
             own += found
         names = [pin.name for pin, _, _ in own]
         if len(set(names)) != len(names):
-            raise InputError(f"branch {branch}: two of its nets touch one pin of {spiral_cell}")
+            raise InputError(f"branch {branch}: two of its nets touch one pin of {spiral.label}")
 
         # Current enters the spiral at its first pin and leaves at the
         # other. Strips run out from their pin and leads in from theirs, so
         # the current runs against the strip and along the lead at the
         # first pin, and the other way round at the second.
-        spiral = next(spiral for spiral in board.spirals if spiral.name == spiral_cell)
         first = min(spiral.pins)
         sense = {name: (-1 if name == first else 1) for name in spiral.pins}
         leads = [(pin.lead, -sense[name]) for name, pin in spiral.pins.items()]
@@ -732,10 +758,10 @@ def check(path, cell_name, sizes_path, branches, report_nets):
         percent = 100 * total / inductance
         verdict = "PASS" if percent <= LIMIT_PERCENT else "FAIL"
         results.append((percent, branch, verdict))
-        lines.append(f"branch {branch} {spiral_cell} nets {' '.join(branch_nets)} wiring {total * 1e12:.4f} pH "
+        lines.append(f"branch {branch} {spiral.label} nets {' '.join(branch_nets)} wiring {total * 1e12:.4f} pH "
                      f"of {key} {inductance * 1e12:.5g} pH {percent:.4f} % {verdict}")
         lines.append(f"mutual {branch} {mutual * 1e12:.4f} pH of its wires with each other and with the leads of "
-                     f"{spiral_cell}, {'taken' if mutual > 0 else 'not taken'}")
+                     f"{spiral.label}, {'taken' if mutual > 0 else 'not taken'}")
 
     # Nets reported without a limit
     for net_name in report_nets:

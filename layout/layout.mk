@@ -7,7 +7,8 @@ VARACTOR_CELLS := rtps_c1 rtps_c2
 VARACTOR_GDS   := $(VARACTOR_CELLS:%=build/gds/%.gds)
 
 # drawing builds every cell's GDS and schematic and the spirals' device
-# netlists; layout adds the load's own extraction and its wiring check.
+# netlists; layout adds the own extractions of the load and the hybrid,
+# their wiring checks and the hybrid's coupling check.
 layout: drawing
 
 drawing: $(VARACTOR_GDS)
@@ -106,6 +107,17 @@ build/gds/rtps_hybrid.gds: layout/rtps_hybrid.tcl layout/spiral.tcl layout/sizes
 build/hybrid/rtps_hybrid.spice: build/gds/rtps_hybrid.gds extract/load_extract.py $(SPIRAL_NETLISTS)
 	@rm -f $@
 	$(PYTHON_EXE) extract/load_extract.py $< --cell rtps_hybrid --ports "IN THROUGH COUPLED OUT VSS" --spirals build/spiral --no-varactors --out $@
+
+# Wiring of each arm of the hub against 0.5 % of its spiral. Each spiral
+# cell is placed twice, so an arm is the placement on its two nets.
+layout: build/report/wiring_rtps_hybrid.txt
+
+build/report/wiring_rtps_hybrid.txt: build/gds/rtps_hybrid.gds build/sizes.tcl extract/wiring_check.py characterise/spiral_peec.py extract/spiral_rule.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) extract/wiring_check.py $< --cell rtps_hybrid --sizes build/sizes.tcl \
+		--branch north rtps_spiral_hs IN,THROUGH spiral_hs_l_h --branch east rtps_spiral_hp THROUGH,COUPLED spiral_hp_l_h \
+		--branch south rtps_spiral_hs COUPLED,OUT spiral_hs_l_h --branch west rtps_spiral_hp OUT,IN spiral_hp_l_h \
+		--out $@ || { status=$$?; [ ! -f $@ ] || mv -f $@ $@.fail; exit $$status; }
 
 # Coupling between the hybrid's placed spirals against 1 %, and their
 # mutual inductances for the sizer. A failed report is kept as .fail.

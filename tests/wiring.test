@@ -294,6 +294,96 @@ test wiring-report-net-missing {a report net without its text is left out and sa
 } -result {0 1}
 
 # --------------------------------------------------------------------------
+# A spiral cell placed twice
+# --------------------------------------------------------------------------
+# As in the hub, each branch is the placement on its two nets. The left
+# placement's pads lie first um below its pins, the right one's second.
+
+proc wiring_test::twice {first second} {
+    variable python
+    variable cases
+    variable folder
+    set gds [file join $folder twice_${first}_$second.gds]
+    lassign [run $python $cases twice $gds $first $second] code output
+    if {$code != 0} {
+        error "the case twice was not written: $output"
+    }
+    return $gds
+}
+
+proc wiring_test::twice_branches {} {
+    return {--branch one coil A1,B1 l1_h --branch two coil A2,B2 l2_h}
+}
+
+# Exit code, each branch's placement and wiring, and the worst branch
+proc wiring_test::twice_case {first second} {
+    set gds [twice $first $second]
+    lassign [check $gds [sizes twice 1e-6 1e-6] {*}[twice_branches]] code output
+    set placed {}
+    foreach branch {one two} {
+        regexp -line "^branch $branch (\\S+) nets" $output -> label
+        lappend placed $label
+    }
+    set figures [branches $output]
+    regexp -line {^worst (\S+) } $output -> worst
+    list $code $placed [expr {[lindex [dict get $figures one] 0] > [lindex [dict get $figures two] 0]}] $worst
+}
+
+test wiring-twice-first {the longer stubs on the left placement make branch one the worst} -constraints klayout -body {
+    wiring_test::twice_case 4 1
+} -result {0 {coil(-60,51.05) coil(60,51.05)} 1 one}
+
+test wiring-twice-second {the longer stubs on the right placement make branch two the worst} -constraints klayout -body {
+    wiring_test::twice_case 1 4
+} -result {0 {coil(-60,51.05) coil(60,51.05)} 0 two}
+
+test wiring-twice-swap {swapping the stubs swaps the two branches' figures exactly} -constraints klayout -body {
+    set sizes [wiring_test::sizes twice 1e-6 1e-6]
+    lassign [wiring_test::check [wiring_test::twice 4 1] $sizes {*}[wiring_test::twice_branches]] - forward
+    lassign [wiring_test::check [wiring_test::twice 1 4] $sizes {*}[wiring_test::twice_branches]] - backward
+    set forward [wiring_test::branches $forward]
+    set backward [wiring_test::branches $backward]
+    list [expr {[lindex [dict get $forward one] 0] == [lindex [dict get $backward two] 0]}] \
+        [expr {[lindex [dict get $forward two] 0] == [lindex [dict get $backward one] 0]}]
+} -result {1 1}
+
+# The right placement's 3 um stubs, with L2 set from their measured wiring
+# to put the branch 1 % of the limit over or under
+proc wiring_test::twice_limit {factor} {
+    set gds [twice 1 3]
+    lassign [check $gds [sizes twice_free 1e-6 1e-6] {*}[twice_branches]] code output
+    if {$code != 0} {
+        error "the check failed on branches of 1 uH: $output"
+    }
+    set l2 [expr {[lindex [dict get [branches $output] two] 0] * 1e-12 / (0.005 * $factor)}]
+    lassign [check $gds [sizes twice_$factor 1e-6 $l2] {*}[twice_branches]] code output
+    set figures [dict get [branches $output] two]
+    list $code [lindex $figures 2] [format %.3f [lindex $figures 1]] [regexp -line {^verdict (.*)$} $output -> verdict] $verdict
+}
+
+test wiring-twice-limit-over {a placement's wiring 1 % over 0.5 % of its branch fails} -constraints klayout -body {
+    wiring_test::twice_limit 1.01
+} -result {1 FAIL 0.505 1 {FAIL two}}
+
+test wiring-twice-limit-under {a placement's wiring 1 % under 0.5 % of its branch passes} -constraints klayout -body {
+    wiring_test::twice_limit 0.99
+} -result {0 PASS 0.495 1 PASS}
+
+# The pads' cuts centred on the pins' edges, as the hub's capacitors lie
+# under the leads' ends: no strip, so no wiring
+test wiring-on-edge {a device pin on the spiral pin's edge gives no wiring} -constraints klayout -body {
+    lassign [wiring_test::check [wiring_test::twice 0 0] [wiring_test::sizes twice 1e-6 1e-6] \
+        {*}[wiring_test::twice_branches]] code output
+    list $code [llength [regexp -all -inline -line {^wire \S+ \S+ pad\[\d\] none, the device pin lies on the pin's edge 0\.0000 pH$} $output]] \
+        [dict get [wiring_test::branches $output] one] [dict get [wiring_test::branches $output] two]
+} -result {0 4 {0.0000 0.0000 PASS} {0.0000 0.0000 PASS}}
+
+test wiring-twice-crossed {a branch on one pin of each placement fails with one line} -constraints klayout -body {
+    wiring_test::refused [wiring_test::check [wiring_test::twice 1 1] [wiring_test::sizes twice 1e-6 1e-6] \
+        --branch one coil A1,B2 l1_h] {^wiring_check: error: branch one: 0 of the placed spirals of cell coil lie on nets A1 B2 with both pins, not one$}
+} -result {2 1 1}
+
+# --------------------------------------------------------------------------
 # Inputs that stop the check
 # --------------------------------------------------------------------------
 
@@ -358,5 +448,15 @@ test wiring-rtps-load {the drawn load's wiring is within 0.5 % of each branch} -
     close $channel
     list [regexp -line {^verdict PASS$} $text] [regexp -all -line {^branch L[12] .* PASS$} $text]
 } -result {1 2}
+
+# The hub: each lead ends on the centroid of its capacitor's cuts, and each
+# spiral cell is placed twice
+test wiring-rtps-hybrid {the drawn hybrid's wiring is within 0.5 % of each arm} -body {
+    set report [file join $::root build report wiring_rtps_hybrid.txt]
+    set channel [open $report r]
+    set text [read $channel]
+    close $channel
+    list [regexp -line {^verdict PASS$} $text] [regexp -all -line {^branch (north|east|south|west) rtps_spiral_h[sp]\(\S+\) .* PASS$} $text]
+} -result {1 4}
 
 cleanupTests

@@ -9,6 +9,11 @@
 #   wiring_cases.py load OUT.gds [KEY=VALUE ...]
 #       writes a load-like cell "load" with two spiral-like cells facing
 #       each other across a gap (settings in LOAD below)
+#   wiring_cases.py twice OUT.gds FIRST SECOND
+#       writes a cell "twice" with one spiral-like cell placed twice, 120 um
+#       apart, each pin on a stub straight down to a pad FIRST (left
+#       placement, nets A1 B1) or SECOND um (right, nets A2 B2) from the
+#       pin's edge; 0 puts the pad's cuts on the edge, as the hub's nodes
 #   wiring_cases.py lead OUT.gds GEOMETRY EXTEND
 #       writes a cell "leads" holding a spiral drawn from GEOMETRY (lines
 #       "marker", "m7" and "lead" with the points of spiral::geometry) and
@@ -155,6 +160,26 @@ def load(path, settings):
     layout.write(path)
 
 
+def twice(path, first, second):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("twice")
+    width, space = LOAD["width"], LOAD["space"]
+    half = space / 2
+    spiral = coil(layout, "coil", width, space)
+    landing = pad(layout, "pad", PAD)
+
+    # The coil's pins face down with their edges at y = -2
+    for suffix, x, reach in (("1", -60.0, first), ("2", 60.0, second)):
+        top.insert(db.DCellInstArray(spiral.cell_index(), db.DTrans(db.DVector(x, 0))))
+        for net, x1, x2 in (("A", -half - width, -half), ("B", half, half + width)):
+            middle = x + (x1 + x2) / 2
+            box(top, layout, TOP_METAL2, x + x1, -2, x + x2, -2 - reach - PAD / 2)
+            top.insert(db.DCellInstArray(landing.cell_index(), db.DTrans(db.DVector(middle, -2 - reach))))
+            text(top, layout, TEXT_TM2, net + suffix, middle, -2 - reach - PAD / 2 + 0.5)
+    layout.write(path)
+
+
 def leads(path, geometry, extend):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -214,11 +239,14 @@ def main(argv):
             settings[key] = value if isinstance(LOAD[key], str) else type(LOAD[key])(float(value))
         load(argv[1], settings)
         return 0
+    if len(argv) == 4 and argv[0] == "twice":
+        twice(argv[1], float(argv[2]), float(argv[3]))
+        return 0
     if len(argv) == 4 and argv[0] == "lead":
         leads(argv[1], argv[2], float(argv[3]))
         return 0
     print("usage: wiring_cases.py bars LENGTH WIDTH DISTANCE FREQ | load OUT.gds [KEY=VALUE ...] "
-          "| lead OUT.gds GEOMETRY EXTEND", file=sys.stderr)
+          "| twice OUT.gds FIRST SECOND | lead OUT.gds GEOMETRY EXTEND", file=sys.stderr)
     return 2
 
 

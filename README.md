@@ -10,7 +10,7 @@ Two commands do all the work from a clone.
 
 | Command     | What it does |
 |-------------|--------------|
-| `make`      | Main job: characterises the varactors and solves the spiral table at tt, ss and ff, runs the sizer on `spec/rtps60.tcl` with the drawn-array table, builds the varactor arrays, the spirals, the reflective load and the lumped hybrid, their own extracted netlists, the load's wiring check and the hybrid's coupling check, measures the drawn arrays and runs the pre-layout check (`build/`) |
+| `make`      | Main job: characterises the varactors and solves the spiral table at tt, ss and ff, runs the sizer on `spec/rtps60.tcl` with the drawn-array table, builds the varactor arrays, the spirals, the reflective load and the lumped hybrid, their own extracted netlists, the wiring checks of the load and the hybrid and the hybrid's coupling check, measures the drawn arrays and runs the pre-layout check (`build/`) |
 | `make test` | Runs the main job, every unit test (`tests/all.tcl`), the drawn-array check and `signoff run signoff/rtps.toml` whole |
 
 `make table` copies the varactor and spiral tables and the spiral model just built over the committed ones, `make drawn-table` the drawn-array table (section 6) and `make coupling-table` the mutual inductances of the hybrid's spirals (section 8). `make benchmark` times the load models against ngspice, and `make benchmark-spirals` the spiral table. CI (`.ci/run`) installs the Debian packages it uses, runs `make test` with an empty HOME and prints `signoff/pending`.
@@ -111,7 +111,7 @@ Each cell has one Magic Tcl file under `layout/`, which calls a generator (`layo
 
 The reflective load cell `rtps_load` and its varactor arrays `rtps_c1` and `rtps_c2` get their schematics from `incphase size` in `build/cells/`, written from the load's description (`doc/models.rst`, section 2) with one sg13_lv_nmos per finger and `rfmode=1`. The load cell calls the arrays, writes each spiral as the kit's inductor2 on VSS (the form in which the kit's LVS finds it in the load), and holds Cbyp and Rfeed. Both are drawn at the sizes that `build/sizes.tcl` gives in `cbyp_w_um`, `cbyp_l_um`, `rfeed_w_um` and `rfeed_l_um`: Cbyp as a cap_cmim strip 8 um wide, so that it fits under L2's T pin in the gap between the spirals, and Rfeed as a straight rppd 0.5 um wide. The netlists and schematics take the same keys, and the writers stop where a drawn value is more than 1 % off `cbyp_f` or `rfeed_ohm`. Magic's cap_cmim generator limits w and l to 30 um, so the strip (82.73 um long for 1 pF) is drawn as plain layers; the kit's DRC allows one MIM of up to 5625 um2 (MIM.g).
 
-`layout/rtps_load.tcl` draws the load from `build/sizes.tcl` around its spirals and arrays as built. L2 and L1 face each other with their pins across a gap over C1, C2's pad lies against L1's B pin and Cbyp under L2's T pin, so every RF join is a pad over the device it lands on. Its own extracted netlist, which signoff simulates, is written by `extract/load_extract.py`: Magic's extraction of the cell without its spirals, as signoff extracts a cell with parasitics "c", every sg13_lv_nmos with `rfmode=1 pre_layout=0`, and each spiral from its device rule with its nets found from the drawn metal. A node that only capacitors reach, the body of rppd in Magic's netlist, is joined to the net it couples to most, ground included, because the kit's rppd model already holds the body's capacitance to the substrate. The interconnect check `extract/wiring_check.py` then holds the wiring of each spiral's branch under 0.5 % of its inductance (`build/report/wiring_rtps_load.txt`, `doc/models.rst`, section 6). `layout/rtps_hybrid.tcl` draws the hybrid: its four spirals point at one hub from its four sides, each lead runs to the middle of its neighbour's lead, and the square where two leads cross is a port, with its cap_cmim under it. The placement rule is `layout/hub.tcl`, which the sizer also uses to give the hub's spirals their leads. The hybrid's own netlist is written by `extract/load_extract.py` as the load's, without varactors, and `extract/coupling_check.py` computes the mutual inductance of every pair of its placed spirals and fails a pair over 1 % (`build/report/coupling_rtps_hybrid.txt`, `doc/models.rst`, section 8). Its CSV of mutuals is committed as `characterise/hybrid_mutuals.csv` by `make coupling-table`; the sizer reads the committed one, and signoff's rebuilt check compares it with the one built. `make drawing` builds every cell's GDS and schematic and the spirals' netlists, and `make layout` adds the load's and the hybrid's own extractions, the wiring check and the coupling check. The hybrid bench `benches/hybrid.sp` gives its match, isolation, imbalance, quadrature error and loss per pass over 58-62 GHz on the extracted cell.
+`layout/rtps_load.tcl` draws the load from `build/sizes.tcl` around its spirals and arrays as built. L2 and L1 face each other with their pins across a gap over C1, C2's pad lies against L1's B pin and Cbyp under L2's T pin, so every RF join is a pad over the device it lands on. Its own extracted netlist, which signoff simulates, is written by `extract/load_extract.py`: Magic's extraction of the cell without its spirals, as signoff extracts a cell with parasitics "c", every sg13_lv_nmos with `rfmode=1 pre_layout=0`, and each spiral from its device rule with its nets found from the drawn metal. A node that only capacitors reach, the body of rppd in Magic's netlist, is joined to the net it couples to most, ground included, because the kit's rppd model already holds the body's capacitance to the substrate. The interconnect check `extract/wiring_check.py` then holds the wiring of each spiral's branch under 0.5 % of its inductance (`build/report/wiring_rtps_load.txt`, `doc/models.rst`, section 6). `layout/rtps_hybrid.tcl` draws the hybrid: its four spirals point at one hub from its four sides, each lead runs to the middle of its neighbour's lead, and the square where two leads cross is a port, with its cap_cmim under it. The placement rule is `layout/hub.tcl`, which the sizer also uses to give the hub's spirals their leads. The hybrid's own netlist is written by `extract/load_extract.py` as the load's, without varactors. The wiring check runs on each of its four arms, a spiral cell placed twice being told apart by its nets (`build/report/wiring_rtps_hybrid.txt`), and `extract/coupling_check.py` computes the mutual inductance of every pair of its placed spirals and fails a pair over 1 % (`build/report/coupling_rtps_hybrid.txt`, `doc/models.rst`, section 8). Its CSV of mutuals is committed as `characterise/hybrid_mutuals.csv` by `make coupling-table`; the sizer reads the committed one, and signoff's rebuilt check compares it with the one built. `make drawing` builds every cell's GDS and schematic and the spirals' netlists, and `make layout` adds the load's and the hybrid's own extractions, both wiring checks and the coupling check. The hybrid bench `benches/hybrid.sp` gives its match, isolation, imbalance, quadrature error and loss per pass over 58-62 GHz on the extracted cell.
 
 The spiral model for ngspice is `models/spiral.lib`, given to signoff as `spice.include`. It holds the spiral's L and R with its leads. The device rule measures each spiral's w, s, d, turns and lead from the drawn metal and writes the substrate branch at each pin and the capacitance between the pins beside the device, with the wiring beyond the pins. The datasheet, with the spirals' L, R and Q at every corner, is `doc/datasheet.rst`.
 
