@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 JOBS    ?= $(shell nproc)
 export PDK_ROOT
 
-.PHONY: all characterise spirals table size prelayout drawing layout drawn drawn-table drawn-check coupling-table test unit signoff benchmark benchmark-spirals clean
+.PHONY: all characterise spirals table size prelayout drawing layout drawn drawn-table drawn-check coupling-table em test unit signoff benchmark benchmark-spirals clean
 
 all: characterise spirals size layout drawn prelayout
 
@@ -85,6 +85,34 @@ coupling-table: build/report/coupling_rtps_hybrid.txt
 
 drawn-check: build/characterise/drawn_arrays.csv
 	tclsh bin/incphase check-drawn
+
+# --------------------------------------------------------------------------
+# Field solves, outside CI
+# --------------------------------------------------------------------------
+# Palace and gds2palace at pinned versions in a virtual environment under
+# build/em. Every spiral of the reference set and every drawn spiral is
+# solved as a two-port, EM_JOBS solves at once on EM_RANKS MPI ranks each,
+# into its committed case under tests/cases; a case of the same geometry
+# is kept.
+
+EM_PYTHON   ?= python3
+EM_RANKS    ?= 4
+EM_JOBS     ?= 2
+EM_CELLSIZE ?= 3
+EM_VENV     := build/em/venv
+EM_PACKAGES := palace-solver==0.18.1.post5 gds2palace==0.9.2
+
+$(EM_VENV)/installed:
+	rm -rf $(EM_VENV)
+	$(EM_PYTHON) -m venv $(EM_VENV)
+	$(EM_VENV)/bin/pip install -q $(EM_PACKAGES)
+	echo "$(EM_PACKAGES)" > $@
+
+em: $(EM_VENV)/installed $(SPIRAL_NETLISTS)
+	@mkdir -p build/em
+	tclsh characterise/em_cells.tcl > build/em/cells.txt
+	EM_PYTHON=$(EM_VENV)/bin/python PYTHON_EXE=$(PYTHON_EXE) EM_RANKS=$(EM_RANKS) EM_CELLSIZE=$(EM_CELLSIZE) \
+		EM_RUNS=build/em/runs xargs -P $(EM_JOBS) -L 1 characterise/em_solve.sh < build/em/cells.txt
 
 # --------------------------------------------------------------------------
 # Tests and sign-off

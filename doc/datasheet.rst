@@ -90,6 +90,39 @@ Every spiral of the design is a one-turn octagonal TopMetal2 inductor of the kit
 
 The solve was compared with a 3D finite-element solve (Palace) of three drawn cells. For the one-turn load cell of an earlier run (w 9, d 50.95 um) its L between the pins at 60 GHz is 7.2 % low (98.6 against 106.3 pH), because the capacitance between the pins that the model holds is short of the field solve's, and for the hybrid spiral of that run within 5 % (test ``peec-palace-*`` in ``spiral_peec.test``). That is more than the 3 % L variant of section 4, so the spread margins of the L variants are the figures to watch after extraction. The hub's leads, about 27 and 31 um longer than the load's, carry about 0.39 pH and 0.016 ohm per um of both leads (Q about 9), so the hybrid's spirals have a lower Q than a spiral of the same L with 32 um leads.
 
+Each drawn spiral was solved as a two-port with Palace over the ground it has in the circuit, with the loop of its ports' short standard taken off (run em-2026-12-23, ``doc/models.rst``, section 9). The table sets the field solve beside the model at 60 GHz, tt. The model is not fitted to these solves yet, and every row misses the acceptance of 3 % in L, 15 % in Q and 10 % in C (listed misses ``em-accept-l1``, ``-l2``, ``-hs`` and ``-hp``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Spiral
+     - Leff across the pins, solve / model (pH)
+     - L between the pins, solve / model (pH)
+     - C between the pins, solve / model (fF)
+     - Q across the pins, solve / model
+   * - rtps_spiral_l1 (L1)
+     - 593.5 / 399.5
+     - 306.0 / 310.0
+     - 10.11 / 2.73
+     - 12.7 / 31.7
+   * - rtps_spiral_l2 (L2)
+     - 224.3 / 186.6
+     - 162.8 / 160.0
+     - 10.43 / 3.19
+     - 22.9 / 32.0
+   * - rtps_spiral_hs (hybrid through arm)
+     - 103.4 / 97.5
+     - 90.4 / 89.7
+     - 9.00 / 4.13
+     - 18.7 / 18.5
+   * - rtps_spiral_hp (hybrid cross arm)
+     - 170.5 / 147.2
+     - 128.7 / 126.9
+     - 12.27 / 4.70
+     - 20.6 / 22.4
+
+The L between the pins agrees within 1.8 %, and the capacitance between the pins is 2.2 to 3.7 times the model's, so L1 and L2 read 49 % and 20 % more effective L and much less Q than the model at 60 GHz. Every load and hybrid row met on the model rests on that gap until the model is fitted and the design sized again.
+
 4. Phase shifter before layout
 ==============================
 

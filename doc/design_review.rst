@@ -5,7 +5,7 @@ Design review
 1. Findings of the plan review
 ==============================
 
-The review of the plan found nine failing cases, R1 to R9, and its second reading R10 to R15. Each row gives the case, its severity, the change made for it and what covers it now. A test named in the last column is in ``tests/`` and runs in ``make test``. Where the part does not exist yet, the column names the step of the plan (Order of work, section 5) that adds the cover.
+The review of the plan found nine failing cases, R1 to R9, its second reading R10 to R15, and its reading of the field solves R16 to R20, of which R18 comes with the field solves of the drawn hybrid and load. Each row gives the case, its severity, the change made for it and what covers it now. A test named in the last column is in ``tests/`` and runs in ``make test``. Where the part does not exist yet, the column names the step of the plan (Order of work, section 5) that adds the cover.
 
 .. list-table::
    :header-rows: 1
@@ -91,6 +91,26 @@ The review of the plan found nine failing cases, R1 to R9, and its second readin
      - low
      - The bleed stays on the through port, and its capacitance is taken out of that port's drawn capacitor XCN2. The sizer's hybrid network carries the bleed at every corner as the kit's rppd gives it at 60 GHz (1.9 fF behind 70 ohm, beside 20 kohm scaled by the resistor corner and temperature), with the same smaller capacitor.
      - ``run-match-symmetric`` in ``prelayout.test`` (S11 and S22 of the deck within 0.01 of each other in every state, at every frequency and corner, where the capacitance left on the port parted them by 0.023 to 0.029), ``bleed-match-agrees`` and ``bleed-capacitance-left`` in ``network.test`` (the same bound on the sizer's network, and over 0.03 with the capacitance left on the port), ``bleed-kit`` in ``writers.test`` (ngspice gives the written bleed's R within 1 % and its admittance at 60 GHz within 2 % of the model) and ``netlist-bleed-port`` in ``writers.test``. The hybrid bench on the extracted hybrid cell gives S11 and S22 within 1.1 dB of each other at every corner (-19.1 and -20.1 dB at tt, -14.9 and -14.2 dB at ss, -13.8 and -14.6 dB at ff); the field solve of the drawn cell has them within 1.5 dB at 58 to 62 GHz. The first extraction put the drawn rppd's body, 5.25 fF to the substrate, on THROUGH and gave S22 3.5 dB worse than S11 at ss; the kit's rppd model already holds that capacitance, so the own extraction now joins such a body to ground (``load-extract-island-ground`` in ``load_extract.test``).
+   * - R16
+     - The spiral model was checked on three small cells only, and the search chose cells up to three times larger, where the model's capacitance between the pins is 1.4 to 2.2 times short and signoff, simulating the same model, cannot see it.
+     - high
+     - Open in part. ``make em`` solves every cell of a fixed reference set and every drawn spiral as a two-port with Palace, each pin over the ground it has in the circuit, and commits each case (``doc/models.rst``, section 9). The fit of the capacitive and substrate part and the re-size on it are not done yet.
+     - ``em-cases-committed`` in ``em.test`` (every reference and drawn spiral has a case of its geometry). ``em-accept-*`` hold the model to every case; on run em-2026-12-23 the model misses on all 19 cells, with the C between the pins 1.9 to 4.0 times short, and the misses are listed with their figures in ``signoff/pending``.
+   * - R17
+     - The field solves also put L above the filament solve, so a fit of capacitances alone would make a capacitance stand in for an error of L.
+     - high
+     - The acceptance holds the model's C between the pins within 10 % of the case's own, beside the bounds on L, Q and resonance. On the one-turn reference cells below resonance the solves' L, with the ports' loop taken off, lies within -2.7 % and +3.0 % of the filament solve (run em-2026-12-23), so the L correction of the fit is small.
+     - ``em-c-over`` and ``em-c-under`` in ``em.test`` (a model C 11 % over the case's fails, 9 % passes). The fit is not done yet.
+   * - R19
+     - With the drawn spirals in the fitted set and diameters written to 0.01 um, every re-size moved the coefficients, which moved the optimum, with no end.
+     - high
+     - The reference set is fixed and versioned (``characterise/em_reference.txt``, reference-1), and the drawn spirals are validation cases only, each named by its role and geometry so that a solve is kept while its geometry holds. The sizer's 0.5 um grid comes with the fit.
+     - ``em-gate-*`` in ``em.test`` (a missing, stale or garbled case or short standard fails the gate, and so does a drawn spiral measured other than its case).
+   * - R20
+     - Most solved resonances lie above the 50 to 70 GHz sweep, so a 5 % bound on them is an extrapolation.
+     - low
+     - The acceptance judges the resonance only where the solve's lies below 85 GHz.
+     - ``em-resonance-under``, ``em-resonance-over`` and ``em-resonance-high`` in ``em.test``.
 
 2. Cases of the second review
 =============================

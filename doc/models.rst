@@ -355,3 +355,163 @@ The figures are partial inductances of open paths. Each spiral's pins lie 12 to 
 - the wiring beyond the spirals' pins and its coupling to the spirals, which the wiring check (section 6) measures branch by branch without the spirals' turns;
 - the return current, the substrate and the metal of other devices, so every figure is for the spirals alone;
 - the corners, because the solve is at 27 degC and typical resistivity.
+9. Field solves of the spirals
+==============================
+
+The spiral model rests on the filament solve and on the device rule's closed forms for the capacitances and the substrate. Both are checked against the field solver Palace, which the project did not write. ``make em`` runs the solves outside CI: it installs palace-solver 0.18.1.post5 and gds2palace 0.9.2 into ``build/em/venv``, draws each cell with the spiral generator (``spiral::write``), measures it with the device rule and solves it in its own run folder under ``build/em/runs``, ``EM_JOBS`` solves at once on ``EM_RANKS`` MPI ranks each (2 and 4 by default). The cells are the reference set of ``characterise/em_reference.txt`` (version reference-1, 15 cells: one and two turns, w 4 to 24 um, d from the least of the table to 200 um, the load's 32 um leads and the hub's 60 and 64 um) and the four drawn spirals of ``build/sizes.tcl``. A drawn spiral's case is named by its role and geometry, so a re-size that keeps the geometry keeps its solve. A case whose geometry, set and ground match is kept.
+
+Each cell is solved as a two-port at 50, 55, 60, 65 and 70 GHz with gds2palace's SG13G2_FEM_200um stack-up, solid conductors with skin layers, a conductive substrate, an absorbing boundary 50 um out, cells refined to 3 um and order 2 (``characterise/palace_spiral.py``). Each pin is referred to the ground that it has in the circuit. The load's spirals sit over C1 and C2, whose substrate rings are the nearest ground, so their cells get a Metal1 plate; the hub's spirals end over the node capacitors, whose plate is Metal5, so theirs get a Metal5 plate. The plate is 2 um long and runs under both lead ends. Each port is a vertical sheet across its lead, 1 um in from the lead's end, from the lead's metal down to the plate.
+
+The sheets and the plate close a loop of their own, which the circuit does not have in that place: on the smallest cell (ref01, w 4 um, d 20 um) it is 9.7 pH of 49.2 pH. Every case therefore comes with the short standard of its ports, the same leads, plate and sheets with the lead ends joined by a bar 2 um beyond the plate and no spiral, solved once for each lead metal, w, s and ground (``tests/cases/em_short_*.txt``). The loop of the short (1/Y11) is taken off the case's impedances. The bar and the 2 um of leads under it go with it, so the L left is a little low. That standard has not been compared with another.
+
+The figures of a case follow from its Y matrix: across the pins with neither grounded, Z = (Y11 + Y22 + Y12 + Y21) / det Y; from LA with LB grounded, Z = 1/Y11; and the element between the pins, with L and C from 1/Leff = 1/L - w^2 C by least squares over the sweep and the self-resonance from them. With the short, the element is what is left of the across impedance beside the two shunts in series. The model is the device rule's netlist of the same cell on ``models/spiral.lib`` in ngspice at 27 degC and rmetal 1, as signoff simulates it (``characterise/em_cases.py``). It must agree with the solve within 3 % of effective L and 15 % of Q at 55, 60 and 65 GHz, across and grounded, within 10 % of the C between the pins, and within 5 % of the self-resonance where the solve's lies below 85 GHz. The tests ``em-hand-*`` hold the figures to hand calculations of pi networks, ``em-model-second-simulation`` holds the ngspice side to the numpy side on one network, and ``em-*-over`` and ``em-*-under`` put a model just past and just inside each bound.
+
+The table gives each cell at 60 GHz from run em-2026-12-23, the solve with the loop of its short standard taken off beside the model, with the C at LA the shunt Im(Y11 + Y12)/w. The cells named l1, l2, hs and hp are the drawn spirals of run hub-2026-12-23 (``rtps_spiral_l1``, ``rtps_spiral_l2``, ``rtps_spiral_hs`` and ``rtps_spiral_hp``). A negative Leff or Q lies past the self-resonance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - turns / w / d / lead / ground
+     - Leff at 60 GHz, solve / model (pH)
+     - L, solve / model (pH)
+     - C between the pins, solve / model (fF)
+     - Q at 60 GHz, solve / model
+     - C at LA, solve / model (fF)
+   * - ref01
+     - 1 / 4 / 20 / 32 / Metal1
+     - 39.5 / 41.2
+     - 39.4 / 40.5
+     - 0.31 / 2.05
+     - 11.3 / 10.9
+     - 0.79 / 1.28
+   * - ref02
+     - 1 / 4 / 200 / 32 / Metal1
+     - 1467.2 / 701.1
+     - 536.8 / 551.1
+     - 7.85 / 2.05
+     - 6.4 / 23.9
+     - 0.94 / 1.37
+   * - ref03
+     - 1 / 8 / 60 / 32 / Metal1
+     - 128.0 / 123.0
+     - 114.8 / 116.0
+     - 5.75 / 2.28
+     - 21.8 / 22.6
+     - 1.25 / 2.36
+   * - ref04
+     - 1 / 12 / 120 / 32 / Metal1
+     - 360.6 / 289.4
+     - 243.4 / 246.0
+     - 8.55 / 2.50
+     - 19.1 / 30.9
+     - 1.70 / 3.58
+   * - ref05
+     - 1 / 16 / 180 / 32 / Metal1
+     - 1018.2 / 528.9
+     - 375.1 / 381.6
+     - 10.82 / 2.73
+     - 7.7 / 29.9
+     - 2.08 / 4.82
+   * - ref06
+     - 1 / 20 / 100 / 32 / Metal1
+     - 247.3 / 206.5
+     - 178.5 / 177.2
+     - 9.75 / 2.96
+     - 22.4 / 32.0
+     - 2.42 / 5.36
+   * - ref07
+     - 1 / 24 / 75 / 32 / Metal1
+     - 154.3 / 134.3
+     - 123.8 / 120.2
+     - 9.82 / 3.19
+     - 25.7 / 30.0
+     - 2.80 / 5.92
+   * - ref08
+     - 1 / 24 / 200 / 32 / Metal1
+     - 1922.8 / 640.9
+     - 7.3 / 398.8
+     - 1122.25 / 3.19
+     - 3.3 / 26.1
+     - 2.89 / 6.97
+   * - ref09
+     - 1 / 10 / 40 / 60 / Metal5
+     - 88.4 / 86.5
+     - 80.2 / 80.9
+     - 7.51 / 3.98
+     - 16.2 / 15.8
+     - 1.30 / 3.33
+   * - ref10
+     - 1 / 16 / 60 / 60 / Metal5
+     - 137.5 / 124.7
+     - 112.3 / 111.4
+     - 10.57 / 4.33
+     - 20.1 / 20.7
+     - 1.89 / 4.83
+   * - ref11
+     - 1 / 24 / 90 / 64 / Metal5
+     - 257.3 / 200.4
+     - 163.5 / 161.3
+     - 14.42 / 5.01
+     - 18.5 / 24.3
+     - 2.59 / 7.01
+   * - ref12
+     - 2 / 4 / 30 / - / Metal1
+     - 284.1 / 230.6
+     - 203.0 / 193.3
+     - 9.50 / 4.80
+     - 9.6 / 9.3
+     - 0.86 / 2.22
+   * - ref13
+     - 2 / 10 / 120 / - / Metal1
+     - -285.3 / -1104.7
+     - 531.6 / 801.6
+     - 37.47 / 12.07
+     - -23.1 / -19.3
+     - 1.54 / 5.90
+   * - ref14
+     - 2 / 16 / 70 / - / Metal1
+     - -448.0 / 4027.4
+     - 399.9 / 443.1
+     - 32.35 / 10.97
+     - -16.3 / 0.6
+     - 2.23 / 8.36
+   * - ref15
+     - 2 / 24 / 95 / - / Metal1
+     - -183.8 / -571.9
+     - 355.7 / 599.7
+     - 57.07 / 17.87
+     - -22.3 / -19.2
+     - 3.09 / 12.57
+   * - l1
+     - 1 / 16 / 152 / 32.00 / Metal1
+     - 593.5 / 399.5
+     - 306.0 / 310.0
+     - 10.11 / 2.73
+     - 12.7 / 31.7
+     - 2.09 / 4.72
+   * - l2
+     - 1 / 24 / 95.01 / 32.00 / Metal1
+     - 224.3 / 186.6
+     - 162.8 / 160.0
+     - 10.43 / 3.19
+     - 22.9 / 32.0
+     - 2.87 / 6.18
+   * - hs
+     - 1 / 14 / 47.68 / 58.61 / Metal5
+     - 103.4 / 97.5
+     - 90.4 / 89.7
+     - 9.00 / 4.13
+     - 18.7 / 18.5
+     - 1.68 / 4.26
+   * - hp
+     - 1 / 20 / 70.17 / 62.61 / Metal5
+     - 170.5 / 147.2
+     - 128.7 / 126.9
+     - 12.27 / 4.70
+     - 20.6 / 22.4
+     - 2.28 / 5.90
+
+Below resonance the element between the pins carries the filament solve's L: on the one-turn cells its L lies within -2.7 % and +3.0 % of the model's. What the model lacks is the capacitance between the pins, which the solves put at 1.9 to 4.0 times the device rule's Cab on every cell but the smallest and ref08, and the substrate loss of the large cells, whose Q falls to 0.13 to 0.4 of the model's where d is 150 um or more. The device rule's substrate branch gives 1.6 to 4.1 times the shunt at each pin that the solves show. The two-turn cells of w 10 um and more resonate below 60 GHz in the solve, and ref08 (w 24 um, d 200 um) lies so near its resonance that the fit of L and C fails on it. The model misses the acceptance on all 19 cells: on ref01, ref03 and hs by its effective L at 65 GHz (+4.3 %, -4.9 % and -6.7 % across) and its C, on ref09 by its C alone, and on the rest by L, Q and C together. Each miss is a listed miss ``em-accept-*`` with its figures. The fit of the capacitance between the pins, the substrate branch and a lateral path to the reference set, which these figures call for, is not done yet.
+
+Half the cell size (1.5 um) moved the effective L across the pins by +1.5 % and the Q by +1.3 % on ref01 (140,202 unknowns, 180 s), and by +0.7 % and +4.4 % on hs (405,274 unknowns, 624 s and 4.2 GB on 4 ranks), at 60 GHz, within the 2 % and 5 % asked of the mesh. The Q of the cases is therefore a little low, by up to 4 % on the hub's cells.

@@ -5,13 +5,12 @@
 # Runs outside CI. Set-up and the run of the committed case, from the
 # repository root:
 #
-#   /root/.pyenv/versions/3.11.7/bin/python3 -m venv /root/palace-venv
-#   /root/palace-venv/bin/pip install palace-solver==0.18.1.post5 gds2palace==0.9.2
+#   make build/em/venv/installed
 #
 #   make build/gds/rtps_hybrid.gds
-#   /root/palace-venv/bin/python tests/reference/palace_hybrid.py \
+#   build/em/venv/bin/python tests/reference/palace_hybrid.py \
 #     build/gds/rtps_hybrid.gds rtps_hybrid -ranks 6 \
-#     -work /tmp/palace_hybrid -out tests/cases/palace_rtps_hybrid.txt
+#     -work build/em/hybrid -out tests/cases/palace_rtps_hybrid.txt
 #
 # -model builds the mesh and the Palace configuration and stops before the
 # solve. The run is stopped after -limit minutes (60), which
@@ -21,7 +20,6 @@
 import argparse
 import csv
 import datetime
-import json
 import math
 import os
 import re
@@ -35,16 +33,19 @@ import gdspy
 import numpy
 
 import gds2palace
-from gds2palace import gds_reader, simulation_setup, stackup_reader, utilities
+from gds2palace import simulation_setup
 
 import palace_solver
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, os.pardir, "characterise"))
+import palace_common  # noqa: E402
+from palace_common import CONDUCTOR, STACKUP  # noqa: E402
 
 
 # --------------------------------------------------------------------------
 # Settings
 # --------------------------------------------------------------------------
 
-STACKUP        = "SG13G2_FEM_200um.xml"
 NODES          = ("IN", "THROUGH", "COUPLED", "OUT")
 PORT_LAYERS    = (201, 202, 203, 204)
 PORT_THICKNESS = 0.1
@@ -56,10 +57,6 @@ BETWEEN        = ("TopVia1", "MIM", "Vmim", "TopMetal1", "TopVia2")
 Z0             = 50.0
 FREQUENCIES    = (58e9, 60e9, 62e9)
 MARGIN         = 50.0
-VIA_MERGE      = 1.2
-CONDUCTOR      = "solve_inside_skin"
-ESTIMATOR_TOL  = 1e-2
-ESTIMATOR_ITS  = 100
 OOM_SCORE      = 500
 POLL           = 5
 TERM_POLLS     = 12
@@ -208,56 +205,12 @@ def prepare(gds_path, cell_name, metals, path):
 # --------------------------------------------------------------------------
 
 def build(model_gds, cell_name, work, cellsize):
-    stackup = utilities.get_stackup_path(STACKUP)
-    materials, dielectrics, metals = stackup_reader.read_substrate(stackup)
-
     ports = simulation_setup.all_simulation_ports()
     for number, layer in enumerate(PORT_LAYERS, start=1):
         ports.add_port(simulation_setup.simulation_port(
             portnumber=number, voltage=1, port_Z0=Z0, source_layernum=layer,
             from_layername=PAD_METAL, to_layername=PLATE_METAL, direction="-z"))
-
-    polygons = gds_reader.read_gds(
-        model_gds, metals.getlayernumbers() + ports.portlayers, purposelist=[0],
-        metals_list=metals, merge_polygon_size=VIA_MERGE, cellname=cell_name)
-
-    settings = {
-        "unit": 1e-6,
-        "margin": MARGIN,
-        "fpoint": list(FREQUENCIES),
-        "refined_cellsize": cellsize,
-        "conductor_model": CONDUCTOR,
-        "fill_factor_correction": True,
-        "order": 2,
-        "adaptive_sweep": False,
-        "boundary": ["ABC"] * 6,
-        # Real-part coarse solve for memory, as in palace_spiral.py
-        "complex_coarse_solve": False,
-        "simulation_ports": ports,
-        "materials_list": materials,
-        "dielectrics_list": dielectrics,
-        "metals_list": metals,
-        "allpolygons": polygons,
-        "sim_path": work,
-        "model_basename": cell_name,
-        "no_gui": True,
-    }
-    config, output = simulation_setup.create_palace(ports.all_active_excitations(), settings)
-
-    with open(config) as handle:
-        data = json.load(handle)
-    data["Solver"]["Linear"].update({"EstimatorTol": ESTIMATOR_TOL, "EstimatorMaxIts": ESTIMATOR_ITS})
-    with open(config, "w") as handle:
-        json.dump(data, handle, indent=4)
-    return config, os.path.join(work, output)
-
-
-def mesh_size(work, cell_name):
-    with open(os.path.join(work, cell_name + ".msh")) as handle:
-        for line in handle:
-            if line.startswith("$Elements"):
-                return int(next(handle))
-    return 0
+    return palace_common.create(ports, model_gds, cell_name, work, cellsize, FREQUENCIES, MARGIN)
 
 
 # Heights of the stack-up that the case reports: the port's span and the
@@ -383,16 +336,6 @@ def progress(work):
 
 
 # The unknowns of the Nedelec space and the total of the peak memory table
-def log_figures(work):
-    with open(os.path.join(work, "palace.log")) as handle:
-        text = handle.read()
-    unknowns = re.search(r"ND \(p = \d\): (\d+)", text)
-    memory = re.search(r"^Peak Memory.*?^Total +(\S+)", text, re.MULTILINE | re.DOTALL)
-    if unknowns is None or memory is None:
-        fail(f"{handle.name} gives no unknowns or peak memory")
-    return int(unknowns.group(1)), memory.group(1)
-
-
 # --------------------------------------------------------------------------
 # S-matrix
 # --------------------------------------------------------------------------
@@ -503,7 +446,7 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("cell")
     parser.add_argument("-out", required=True)
-    parser.add_argument("-work", default="/tmp/palace_hybrid")
+    parser.add_argument("-work", default="build/em/hybrid")
     parser.add_argument("-cellsize", type=float, default=2.0)
     parser.add_argument("-ranks", type=int, default=6)
     parser.add_argument("-limit", type=float, default=60.0, help="minutes of wall time for the whole run")
@@ -515,16 +458,15 @@ def main():
     started = time.monotonic()
     deadline = started + args.limit * 60
 
-    stackup = utilities.get_stackup_path(STACKUP)
-    stack = stack_figures(*stackup_reader.read_substrate(stackup))
-    _, _, metals = stackup_reader.read_substrate(stackup)
+    stack = stack_figures(*palace_common.stack())
+    _, _, metals = palace_common.stack()
     model_gds = os.path.join(work, args.cell + "_model.gds")
     places, mims = prepare(args.gds, args.cell, metals, model_gds)
     for number, name in enumerate(NODES, start=1):
         x, y1, y2 = places[name]
         print(f"port {number} {name}: x {x:g} um, y {y1:g} to {y2:g} um")
     config, output = build(model_gds, args.cell, work, args.cellsize)
-    elements = mesh_size(work, args.cell)
+    elements = palace_common.mesh_size(work, args.cell)
     print(f"{elements} gmsh elements, model built in {time.monotonic() - started:.0f} s")
     if args.model:
         return
@@ -536,7 +478,7 @@ def main():
              f"{elements} gmsh elements, {progress(work)}, {peak / 2 ** 30:.1f} GiB resident at most")
 
     matrices = s_matrix(output)
-    figures = log_figures(work)
+    figures = palace_common.log_figures(work)
     write_case(args.out, args, places, mims, stack, matrices, elements, figures, seconds)
     for freq_ghz, matrix in matrices:
         print(f"{freq_ghz:g} GHz  S11 {db(matrix[0, 0]):.2f}  S22 {db(matrix[1, 1]):.2f}  "

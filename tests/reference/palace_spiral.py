@@ -5,21 +5,20 @@
 # Runs outside CI. Set-up and the runs of the committed cases, from the
 # repository root:
 #
-#   /root/.pyenv/versions/3.11.7/bin/python3 -m venv /root/palace-venv
-#   /root/palace-venv/bin/pip install palace-solver==0.18.1.post5 gds2palace==0.9.2
+#   make build/em/venv/installed
 #
-#   mkdir -p /tmp/palace_ref/gds
+#   mkdir -p build/em/reference/gds
 #   for cell in "ref_spiral_l1|-turns 1 -width 9.0 -space 2.1 -diameter 50.95" \
 #               "ref_spiral_hs|-turns 1 -width 5.0 -space 2.1 -diameter 30.24" \
 #               "ref_spiral_kit_em|-turns 2 -width 5.0 -space 4.0 -diameter 55.0"; do
 #     name=${cell%%|*}; options=${cell#*|}
-#     printf 'source layout/spiral.tcl\nspiral::write %s /tmp/palace_ref/gds {%s}\n' \
-#       "$name" "$options" > /tmp/palace_ref/draw_$name.tcl
+#     printf 'source layout/spiral.tcl\nspiral::write %s build/em/reference/gds {%s}\n' \
+#       "$name" "$options" > build/em/reference/draw_$name.tcl
 #     magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-#       /tmp/palace_ref/draw_$name.tcl </dev/null
-#     /root/palace-venv/bin/python tests/reference/palace_spiral.py \
-#       /tmp/palace_ref/gds/$name.gds $name -options "$options" \
-#       -work /tmp/palace_ref/$name -out tests/cases/palace_$name.txt
+#       build/em/reference/draw_$name.tcl </dev/null
+#     build/em/venv/bin/python tests/reference/palace_spiral.py \
+#       build/em/reference/gds/$name.gds $name -options "$options" \
+#       -work build/em/reference/$name -out tests/cases/palace_$name.txt
 #   done
 #
 # At half the cell size (-cellsize 1), ref_spiral_hs gave 0.8 % more L,
@@ -29,10 +28,8 @@
 import argparse
 import csv
 import datetime
-import json
 import math
 import os
-import re
 import subprocess
 import sys
 import time
@@ -41,25 +38,24 @@ import gdspy
 import numpy
 
 import gds2palace
-from gds2palace import gds_reader, simulation_setup, stackup_reader, utilities
+from gds2palace import simulation_setup
 
 import palace_solver
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, os.pardir, "characterise"))
+import palace_common  # noqa: E402
+from palace_common import CONDUCTOR, STACKUP  # noqa: E402
 
 
 # --------------------------------------------------------------------------
 # Settings
 # --------------------------------------------------------------------------
 
-STACKUP       = "SG13G2_FEM_200um.xml"
 PORT_LAYER    = 201
 PIN_DATATYPE  = 2
 Z0            = 50.0
 FREQUENCIES   = (50e9, 60e9, 70e9)
 MARGIN        = 50.0
-VIA_MERGE     = 1.2
-CONDUCTOR     = "solve_inside_skin"
-ESTIMATOR_TOL = 1e-2
-ESTIMATOR_ITS = 100
 HERE          = os.path.dirname(os.path.abspath(__file__))
 ROOT          = os.path.dirname(os.path.dirname(HERE))
 
@@ -150,58 +146,11 @@ def prepare(gds_path, cell_name, metal_layers, path):
 # --------------------------------------------------------------------------
 
 def build(model_gds, cell_name, work, cellsize, port_layer_name):
-    stackup = utilities.get_stackup_path(STACKUP)
-    materials, dielectrics, metals = stackup_reader.read_substrate(stackup)
-
     ports = simulation_setup.all_simulation_ports()
     ports.add_port(simulation_setup.simulation_port(
         portnumber=1, voltage=1, port_Z0=Z0, source_layernum=PORT_LAYER,
         target_layername=port_layer_name, direction="x"))
-
-    polygons = gds_reader.read_gds(
-        model_gds, metals.getlayernumbers() + ports.portlayers, purposelist=[0],
-        metals_list=metals, merge_polygon_size=VIA_MERGE, cellname=cell_name)
-
-    settings = {
-        "unit": 1e-6,
-        "margin": MARGIN,
-        "fpoint": list(FREQUENCIES),
-        "refined_cellsize": cellsize,
-        "conductor_model": CONDUCTOR,
-        "fill_factor_correction": True,
-        "order": 2,
-        "adaptive_sweep": False,
-        "boundary": ["ABC"] * 6,
-        # The coarse solve on the real part alone keeps the two-turn cell under
-        # 4 GB. It costs more GMRES iterations and moved S11 there by under 1e-4 dB.
-        "complex_coarse_solve": False,
-        "simulation_ports": ports,
-        "materials_list": materials,
-        "dielectrics_list": dielectrics,
-        "metals_list": metals,
-        "allpolygons": polygons,
-        "sim_path": work,
-        "model_basename": cell_name,
-        "no_gui": True,
-    }
-    config, output = simulation_setup.create_palace(ports.all_active_excitations(), settings)
-
-    # The error estimate only steers mesh refinement, which is not used, and at
-    # its default tolerance it takes half the run.
-    with open(config) as handle:
-        data = json.load(handle)
-    data["Solver"]["Linear"].update({"EstimatorTol": ESTIMATOR_TOL, "EstimatorMaxIts": ESTIMATOR_ITS})
-    with open(config, "w") as handle:
-        json.dump(data, handle, indent=4)
-    return config, os.path.join(work, output)
-
-
-def mesh_size(work, cell_name):
-    with open(os.path.join(work, cell_name + ".msh")) as handle:
-        for line in handle:
-            if line.startswith("$Elements"):
-                return int(next(handle))
-    return 0
+    return palace_common.create(ports, model_gds, cell_name, work, cellsize, FREQUENCIES, MARGIN)
 
 
 def solve(config, ranks):
@@ -233,17 +182,6 @@ def impedance(output):
     if len(rows) != len(FREQUENCIES):
         fail(f"{path} holds {len(rows)} frequencies, not {len(FREQUENCIES)}")
     return sorted(rows)
-
-
-# The unknowns of the Nedelec space and the total of the peak memory table
-def log_figures(work):
-    with open(os.path.join(work, "palace.log")) as handle:
-        text = handle.read()
-    unknowns = re.search(r"ND \(p = \d\): (\d+)", text)
-    memory = re.search(r"^Peak Memory.*?^Total +(\S+)", text, re.MULTILINE | re.DOTALL)
-    if unknowns is None or memory is None:
-        fail(f"{handle.name} gives no unknowns or peak memory")
-    return int(unknowns.group(1)), memory.group(1)
 
 
 # --------------------------------------------------------------------------
@@ -303,24 +241,23 @@ def main():
     parser.add_argument("-ranks", type=int, default=4)
     args = parser.parse_args()
 
-    work = os.path.abspath(args.work or os.path.join("/tmp/palace_spiral", args.cell))
+    work = os.path.abspath(args.work or os.path.join("build", "em", "reference", args.cell))
     os.makedirs(work, exist_ok=True)
     leads, lead_layer = generator_geometry(args.options)
 
     started = time.monotonic()
-    stackup = utilities.get_stackup_path(STACKUP)
-    _, _, metals = stackup_reader.read_substrate(stackup)
+    _, _, metals = palace_common.stack()
     metal_layers = set(metals.getlayernumbers())
     model_gds = os.path.join(work, args.cell + "_model.gds")
     pin_layer, gap = prepare(args.gds, args.cell, metal_layers, model_gds)
     port_metal = metals.getbylayernumber(pin_layer)
     config, output = build(model_gds, args.cell, work, args.cellsize, port_metal.name)
-    elements = mesh_size(work, args.cell)
+    elements = palace_common.mesh_size(work, args.cell)
     solve(config, args.ranks)
     seconds = time.monotonic() - started
 
     rows = impedance(output)
-    figures = log_figures(work)
+    figures = palace_common.log_figures(work)
     write_case(args.out, args, leads, lead_layer, port_metal.name, gap, rows, elements, figures, seconds)
     for freq_ghz, z in rows:
         omega = 2 * math.pi * freq_ghz * 1e9

@@ -1,0 +1,58 @@
+#!/usr/bin/env bash
+# ==========================================================================
+# em_solve.sh   Draws, measures and field-solves one spiral cell
+# ==========================================================================
+# Arguments: one line of characterise/em_cells.tcl. Needs EM_PYTHON (the
+# Python of the field solver's virtual environment), PYTHON_EXE, PDK_ROOT,
+# EM_RANKS, EM_CELLSIZE and EM_RUNS. A case whose geometry and set match
+# is kept, so a solve is reused wherever the geometry recurs.
+
+set -euo pipefail
+case_file=$1 short_file=$2 name=$3 turns=$4 width=$5 space=$6 diameter=$7 lead=$8 ground=$9 set=${10}
+folder=$EM_RUNS/$name
+
+# The ports' short standard, once for each lead metal, width, space and
+# ground; the last cell to need it solves it
+solve_short() {
+    [[ -f $short_file ]] && return 0
+    echo "em: $name: solving the short standard $short_file"
+    OMP_NUM_THREADS=1 "$EM_PYTHON" characterise/palace_spiral.py "$folder/$name.gds" "$name" -rule "$folder/rule.spice" \
+        -ground "$ground" -set short -out "$short_file" -work "$folder/short" -ranks "$EM_RANKS" \
+        -cellsize "$EM_CELLSIZE" -short >"$folder/short.log" 2>&1 || { tail -20 "$folder/short.log"; exit 1; }
+}
+
+kept=0
+if [[ -f $case_file ]] && grep -q "^# set $set\$" "$case_file" \
+    && grep -q "^# ground $ground\$" "$case_file"; then
+    read -r _ _ _ nr _ w _ s _ d _ l < <(grep "^# geometry " "$case_file") || true
+    same=$(awk -v a="$nr $w $s $d $l" -v b="$turns $width $space $diameter $lead" 'BEGIN {
+        split(a, x, " "); split(b, y, " ")
+        for (i = 1; i <= 5; i++) if (y[i] != "-" && (x[i] - y[i] > 0.005 || y[i] - x[i] > 0.005)) { print 0; exit }
+        print 1 }')
+    if [[ $same == 1 ]]; then
+        echo "em: $name: kept $case_file"
+        kept=1
+        [[ ! -f $short_file ]] || exit 0
+    fi
+fi
+
+rm -rf "$folder"
+mkdir -p "$folder"
+options="-turns $turns -width $width -space $space -diameter $diameter"
+[[ $lead == - ]] || options="$options -lead $lead"
+
+# Cell from the generator, and its geometry from the device rule
+printf 'source layout/spiral.tcl\nspiral::write %s {%s} {%s}\n' "$name" "$folder" "$options" > "$folder/draw.tcl"
+magic -dnull -noconsole -rcfile "$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc" "$folder/draw.tcl" \
+    </dev/null >"$folder/draw.log" 2>&1 || { cat "$folder/draw.log"; exit 1; }
+[[ -s $folder/$name.gds ]] || { cat "$folder/draw.log"; echo "em: $name: no GDS was written" >&2; exit 1; }
+"$PYTHON_EXE" extract/spiral_rule.py "$folder/$name.gds" --cell "$name" --out "$folder/rule.spice" >"$folder/rule.log"
+
+if [[ $kept == 0 ]]; then
+    echo "em: $name: solving on $EM_RANKS ranks"
+    OMP_NUM_THREADS=1 "$EM_PYTHON" characterise/palace_spiral.py "$folder/$name.gds" "$name" -rule "$folder/rule.spice" \
+        -ground "$ground" -set "$set" -out "$case_file" -work "$folder/palace" -ranks "$EM_RANKS" \
+        -cellsize "$EM_CELLSIZE" >"$folder/solve.log" 2>&1 || { tail -20 "$folder/solve.log"; exit 1; }
+    tail -1 "$folder/solve.log"
+fi
+solve_short
