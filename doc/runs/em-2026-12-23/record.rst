@@ -7,7 +7,7 @@ This run solved every spiral of the reference set reference-1 and the four drawn
 1. Run
 ======
 
-The solves ran two at once on 4 MPI ranks each, at 3 um cells and order 2, with the unit tests and a clean-clone CI run beside them for part of the time. The queue was stopped twice and started again with the cases kept: once to add the short standards, which the first ten cells got afterwards, and once because Magic took the first names of the drawn cells (``d47.68``) for files and drew nothing, so the names now write p for the dot. ref01 to ref09 were solved by the first form of ``characterise/palace_spiral.py``, before the short standard and the shared Palace set-up (``characterise/palace_common.py``) were added to it; its cases have the same form. The last ``make em`` kept all 19 cases and 15 short standards and solved nothing.
+The solves ran two at once on 4 MPI ranks each, at 3 um cells and order 2, with the unit tests and a clean-clone CI run beside them for part of the time. The queue was stopped twice and started again with the cases kept: once to add the short standards, which the first ten cells got afterwards, and once because Magic took the first names of the drawn cells (``d47.68``) for files and drew nothing, so the names now write p for the dot. ref01 to ref09 were solved by the first form of ``characterise/palace_spiral.py``, before the short standard and the shared Palace set-up (``characterise/palace_common.py``) were added to it; its cases have the same form. After the set-up was shared, ``tests/reference/palace_hybrid.py -model`` on the drawn hybrid built the same mesh as its committed case (217,841 elements). The last ``make em`` kept all 19 cases and 15 short standards and solved nothing.
 
 The table lists every solve with its mesh, wall time and Palace's peak memory, as the case files give them. The 34 solves took 9,669 s of wall time together, so two at a time need about 81 minutes on 8 cores without other load.
 
