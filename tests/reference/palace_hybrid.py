@@ -391,7 +391,10 @@ def write_case(path, args, places, mims, stack, matrices, elements, figures, sec
     eps0 = 8.8541878128e-12
     stack_ff = eps0 * stack["permittivity"] / (stack["gap_um"] * 1e-6) * 1e3
     day = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
-    command = shlex.join([sys.executable] + sys.argv)
+    # Paths as given from the repository's root, so the case names no
+    # folder of the machine
+    command = shlex.join([os.path.relpath(sys.executable)]
+                         + [os.path.relpath(word) if os.path.isabs(word) else word for word in sys.argv])
     lines = [
         f"# {args.cell}: Palace reference of the drawn quadrature hybrid",
         "# Produced by tests/reference/palace_hybrid.py; the commands are in its top comment.",
