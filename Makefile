@@ -108,7 +108,7 @@ $(EM_VENV)/installed:
 	$(EM_VENV)/bin/pip install -q $(EM_PACKAGES)
 	echo "$(EM_PACKAGES)" > $@
 
-em: $(EM_VENV)/installed $(SPIRAL_NETLISTS)
+em: $(EM_VENV)/installed $(SPIRAL_SIZES)
 	@mkdir -p build/em
 	tclsh characterise/em_cells.tcl > build/em/cells.txt
 	EM_PYTHON=$(EM_VENV)/bin/python PYTHON_EXE=$(PYTHON_EXE) EM_RANKS=$(EM_RANKS) EM_CELLSIZE=$(EM_CELLSIZE) \

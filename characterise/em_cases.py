@@ -12,6 +12,9 @@
       no case or short standard, one of another geometry, set or ground
       (stale), or a garbled one; with --drawn, also where a drawn spiral's
       measured geometry has no drawn case
+  em_cases.py kept CASE NAME TURNS W S D LEAD GROUND SET
+      exits 0 where the case reads and is the solve of that cell (make em
+      keeps it), 1 with the reason where it is missing, stale or garbled
   em_cases.py accept CASE --netlist FILE --subckt NAME [--include FILE] [--short CASE]
       the model of NAME (ports LA LB) in ngspice against the case, with
       the loop of the ports' short standard taken off the case
@@ -292,6 +295,34 @@ def same(first, second):
     return all(key not in second or abs(first[key] - second[key]) <= MATCH_UM for key in GEOMETRY)
 
 
+def problem(path, name, geometry, ground, group):
+    """Why the case at path is not the solve of name, or None where it is."""
+    if not os.path.exists(path):
+        return f"missing: {name} has no case {path}"
+    try:
+        case = read_case(path)
+    except CaseError as error:
+        return f"garbled: {error}"
+    solved = case["geometry"]
+    if group == "short":
+        solved = dict(solved, nr_r=min(solved["nr_r"], 2))
+        geometry = dict(geometry, nr_r=min(geometry["nr_r"], 2))
+    if not same(solved, geometry) or case["set"] != group or case["ground"] != ground:
+        return (f"stale: {path} solved {' '.join(f'{k} {v:g}' for k, v in case['geometry'].items())} "
+                f"set {case['set']} on {case['ground']}, not the geometry, set {group} and ground {ground} of {name}")
+    return None
+
+
+def cell_geometry(turns, width, space, diameter, lead, where):
+    try:
+        geometry = {"nr_r": float(turns), "w": float(width), "s": float(space), "d": float(diameter)}
+        if lead != "-":
+            geometry["lead"] = float(lead)
+    except ValueError:
+        raise CaseError(f"{where}: a geometry field is no number") from None
+    return geometry
+
+
 def gate(cells_path, drawn):
     """Problems, one line each; none where every case is in place."""
     problems = []
@@ -304,35 +335,16 @@ def gate(cells_path, drawn):
         if len(words) != 10:
             raise CaseError(f"{cells_path} line {number} has {len(words)} fields, not 10")
         path, short, name, turns, width, space, diameter, lead, ground, group = words
-        try:
-            geometry = {"nr_r": float(turns), "w": float(width), "s": float(space), "d": float(diameter)}
-            if lead != "-":
-                geometry["lead"] = float(lead)
-        except ValueError:
-            raise CaseError(f"{cells_path} line {number}: a geometry field is no number") from None
+        geometry = cell_geometry(turns, width, space, diameter, lead, f"{cells_path} line {number}")
         wanted.append((path, name, geometry, ground, group))
         ports = {"nr_r": geometry["nr_r"], "w": geometry["w"], "s": geometry["s"]}
         if (short, f"short of {name}", ports, ground, "short") not in wanted:
             wanted.append((short, f"short of {name}", ports, ground, "short"))
 
     for path, name, geometry, ground, group in wanted:
-        if not os.path.exists(path):
-            problems.append(f"missing: {name} has no case {path}")
-            continue
-        try:
-            case = read_case(path)
-        except CaseError as error:
-            problems.append(f"garbled: {error}")
-            continue
-        if group == "short":
-            solved = dict(case["geometry"], nr_r=min(case["geometry"]["nr_r"], 2))
-            geometry = dict(geometry, nr_r=min(geometry["nr_r"], 2))
-        else:
-            solved = case["geometry"]
-        if not same(solved, geometry) or case["set"] != group or case["ground"] != ground:
-            problems.append(f"stale: {path} solved {' '.join(f'{k} {v:g}' for k, v in case['geometry'].items())} "
-                            f"set {case['set']} on {case['ground']}, not the geometry, set {group} and ground {ground} "
-                            f"of {name}")
+        found = problem(path, name, geometry, ground, group)
+        if found:
+            problems.append(found)
 
     # Each drawn spiral as measured, against the drawn cases
     drawn_cases = [(path, geometry) for path, _, geometry, _, group in wanted if group == "drawn"]
@@ -357,6 +369,9 @@ def main(argv=None):
     check = commands.add_parser("gate")
     check.add_argument("--cells", required=True)
     check.add_argument("--drawn", nargs="*", default=[])
+    keep = commands.add_parser("kept")
+    keep.add_argument("case")
+    keep.add_argument("cell", nargs=8, metavar="FIELD")
     judge = commands.add_parser("accept")
     judge.add_argument("case")
     judge.add_argument("--netlist", required=True)
@@ -375,6 +390,12 @@ def main(argv=None):
                 print(f"{path} series L {series['l_ph']:.4g} pH C {series['c_ff']:.4g} fF "
                       f"resonance {series['srf_ghz']:.4g} GHz")
             return 0
+        if args.command == "kept":
+            name, turns, width, space, diameter, lead, ground, group = args.cell
+            found = problem(args.case, name, cell_geometry(turns, width, space, diameter, lead, name), ground, group)
+            if found:
+                print(f"em_cases: {found}")
+            return 1 if found else 0
         if args.command == "gate":
             problems = gate(args.cells, args.drawn)
             for line in problems:

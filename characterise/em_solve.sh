@@ -4,8 +4,9 @@
 # ==========================================================================
 # Arguments: one line of characterise/em_cells.tcl. Needs EM_PYTHON (the
 # Python of the field solver's virtual environment), PYTHON_EXE, PDK_ROOT,
-# EM_RANKS, EM_CELLSIZE and EM_RUNS. A case whose geometry and set match
-# is kept, so a solve is reused wherever the geometry recurs.
+# EM_RANKS, EM_CELLSIZE and EM_RUNS. A case that reads and whose
+# geometry, set and ground match is kept, so a solve is reused wherever
+# the geometry recurs.
 
 set -euo pipefail
 case_file=$1 short_file=$2 name=$3 turns=$4 width=$5 space=$6 diameter=$7 lead=$8 ground=$9 set=${10}
@@ -22,18 +23,11 @@ solve_short() {
 }
 
 kept=0
-if [[ -f $case_file ]] && grep -q "^# set $set\$" "$case_file" \
-    && grep -q "^# ground $ground\$" "$case_file"; then
-    read -r _ _ _ nr _ w _ s _ d _ l < <(grep "^# geometry " "$case_file") || true
-    same=$(awk -v a="$nr $w $s $d $l" -v b="$turns $width $space $diameter $lead" 'BEGIN {
-        split(a, x, " "); split(b, y, " ")
-        for (i = 1; i <= 5; i++) if (y[i] != "-" && (x[i] - y[i] > 0.005 || y[i] - x[i] > 0.005)) { print 0; exit }
-        print 1 }')
-    if [[ $same == 1 ]]; then
-        echo "em: $name: kept $case_file"
-        kept=1
-        [[ ! -f $short_file ]] || exit 0
-    fi
+if "$EM_PYTHON" characterise/em_cases.py kept "$case_file" "$name" "$turns" "$width" "$space" "$diameter" "$lead" \
+    "$ground" "$set" >/dev/null; then
+    echo "em: $name: kept $case_file"
+    kept=1
+    [[ ! -f $short_file ]] || exit 0
 fi
 
 rm -rf "$folder"

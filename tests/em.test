@@ -321,6 +321,24 @@ test em-gate-short-stale {a short standard of another width fails as stale} -bod
     list $code [regexp -line {^em_cases: stale: .*gate_short_wide\.txt solved .* w 6 } $output]
 } -result {1 1}
 
+# make em keeps a case only where the gate would pass it
+test em-kept-same {a case of the cell's geometry is kept} -body {
+    set path [em_test::case kept_same 100 3 8 10 w=4 d=20]
+    lindex [em_test::tool kept $path ref01 1 4 2.1 20 32 Metal1 reference-1] 0
+} -result 0
+
+test em-kept-stale {a case of another diameter is not kept} -body {
+    set path [em_test::case kept_stale 100 3 8 10 w=4 d=21]
+    lassign [em_test::tool kept $path ref01 1 4 2.1 20 32 Metal1 reference-1] code output
+    list $code [regexp {^em_cases: stale: } $output]
+} -result {1 1}
+
+test em-kept-garbled {a case with a garbled row and a good header is not kept} -body {
+    set path [em_test::edited kept_garbled {lreplace $lines end end "70 1 2"}]
+    lassign [em_test::tool kept $path ref01 1 10 2.1 80 32 Metal1 reference-1] code output
+    list $code [regexp {^em_cases: garbled: } $output]
+} -result {1 1}
+
 test em-gate-drawn {a drawn spiral measured 0.5 um wider than its case fails} -body {
     set rule [em_test::rule drawn_wide "w=14.5u s=2.1u d=47.68u nr_r=1 lead=58.61u"]
     lassign [em_test::tool gate --cells [em_test::gate_case] --drawn $rule] code output
