@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 JOBS    ?= $(shell nproc)
 export PDK_ROOT
 
-.PHONY: all characterise spirals table size prelayout drawing layout drawn drawn-table drawn-check coupling-table em test unit signoff benchmark benchmark-spirals clean
+.PHONY: all characterise spirals table size prelayout drawing layout drawn drawn-table drawn-check coupling-table em em-fit test unit signoff benchmark benchmark-spirals clean
 
 all: characterise spirals size layout drawn prelayout
 
@@ -113,6 +113,20 @@ em: $(EM_VENV)/installed $(SPIRAL_SIZES)
 	tclsh characterise/em_cells.tcl > build/em/cells.txt
 	EM_PYTHON=$(EM_VENV)/bin/python PYTHON_EXE=$(PYTHON_EXE) EM_RANKS=$(EM_RANKS) EM_CELLSIZE=$(EM_CELLSIZE) \
 		EM_RUNS=build/em/runs xargs -P $(EM_JOBS) -L 1 characterise/em_solve.sh < build/em/cells.txt
+
+# The fit of the spiral model to the reference set's committed cases,
+# outside CI: every cell drawn by the generator and measured by the device
+# rule (--features), then characterise/em_fit.py fits the coefficients and
+# writes characterise/spiral_fit.txt, frozen with the set's version, and
+# checks every cell on it. The fit is not yet taken into the design
+# (doc/models.rst, section 10).
+em-fit: $(SPIRAL_SIZES)
+	@mkdir -p build/em
+	tclsh characterise/em_cells.tcl > build/em/cells.txt
+	EM_FEATURES=build/em/features PYTHON_EXE=$(PYTHON_EXE) xargs -P $(JOBS) -L 1 characterise/em_features.sh \
+		< build/em/cells.txt > build/em/features.txt
+	python3 characterise/em_fit.py fit --cells build/em/cells.txt --features build/em/features.txt \
+		--table characterise/spiral_table.csv --out characterise/spiral_fit.txt
 
 # --------------------------------------------------------------------------
 # Tests and sign-off

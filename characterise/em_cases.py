@@ -323,17 +323,23 @@ def cell_geometry(turns, width, space, diameter, lead, where):
     return geometry
 
 
-def gate(cells_path, drawn):
-    """Problems, one line each; none where every case is in place."""
-    problems = []
+def read_cells(cells_path):
+    """The lines of characterise/em_cells.tcl, each a list of its ten fields."""
     try:
         lines = [line.split() for line in open(cells_path) if line.strip()]
     except OSError as error:
         raise CaseError(f"{cells_path}: cannot read: {error.strerror}") from None
-    wanted = []
     for number, words in enumerate(lines, 1):
         if len(words) != 10:
             raise CaseError(f"{cells_path} line {number} has {len(words)} fields, not 10")
+    return lines
+
+
+def gate(cells_path, drawn):
+    """Problems, one line each; none where every case is in place."""
+    problems = []
+    wanted = []
+    for number, words in enumerate(read_cells(cells_path), 1):
         path, short, name, turns, width, space, diameter, lead, ground, group = words
         geometry = cell_geometry(turns, width, space, diameter, lead, f"{cells_path} line {number}")
         wanted.append((path, name, geometry, ground, group))

@@ -17,7 +17,7 @@ folder=$EM_RUNS/$name
 solve_short() {
     [[ -f $short_file ]] && return 0
     echo "em: $name: solving the short standard $short_file"
-    OMP_NUM_THREADS=1 "$EM_PYTHON" characterise/palace_spiral.py "$folder/$name.gds" "$name" -rule "$folder/rule.spice" \
+    OMP_NUM_THREADS=1 "$EM_PYTHON" characterise/palace_spiral.py "$folder/$name.gds" "$name" -rule "$folder/rule.txt" \
         -ground "$ground" -set short -out "$short_file" -work "$folder/short" -ranks "$EM_RANKS" \
         -cellsize "$EM_CELLSIZE" -short >"$folder/short.log" 2>&1 || { tail -20 "$folder/short.log"; exit 1; }
 }
@@ -30,21 +30,13 @@ if "$EM_PYTHON" characterise/em_cases.py kept "$case_file" "$name" "$turns" "$wi
     [[ ! -f $short_file ]] || exit 0
 fi
 
-rm -rf "$folder"
-mkdir -p "$folder"
-options="-turns $turns -width $width -space $space -diameter $diameter"
-[[ $lead == - ]] || options="$options -lead $lead"
-
-# Cell from the generator, and its geometry from the device rule
-printf 'source layout/spiral.tcl\nspiral::write %s {%s} {%s}\n' "$name" "$folder" "$options" > "$folder/draw.tcl"
-magic -dnull -noconsole -rcfile "$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc" "$folder/draw.tcl" \
-    </dev/null >"$folder/draw.log" 2>&1 || { cat "$folder/draw.log"; exit 1; }
-[[ -s $folder/$name.gds ]] || { cat "$folder/draw.log"; echo "em: $name: no GDS was written" >&2; exit 1; }
-"$PYTHON_EXE" extract/spiral_rule.py "$folder/$name.gds" --cell "$name" --out "$folder/rule.spice" >"$folder/rule.log"
+# Cell from the generator in its own run folder, and its geometry as the
+# device rule measures it (rule.txt, its --features report)
+EM_FEATURES=$EM_RUNS characterise/em_features.sh "$@" >/dev/null
 
 if [[ $kept == 0 ]]; then
     echo "em: $name: solving on $EM_RANKS ranks"
-    OMP_NUM_THREADS=1 "$EM_PYTHON" characterise/palace_spiral.py "$folder/$name.gds" "$name" -rule "$folder/rule.spice" \
+    OMP_NUM_THREADS=1 "$EM_PYTHON" characterise/palace_spiral.py "$folder/$name.gds" "$name" -rule "$folder/rule.txt" \
         -ground "$ground" -set "$set" -out "$case_file" -work "$folder/palace" -ranks "$EM_RANKS" \
         -cellsize "$EM_CELLSIZE" >"$folder/solve.log" 2>&1 || { tail -20 "$folder/solve.log"; exit 1; }
     tail -1 "$folder/solve.log"

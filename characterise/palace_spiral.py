@@ -56,14 +56,24 @@ def fail(message):
 # --------------------------------------------------------------------------
 
 def rule_geometry(path):
-    """nr_r, w, s, d and lead of the inductor2 line of the device rule's netlist."""
+    """nr_r, w, s, d and lead as the device rule measures them: from the
+    inductor2 line of its netlist, or from its --features report, which
+    gives a geometry outside the fitted range too."""
     try:
         text = open(path).read()
     except OSError as error:
-        fail(f"cannot read the device rule's netlist {path}: {error.strerror}")
+        fail(f"cannot read the device rule's output {path}: {error.strerror}")
     found = re.findall(r"^L\S+ \S+ \S+ 0 inductor2 (.*)$", text, re.MULTILINE)
-    if len(found) != 1:
-        fail(f"{path} holds {len(found)} inductor2 devices, not one")
+    measured = re.findall(r"turns (\d+), w (\S+) um, s (\S+) um, d (\S+) um; leads (\S+) \+ (\S+) um;", text)
+    if len(found) + len(measured) != 1:
+        fail(f"{path} holds {len(found) + len(measured)} spirals, not one")
+    if measured:
+        turns, width, space, diameter, lead_a, lead_b = measured[0]
+        try:
+            return {"nr_r": float(turns), "w": float(width), "s": float(space), "d": float(diameter),
+                    "lead": (float(lead_a) + float(lead_b)) / 2}
+        except ValueError:
+            fail(f"{path}: the spiral's geometry holds a value that is no number")
     values = dict(item.split("=") for item in found[0].split())
     geometry = {}
     for key in ("nr_r", "w", "s", "d", "lead"):
@@ -269,7 +279,7 @@ def main():
     parser = argparse.ArgumentParser(prog="palace_spiral.py")
     parser.add_argument("gds")
     parser.add_argument("cell")
-    parser.add_argument("-rule", required=True, help="the device rule's netlist of the cell")
+    parser.add_argument("-rule", required=True, help="the device rule's netlist of the cell, or its --features report")
     parser.add_argument("-ground", required=True, choices=GROUNDS)
     parser.add_argument("-set", required=True, help="the set the case belongs to, such as reference-1 or drawn")
     parser.add_argument("-out", required=True)

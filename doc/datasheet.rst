@@ -121,7 +121,40 @@ Each drawn spiral was solved as a two-port with Palace over the ground it has in
      - 12.27 / 4.70
      - 20.6 / 22.4
 
-The L between the pins agrees within 1.8 %, and the capacitance between the pins is 2.2 to 3.7 times the model's, so L1 and L2 read 49 % and 20 % more effective L and much less Q than the model at 60 GHz. Every load and hybrid row met on the model rests on that gap until the model is fitted and the design sized again.
+The L between the pins agrees within 1.8 %, and the capacitance between the pins is 2.2 to 3.7 times the model's, so L1 and L2 read 49 % and 20 % more effective L and much less Q than the model at 60 GHz. Every load and hybrid row met on the model rests on that gap.
+
+The spiral model fitted to the reference set (fit reference-1, ``doc/models.rst``, section 10), in which these four spirals had no part, meets the acceptance on all four. The table sets it beside the same field solves at 60 GHz (run em-2026-12-23, fit of run fit-2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Spiral
+     - Leff across the pins, solve / fit (pH)
+     - L between the pins, solve / fit (pH)
+     - C between the pins, solve / fit (fF)
+     - Q across the pins, solve / fit
+   * - rtps_spiral_l1 (L1)
+     - 593.5 / 596.3
+     - 306.0 / 308.2
+     - 10.11 / 9.98
+     - 12.7 / 13.5
+   * - rtps_spiral_l2 (L2)
+     - 224.3 / 223.0
+     - 162.8 / 162.9
+     - 10.43 / 10.15
+     - 22.9 / 24.3
+   * - rtps_spiral_hs (hybrid through arm)
+     - 103.4 / 104.9
+     - 90.4 / 91.1
+     - 9.00 / 9.29
+     - 18.7 / 18.1
+   * - rtps_spiral_hp (hybrid cross arm)
+     - 170.5 / 172.5
+     - 128.7 / 129.6
+     - 12.27 / 12.24
+     - 20.6 / 19.5
+
+The design is not sized on the fit yet. Sized on it on a working branch (run record fit-2026-12-23), the drawn load reached a phase range of 121.8 deg at ss on signoff's load bench, against 155 deg, so the rows of sections 4 to 6 that rest on the present model are likely to be missed once the fit is taken in.
 
 4. Phase shifter before layout
 ==============================

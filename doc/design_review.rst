@@ -94,17 +94,17 @@ The review of the plan found nine failing cases, R1 to R9, its second reading R1
    * - R16
      - The spiral model was checked on three small cells only, and the search chose cells up to three times larger, where the model's capacitance between the pins is 1.4 to 2.2 times short and signoff, simulating the same model, cannot see it.
      - high
-     - Open in part. ``make em`` solves every cell of a fixed reference set and every drawn spiral as a two-port with Palace, each pin over the ground it has in the circuit, and commits each case (``doc/models.rst``, section 9). The fit of the capacitive and substrate part and the re-size on it are not done yet.
-     - ``em-cases-committed`` in ``em.test`` (every reference and drawn spiral has a case of its geometry). ``em-accept-*`` hold the model to every case; on run em-2026-12-23 the model misses on all 19 cells, with the C between the pins 1.9 to 4.0 times short, and the misses are listed with their figures in ``signoff/pending``.
+     - Open in part. ``make em`` solves every cell of a fixed reference set and every drawn spiral as a two-port with Palace, each pin over the ground it has in the circuit, and commits each case (``doc/models.rst``, section 9). ``make em-fit`` fits the model to the reference set's one-turn cells (``characterise/spiral_fit.txt``, fit reference-1; ``doc/models.rst``, section 10): a correction of L and R, Cab, a lateral path between the pins and the silicon at each pin, each a function of the drawn geometry. All four drawn spirals, which were not in the fit, pass its acceptance. The fit is not taken into the design yet: on a working branch that took it in and sized again (run record fit-2026-12-23), signoff's benches of the drawn load and hybrid gave a load phase range of 121.8 deg at ss against 155 and a hybrid loss of 1.54 dB at ss against 1.42, rows that the committed design meets on the present model.
+     - ``em-cases-committed`` in ``em.test`` (every reference and drawn spiral has a case of its geometry). ``em-accept-*`` hold the present model to every case; on run em-2026-12-23 it misses on all 19 cells, with the C between the pins 1.9 to 4.0 times short, and the misses are listed with their figures in ``signoff/pending``. ``em-fit-accept-*`` hold the fitted model to every case (listed misses: the three cells of d 180 and 200 um and the four two-turn cells), ``em-fit-second-simulation`` holds the fit's network to ngspice, and ``fit-*`` in ``fit.test`` cover the fit's reader, range, forms and hand check.
    * - R17
      - The field solves also put L above the filament solve, so a fit of capacitances alone would make a capacitance stand in for an error of L.
      - high
      - The acceptance holds the model's C between the pins within 10 % of the case's own, beside the bounds on L, Q and resonance. On the one-turn reference cells below resonance the solves' L, with the ports' loop taken off, lies within -2.7 % and +3.0 % of the filament solve (run em-2026-12-23), so the L correction of the fit is small.
-     - ``em-c-over`` and ``em-c-under`` in ``em.test`` (a model C 11 % over the case's fails, 9 % passes). The fit is not done yet.
+     - ``em-c-over`` and ``em-c-under`` in ``em.test`` (a model C 11 % over the case's fails, 9 % passes). The fit takes each cell's C, with the acceptance's own bound, as one of its residuals; every fitted one-turn cell below resonance holds its C within 7.3 % (``doc/models.rst``, section 10). The L correction moves L by -2 % to +5 % (l_scale and l_aspect w/d) and by -2.5 pH (l_offset_ph); the term of Cab that falls as 1/d is empirical, and that section says so.
    * - R19
      - With the drawn spirals in the fitted set and diameters written to 0.01 um, every re-size moved the coefficients, which moved the optimum, with no end.
      - high
-     - The reference set is fixed and versioned (``characterise/em_reference.txt``, reference-1), and the drawn spirals are validation cases only, each named by its role and geometry so that a solve is kept while its geometry holds. The sizer's 0.5 um grid comes with the fit.
+     - The reference set is fixed and versioned (``characterise/em_reference.txt``, reference-1), and the drawn spirals are validation cases only, each named by its role and geometry so that a solve is kept while its geometry holds. The fit's coefficients are frozen with the set's version. The sizer's 0.5 um grid and its refusal outside the fitted range come when the fit is taken into the design; on the working branch of run fit-2026-12-23 they are built.
      - ``em-gate-*`` in ``em.test`` (a missing, stale or garbled case or short standard fails the gate, and so does a drawn spiral measured other than its case).
    * - R20
      - Most solved resonances lie above the 50 to 70 GHz sweep, so a 5 % bound on them is an extrapolation.

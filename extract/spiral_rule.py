@@ -4,6 +4,7 @@
 # ==========================================================================
 
 import argparse
+import math
 import os
 import statistics
 import sys
@@ -121,6 +122,104 @@ def substrate_branch(area_um2, perimeter_um, extent_um, tech):
     return {"cox_f": oxide / 2,
             "rsi_ohm": 2 * rho * depth * 1e-6 / footprint,
             "csi_f": SILICON["eps_r"] * EPS0 * footprint / (depth * 1e-6) / 2}
+
+
+# --------------------------------------------------------------------------
+# Fitted model
+# --------------------------------------------------------------------------
+# The coefficients of characterise/spiral_fit.txt, fitted by
+# characterise/em_fit.py to the field solves of the reference set and
+# frozen with its version. The filament solve gives L and R between the
+# pins (the spiral table and models/spiral.lib); the fit corrects both
+# and sets the elements that the closed forms above cannot. The fit is
+# not yet taken into the device rule's netlist, the table or the sizer
+# (doc/models.rst, section 10): characterise/em_fit.py uses these forms.
+#   L    = Lfil (1 + l_scale + l_aspect w / d) + l_offset_ph
+#   R    = r_scale Rfil + r_substrate_ohm (d / 100 um)^r_power
+#   Cab  = cab_own Cown + cab_oxide_ff (Cox / 10 fF)^cab_power - cab_small_ff (20 um / d)
+#   Rlat = rlat_ohm (d / 100 um)^rlat_power, in series with Clat = Cox / 2
+#   Csi  = csi_width_ff w / 10 um + csi_ff, Rsi = qsi / (w0 Csi) at f0
+# Cox is the oxide of the drawn metal at each pin (substrate_branch), Cown
+# the spiral's own coupling as parasitics() counts it, w, d and the lead in
+# um as the rule measures them (--features). The lateral path Rlat + Clat
+# runs between the pins beside Cab; Cox to the silicon node and Rsi
+# parallel Csi from there to ground stand at each pin.
+
+FIT_PATH = Path(__file__).resolve().parent.parent / "characterise" / "spiral_fit.txt"
+FIT_KEYS = ("l_scale", "l_aspect", "l_offset_ph", "r_scale", "r_substrate_ohm", "r_power", "cab_own", "cab_oxide_ff",
+            "cab_power", "cab_small_ff", "rlat_ohm", "rlat_power", "csi_width_ff", "csi_ff", "qsi", "f0_ghz")
+RANGE_KEYS = ("turns", "w_um", "d_um", "lead_um")
+
+
+def read_fit(path=FIT_PATH):
+    """{version, range: {key: (low, high)}, and each coefficient} of a fit file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SpiralError(f"cannot read the spiral fit {path}: {error.strerror}") from None
+    fit, ranges = {}, {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        key = words[0]
+        if key == "version" and len(words) == 2:
+            fit["version"] = words[1]
+        elif key == "range" and len(words) == 4 and words[1] in RANGE_KEYS:
+            try:
+                ranges[words[1]] = (float(words[2]), float(words[3]))
+            except ValueError:
+                raise SpiralError(f"{path} line {number}: the range of {words[1]} is no pair of numbers") from None
+        elif key in FIT_KEYS and len(words) == 2:
+            try:
+                fit[key] = float(words[1])
+            except ValueError:
+                raise SpiralError(f"{path} line {number}: {key} is no number") from None
+        else:
+            raise SpiralError(f"{path} line {number}: '{line.strip()}' is no line of a spiral fit")
+    missing = [key for key in ("version", *FIT_KEYS) if key not in fit] + [f"range {key}" for key in RANGE_KEYS
+                                                                           if key not in ranges]
+    if missing:
+        raise SpiralError(f"{path} gives no {', '.join(missing)}")
+    fit["range"] = ranges
+    return fit
+
+
+def outside(fit, turns, w_um, d_um, lead_um):
+    """Why the geometry lies outside the fitted range, or None where it lies inside."""
+    ranges = fit["range"]
+    for key, value in (("turns", turns), ("w_um", w_um), ("d_um", d_um), ("lead_um", lead_um)):
+        low, high = ranges[key]
+        if not low - 1e-6 <= value <= high + 1e-6:
+            text = ", ".join(f"{name.split('_')[0]} {ranges[name][0]:g} to {ranges[name][1]:g}" for name in RANGE_KEYS)
+            return (f"{key.split('_')[0]} {value:g} lies outside the range of the spiral fit {fit['version']} "
+                    f"({text}; um)")
+    return None
+
+
+def fitted_elements(fit, turns, w_um, d_um, lead_um, cox_f, own_f):
+    """Cab, the lateral path and the silicon of each pin's branch (F and ohm)."""
+    reason = outside(fit, turns, w_um, d_um, lead_um)
+    if reason:
+        raise SpiralError(reason)
+    cab = (fit["cab_own"] * own_f * 1e15 + fit["cab_oxide_ff"] * (cox_f * 1e15 / 10) ** fit["cab_power"]
+           - fit["cab_small_ff"] * 20 / d_um)
+    csi = fit["csi_width_ff"] * w_um / 10 + fit["csi_ff"]
+    if cab <= 0 or csi <= 0 or cox_f <= 0:
+        raise SpiralError(f"the spiral fit {fit['version']} gives no positive Cab, Csi or Cox at w {w_um:g} um, d {d_um:g} um")
+    omega = 2 * math.pi * fit["f0_ghz"] * 1e9
+    return {"cab_f": cab * 1e-15,
+            "rlat_ohm": fit["rlat_ohm"] * (d_um / 100) ** fit["rlat_power"],
+            "clat_f": cox_f / 2,
+            "csi_f": csi * 1e-15,
+            "rsi_ohm": fit["qsi"] / (omega * csi * 1e-15)}
+
+
+def fitted_series(fit, l_h, r_ohm, w_um, d_um):
+    """L and R between the pins from the filament solve's (H and ohm)."""
+    inductance = l_h * (1 + fit["l_scale"] + fit["l_aspect"] * w_um / d_um) + fit["l_offset_ph"] * 1e-12
+    resistance = fit["r_scale"] * r_ohm + fit["r_substrate_ohm"] * (d_um / 100) ** fit["r_power"]
+    return inductance, resistance
 
 
 def sidewall(length_um, separation_um, pair):
@@ -473,7 +572,9 @@ def number(value):
     return f"{value:.6g}"
 
 
-def extract(path, cell_name, out, pdk_root):
+def extract(path, cell_name, out, pdk_root, features=False):
+    """Report lines and the netlist text. With features, only the report
+    lines, which characterise/em_fit.py reads: one a spiral, and no netlist."""
     tech = coefficients(pdk_root)
     drawing = Drawing(path, cell_name)
     spirals = find_spirals(drawing, tech)
@@ -485,6 +586,13 @@ def extract(path, cell_name, out, pdk_root):
         series, ground, across = spiral.parasitics({terminal: (layer, level) for terminal, (_, layer, level) in labels.items()})
         branch = spiral.substrate()
         values = spiral.values
+        report.append(f"spiral_rule: {name}: L{index} at {spiral.place}: turns {values['nr_r']}, w {values['w']:g} um, "
+                      f"s {values['s']:g} um, d {values['d']:g} um; leads {um(spiral.leads['LA']):g} + {um(spiral.leads['LB']):g} um; "
+                      f"wiring {series['LA']:.4g} + {series['LB']:.4g} ohm, {ground['LA'] * 1e15:.4g} + {ground['LB'] * 1e15:.4g} fF "
+                      f"to ground; {across * 1e15:.4g} fF between the terminals; at each pin Cox {branch['cox_f'] * 1e15:.4g} fF, "
+                      f"Rsi {branch['rsi_ohm']:.4g} ohm, Csi {branch['csi_f'] * 1e15:.4g} fF")
+        if features:
+            continue
 
         # A terminal with wiring gets its own node behind the wiring's R
         node = {}
@@ -509,12 +617,9 @@ def extract(path, cell_name, out, pdk_root):
             lines.append(f"R{index}si{end} {silicon} 0 {number(branch['rsi_ohm'])}")
             lines.append(f"C{index}si{end} {silicon} 0 {number(branch['csi_f'])}")
         lines.append(f"C{index}ab {node['LA']} {node['LB']} {number(across)}")
-        report.append(f"spiral_rule: {name}: L{index} at {spiral.place}: turns {values['nr_r']}, w {values['w']:g} um, "
-                      f"s {values['s']:g} um, d {values['d']:g} um; leads {um(spiral.leads['LA']):g} + {um(spiral.leads['LB']):g} um; "
-                      f"wiring {series['LA']:.4g} + {series['LB']:.4g} ohm, {ground['LA'] * 1e15:.4g} + {ground['LB'] * 1e15:.4g} fF "
-                      f"to ground; {across * 1e15:.4g} fF between the terminals; at each pin Cox {branch['cox_f'] * 1e15:.4g} fF, "
-                      f"Rsi {branch['rsi_ohm']:.4g} ohm, Csi {branch['csi_f'] * 1e15:.4g} fF")
 
+    if features:
+        return report, ""
     text = [f"* {name}, extracted by extract/spiral_rule.py from {path}",
             f".subckt {name} {' '.join(ports)}", *lines, f".ends {name}", ""]
     if out:
@@ -528,15 +633,17 @@ def main(argv=None):
     parser.add_argument("gds", help="layout to read")
     parser.add_argument("--cell", help="cell to extract (default: the top cell)")
     parser.add_argument("--out", help="netlist to write (default: print it)")
+    parser.add_argument("--features", action="store_true",
+                        help="only measure each spiral and report it on one line, as characterise/em_fit.py reads it")
     args = parser.parse_args(argv)
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     try:
-        report, text = extract(args.gds, args.cell, args.out, pdk_root)
+        report, text = extract(args.gds, args.cell, args.out, pdk_root, args.features)
     except SpiralError as error:
         print(f"spiral_rule: error: {error}", file=sys.stderr)
         return 1
     print("\n".join(report))
-    if not args.out:
+    if not args.out and not args.features:
         print(text, end="")
     return 0
 

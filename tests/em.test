@@ -425,4 +425,99 @@ foreach em_test::line $em_test::cells {
     } -result PASS
 }
 
+# --------------------------------------------------------------------------
+# The fitted model against every committed case
+# --------------------------------------------------------------------------
+# characterise/em_fit.py's network of the fit (characterise/spiral_fit.txt),
+# which is not yet taken into the device rule, against each case less its
+# short standard, with the acceptance's bounds. Each cell is drawn by the
+# generator and measured by the device rule (--features), as make em-fit
+# does. A cell outside the fitted range is not judged, which fails its
+# test.
+
+proc em_test::fit_check {} {
+    variable folder
+    variable fit_lines
+    if {[info exists fit_lines]} {
+        return $fit_lines
+    }
+    set here [file join $folder fit]
+    file mkdir $here
+    set cells [file join $here cells.txt]
+    set channel [open $cells w]
+    puts $channel [join $em_test::cells \n]
+    close $channel
+    set features {}
+    foreach line $em_test::cells {
+        lassign [run env EM_FEATURES=[file join $here cells] [file join $::root characterise em_features.sh] {*}$line] \
+            code output
+        if {$code != 0} {
+            error "the cell [lindex $line 2] was not measured: $output"
+        }
+        lappend features $output
+    }
+    set path [file join $here features.txt]
+    set channel [open $path w]
+    puts $channel [join $features \n]
+    close $channel
+    lassign [run python3 [file join $::root characterise em_fit.py] check --cells $cells --features $path \
+        --table [file join $::root characterise spiral_table.csv] --fit [file join $::root characterise spiral_fit.txt]] \
+        code output
+    if {$code != 0} {
+        error "em_fit.py check did not run: $output"
+    }
+    set fit_lines [split $output \n]
+}
+
+foreach em_test::line $em_test::cells {
+    lassign $em_test::line - - em_test::cell
+    set em_test::name $em_test::cell
+    if {[lindex $em_test::line end] eq "drawn"} {
+        set em_test::name [lindex [split $em_test::cell _] 0]
+    }
+    test em-fit-accept-$em_test::name "the fitted model of $em_test::name is within the bounds of its field solve" -body {
+        set found [lsearch -inline -regexp [em_test::fit_check] "^[string map {. \\.} $em_test::cell] "]
+        if {$found eq ""} {
+            error "em_fit.py reported nothing on $em_test::cell"
+        }
+        expr {[string match "* PASS" $found] ? "PASS" : [regsub {^\S+\s+\S+\s+} $found {}]}
+    } -result PASS
+}
+
+# The fit's network against a second simulation: the same elements
+# written as an ngspice subcircuit and simulated by the acceptance's deck
+test em-fit-second-simulation {the fit's network of one spiral equals its netlist in ngspice} -body {
+    set netlist [em_test::model_netlist second 1 24 2.1 95.5 -]
+    set here [file dirname $netlist]
+    set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+    lassign [em_test::run $python [file join $::root extract spiral_rule.py] [file join $here second.gds] --cell second \
+        --features] code line
+    set features [file join $here features.txt]
+    set channel [open $features w]
+    puts $channel "cell second $line"
+    close $channel
+    set fitted [file join $here fitted.spice]
+    set tool [file join $::root characterise em_fit.py]
+    set table [file join $::root characterise spiral_table.csv]
+    set fit [file join $::root characterise spiral_fit.txt]
+    lassign [em_test::run python3 $tool netlist second --features $features --table $table --fit $fit --out $fitted] code output
+    if {$code != 0} {
+        error "no netlist of the fit: $output"
+    }
+    lassign [em_test::run python3 -c {
+import sys
+sys.path.insert(0, sys.argv[1])
+import em_cases, em_fit
+from spiral_rule import read_fit
+feature = em_fit.read_features(sys.argv[2])["second"]
+values = em_fit.elements(read_fit(sys.argv[5]), feature, em_fit.read_table(sys.argv[3]))
+mine, mine_series = em_cases.figures(em_fit.network(values))
+spice, spice_series = em_cases.figures(em_cases.model_rows(sys.argv[4], "second", None))
+worst = max(abs(mine[f][k] / spice[f][k] - 1) for f in mine for k in mine[f])
+print(f"{worst:.2e} {abs(mine_series['c_ff'] / spice_series['c_ff'] - 1):.2e}")
+} [file join $::root characterise] $features $table $fitted $fit] code output
+    lassign $output figures capacitance
+    list $code [expr {$figures < 1e-4 ? "within" : $output}] [expr {$capacitance < 1e-4 ? "within" : $output}]
+} -result {0 within within}
+
 cleanupTests

@@ -192,6 +192,16 @@ test spiral-rule-lead-turns {the TopMetal1 leads of two turns, placed a quarter 
     list $code [lmap a $measured b $drawn {expr {abs($a - $b) < 0.1 ? "agree" : "rule $a um, generator $b um"}}]
 } -result {0 {agree agree}}
 
+# --features measures only: the report line of each spiral, which
+# characterise/em_fit.py reads, and no netlist
+test spiral-rule-features {the rule's --features output is its report line alone} -body {
+    set gds [spiral_rule_test::draw spiral_turns]
+    lassign [spiral_rule_test::rule $gds] code report
+    lassign [spiral_rule_test::rule $gds --features] features line
+    list $code $features [llength [split [string trim $line] \n]] [expr {$line eq [lindex [split $report \n] 0]}] \
+        [regexp {^spiral_rule: .*; at each pin Cox \S+ fF, Rsi \S+ ohm, Csi \S+ fF$} $line]
+} -result {0 0 1 1 1}
+
 # The spiral's own metal reaches ground only through its substrate
 # branches, and the coupling stays at 2.163 fF
 test spiral-rule-ground {the spiral's own metal has no wiring capacitance to ground and the coupling stays} -body {

@@ -13,7 +13,7 @@ Two commands do all the work from a clone.
 | `make`      | Main job: characterises the varactors and solves the spiral table at tt, ss and ff, runs the sizer on `spec/rtps60.tcl` with the drawn-array table, builds the varactor arrays, the spirals, the reflective load and the lumped hybrid, their own extracted netlists, the wiring checks of the load and the hybrid and the hybrid's coupling check, measures the drawn arrays and runs the pre-layout check (`build/`) |
 | `make test` | Runs the main job, every unit test (`tests/all.tcl`), the drawn-array check and `signoff run signoff/rtps.toml` whole |
 
-`make table` copies the varactor and spiral tables and the spiral model just built over the committed ones, `make drawn-table` the drawn-array table (section 6) and `make coupling-table` the mutual inductances of the hybrid's spirals (section 8). `make benchmark` times the load models against ngspice, and `make benchmark-spirals` the spiral table. `make em` runs the field solves of the spirals outside CI (section 5). CI (`.ci/run`) installs the Debian packages it uses, runs `make test` with an empty HOME and prints `signoff/pending`.
+`make table` copies the varactor and spiral tables and the spiral model just built over the committed ones, `make drawn-table` the drawn-array table (section 6) and `make coupling-table` the mutual inductances of the hybrid's spirals (section 8). `make benchmark` times the load models against ngspice, and `make benchmark-spirals` the spiral table. `make em` runs the field solves of the spirals outside CI, and `make em-fit` fits the spiral model to them (section 5). CI (`.ci/run`) installs the Debian packages it uses, runs `make test` with an empty HOME and prints `signoff/pending`.
 
 ## 2. Tools
 
@@ -83,6 +83,8 @@ The table has 13,176 rows from 6 ngspice runs (three corners, two connections). 
 The table holds 228 geometries (one and two turns, w 4 to 24 um, s 2.1 um, d in 10 um steps) at tt, ss and ff, at 60 GHz. `make benchmark-spirals` builds it with 8 and with 2 jobs. In its run of 2026-12-23 on the 8-core machine the solves took 329 s with 8 jobs (one test file ran beside it for part of that time) and 691 s with 2, and both tables were the same as the committed one. CI builds the table once, so on a machine of 2 cores it adds about 12 minutes.
 
 `make em` checks the spiral model against the field solver Palace outside CI (`doc/models.rst`, section 9). It installs palace-solver 0.18.1.post5 and gds2palace 0.9.2 from PyPI into `build/em/venv` with `EM_PYTHON` (default `python3`), and solves every cell of the reference set `characterise/em_reference.txt` and every drawn spiral of `build/sizes.tcl` as a two-port, with the short standard of its ports, into the committed cases `tests/cases/em_spiral_*.txt` and `tests/cases/em_short_*.txt`. `EM_JOBS` solves run at once (default 2) on `EM_RANKS` MPI ranks each (default 4), and a case whose geometry holds is kept. In the run of 2026-12-23 on the 8-core machine (run record em-2026-12-23) the 19 cells and 15 short standards took 9,669 s of wall time together, about 81 minutes two at a time, with other jobs beside them for most of it. The largest cell (two turns, w 24 um, d 95 um, 705,308 unknowns) took 1415 s and 7.0 GB, a one-turn cell 67 to 880 s and 0.8 to 5.0 GB, a short standard 11 to 41 s.
+
+`make em-fit` fits the spiral model to the committed field solves of the reference set outside CI (`doc/models.rst`, section 10): it draws every cell with the generator, measures it with the device rule (`spiral_rule.py --features`, through `characterise/em_features.sh`), and `characterise/em_fit.py` fits the coefficients by least squares with SciPy, writes `characterise/spiral_fit.txt`, frozen with the set's version, and checks every cell on it. In its run of 2026-12-23 on the 8-core machine the drawing took under 2 s on 8 jobs and the fit under 5 s. The fit is not yet taken into the device rule, the table or the sizer: on it the committed design would miss rows of the load and the hybrid that signoff meets now (`doc/models.rst`, section 10.1).
 
 ## 6. Drawn arrays
 
