@@ -16,7 +16,7 @@ drawing: $(VARACTOR_GDS)
 # Each array takes its size from build/sizes.tcl. Magic exits 0 after a
 # script error and waits on its console, so stdin is closed and the rule
 # checks that a fresh GDS was written.
-$(VARACTOR_GDS): build/gds/%.gds: layout/%.tcl layout/varactor_array.tcl layout/sizes.tcl build/sizes.tcl
+$(VARACTOR_GDS): build/gds/%.gds: layout/%.tcl layout/varactor_array.tcl layout/sizes.tcl layout/load_plan.tcl layout/draw.tcl build/sizes.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null >build/gds/$*.log 2>&1 \
@@ -64,7 +64,7 @@ drawing: build/gds/rtps_load.gds
 
 layout: build/load/rtps_load.spice
 
-build/gds/rtps_load.gds: layout/rtps_load.tcl layout/spiral.tcl layout/sizes.tcl $(LOAD_CELLS:%=build/gds/%.gds) $(SPIRAL_SIZES)
+build/gds/rtps_load.gds: layout/rtps_load.tcl layout/load_plan.tcl layout/draw.tcl layout/spiral.tcl layout/sizes.tcl $(LOAD_CELLS:%=build/gds/%.gds) $(SPIRAL_SIZES)
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null >build/gds/rtps_load.log 2>&1 \

@@ -4,6 +4,7 @@
 
 source [file join [file dirname [info script]] spiral.tcl]
 source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] load_plan.tcl]
 
 namespace eval load {
     namespace import ::draw::*
@@ -14,7 +15,6 @@ namespace eval load {
 
     variable rule
     array set rule {
-        tm2_space       2.1
         tm2_width       2.0
         topvia2         0.9
         topvia2_space   1.06
@@ -44,6 +44,7 @@ namespace eval load {
     }
 
     variable cells {rtps_spiral_l1 rtps_spiral_l2 rtps_c1 rtps_c2}
+    set rule(tm2_space) $::load_plan::tm2_space
 }
 
 # --------------------------------------------------------------------------
@@ -63,9 +64,7 @@ proc load::sizes {path} {
 
 # Pin span of a spiral across its feet: gap, edge
 proc load::pins {sizes key} {
-    set gap [snap [expr {[dict get $sizes ${key}_s_um] / 2.0}]]
-    set edge [snap [expr {$gap + [dict get $sizes ${key}_w_um]}]]
-    list $gap $edge
+    load_plan::pins [dict get $sizes ${key}_w_um] [dict get $sizes ${key}_s_um]
 }
 
 # --------------------------------------------------------------------------
@@ -166,15 +165,14 @@ proc load::draw {sizes} {
 
     # Spirals: L2's LA on A and LB on T, L1's LA on A and LB on B, with
     # L1's A pin centred on L2's
-    set shift [snap [expr {($gap2 + $edge2 + $gap1 + $edge1) / 2.0}]]
+    lassign [load_plan::a_span [dict get $sizes spiral_l1_w_um] [dict get $sizes spiral_l1_s_um] \
+        [dict get $sizes spiral_l2_w_um] [dict get $sizes spiral_l2_s_um]] shift a_low a_high
     box values 0 0 0 0
     getcell rtps_spiral_l2 90h child 0 0 parent ${left}um 0
     select clear
     box values 0 0 0 0
     getcell rtps_spiral_l1 90v child 0 0 parent ${right}um ${shift}um
     select clear
-    set a_low  [expr {max($gap2, $shift - $edge1)}]
-    set a_high [expr {min($edge2, $shift - $gap1)}]
     set b_low  [expr {$shift + $gap1}]
     set b_high [expr {$shift + $edge1}]
 
@@ -198,7 +196,14 @@ proc load::draw {sizes} {
     # B: C2's pad against L1's B pin, above C1's pad, and held off L2's A
     # pin where it reaches past the gap's first 2 um. Its substrate ring
     # keeps PWB.f's distance from the spirals' well block.
+    # A block so narrow that its pad's middle would lie behind B's pin edge
+    # (x = gap) ends where C1's does instead, so that the pad lies in front
+    # of the pin and VSS's strip up the blocks' right side crosses both
+    # rings; B's tab then reaches back to the pad's middle.
     set c2_x [expr {min($gap, $right - $rule(pblock_space) - $c2_across)}]
+    if {$c2_x + $c2_across / 2.0 > $gap} {
+        set c2_x [expr {$cx2 - $c2_across}]
+    }
     set c2_y [expr {max($cy2, $b_low) + $rule(tm2_space)}]
     if {$c2_x < $rule(tm2_space)} {
         set c2_y [expr {max($c2_y, $edge2 + $rule(tm2_space))}]
@@ -208,7 +213,7 @@ proc load::draw {sizes} {
     if {$dx1 < $left + $rule(pblock_space) || $dy1 > $b_high - $rule(tm2_width)} {
         error "load: C2's block does not fit beside L1's B pin"
     }
-    set b_tab [paint_box m7 [expr {$gap - $rule(tm2_width)}] $dy1 $gap [expr {min($dy2, $b_high)}]]
+    set b_tab [paint_box m7 [expr {min($gap - $rule(tm2_width), ($dx1 + $dx2) / 2.0)}] $dy1 $gap [expr {min($dy2, $b_high)}]]
     name_box B m7 $b_tab
 
     # P on C1's drain-source strap, just past the block's end, so that the

@@ -65,6 +65,34 @@ test layout-sizes-garbled {a sizes file that is not Tcl fails} -body {
 } -returnCodes error -match glob -result {varactor: *layout_sizes_garbled.tcl cannot be read: *}
 
 # --------------------------------------------------------------------------
+# Load plan
+# --------------------------------------------------------------------------
+# C1's room on A by hand (layout/load_plan.tcl): L1 of w1 and L2 of w2 at
+# s 2.1 um have gaps of 1.05 um and edges of 1.05 + w um; L1's A pin is
+# centred on L2's at shift = (1.05 + 1.05 + w2 + 1.05 + 1.05 + w1) / 2,
+# A spans max(1.05, shift - 1.05 - w1) to min(1.05 + w2, shift - 1.05),
+# and the room is the span's ends plus 2 x 1.05 less two spaces of 2.1 um.
+# w1 16, w2 24: shift 22.1, A 5.05 to 21.05, room 24.0 um; w1 16, w2 20:
+# shift 20.1, A 3.05 to 19.05, room 20.0 um; w1 24, w2 16: shift 22.1,
+# A 1.05 to 17.05, room 16.0 um.
+
+namespace eval draw {}
+source [file join $root layout draw.tcl]
+source [file join $root layout load_plan.tcl]
+
+test layout-plan-room {C1's room on A equals the hand calculation with either spiral the wider} -body {
+    lmap {w1 w2} {16 24 16 20 24 16} {
+        format %.2f [load_plan::c1_room $w1 2.1 $w2 2.1]
+    }
+} -result {24.00 20.00 16.00}
+
+test layout-plan-fold {C1 is folded to its room, and to 24 um where the room is larger} -body {
+    lmap {w1 w2} {16 20 24 24} {
+        format %.2f [load_plan::c1_fold $w1 2.1 $w2 2.1]
+    }
+} -result {20.00 24.00}
+
+# --------------------------------------------------------------------------
 # Footprints
 # --------------------------------------------------------------------------
 # The load places each array in a narrow gap between two spiral pins: C1

@@ -252,6 +252,16 @@ test spiral-design-greatest {the greater Q wins with the series in either order}
     }
 } -result {{8 55.00} {8 55.00}}
 
+# -widths keeps the design to the widths given, which are whole numbers
+# against the table's reals; before lsearch took -exact, a glob match of
+# "8.0" against "8" found none
+test spiral-design-widths {the design keeps to the widths it is given} -body {
+    set table [incphase::spiral::read_table $spiral_test::small]
+    lmap widths {{4} {8} {4 8}} {
+        dict get [incphase::spiral::design $table 100e-12 -widths $widths] w
+    }
+} -result {4 8 8}
+
 test spiral-design-too-large {an L beyond the table fails} -body {
     incphase::spiral::design [incphase::spiral::read_table $spiral_test::small] 130e-12
 } -returnCodes error -result {no spiral of the spiral table gives 130 pH within 0.5 %}

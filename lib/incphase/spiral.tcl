@@ -499,7 +499,7 @@ proc incphase::spiral::design {table target args} {
             continue
         }
         if {([dict get $options -turns] ne "" && $turns ni [dict get $options -turns])
-                || ([dict get $options -widths] ne "" && [lsearch -real [dict get $options -widths] $w] < 0)} {
+                || ([dict get $options -widths] ne "" && [lsearch -exact -real [dict get $options -widths] $w] < 0)} {
             continue
         }
         set target_ph [expr {$target * 1e12}]

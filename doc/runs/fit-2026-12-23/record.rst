@@ -53,4 +53,4 @@ By the kinds of attempt that the issue names: the split between L1 and L2 and th
 4. Why the fit is not taken in
 ==============================
 
-load_phase_range, load_rl_worst, load_rl_spread and hybrid_loss are met by the committed design on the present model, so they are no rows of ``signoff/pending``, and the locked list lets no such row be added. On the fitted model the search's best design misses them by far, so taking the fit in would fail CI. The fit, its tests and its acceptance are committed beside the design, and the branch's changes (rule, table, model, sizer, the load plan of ``layout/load_plan.tcl``, the C2 placement) were kept out of this commit. The present model's misses against the field solves stay listed (``em-accept-*``).
+load_phase_range, load_rl_worst, load_rl_spread and hybrid_loss are met by the committed design on the present model, so they are no rows of ``signoff/pending``, and the locked list lets no such row be added. On the fitted model the search's best design misses them by far, so taking the fit in would fail CI. The fit, its tests and its acceptance are committed beside the design, and the branch's changes to the rule, the table, the model and the sizer were kept out. Two layout repairs that the rounds found are committed, because they leave the committed design's layout as it was (the XOR of the new and old GDS of C1, C2 and the load is empty): C1 is folded to the room that L2's pin leaves on A (``layout/load_plan.tcl``, shared by the load and C1), and a C2 so narrow that its pad's middle would lie behind L1's B pin ends where C1 does. The sizer's ``-widths`` option, which the rounds used, matched no width before, because ``lsearch -real`` without ``-exact`` matches by glob; it takes ``-exact`` now. The present model's misses against the field solves stay listed (``em-accept-*``).
