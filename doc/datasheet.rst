@@ -7,6 +7,8 @@ RTPS datasheet
 
 The phase shifter is a lumped one-section low-pass quadrature hybrid whose through and coupled ports end in two instances of one reflective load. The hybrid's four spirals point at one hub from its four sides, and each of its nodes is where two leads cross, with the node's cap_cmim under it. Each load holds an IMOS varactor C1 in series with the inductive branch L2 to the tuning node, in parallel with L1 and a D=S=B varactor C2 to ground. Both varactors are sg13_lv_nmos arrays tuned by one voltage from 0 V to vdd through Rfeed and the bypass capacitor Cbyp. The sizes below are the settled sizes of the run hub-2026-12-23 (``incphase size`` with the drawn hub and the drawn-array table, ``doc/runs/hub-2026-12-23/``): C1 of 32 fingers of 0.5/1 um, C2 of 64 fingers of 1/0.13 um, L1 310 pH, L2 160 pH, Cbyp 1 pF, Rfeed 3 kohm and the hybrid of form lp1 at 1.045 f0, whose network model carries the mutual inductances of its drawn spirals. The load (section 5) and the hybrid (section 6) are drawn and signed off. The phase shifter has no top cell yet, so its figures in section 4 are those of the sizer's model and of the pre-layout deck.
 
+IN and OUT must be AC-coupled or held at VSS. Through the spirals every node of the hybrid, and the drain and source of C1 in each load, sit on the hybrid's 20 kohm bleed to VSS, so a DC level V on a port moves the tuning voltage of C1 by about V and draws V^2 / 20 kohm, 72 uW at 1.2 V, past the 50 uW of the row dc_power.
+
 The two-section hybrid (lp2) of the earlier runs matches better on the sizer's model, but its eight spirals cannot be drawn with their pins joined: at least two of its joins would be wires of over 100 um, some 50 pH each, which no signed-off simulation sees (design review, section 3).
 
 2. Cells signed off
@@ -202,10 +204,12 @@ The sizer judges the phase shifter on its full lossy network, with the drawn arr
    * - settling (ns)
      - max 50
      - 
-     - 30.1 (estimate at ss)
+     - 30.1 (estimate at ss, VTUNE source of low impedance)
      - 
 
-On the sizer's model every locked row is met at every corner, and two budgets are missed by less than their margins: the phase range at ss (152.8 deg against 155) and the spread at ss (3.85 dB against 3.7). Four rows are met only with the nominal spiral model (sizing report, section 6): with every spiral's L 3 % high the worst-state loss at ss reaches 12.14 dB and the spread at ss 5.26 dB, with L 3 % low the spread at ff reaches 4.09 dB, and with R 20 % high the phase range at ss falls to 149.3 deg. The spread and the phase range at ss are the rows to watch once the phase shifter is extracted. The pre-layout deck misses the phase range at tt and ss. It lacks the 11.6 fF that the drawn C1's wiring puts from its gate to the substrate, which the extracted arrays carry; the load bench of section 5 on the extracted load agrees with the sizer's model of the same load. The settling figure is the sizer's estimate t = R C ln(S vdd / 2) at ss, not a simulation.
+On the sizer's model every locked row is met at every corner, and two budgets are missed by less than their margins: the phase range at ss (152.8 deg against 155) and the spread at ss (3.85 dB against 3.7). Four rows are met only with the nominal spiral model (sizing report, section 6): with every spiral's L 3 % high the worst-state loss at ss reaches 12.14 dB and the spread at ss 5.26 dB, with L 3 % low the spread at ff reaches 4.09 dB, and with R 20 % high the phase range at ss falls to 149.3 deg. The spread and the phase range at ss are the rows to watch once the phase shifter is extracted. The pre-layout deck misses the phase range at tt and ss. It lacks the 11.6 fF that the drawn C1's wiring puts from its gate to the substrate, which the extracted arrays carry; the load bench of section 5 on the extracted load agrees with the sizer's model of the same load. The settling figure is the sizer's estimate t = R C ln(S vdd / 2) at ss, not a simulation. It takes R as Rfeed alone, so it holds for a VTUNE source of low impedance. Both loads hang on one VTUNE, and a source of several kilohms shared by both fails the row at ss. Simulated at d998e42 on the extracted rtps_hybrid with two extracted rtps_load, the phase settles at ss in 17.1 ns from a VTUNE source of 50 ohm, in 45.3 ns from 3 kohm (falling edge), in 64.4 ns from 5 kohm and in 110 ns from 10 kohm.
+
+The S-parameter rows of the table are small-signal figures, and input power is not characterised. The phase of a state moves with input power, most where the tuning slope is steepest. Simulated at d998e42 on the same cells at tt, against -30 dBm available at IN, -10 dBm moves the phase of the 0.2 V state by 9.3 deg with 0.41 dB of compression, and 0 dBm moves it by 30 deg (21 deg in the 0 V state).
 
 5. Reflective load
 ==================

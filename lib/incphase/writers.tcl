@@ -627,6 +627,13 @@ proc incphase::writers::rtps_lines {sizes} {
     set lines [header * rtps.spice "Reflective-type phase shifter" $sizes]
     lappend lines \
         "*" \
+        "* For the pre-layout deck with its own spirals (prelayout_spirals.spice)." \
+        [format "* The hybrid's values allow for the %.2f fF of wiring per node that" \
+            [expr {[dict get $sizes wiring_f] * 1e15}]] \
+        "* those spirals hold. The signed-off spiral cells hold no wiring, so on" \
+        "* the signed-off cells the phase shifter is rtps_hybrid, which carries" \
+        "* its drawn wiring, with two rtps_load." \
+        "*" \
         "* Lumped hybrid, form [dict get $values form], input IN (port 1), through and" \
         "* coupled ports loaded by rtps_load, output OUT (isolated port 4)." \
         "* VSS is the RF ground and the p substrate." \
@@ -682,8 +689,8 @@ proc incphase::writers::rtps_lines {sizes} {
         lassign [rppd_size $rppd [dict get $bleed ohm]] width length
         lappend lines "" \
             "* DC bleed" \
-            "* The low-pass hybrid has no DC path to ground of its own. This holds the" \
-            "* drain and source of C1 at 0 V whatever drives the ports, so that C1 sees" \
+            "* The low-pass hybrid has no DC path to ground of its own. With ports that" \
+            "* carry no DC this holds the drain and source of C1 at 0 V, so that C1 sees" \
             [format "* VGS = VTUNE. The rppd of %.0f kohm also puts %.2f fF on THROUGH, which" \
                 [expr {[dict get $bleed ohm] / 1e3}] [expr {[dict get $bleed c_f] * 1e15}]] \
             "* XCN2 leaves out, so that THROUGH carries what the other ports carry." \

@@ -42,7 +42,7 @@ Every command runs from the project's root.
 | `bin/incphase drawn ?-sizes FILE? ?-extracted DIR? ?-table FILE? ?-limits FILE? ?-out FILE? ?-keep FILE\|none? ?-jobs N?` | Drawn-array table: the extracted C1 and C2 arrays of the sizes at the locked corners against the table (section 6); with `-keep` the rows of that table at every other connection and L are kept |
 | `bin/incphase check-drawn ?-built FILE? ?-drawn FILE? ?-sizes FILE? ?-table FILE?` | Drawn C of the built arrays at 0 V and vdd against the sizer's look-up with the committed ratios, within 5 % |
 | `bin/incphase report hybrid ?-spec FILE? ?-limits FILE?` | Hybrid forms at every corner, and the form chosen (`doc/models.rst`) |
-| `bin/incphase size ?SPEC? ?-table FILE? ?-drawn FILE\|none? ?-spirals FILE? ?-mutuals FILE\|none? ?-limits FILE? ?-out DIR? ?-jobs N?` | Sizer: writes `DIR/sizes.tcl`, the netlists and decks, the schematics of the load cell, its varactor arrays and the hybrid cell (`DIR/cells/rtps_load.spice`, `rtps_c1.spice`, `rtps_c2.spice`, `rtps_hybrid.spice`), and `DIR/report/sizing.rst`, with the screen in N worker processes. The hybrid's network model carries the mutual inductances of `-mutuals`. |
+| `bin/incphase size ?SPEC? ?-table FILE? ?-drawn FILE\|none? ?-spirals FILE? ?-mutuals FILE\|none? ?-limits FILE? ?-out DIR? ?-jobs N?` | Sizer: writes `DIR/sizes.tcl`, the netlists and decks, the schematics of the load cell, its varactor arrays and the hybrid cell (`DIR/cells/rtps_load.spice`, `rtps_c1.spice`, `rtps_c2.spice`, `rtps_hybrid.spice`), and `DIR/report/sizing.rst`, with the screen in N worker processes. The hybrid's network model carries the mutual inductances of `-mutuals`. The phase shifter `DIR/netlists/rtps.spice` is for the pre-layout deck with its own spirals (`prelayout_spirals.spice`), which hold the node wiring that its hybrid allows for. On the signed-off cells the phase shifter is `rtps_hybrid` with two `rtps_load`. |
 | `bin/incphase prelayout ?-sizes FILE? ?-out DIR? ?-jobs N?` | Pre-layout S-parameter check at tt, ss and ff beside the locked limits (`DIR/report/prelayout.txt`), N ngspice runs at once |
 | `bin/incphase loadbench ?-sizes FILE? ?-out DIR? ?-jobs N?` | The load bench `benches/load.sp` on the pre-layout load at tt, ss and ff beside the sizer's model of the same load (`DIR/report/loadbench.txt`), N ngspice runs at once |
 
@@ -100,7 +100,7 @@ The sizer's report, its fault analysis and the pre-layout check of the settled s
 
 ## 8. Layout
 
-Each cell has one Magic Tcl file under `layout/`, which calls a generator (`layout/varactor_array.tcl` or `layout/spiral.tcl`) and writes `build/gds/CELL.gds`. Both take their sizes from `build/sizes.tcl`, and a missing file or key is an error. The varactor generator folds an array into the fewest rows within the block length that the cell gives (24 um for C1, 26 um for C2), in pairs mirrored about one gate strap, with the substrate ring shared where the pairs abut. Gate stacks from Metal1 to TopMetal1 are spread along every strap under a TopMetal2 pad over the block; the IMOS drain and source are joined on Metal3 teeth to a 2 um Metal3 strap along the lower long side, and every D=S=B stripe runs on to its ring. The array schematics are `build/cells/rtps_c1.spice` and `rtps_c2.spice`, one `sg13_lv_nmos ... rfmode=1` per finger. A spiral cell takes its geometry from `build/sizes.tcl`; its schematic is written from the same file by `extract/spiral_schematic.tcl`, and its extracted netlist by the project's spiral device rule `extract/spiral_rule.py` (KLayout Python, run with `$PYTHON_EXE`), which signoff takes as the cell's `extracted` view.
+Each cell has one Magic Tcl file under `layout/`, which calls a generator (`layout/varactor_array.tcl` or `layout/spiral.tcl`) and writes `build/gds/CELL.gds`. Both take their sizes from `build/sizes.tcl`, and a missing file or key is an error. The varactor generator folds an array into the fewest rows within the block length that the cell gives (24 um for C1, 26 um for C2), in pairs mirrored about one gate strap, with the substrate ring shared where the pairs abut. Gate stacks from Metal1 to TopMetal1 are spread along every strap under a TopMetal2 pad over the block; the IMOS drain and source are joined on Metal3 teeth to a 2 um Metal3 strap along the lower long side, and every D=S=B stripe runs on to its ring. The array schematics are `build/cells/rtps_c1.spice` and `rtps_c2.spice`, one `sg13_lv_nmos ... rfmode=1` per finger. A spiral cell takes its geometry from `build/sizes.tcl`; its schematic is written from the same file by `extract/spiral_schematic.tcl`, and its extracted netlist by the project's spiral device rule `extract/spiral_rule.py` (KLayout Python, run with `$PYTHON_EXE`), which signoff takes as the cell's `extracted` view. The spiral schematics, like the spirals of the load's and the hybrid's schematics, serve LVS. They give inductor2 no `lead=`, so a simulation of them takes the model's 32 um default in place of the hub's drawn leads of 58.61 and 62.61 um (about 80 and 116 pH against the 89.7 and 126.9 pH of `rtps_spiral_hs` and `rtps_spiral_hp`), and they hold no capacitance of the spiral. Simulated at d998e42 on these schematics, the phase shifter fails the match and loss rows, so the pre-layout figures are those of the pre-layout deck (`doc/datasheet.rst`, section 4).
 
 | Cell            | Device                   | Size                         | Ports      |
 |-----------------|--------------------------|------------------------------|------------|
