@@ -631,8 +631,8 @@ proc incphase::writers::rtps_lines {sizes} {
         [format "* The hybrid's values allow for the %.2f fF of wiring per node that" \
             [expr {[dict get $sizes wiring_f] * 1e15}]] \
         "* those spirals hold. The signed-off spiral cells hold no wiring, so on" \
-        "* the signed-off cells the phase shifter is rtps_hybrid, which carries" \
-        "* its drawn wiring, with two rtps_load." \
+        "* the signed-off cells the phase shifter is the drawn hybrid rtps_hybrid" \
+        "* (form lp1 only), which carries its wiring, with two rtps_load." \
         "*" \
         "* Lumped hybrid, form [dict get $values form], input IN (port 1), through and" \
         "* coupled ports loaded by rtps_load, output OUT (isolated port 4)." \
